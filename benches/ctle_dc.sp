@@ -1,0 +1,87 @@
+* CTLE stage 1 DC transfer and output common mode
+.include /tmp/hutqal_hdr/tt.spice
+.include /work/main/blocks/term.sp
+.include /work/main/blocks/bias.sp
+.include /work/main/blocks/ctle_stage.sp
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 {vdd}
+vstage1 vdd vdd_stage1 0
+vbench vbench 0 {vdd}
+vvctrl vctrl 0 1.3
+vcal cal 0 0
+
+* BENCH SOURCE
+* The steering source isteer moves current from one pin to the other on top of
+* the balanced 10 mA per pin, so 10 mA of steering is a full 20 mA swing.
+rback_p vbench rxp 50
+rback_n vbench rxn 50
+isource_p rxp 0 10m
+isource_n rxn 0 10m
+isteer rxp rxn 0
+
+* RECEIVER
+xbias ibias_ctle1 ibias_ctle2 ibias_bh ibias_ref ibias_amp ibias_ckd
++ ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd 0 bias
+xterm rxp rxn vdd term
+xstage1 rxp rxn stage1_p stage1_n vctrl cal ibias_ctle1 vdd_stage1 0 ctle_stage
+xstage2 stage1_p stage1_n ctle_p ctle_n vctrl 0 ibias_ctle2 vdd 0 ctle_stage
+cw_stage1_p stage1_p 0 10f
+cw_stage1_n stage1_n 0 10f
+cload_p ctle_p 0 60f
+cload_n ctle_n 0 60f
+
+* UNUSED BIAS OUTPUTS
+xdiode_bh ibias_bh ibias_bh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_ref ibias_ref ibias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_amp ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_ckd ibias_ckd ibias_ckd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_dac0 ibias_dac0 ibias_dac0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_dac1 ibias_dac1 ibias_dac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_dac2 ibias_dac2 ibias_dac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_dac3 ibias_dac3 ibias_dac3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+
+* TRANSFER AT FULL BOOST
+dc isteer -12m 12m 0.1m
+let vin = v(rxp) - v(rxn)
+let vout = v(stage1_p) - v(stage1_n)
+let slope = deriv(vout) / deriv(vin)
+meas dc gain_small find slope when vin=0
+meas dc out_high find vout when vin=0.5
+meas dc out_low find vout when vin=-0.5
+let compression = -20 * log10((out_high - out_low) / gain_small)
+let gain_db = 20 * log10(gain_small)
+echo "compression_db = $&compression"
+echo "dc_gain_db = $&gain_db"
+
+* COMMON MODE AND CURRENT
+op
+let stage_current = i(vstage1) * 1000
+let cm = (v(stage1_p) + v(stage1_n)) / 2
+let error = abs(cm - v(vdd) + 0.45) * 1000
+set supply = "$&v(vdd)"
+set cm_max = "$&cm"
+set error_max = "$&error"
+echo "stage_current_ma = $&stage_current"
+alter vvctrl dc = 0.4
+op
+let cm = (v(stage1_p) + v(stage1_n)) / 2
+let error = abs(cm - v(vdd) + 0.45) * 1000
+set cm_min = "$&cm"
+set error_min = "$&error"
+alter vcal dc = $supply
+op
+let cm = (v(stage1_p) + v(stage1_n)) / 2
+let error = abs(cm - v(vdd) + 0.45) * 1000
+set cm_cal = "$&cm"
+compose errors values $error_max $error_min $&error
+let worst = vecmax(errors)
+echo "out_cm_max_boost_v = $cm_max"
+echo "out_cm_min_boost_v = $cm_min"
+echo "out_cm_cal_v = $cm_cal"
+echo "out_cm_error_mv = $&worst"
+.endc
+.end

@@ -1,0 +1,130 @@
+import math
+
+PIN_RESISTANCE = 50.0
+PAD_CAPACITANCE = 200e-15
+SAMPLING_EDGE = 50e-12
+POINTS_PER_LINE = 6
+
+
+def prbs7(n_bits, seed=0x7F):
+    """PRBS7 from a Fibonacci LFSR on x^7 + x^6 + 1, period 127 with 64 ones.
+
+    Each new bit is the XOR of register bits 6 and 5, shifted in at bit 0 and sent.
+    The default all-ones seed starts 0000001 0000011 0000101 0001111.
+    """
+    if n_bits < 0:
+        raise ValueError("n_bits must not be negative")
+    state = int(seed) & 0x7F
+    if state == 0:
+        raise ValueError("a zero seed locks the PRBS7 register")
+    bits = []
+    for _ in range(int(n_bits)):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def _ns(time):
+    return f"{time * 1e9:.5f}n"
+
+
+def _pwl(points):
+    pairs = [f"{_ns(time)} {value:.6g}" for time, value in points]
+    lines = []
+    for start in range(0, len(pairs), POINTS_PER_LINE):
+        lines.append("+ " + " ".join(pairs[start:start + POINTS_PER_LINE]))
+    return "pwl(\n" + "\n".join(lines) + "\n+ )"
+
+
+def _levels(bits, ui, t_start, balanced, high, edge):
+    """PWL points of one pin current: balanced, then the bits, then balanced again."""
+    if not (math.isfinite(ui) and ui > 0):
+        raise ValueError("ui must be positive")
+    if not (math.isfinite(edge) and 0 < edge < ui):
+        raise ValueError("edge must lie between 0 and ui")
+    if not (math.isfinite(t_start) and t_start >= edge / 2):
+        raise ValueError("t_start must leave room for the first half edge")
+
+    levels = [balanced] + [high(bit) for bit in bits] + [balanced]
+    points = [(0.0, balanced)]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            middle = t_start + (index - 1) * ui
+            points.append((middle - edge / 2, levels[index - 1]))
+            points.append((middle + edge / 2, levels[index]))
+    return points
+
+
+def _driver(name, out_p, out_n, bench_supply_node, points_p, points_n):
+    return "\n".join([
+        f"r{name}_p {bench_supply_node} {out_p} {PIN_RESISTANCE:g}",
+        f"r{name}_n {bench_supply_node} {out_n} {PIN_RESISTANCE:g}",
+        f"i{name}_p {out_p} 0 {_pwl(points_p)}",
+        f"i{name}_n {out_n} 0 {_pwl(points_n)}",
+    ]) + "\n"
+
+
+def data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude=20e-3, edge=100e-12):
+    """Current-mode transmitter with 50 ohm back-termination on each pin.
+
+    A 1 sinks the whole amplitude from out_n, so out_p sits above out_n. The source is
+    balanced before t_start and again after the last bit.
+    """
+    bits = [int(bit) for bit in bits]
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be 0 or 1")
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise ValueError("amplitude must be positive")
+
+    balanced = amplitude / 2
+    pin_p = _levels(bits, ui, t_start, balanced, lambda bit: amplitude * (1 - bit), edge)
+    pin_n = _levels(bits, ui, t_start, balanced, lambda bit: amplitude * bit, edge)
+    return _driver(name, out_p, out_n, bench_supply_node, pin_p, pin_n)
+
+
+def pulse_source(name, out_p, out_n, t_start, ui, bench_supply_node, delta=1e-3, amplitude=20e-3, edge=100e-12):
+    """The same driver steering delta more into out_n (and delta less into out_p) for one UI.
+
+    A full 1 moves each pin by amplitude/2 from balance, so the response scales by
+    amplitude/(2*delta) to a full-size pulse while the receiver stays linear.
+    """
+    if not (math.isfinite(delta) and 0 < delta <= amplitude / 2):
+        raise ValueError("delta must lie in (0, amplitude/2]")
+    balanced = amplitude / 2
+    pin_p = _levels([1], ui, t_start, balanced, lambda bit: balanced - delta, edge)
+    pin_n = _levels([1], ui, t_start, balanced, lambda bit: balanced + delta, edge)
+    return _driver(name, out_p, out_n, bench_supply_node, pin_p, pin_n)
+
+
+def clock_source(name, out_p, out_n, ui, t_start, t_stop, bench_supply_node, amplitude=20e-3, edge=100e-12):
+    """Forwarded 165 MHz clock (5 UI high, 5 UI low) from the same driver, running to t_stop."""
+    if not t_stop > t_start:
+        raise ValueError("t_stop must come after t_start")
+    periods = max(1, math.ceil((t_stop - t_start) / (10 * ui)))
+    bits = ([1] * 5 + [0] * 5) * periods
+    return data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude, edge)
+
+
+def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}"):
+    """825 MHz rail-to-rail clock through 50 ohm, first rising mid-edge at phase_s.
+
+    A phase earlier than half an edge moves the first edge one period later, so the
+    clock keeps its phase in steady state.
+    """
+    if not (math.isfinite(ui) and ui > SAMPLING_EDGE):
+        raise ValueError("ui must exceed the clock edge")
+    if not math.isfinite(phase_s):
+        raise ValueError("phase_s must be finite")
+    period = 2 * ui
+    delay = (phase_s - SAMPLING_EDGE / 2) % period
+    width = ui - SAMPLING_EDGE
+    return "\n".join([
+        f"v{name} {name}_src 0 pulse(0 {vdd_expr} {_ns(delay)} {_ns(SAMPLING_EDGE)} "
+        f"{_ns(SAMPLING_EDGE)} {_ns(width)} {_ns(period)})",
+        f"r{name} {name}_src {node} {PIN_RESISTANCE:g}",
+    ]) + "\n"
+
+
+def pad(name, node):
+    return f"c{name} {node} 0 {PAD_CAPACITANCE:g}\n"

@@ -1,0 +1,290 @@
+import math
+from functools import lru_cache
+
+import numpy as np
+from scipy.optimize import brentq, nnls
+
+# CABLE PER METRE, ONE LEG (ODD MODE)
+Z0 = 50.0
+DELAY_PER_M = 5.0e-9
+L_PER_M = Z0 * DELAY_PER_M  # 250 nH/m
+C_PER_M = DELAY_PER_M / Z0  # 100 pF/m
+R_DC_PER_M = 0.21  # 28 AWG copper, one conductor
+R_SKIN_825 = 5.3  # ohm/m at 825 MHz, skin and proximity together
+TAN_DELTA = 0.002
+
+F_NYQUIST = 825e6
+F_FIT_LOW = 10e6
+F_FIT_HIGH = 5e9
+
+# LUMPED FORM
+MIN_SECTIONS = 16
+SECTION_DELAY = 30e-12  # LC cell cutoff near 10 GHz
+MIN_LADDER_DELAY = 0.3e-9
+LADDER_FRACTION = 0.01  # of the cable delay, so the ladder C stays well above the dielectric branch C
+SKIN_CORNERS = np.geomspace(3e6, 20e9, 6)
+DIELECTRIC_CORNERS = np.geomspace(3e6, 20e9, 6)
+
+
+def _check_db(cable_db):
+    value = float(cable_db)
+    if not math.isfinite(value) or value <= 0.0:
+        raise ValueError(f"cable_db must be a positive finite number, got {cable_db!r}")
+    return value
+
+
+# BRANCH FITS
+@lru_cache(maxsize=None)
+def _skin_branches():
+    """R_k || L_k branches per metre whose sum fits R_SKIN_825*sqrt(f/825 MHz)."""
+    freqs = np.geomspace(F_FIT_LOW, F_FIT_HIGH, 200)
+    target = R_SKIN_825 * np.sqrt(freqs / F_NYQUIST)
+    x = (freqs[:, None] / SKIN_CORNERS[None, :]) ** 2
+    basis = x / (1.0 + x)  # real part of R||L per ohm of R
+    weights, _ = nnls(basis / target[:, None], np.ones_like(freqs))
+    keep = weights > 0.0
+    resistances = weights[keep]
+    inductances = resistances / (2 * np.pi * SKIN_CORNERS[keep])
+    return tuple(zip(resistances, inductances))
+
+
+@lru_cache(maxsize=None)
+def _dielectric_branches():
+    """Series R_k-C_k branches per metre whose sum fits w*C*tan(delta)."""
+    freqs = np.geomspace(F_FIT_LOW, F_FIT_HIGH, 200)
+    target = 2 * np.pi * freqs * C_PER_M * TAN_DELTA
+    x = (freqs[:, None] / DIELECTRIC_CORNERS[None, :]) ** 2
+    basis = x / (1.0 + x)  # real part of R-C per siemens of 1/R
+    weights, _ = nnls(basis / target[:, None], np.ones_like(freqs))
+    keep = weights > 0.0
+    resistances = 1.0 / weights[keep]
+    capacitances = weights[keep] / (2 * np.pi * DIELECTRIC_CORNERS[keep])
+    return tuple(zip(resistances, capacitances))
+
+
+# SECTION VALUES
+@lru_cache(maxsize=None)
+def _network(length):
+    """Element values of the ladder and the T line delay for a cable of this length."""
+    physical_delay = length * DELAY_PER_M
+    ladder_delay = min(max(MIN_LADDER_DELAY, LADDER_FRACTION * physical_delay), 0.5 * physical_delay)
+    sections = max(MIN_SECTIONS, math.ceil(ladder_delay / SECTION_DELAY))
+
+    # Ladder L and C are scaled down to the ladder delay, while R and G keep the whole length.
+    ladder_l = Z0 * ladder_delay
+    ladder_c = ladder_delay / Z0
+    dielectric = [(r / length, c * length) for r, c in _dielectric_branches()]
+
+    # Take the dielectric branches' own capacitance at 825 MHz out of the shunt C to hold 50 ohm there.
+    w = 2 * np.pi * F_NYQUIST
+    branch_y = sum(1j * w * c / (1 + 1j * w * r * c) for r, c in dielectric)
+    shunt_c = ladder_c - branch_y.imag / w
+    if shunt_c <= 0.2 * ladder_c:
+        raise ValueError("dielectric branches outweigh the ladder capacitance")
+
+    series = {
+        "r": R_DC_PER_M * length,
+        "l": ladder_l,
+        "skin": [(r * length, l * length) for r, l in _skin_branches()],
+    }
+    shunt = {"c": shunt_c, "diel": dielectric}
+    network = {
+        "length": length,
+        "sections": sections,
+        "series": series,
+        "shunt": shunt,
+        "ladder_delay": ladder_delay,
+    }
+    network["td"] = physical_delay - _group_delay(_ladder_abcd, network, F_NYQUIST)
+    return network
+
+
+def _scaled_series(series, fraction):
+    return {
+        "r": series["r"] * fraction,
+        "l": series["l"] * fraction,
+        "skin": [(r * fraction, l * fraction) for r, l in series["skin"]],
+    }
+
+
+def _scaled_shunt(shunt, fraction):
+    return {"c": shunt["c"] * fraction, "diel": [(r / fraction, c * fraction) for r, c in shunt["diel"]]}
+
+
+def _cells(network):
+    """Ladder as symmetric T cells: half series, shunt, half series, merged between cells."""
+    sections = network["sections"]
+    half = _scaled_series(network["series"], 0.5 / sections)
+    full = _scaled_series(network["series"], 1.0 / sections)
+    shunt = _scaled_shunt(network["shunt"], 1.0 / sections)
+    cells = [("series", half)]
+    for index in range(sections):
+        cells.append(("shunt", shunt))
+        cells.append(("series", full if index < sections - 1 else half))
+    return cells
+
+
+# ABCD ANALYSIS
+def _series_z(series, s):
+    z = series["r"] + s * series["l"]
+    for r, l in series["skin"]:
+        z = z + r * s * l / (r + s * l)
+    return z
+
+
+def _shunt_y(shunt, s):
+    y = s * shunt["c"]
+    for r, c in shunt["diel"]:
+        y = y + s * c / (1 + s * r * c)
+    return y
+
+
+def _ladder_abcd(network, freqs):
+    s = 2j * np.pi * np.asarray(freqs, dtype=float)
+    a = np.ones_like(s)
+    b = np.zeros_like(s)
+    c = np.zeros_like(s)
+    d = np.ones_like(s)
+    for kind, values in _cells(network):
+        if kind == "series":
+            z = _series_z(values, s)
+            b = a * z + b
+            d = c * z + d
+        else:
+            y = _shunt_y(values, s)
+            a = a + b * y
+            c = c + d * y
+    return a, b, c, d
+
+
+def _s21_from_abcd(a, b, c, d):
+    return 2.0 / (a + b / Z0 + c * Z0 + d)
+
+
+def _group_delay(abcd_function, network, freq, step=1e6):
+    freqs = np.array([freq - step, freq + step])
+    phase = np.unwrap(np.angle(_s21_from_abcd(*abcd_function(network, freqs))))
+    return -(phase[1] - phase[0]) / (2 * np.pi * (freqs[1] - freqs[0]))
+
+
+def _cable_abcd(network, freqs):
+    a, b, c, d = _ladder_abcd(network, freqs)
+    theta = 2 * np.pi * np.asarray(freqs, dtype=float) * network["td"]
+    line_a = np.cos(theta)
+    line_b = 1j * Z0 * np.sin(theta)
+    line_c = 1j * np.sin(theta) / Z0
+    return a * line_a + b * line_c, a * line_b + b * line_a, c * line_a + d * line_c, c * line_b + d * line_a
+
+
+def _s21_length(freqs, length):
+    return _s21_from_abcd(*_cable_abcd(_network(length), freqs))
+
+
+# PUBLIC API
+@lru_cache(maxsize=None)
+def length_m(cable_db):
+    """Length whose lumped model has cable_db of insertion loss at 825 MHz."""
+    target = _check_db(cable_db)
+
+    def error(length):
+        return -20 * np.log10(abs(_s21_length(np.array([F_NYQUIST]), length)[0])) - target
+
+    upper = 1.0
+    while error(upper) < 0:
+        upper *= 2
+    return brentq(error, 1e-3, upper, xtol=1e-6)
+
+
+def delay_s(cable_db):
+    """One-way group delay of the lumped model at 825 MHz (ladder plus T line)."""
+    network = _network(length_m(cable_db))
+    return float(_group_delay(_cable_abcd, network, F_NYQUIST))
+
+
+def s21(freqs_hz, cable_db):
+    """Differential S21 (100 ohm reference) of the lumped model, equal to one leg's S21 at 50 ohm."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    if np.any(~np.isfinite(freqs)) or np.any(freqs < 0):
+        raise ValueError("frequencies must be finite and not negative")
+    return _s21_length(freqs, length_m(cable_db))
+
+
+def loss_db(freq_hz, cable_db):
+    return -20 * np.log10(np.abs(s21(freq_hz, cable_db)))
+
+
+def pulse_response(cable_db, ui=1 / 1.65e9, dt=5e-12, n=None, edge=0.0):
+    """Far-end voltage per volt of open-circuit source for a 1-UI pulse.
+
+    The source has 50 ohm and the far end is 50 ohm to ground, so the far end sees s21/2
+    of the open-circuit voltage. Time zero is the middle of the pulse's leading edge, and
+    edge is the 0-100% time of linear ramps centred on both transitions.
+    """
+    for value in (ui, dt):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError("ui and dt must be positive")
+    if not (math.isfinite(edge) and 0 <= edge < ui):
+        raise ValueError("edge must lie in [0, ui)")
+    if n is None:
+        span = delay_s(cable_db) + 40 * ui
+        n = 1 << math.ceil(math.log2(span / dt))
+
+    freqs = np.fft.rfftfreq(n, dt)
+    s = 2j * np.pi * freqs
+    safe_s = np.where(freqs > 0, s, 1.0)
+    pulse = np.where(freqs > 0, (1 - np.exp(-s * ui)) / safe_s, ui)
+    spectrum = 0.5 * s21(freqs, cable_db) * pulse * np.sinc(freqs * edge)
+
+    t = np.arange(n) * dt
+    v = np.fft.irfft(spectrum, n) / dt
+    return t, v
+
+
+# SPICE TEXT
+def spice_subckt(cable_db, name="cable"):
+    network = _network(length_m(cable_db))
+    cells = _cells(network)
+    lines = [
+        f"* {cable_db:g} dB at 825 MHz, {network['length']:.3f} m of 28 AWG pair, "
+        f"{delay_s(cable_db) * 1e9:.3f} ns",
+        f".subckt {name} in_p in_n out_p out_n",
+    ]
+    for leg in ("p", "n"):
+        lines.extend(_leg_lines(leg, cells, network["td"]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def _leg_lines(leg, cells, td):
+    lines = [f"* LEG {leg.upper()}"]
+    node = f"in_{leg}"
+    series_index = 0
+    shunt_index = 0
+    for kind, values in cells:
+        if kind == "series":
+            tag = f"{leg}{series_index}"
+            after_r = f"{leg}_r{series_index}"
+            after_l = f"{leg}_l{series_index}"
+            end = f"{leg}_c{series_index}"
+            lines.append(f"r{tag} {node} {after_r} {values['r']:.6e}")
+            lines.append(f"l{tag} {after_r} {after_l} {values['l']:.6e}")
+            previous = after_l
+            if not values["skin"]:
+                end = after_l
+            for k, (r, l) in enumerate(values["skin"]):
+                following = end if k == len(values["skin"]) - 1 else f"{leg}_s{series_index}_{k}"
+                lines.append(f"r{tag}s{k} {previous} {following} {r:.6e}")
+                lines.append(f"l{tag}s{k} {previous} {following} {l:.6e}")
+                previous = following
+            node = end
+            series_index += 1
+        else:
+            tag = f"{leg}{shunt_index}"
+            lines.append(f"c{tag} {node} 0 {values['c']:.6e}")
+            for k, (r, c) in enumerate(values["diel"]):
+                middle = f"{leg}_d{shunt_index}_{k}"
+                lines.append(f"r{tag}d{k} {node} {middle} {r:.6e}")
+                lines.append(f"c{tag}d{k} {middle} 0 {c:.6e}")
+            shunt_index += 1
+    lines.append(f"t{leg} {node} 0 out_{leg} 0 z0={Z0:g} td={td:.6e} rel=10")
+    return lines
