@@ -1,8 +1,4 @@
 * CTLE two-stage peaking at 825 MHz against Vctrl
-.include /tmp/hutqal_hdr/tt.spice
-.include /work/main/blocks/term.sp
-.include /work/main/blocks/bias.sp
-.include /work/main/blocks/ctle_stage.sp
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}

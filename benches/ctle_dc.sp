@@ -1,8 +1,4 @@
 * CTLE stage 1 DC transfer and output common mode
-.include /tmp/hutqal_hdr/tt.spice
-.include /work/main/blocks/term.sp
-.include /work/main/blocks/bias.sp
-.include /work/main/blocks/ctle_stage.sp
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
@@ -83,5 +79,8 @@ echo "out_cm_max_boost_v = $cm_max"
 echo "out_cm_min_boost_v = $cm_min"
 echo "out_cm_cal_v = $cm_cal"
 echo "out_cm_error_mv = $&worst"
+compose levels values $cm_max $cm_min $cm_cal
+let spread = vecmax(abs(levels - mean(levels))) * 1000
+echo "out_cm_spread_mv = $&spread"
 .endc
 .end

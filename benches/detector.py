@@ -1,7 +1,10 @@
+import argparse
 import os
 import pathlib
+import resource
 import sys
-import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -11,22 +14,25 @@ from benches.ngspice import figure  # noqa: E402
 from model import channel, measure  # noqa: E402
 
 UI = 1 / 1.65e9
-CLOCK_START = 20e-9           # balanced source until the first edge
+CLOCK_START = 20e-9
 PRESET_AFTER_ARRIVAL = 0.5e-6
 RUN_AFTER_RELEASE = 6.05e-6
+LANE_SETTLE_RUN = 3.5e-6
 FINAL_WINDOW = 1e-6
 SOURCE_AMPLITUDE = 20e-3
 
 # CTLE TONES
 F_HI = 825e6
 F_LO = 825e6 / 32
-TONE_CURRENT = 0.2e-3         # 10 mV differential at each pin pair through 25 ohm
+TONE_CURRENT = 0.2e-3  # 10 mV differential across the 25 ohm of each pin
 SLICER_LOAD = 60e-15
 
-STEP = 20e-12
-MAX_STEP = 40e-12
+# The tones lose under 0.1 dB of amplitude at a 200 ps step, and the clock edges
+# hold the average step near 60 ps anyway.
+STEP = 50e-12
+MAX_STEP = 200e-12
 
-# Node of the hold capacitor in the lane deck, for its initial condition.
+# The hold capacitor node as the lane deck names it, for its initial condition.
 LANE_HOLD_NODE = "xdut.xclock.vbh"
 
 
@@ -38,30 +44,32 @@ def corner():
     return {name: os.environ[name] for name in names}
 
 
-def timing(cable_db):
+def timing(cable_db, run_after=RUN_AFTER_RELEASE):
+    """Preset release and stop time: preset holds 0.5 us past the clock's arrival."""
     arrival = CLOCK_START + channel.delay_s(cable_db)
     release = arrival + PRESET_AFTER_ARRIVAL
-    return arrival, release, release + RUN_AFTER_RELEASE
+    return release, release + run_after
 
 
-def tone_source(vdd):
+def tone_source():
     """Balanced data-lane source with two small differential tones and no cable."""
-    lines = ["* DATA LANE TONES",
-             "rtone_p bench rxp 50",
-             "rtone_n bench rxn 50",
-             "itone_p rxp 0 dc 10m",
-             "itone_n rxn 0 dc 10m"]
+    lines = [
+        "rtone_p bench rxp 50",
+        "rtone_n bench rxn 50",
+        "itone_p rxp 0 dc 10m",
+        "itone_n rxn 0 dc 10m",
+    ]
     for name, freq in (("hi", F_HI), ("lo", F_LO)):
         lines.append(f"itone_{name}_p rxp 0 sin(0 {TONE_CURRENT:g} {freq:.6e})")
         lines.append(f"itone_{name}_n rxn 0 sin(0 {-TONE_CURRENT:g} {freq:.6e})")
     return "\n".join(lines) + "\n"
 
 
-def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True):
-    arrival, release, stop = timing(cable_db)
+def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RUN_AFTER_RELEASE):
+    release, stop = timing(cable_db, run_after)
     ctle_bias = "ibias_ctle1 ibias_ctle2" if with_ctle else "vss vss"
     lines = [
-        f"* Hutqal detector bench, {cable_db:g} dB cable",
+        f"* Hutqal detector, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
@@ -75,18 +83,21 @@ def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True):
         "* CLOCK LANE",
         sources.clock_source("clock", "tx_cp", "tx_cn", UI, CLOCK_START, stop, "bench", amplitude=amplitude),
         "xcable tx_cp tx_cn ckp ckn cable_clock",
-        sources.pad("pad_ckp", "ckp"), sources.pad("pad_ckn", "ckn"),
+        sources.pad("pad_ckp", "ckp"),
+        sources.pad("pad_ckn", "ckn"),
         f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 1e-9:.6e} 0)",
         "xclock ckp ckn preset vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
         "cw_vctrl vctrl vss 150f",
         "* BIAS",
         f"xbias {ctle_bias} ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias",
     ]
-    saves = ["v(vctrl)", "v(xclock.vbh)", "v(xclock.vref)", "v(ck_present)", "v(ckp)", "v(ckn)"]
+    saves = ["v(vctrl)", "v(xclock.vbh)", "v(xclock.vref)", "v(ck_present)"]
     if with_ctle:
         lines += [
-            tone_source(float(env["SIGNOFF_VDD"])),
-            sources.pad("pad_rxp", "rxp"), sources.pad("pad_rxn", "rxn"),
+            "* DATA LANE TONES",
+            tone_source(),
+            sources.pad("pad_rxp", "rxp"),
+            sources.pad("pad_rxn", "rxn"),
             "xterm rxp rxn vdd term",
             "xctle1 rxp rxn stage1_p stage1_n vctrl vss ibias_ctle1 vdd vss ctle_stage",
             "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
@@ -106,58 +117,126 @@ def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", release, stop
+    return "\n".join(lines) + "\n", release
 
 
-def simulate(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, with_ctle=True, name="detector"):
-    text, release, stop = deck(env, cable_db, amplitude, with_ctle)
-    started = time.process_time()
-    ngspice.run(text, folder, name)
-    raw = ngspice.read_raw(pathlib.Path(folder) / "detector.raw")
-    return raw, release, stop
+def simulate(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RUN_AFTER_RELEASE):
+    text, release = deck(env, cable_db, amplitude, with_ctle, run_after)
+    ngspice.run(text, folder, "detector")
+    return ngspice.read_raw(pathlib.Path(folder) / "detector.raw"), release
 
 
 def final_value(t, v):
-    return measure._time_average(t, v, t[-1] - FINAL_WINDOW, t[-1])
+    """Mean over the last microsecond of the record."""
+    window = t >= t[-1] - FINAL_WINDOW
+    return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def hold_drift(env, folder, vbh):
+    """Slope of the hold while the clock pins sit balanced, starting from vbh.
+
+    Before the clock has crossed the cable the diodes are off and only the bleed
+    moves the hold, so a lane deck that starts from the settled level must
+    start lower by this slope times the clock's arrival time.
+    """
+    text = "\n".join([
+        "* Hutqal hold drift with balanced clock pins",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
+        "vvdd vdd 0 {vdd}",
+        "vvdd_det vdd_det 0 {vdd}",
+        "vvdd_ckterm vdd_ckterm 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "vvss vss 0 0",
+        "rclock_p bench ckp 50",
+        "rclock_n bench ckn 50",
+        "iclock_p ckp 0 10m",
+        "iclock_n ckn 0 10m",
+        sources.pad("pad_ckp", "ckp"),
+        sources.pad("pad_ckn", "ckn"),
+        "xclock ckp ckn vss vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
+        "cw_vctrl vctrl vss 150f",
+        "xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias",
+        f".ic v(xclock.vbh)={vbh:.6f}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(xclock.vbh)",
+        "tran 1n 200n",
+        "write drift.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    ngspice.run(text, folder, "drift")
+    raw = ngspice.read_raw(pathlib.Path(folder) / "drift.raw")
+    t, v = raw["time"], raw["v(xclock.vbh)"]
+    fit = t >= 50e-9
+    return float(np.polyfit(t[fit], v[fit], 1)[0])
 
 
 def settle(env, cable_db, folder):
-    """Settled Vctrl and the hold level that starts the lane deck at this corner."""
-    raw, release, stop = simulate(env, cable_db, folder, with_ctle=False)
+    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives.
+
+    The lane only needs the level, so the record runs 3.5 us past release, about eight
+    time constants of the hold and twice the slowest settling seen.
+    """
+    raw, _ = simulate(env, cable_db, folder, with_ctle=False, run_after=LANE_SETTLE_RUN)
     t = raw["time"]
-    return {"vctrl": final_value(t, raw["v(vctrl)"]),
-            "state": {LANE_HOLD_NODE: final_value(t, raw["v(xclock.vbh)"])}}
+    vbh = final_value(t, raw["v(xclock.vbh)"])
+    return {
+        "vctrl": final_value(t, raw["v(vctrl)"]),
+        "state": {LANE_HOLD_NODE: vbh},
+        "hold_drift_v_per_s": hold_drift(env, folder, vbh),
+    }
 
 
 def main():
-    env = corner()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    cable_db = float(os.environ.get("SIGNOFF_CABLE_DB", "16"))
-    amplitude = float(os.environ.get("DETECTOR_SOURCE_MA", SOURCE_AMPLITUDE * 1e3)) * 1e-3
-    vdd = float(env["SIGNOFF_VDD"])
+    parser = argparse.ArgumentParser(description="Detector settling and CTLE peaking on one cable")
+    parser.add_argument("--source-ma", type=float, default=SOURCE_AMPLITUDE * 1e3,
+                        help="clock source current steered between the pins, mA")
+    args = parser.parse_args()
 
-    started = time.time()
-    raw, release, stop = simulate(env, cable_db, folder, amplitude)
+    env = corner()
+    if not os.environ.get("SIGNOFF_CABLE_DB"):
+        raise SystemExit("detector: SIGNOFF_CABLE_DB not set")
+    cable_db = float(os.environ["SIGNOFF_CABLE_DB"])
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+
+    started = child_cpu_s()
+    raw, release = simulate(env, cable_db, folder, amplitude=args.source_ma * 1e-3)
+    cpu = child_cpu_s() - started
     t = raw["time"]
 
+    # SETTLING
     vctrl = raw["v(vctrl)"]
-    vbh = final_value(t, raw["v(xclock.vbh)"])
-    vref = final_value(t, raw["v(xclock.vref)"])
+    settle_s = measure.settle_time(t, vctrl, release)
+
+    # PEAKING OVER THE LAST MICROSECOND
+    stop = t[-1]
     out = raw["v(ctle_p)"] - raw["v(ctle_n)"]
     pins = raw["v(rxp)"] - raw["v(rxn)"]
-    window = (stop - FINAL_WINDOW, stop)
-    peaking = (measure.peaking_db(t, out, F_HI, F_LO, *window)
-               - measure.peaking_db(t, pins, F_HI, F_LO, *window))
+    peaking = (measure.peaking_db(t, out, F_HI, F_LO, stop - FINAL_WINDOW, stop)
+               - measure.peaking_db(t, pins, F_HI, F_LO, stop - FINAL_WINDOW, stop))
+    cable_loss = float(channel.loss_db(F_HI, cable_db))
 
-    figure("settle_us", measure.settle_time(t, vctrl, release) * 1e6)
+    vbh = final_value(t, raw["v(xclock.vbh)"])
+    figure("settle_us", settle_s * 1e6)
     figure("peaking_db", peaking)
-    figure("peaking_error_db", peaking - float(channel.loss_db(F_HI, cable_db)))
+    figure("cable_loss_db", cable_loss)
+    figure("peaking_error_db", peaking - cable_loss)
     figure("vbh_v", vbh)
-    figure("vref_v", vref)
+    figure("vref_v", final_value(t, raw["v(xclock.vref)"]))
     figure("vctrl_v", final_value(t, vctrl))
     figure("vbh_headroom_v", vdd - vbh)
     figure("ck_present", float(raw["v(ck_present)"][-1] > vdd / 2))
-    figure("cpu_s", time.time() - started)
+    figure("cpu_s", cpu)
 
 
 if __name__ == "__main__":

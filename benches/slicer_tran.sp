@@ -1,12 +1,9 @@
 Loop-unrolled one-tap DFE, even and odd dfe_slice with four thr_dac
-.include /tmp/hutqal_hdr/tt.spice
-.include ../blocks/dfe_slice.sp
-.include ../blocks/thr_dac.sp
 
 .param ui=606.06p tck={2*ui} t0=1n
-.param cur=40m h1=60m pat=1
-.param hpp={pat*(cur+h1)/2} hpm={pat*(cur-h1)/2}
-.param vdc=0 od=0
+.param cursor=40m h1=60m pattern=1
+.param half_sum={pattern*(cursor+h1)/2} half_diff={pattern*(cursor-h1)/2}
+.param vdc=0 overdrive=0
 .param code_a=24 code_b=-24 force=0 pick=1
 .func bit(c, i) {floor(((c < 0) ? c + 256 : c) / 2**i) - 2 * floor(((c < 0) ? c + 256 : c) / 2**(i + 1))}
 
@@ -25,67 +22,67 @@ rck180 ck180_s ck180 50
 rck180b ck180b_s ck180b 50
 
 * DATA
-* PRBS7 bits with a 40 mV cursor and 60 mV of first post-cursor, edges at the middle of the
-* ck0 and ck180 half-periods.
+* PRBS7 with a 40 mV cursor and 60 mV of first post-cursor. A plain slicer misses every bit that
+* follows a change. Bit n is centred on the rising edge of ck0 (n even) or ck180 (n odd).
 vcm cm 0 {vdd-0.45}
 vpatp pat_p cm pwl(
-+ 0 {hpp} 1556.06p {hpp} 1656.06p {hpp} 2162.12p {hpp} 2262.12p {hpp} 2768.18p {hpp}
-+ 2868.18p {hpp} 3374.24p {hpp} 3474.24p {hpp} 3980.30p {hpp} 4080.30p {hpp} 4586.36p {hpp}
-+ 4686.36p {hpp} 5192.42p {hpp} 5292.42p {-hpm} 5798.48p {-hpm} 5898.48p {-hpp} 6404.54p {-hpp}
-+ 6504.54p {-hpp} 7010.60p {-hpp} 7110.60p {-hpp} 7616.66p {-hpp} 7716.66p {-hpp}
-+ 8222.72p {-hpp} 8322.72p {-hpp} 8828.78p {-hpp} 8928.78p {hpm} 9434.84p {hpm} 9534.84p {-hpm}
-+ 10040.90p {-hpm} 10140.90p {-hpp} 10646.96p {-hpp} 10746.96p {-hpp} 11253.02p {-hpp}
-+ 11353.02p {-hpp} 11859.08p {-hpp} 11959.08p {-hpp} 12465.14p {-hpp} 12565.14p {hpm}
-+ 13071.20p {hpm} 13171.20p {hpp} 13677.26p {hpp} 13777.26p {-hpm} 14283.32p {-hpm}
-+ 14383.32p {-hpp} 14889.38p {-hpp} 14989.38p {-hpp} 15495.44p {-hpp} 15595.44p {-hpp}
-+ 16101.50p {-hpp} 16201.50p {hpm} 16707.56p {hpm} 16807.56p {-hpm} 17313.62p {-hpm}
-+ 17413.62p {hpm} 17919.68p {hpm} 18019.68p {-hpm} 18525.74p {-hpm} 18625.74p {-hpp}
-+ 19131.80p {-hpp} 19231.80p {-hpp} 19737.86p {-hpp} 19837.86p {hpm} 20343.92p {hpm}
-+ 20443.92p {hpp} 20949.98p {hpp} 21049.98p {hpp} 21556.04p {hpp} 21656.04p {hpp}
-+ 22162.10p {hpp} 22262.10p {-hpm} 22768.16p {-hpm} 22868.16p {-hpp} 23374.22p {-hpp}
-+ 23474.22p {hpm} 23980.28p {hpm} 24080.28p {-hpm} 24586.34p {-hpm} 24686.34p {-hpp}
-+ 25192.40p {-hpp} 25292.40p {-hpp} 25798.46p {-hpp} 25898.46p {hpm} 26404.52p {hpm}
-+ 26504.52p {-hpm} 27010.58p {-hpm} 27110.58p {hpm} 27616.64p {hpm} 27716.64p {hpp}
-+ 28222.70p {hpp} 28322.70p {-hpm} 28828.76p {-hpm} 28928.76p {-hpp} 29434.82p {-hpp}
-+ 29534.82p {hpm} 30040.88p {hpm} 30140.88p {hpp} 30646.94p {hpp} 30746.94p {hpp}
-+ 31253.00p {hpp} 31353.00p {-hpm} 31859.06p {-hpm} 31959.06p {hpm} 32465.12p {hpm}
-+ 32565.12p {-hpm} 33071.18p {-hpm} 33171.18p {hpm} 33677.24p {hpm} 33777.24p {-hpm}
-+ 34283.30p {-hpm} 34383.30p {-hpp} 34889.36p {-hpp} 34989.36p {hpm} 35495.42p {hpm}
-+ 35595.42p {hpp} 36101.48p {hpp} 36201.48p {hpp} 36707.54p {hpp} 36807.54p {hpp}
-+ 37313.60p {hpp} 37413.60p {hpp} 37919.66p {hpp} 38019.66p {-hpm} 38525.72p {-hpm}
-+ 38625.72p {hpm} 39131.78p {hpm} 39231.78p {-hpm} 39737.84p {-hpm} )
++ 0 {half_sum} 1556.06p {half_sum} 1656.06p {half_sum} 2162.12p {half_sum} 2262.12p {half_sum} 2768.18p {half_sum}
++ 2868.18p {half_sum} 3374.24p {half_sum} 3474.24p {half_sum} 3980.30p {half_sum} 4080.30p {half_sum} 4586.36p {half_sum}
++ 4686.36p {half_sum} 5192.42p {half_sum} 5292.42p {-half_diff} 5798.48p {-half_diff} 5898.48p {-half_sum} 6404.54p {-half_sum}
++ 6504.54p {-half_sum} 7010.60p {-half_sum} 7110.60p {-half_sum} 7616.66p {-half_sum} 7716.66p {-half_sum}
++ 8222.72p {-half_sum} 8322.72p {-half_sum} 8828.78p {-half_sum} 8928.78p {half_diff} 9434.84p {half_diff} 9534.84p {-half_diff}
++ 10040.90p {-half_diff} 10140.90p {-half_sum} 10646.96p {-half_sum} 10746.96p {-half_sum} 11253.02p {-half_sum}
++ 11353.02p {-half_sum} 11859.08p {-half_sum} 11959.08p {-half_sum} 12465.14p {-half_sum} 12565.14p {half_diff}
++ 13071.20p {half_diff} 13171.20p {half_sum} 13677.26p {half_sum} 13777.26p {-half_diff} 14283.32p {-half_diff}
++ 14383.32p {-half_sum} 14889.38p {-half_sum} 14989.38p {-half_sum} 15495.44p {-half_sum} 15595.44p {-half_sum}
++ 16101.50p {-half_sum} 16201.50p {half_diff} 16707.56p {half_diff} 16807.56p {-half_diff} 17313.62p {-half_diff}
++ 17413.62p {half_diff} 17919.68p {half_diff} 18019.68p {-half_diff} 18525.74p {-half_diff} 18625.74p {-half_sum}
++ 19131.80p {-half_sum} 19231.80p {-half_sum} 19737.86p {-half_sum} 19837.86p {half_diff} 20343.92p {half_diff}
++ 20443.92p {half_sum} 20949.98p {half_sum} 21049.98p {half_sum} 21556.04p {half_sum} 21656.04p {half_sum}
++ 22162.10p {half_sum} 22262.10p {-half_diff} 22768.16p {-half_diff} 22868.16p {-half_sum} 23374.22p {-half_sum}
++ 23474.22p {half_diff} 23980.28p {half_diff} 24080.28p {-half_diff} 24586.34p {-half_diff} 24686.34p {-half_sum}
++ 25192.40p {-half_sum} 25292.40p {-half_sum} 25798.46p {-half_sum} 25898.46p {half_diff} 26404.52p {half_diff}
++ 26504.52p {-half_diff} 27010.58p {-half_diff} 27110.58p {half_diff} 27616.64p {half_diff} 27716.64p {half_sum}
++ 28222.70p {half_sum} 28322.70p {-half_diff} 28828.76p {-half_diff} 28928.76p {-half_sum} 29434.82p {-half_sum}
++ 29534.82p {half_diff} 30040.88p {half_diff} 30140.88p {half_sum} 30646.94p {half_sum} 30746.94p {half_sum}
++ 31253.00p {half_sum} 31353.00p {-half_diff} 31859.06p {-half_diff} 31959.06p {half_diff} 32465.12p {half_diff}
++ 32565.12p {-half_diff} 33071.18p {-half_diff} 33171.18p {half_diff} 33677.24p {half_diff} 33777.24p {-half_diff}
++ 34283.30p {-half_diff} 34383.30p {-half_sum} 34889.36p {-half_sum} 34989.36p {half_diff} 35495.42p {half_diff}
++ 35595.42p {half_sum} 36101.48p {half_sum} 36201.48p {half_sum} 36707.54p {half_sum} 36807.54p {half_sum}
++ 37313.60p {half_sum} 37413.60p {half_sum} 37919.66p {half_sum} 38019.66p {-half_diff} 38525.72p {-half_diff}
++ 38625.72p {half_diff} 39131.78p {half_diff} 39231.78p {-half_diff} 39737.84p {-half_diff} )
 vpatn pat_n cm pwl(
-+ 0 {-hpp} 1556.06p {-hpp} 1656.06p {-hpp} 2162.12p {-hpp} 2262.12p {-hpp} 2768.18p {-hpp}
-+ 2868.18p {-hpp} 3374.24p {-hpp} 3474.24p {-hpp} 3980.30p {-hpp} 4080.30p {-hpp}
-+ 4586.36p {-hpp} 4686.36p {-hpp} 5192.42p {-hpp} 5292.42p {hpm} 5798.48p {hpm} 5898.48p {hpp}
-+ 6404.54p {hpp} 6504.54p {hpp} 7010.60p {hpp} 7110.60p {hpp} 7616.66p {hpp} 7716.66p {hpp}
-+ 8222.72p {hpp} 8322.72p {hpp} 8828.78p {hpp} 8928.78p {-hpm} 9434.84p {-hpm} 9534.84p {hpm}
-+ 10040.90p {hpm} 10140.90p {hpp} 10646.96p {hpp} 10746.96p {hpp} 11253.02p {hpp}
-+ 11353.02p {hpp} 11859.08p {hpp} 11959.08p {hpp} 12465.14p {hpp} 12565.14p {-hpm}
-+ 13071.20p {-hpm} 13171.20p {-hpp} 13677.26p {-hpp} 13777.26p {hpm} 14283.32p {hpm}
-+ 14383.32p {hpp} 14889.38p {hpp} 14989.38p {hpp} 15495.44p {hpp} 15595.44p {hpp}
-+ 16101.50p {hpp} 16201.50p {-hpm} 16707.56p {-hpm} 16807.56p {hpm} 17313.62p {hpm}
-+ 17413.62p {-hpm} 17919.68p {-hpm} 18019.68p {hpm} 18525.74p {hpm} 18625.74p {hpp}
-+ 19131.80p {hpp} 19231.80p {hpp} 19737.86p {hpp} 19837.86p {-hpm} 20343.92p {-hpm}
-+ 20443.92p {-hpp} 20949.98p {-hpp} 21049.98p {-hpp} 21556.04p {-hpp} 21656.04p {-hpp}
-+ 22162.10p {-hpp} 22262.10p {hpm} 22768.16p {hpm} 22868.16p {hpp} 23374.22p {hpp}
-+ 23474.22p {-hpm} 23980.28p {-hpm} 24080.28p {hpm} 24586.34p {hpm} 24686.34p {hpp}
-+ 25192.40p {hpp} 25292.40p {hpp} 25798.46p {hpp} 25898.46p {-hpm} 26404.52p {-hpm}
-+ 26504.52p {hpm} 27010.58p {hpm} 27110.58p {-hpm} 27616.64p {-hpm} 27716.64p {-hpp}
-+ 28222.70p {-hpp} 28322.70p {hpm} 28828.76p {hpm} 28928.76p {hpp} 29434.82p {hpp}
-+ 29534.82p {-hpm} 30040.88p {-hpm} 30140.88p {-hpp} 30646.94p {-hpp} 30746.94p {-hpp}
-+ 31253.00p {-hpp} 31353.00p {hpm} 31859.06p {hpm} 31959.06p {-hpm} 32465.12p {-hpm}
-+ 32565.12p {hpm} 33071.18p {hpm} 33171.18p {-hpm} 33677.24p {-hpm} 33777.24p {hpm}
-+ 34283.30p {hpm} 34383.30p {hpp} 34889.36p {hpp} 34989.36p {-hpm} 35495.42p {-hpm}
-+ 35595.42p {-hpp} 36101.48p {-hpp} 36201.48p {-hpp} 36707.54p {-hpp} 36807.54p {-hpp}
-+ 37313.60p {-hpp} 37413.60p {-hpp} 37919.66p {-hpp} 38019.66p {hpm} 38525.72p {hpm}
-+ 38625.72p {-hpm} 39131.78p {-hpm} 39231.78p {hpm} 39737.84p {hpm} )
++ 0 {-half_sum} 1556.06p {-half_sum} 1656.06p {-half_sum} 2162.12p {-half_sum} 2262.12p {-half_sum} 2768.18p {-half_sum}
++ 2868.18p {-half_sum} 3374.24p {-half_sum} 3474.24p {-half_sum} 3980.30p {-half_sum} 4080.30p {-half_sum}
++ 4586.36p {-half_sum} 4686.36p {-half_sum} 5192.42p {-half_sum} 5292.42p {half_diff} 5798.48p {half_diff} 5898.48p {half_sum}
++ 6404.54p {half_sum} 6504.54p {half_sum} 7010.60p {half_sum} 7110.60p {half_sum} 7616.66p {half_sum} 7716.66p {half_sum}
++ 8222.72p {half_sum} 8322.72p {half_sum} 8828.78p {half_sum} 8928.78p {-half_diff} 9434.84p {-half_diff} 9534.84p {half_diff}
++ 10040.90p {half_diff} 10140.90p {half_sum} 10646.96p {half_sum} 10746.96p {half_sum} 11253.02p {half_sum}
++ 11353.02p {half_sum} 11859.08p {half_sum} 11959.08p {half_sum} 12465.14p {half_sum} 12565.14p {-half_diff}
++ 13071.20p {-half_diff} 13171.20p {-half_sum} 13677.26p {-half_sum} 13777.26p {half_diff} 14283.32p {half_diff}
++ 14383.32p {half_sum} 14889.38p {half_sum} 14989.38p {half_sum} 15495.44p {half_sum} 15595.44p {half_sum}
++ 16101.50p {half_sum} 16201.50p {-half_diff} 16707.56p {-half_diff} 16807.56p {half_diff} 17313.62p {half_diff}
++ 17413.62p {-half_diff} 17919.68p {-half_diff} 18019.68p {half_diff} 18525.74p {half_diff} 18625.74p {half_sum}
++ 19131.80p {half_sum} 19231.80p {half_sum} 19737.86p {half_sum} 19837.86p {-half_diff} 20343.92p {-half_diff}
++ 20443.92p {-half_sum} 20949.98p {-half_sum} 21049.98p {-half_sum} 21556.04p {-half_sum} 21656.04p {-half_sum}
++ 22162.10p {-half_sum} 22262.10p {half_diff} 22768.16p {half_diff} 22868.16p {half_sum} 23374.22p {half_sum}
++ 23474.22p {-half_diff} 23980.28p {-half_diff} 24080.28p {half_diff} 24586.34p {half_diff} 24686.34p {half_sum}
++ 25192.40p {half_sum} 25292.40p {half_sum} 25798.46p {half_sum} 25898.46p {-half_diff} 26404.52p {-half_diff}
++ 26504.52p {half_diff} 27010.58p {half_diff} 27110.58p {-half_diff} 27616.64p {-half_diff} 27716.64p {-half_sum}
++ 28222.70p {-half_sum} 28322.70p {half_diff} 28828.76p {half_diff} 28928.76p {half_sum} 29434.82p {half_sum}
++ 29534.82p {-half_diff} 30040.88p {-half_diff} 30140.88p {-half_sum} 30646.94p {-half_sum} 30746.94p {-half_sum}
++ 31253.00p {-half_sum} 31353.00p {half_diff} 31859.06p {half_diff} 31959.06p {-half_diff} 32465.12p {-half_diff}
++ 32565.12p {half_diff} 33071.18p {half_diff} 33171.18p {-half_diff} 33677.24p {-half_diff} 33777.24p {half_diff}
++ 34283.30p {half_diff} 34383.30p {half_sum} 34889.36p {half_sum} 34989.36p {-half_diff} 35495.42p {-half_diff}
++ 35595.42p {-half_sum} 36101.48p {-half_sum} 36201.48p {-half_sum} 36707.54p {-half_sum} 36807.54p {-half_sum}
++ 37313.60p {-half_sum} 37413.60p {-half_sum} 37919.66p {-half_sum} 38019.66p {half_diff} 38525.72p {half_diff}
++ 38625.72p {-half_diff} 39131.78p {-half_diff} 39231.78p {half_diff} 39737.84p {half_diff} )
 
-* DC level and overdrive steps for the threshold searches and the delay runs, which change while ck0 is low.
-vtstp src_p pat_p pulse({(vdc-od)/2} {(vdc+od)/2} {t0+1.5*ui+100p} 50p 50p {tck-50p} {2*tck})
-vtstn src_n pat_n pulse({-(vdc-od)/2} {-(vdc+od)/2} {t0+1.5*ui+100p} 50p 50p {tck-50p} {2*tck})
+* DC level and overdrive steps for the threshold searches and the delay runs. They change while ck0 is low.
+vtstp src_p pat_p pulse({(vdc-overdrive)/2} {(vdc+overdrive)/2} {t0+1.5*ui+100p} 50p 50p {tck-50p} {2*tck})
+vtstn src_n pat_n pulse({-(vdc-overdrive)/2} {-(vdc+overdrive)/2} {t0+1.5*ui+100p} 50p 50p {tck-50p} {2*tck})
 
-* The CTLE drives the slicer inputs from about 400 ohm.
+* CTLE output impedance and wire
 rsp src_p inp 400
 rsn src_n inn 400
 cwp inp 0 20f
@@ -125,10 +122,12 @@ vfval fval 0 {vdd*pick}
 xeven inp inn thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even fen fval vdd_slice 0 dfe_slice
 xodd inp inn thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd fen fval vdd_slice 0 dfe_slice
 
-* Deserialiser input and wire on each output
+* Deserialiser input and wire
 cde dout_even 0 5f
 cdo dout_odd 0 5f
 
+* Both outputs start low. Without this the operating point can leave dout near mid-rail.
+.nodeset v(dout_even)=0 v(dout_odd)=0
 .options noinit
 
 .control
@@ -140,26 +139,36 @@ let ui = 606.06e-12
 let t0 = 1e-9
 let first = 8
 let last = 63
+let bits_compared = last - first + 1
 let errors_dfe = 0
 let errors_plain = 0
-let bits_compared = last - first + 1
-let k = 0
-let level = 0
-let rail = 0
-let lo = 0
-let hi = 0
-let mid = 0
-let run = 0
+let slice_ua = 0
+let dac_ua = 0
 let offset_mv = 0
 let thr_p40_mv = 0
 let thr_m40_mv = 0
-let search = 0
-let dsample = 0
+let slicer_5mv_ps = 0
+let dout_5mv_ps = 0
+let latch_5mv_ps = 0
+let dout_200mv_ps = 0
+let dout_min_ps = 0
+let hold_margin_ps = 0
+let kick_mv = 0
+let kick_diff_mv = 0
 let half = 0
-let slice_ua = 0
-let dac_ua = 0
+let rail = 0
+let level = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let k = 0
+let run = 0
+let search = 0
+let step = 0
 
 * LOOP WITH H1 AND WITHOUT
+* Run 0 applies +h1 and -h1 (24 codes), run 1 sets every threshold to zero. Each bit is read
+* 0.8 ns after the edge that sampled it.
 while run lt 2
   if run eq 1
     alterparam code_a = 0
@@ -170,18 +179,18 @@ while run lt 2
   if run eq 0
     meas tran i_slice avg i(vslice) from=5n to=40n
     meas tran i_dac avg i(vdac) from=5n to=40n
-    let slice_ua[0] = -1e6 * i_slice / 2
-    let dac_ua[0] = -1e6 * i_dac / 4
-    let rail[0] = v(vdd_slice)[0]
+    let slice_ua = -1e6 * i_slice / 2
+    let dac_ua = -1e6 * i_dac / 4
+    let rail = v(vdd_slice)[0]
   end
   linearize v(dout_even) v(dout_odd)
   let k = first
   while k le last
     let at = floor((t0 + (k + 0.5) * ui + 0.8e-9) / 10e-12 + 0.5)
     if k - 2 * floor(k / 2) eq 0
-      let level[0] = dout_even[at]
+      let level = dout_even[at]
     else
-      let level[0] = dout_odd[at]
+      let level = dout_odd[at]
     end
     if (level gt rail / 2) ne sent[k]
       if run eq 0
@@ -192,13 +201,13 @@ while run lt 2
     end
     let k = k + 1
   end
+  destroy
   let run = run + 1
 end
 
 * THRESHOLD SEARCHES
-* Bisection on a DC input with one slicer forced onto dout: code 0 and code +40 on slicer a,
-* code -40 on slicer b.
-alterparam pat = 0
+* Bisection on a DC input with one slicer forced onto dout: code 0 and +40 on slicer a, -40 on slicer b.
+alterparam pattern = 0
 alterparam force = 1
 while search lt 3
   if search eq 0
@@ -245,7 +254,57 @@ while search lt 3
   let search = search + 1
 end
 
+* DELAYS FROM CK0
+* Slicer a alone at code 0 with the overdrive alternating in sign. A decision counts when the
+* mux NOR output (one_a or zero_a) crosses half the supply. The hold margin is the earliest dout
+* change after ck0 rises, at the largest input, less the 120 ps that the deserialiser needs.
+alterparam vdc = 0
+alterparam pick = 1
+alterparam code_a = 0
+alterparam code_b = 0
+let half = rail / 2
+while step lt 3
+  if step eq 0
+    alterparam overdrive = 5m
+  end
+  if step eq 1
+    alterparam overdrive = 200m
+  end
+  if step eq 2
+    alterparam overdrive = 400m
+  end
+  reset
+  tran 1p 4.9n
+  meas tran dec_one trig v(ck0) val=$&half rise=2 targ v(xeven.one_a) val=$&half rise=1 td=2.5n
+  meas tran dec_zero trig v(ck0) val=$&half rise=3 targ v(xeven.zero_a) val=$&half rise=1 td=3.7n
+  meas tran out_rise trig v(ck0) val=$&half rise=2 targ v(dout_even) val=$&half rise=1 td=2.5n
+  meas tran out_fall trig v(ck0) val=$&half rise=3 targ v(dout_even) val=$&half fall=1 td=3.7n
+  let slowest = (out_rise gt out_fall) * out_rise + (out_rise le out_fall) * out_fall
+  if step eq 0
+    let slicer_5mv_ps = 1e12 * ((dec_one gt dec_zero) * dec_one + (dec_one le dec_zero) * dec_zero)
+    let dout_5mv_ps = 1e12 * slowest
+    let latch_5mv_ps = dout_5mv_ps - slicer_5mv_ps
+  end
+  if step eq 1
+    let kick = abs(v(inp) - v(src_p))
+    meas tran kick_peak max kick from=2.45n to=2.9n
+    let kick_mv = 1000 * kick_peak
+    let kick_diff = abs(v(inp) - v(inn) - v(src_p) + v(src_n))
+    meas tran kick_diff_peak max kick_diff from=2.45n to=2.9n
+    let kick_diff_mv = 1000 * kick_diff_peak
+    let dout_200mv_ps = 1e12 * slowest
+  end
+  if step eq 2
+    let dout_min_ps = 1e12 * ((out_rise lt out_fall) * out_rise + (out_rise ge out_fall) * out_fall)
+    let hold_margin_ps = dout_min_ps - 120
+  end
+  destroy
+  let step = step + 1
+end
+
 setplot const
-print bits_compared errors_dfe errors_plain slice_ua dac_ua offset_mv thr_p40_mv thr_m40_mv
+print bits_compared errors_dfe errors_plain slice_ua dac_ua
+print offset_mv thr_p40_mv thr_m40_mv
+print slicer_5mv_ps latch_5mv_ps dout_5mv_ps dout_200mv_ps dout_min_ps hold_margin_ps kick_mv kick_diff_mv
 .endc
 .end

@@ -106,18 +106,19 @@ def clock_source(name, out_p, out_n, ui, t_start, t_stop, bench_supply_node, amp
     return data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude, edge)
 
 
-def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}"):
-    """825 MHz rail-to-rail clock through 50 ohm, first rising mid-edge at phase_s.
+def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}", start_s=0.0):
+    """825 MHz rail-to-rail clock through 50 ohm, rising mid-edge at phase_s modulo its period.
 
-    A phase earlier than half an edge moves the first edge one period later, so the
-    clock keeps its phase in steady state.
+    The clock stays low until its first rising edge after start_s, so a deck can leave the
+    receiver quiet while the cable's delay passes.
     """
     if not (math.isfinite(ui) and ui > SAMPLING_EDGE):
         raise ValueError("ui must exceed the clock edge")
-    if not math.isfinite(phase_s):
-        raise ValueError("phase_s must be finite")
+    if not (math.isfinite(phase_s) and math.isfinite(start_s)):
+        raise ValueError("phase_s and start_s must be finite")
     period = 2 * ui
     delay = (phase_s - SAMPLING_EDGE / 2) % period
+    delay += period * max(0, math.ceil((start_s - delay) / period))
     width = ui - SAMPLING_EDGE
     return "\n".join([
         f"v{name} {name}_src 0 pulse(0 {vdd_expr} {_ns(delay)} {_ns(SAMPLING_EDGE)} "

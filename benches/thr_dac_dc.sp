@@ -1,6 +1,4 @@
 thr_dac DC transfer over all codes
-.include /tmp/hutqal_hdr/tt.spice
-.include ../blocks/thr_dac.sp
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -20,6 +18,7 @@ xdac c7 c6 c5 c4 c3 c2 c1 c0 thp thn ibias vdd 0 thr_dac
 
 .control
 set noaskquit
+set num_threads=1
 setplot const
 let rail = 0
 op
@@ -29,6 +28,8 @@ let diff = vector(256)
 let cm = vector(256)
 let idd = vector(256)
 let k = 0
+
+* EVERY CODE
 while k lt 256
   let code = k - 128
   let u = code + 256 * (code lt 0)
@@ -56,20 +57,22 @@ while k lt 256
   let k = k + 1
 end
 
-* LSB as the least-squares slope over codes -64 to +64
+* LSB OVER CODES -64 TO +64
 let codes = vector(129) - 64
 let part = diff[64,192]
 let cbar = mean(codes)
 let dbar = mean(part)
 let lsb = mean((codes - cbar) * (part - dbar)) / mean((codes - cbar) * (codes - cbar))
 
-* linearity against the end-point line
+* LINEARITY AGAINST THE END POINTS
 let step = (diff[255] - diff[0]) / 255
 let steps = diff[1,255] - diff[0,254]
 let dnl = steps / step - 1
 let line = diff[0] + step * vector(256)
 let inl = (diff - line) / step
 
+* FIGURES
+* The supply current counts the 20 uA of ibias, which the bias block takes from vdd.
 let lsb_mv = 1000 * lsb
 let cm_v = cm[128]
 let cm_span_mv = 1000 * (vecmax(cm) - vecmin(cm))

@@ -1,69 +1,70 @@
 .subckt thr_dac code7 code6 code5 code4 code3 code2 code1 code0 thp thn ibias vdd vss
 
-* BIAS MIRROR
-* Unit device carries one current unit (about 0.11 uA). The diode is 180 units, so it sinks the 20 uA ibias.
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=180 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* BIAS
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=190 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 190 units share the 20 uA (about 0.105 uA each)
 
 * LOADS
-xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=22.8
+xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=22.8 $ 11.3 kohm, 0.45 V below vdd at 40 uA
 xrn vdd thn vss sky130_fd_pr__res_high_po w=0.69 l=22.8
 
 * COMMON-MODE SINKS
-xmcp thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=214 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcn thn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=214 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcmp thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcmn thn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CODE INVERTERS
-xip7 cb7 code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin7 cb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip6 cb6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin6 cb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip5 cb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin5 cb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip4 cb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin4 cb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip3 cb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip2 cb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin2 cb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip1 cb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip0 cb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xin0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip7 code7_n code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin7 code7_n code7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip6 code6_n code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin6 code6_n code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip5 code5_n code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin5 code5_n code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip4 code4_n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin4 code4_n code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip3 code3_n code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin3 code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip2 code2_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin2 code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip1 code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin1 code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip0 code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin0 code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BINARY SOURCES
-xms7 s7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms6 s6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms5 s5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms4 s4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms3 s3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms0 s0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* The fixed unit into thp takes out the half step that offset-binary steering leaves at code 0.
-xmsh thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The DC step is held near 2.4 mV because the kickback that the slicer takes through the 400 ohm CTLE
+* output raises the step seen at the slicer by about 8 percent.
+xms7 source7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
+xms6 source6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms5 source5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms4 source4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms3 source3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2 source2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1 source1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms0 source0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* One fixed unit into thp removes the half step that the offset-binary steering leaves at code 0.
+xmsh thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STEERING SWITCHES
-* The sign bit steers the other way, so a set code7 lowers thp.
-xwp7 thp code7 s7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwn7 thn cb7 s7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwp6 thp cb6 s6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwn6 thn code6 s6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwp5 thp cb5 s5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwn5 thn code5 s5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwp4 thp cb4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwn4 thn code4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwp3 thp cb3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwn3 thn code3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwp2 thp cb2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwn2 thn code2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwp1 thp cb1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwn1 thn code1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwp0 thp cb0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwn0 thn code0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A set bit pulls its current from thn and raises thp-thn, except the sign bit, which steers the other way.
+* The upper switches are wider so that every source node settles near the same voltage.
+xwp7 thp code7 source7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwn7 thn code7_n source7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwp6 thp code6_n source6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwn6 thn code6 source6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwp5 thp code5_n source5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn5 thn code5 source5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp4 thp code4_n source4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn4 thn code4 source4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp3 thp code3_n source3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn3 thn code3 source3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp2 thp code2_n source2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn2 thn code2 source2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp1 thp code1_n source1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn1 thn code1 source1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp0 thp code0_n source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn0 thn code0 source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* OUTPUT DECOUPLING
-* Holds thp and thn against the StrongARM kickback, which the 11 kohm loads alone would let through.
+* DECOUPLING
+* About 0.5 pF on each output, because the 11 kohm loads alone would let the slicer kickback through.
 xcp thp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcn thn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends thr_dac

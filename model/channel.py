@@ -1,3 +1,4 @@
+import re
 import math
 from functools import lru_cache
 
@@ -256,8 +257,10 @@ def spice_subckt(cable_db, name="cable"):
 
 
 def _leg_lines(leg, cells, td):
-    lines = [f"* LEG {leg.upper()}"]
-    node = f"in_{leg}"
+    # The delay comes first, so the ladder stays quiet until the signal arrives and the
+    # simulator can take long steps through the flight time.
+    lines = [f"* LEG {leg.upper()}", f"t{leg} in_{leg} 0 {leg}_far 0 z0={Z0:g} td={td:.6e} rel=10"]
+    node = f"{leg}_far"
     series_index = 0
     shunt_index = 0
     for kind, values in cells:
@@ -286,5 +289,5 @@ def _leg_lines(leg, cells, td):
                 lines.append(f"r{tag}d{k} {node} {middle} {r:.6e}")
                 lines.append(f"c{tag}d{k} {middle} 0 {c:.6e}")
             shunt_index += 1
-    lines.append(f"t{leg} {node} 0 out_{leg} 0 z0={Z0:g} td={td:.6e} rel=10")
-    return lines
+    last = re.compile(rf"(?<=\s){re.escape(node)}(?=\s|$)")
+    return [last.sub(f"out_{leg}", line) for line in lines]
