@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all lane detector test pytest signoff plots sweep clean
+.PHONY: all lane detector detector-swing test pytest signoff plots clean
 
 all: test
 
@@ -12,6 +12,14 @@ lane:
 
 detector:
 	signoff sim signoff/hutqal.toml detector --corner $(CORNER)
+
+# DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
+detector-swing:
+	mkdir -p doc/runs
+	for current in 18 22; do \
+		signoff sim signoff/hutqal.toml detector --corner tt --at cable_db=4,16 -D source_ma=$$current \
+			--out build/signoff/swing_$$current | tee doc/runs/detector_swing_$${current}ma.txt; \
+	done
 
 # TESTS
 test: pytest signoff
@@ -28,6 +36,7 @@ signoff:
 # PLOTS
 plots:
 	$(PYTHON) doc/plots/plot_channel.py
+	$(PYTHON) doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs
 
 clean:
 	rm -rf build spec
