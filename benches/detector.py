@@ -36,14 +36,6 @@ MAX_STEP = 200e-12
 LANE_HOLD_NODE = "xdut.xclock.vbh"
 
 
-def corner():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"detector: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
-
-
 def timing(cable_db, run_after=RUN_AFTER_RELEASE):
     """Preset release and stop time: preset holds 0.5 us past the clock's arrival."""
     arrival = CLOCK_START + channel.delay_s(cable_db)
@@ -74,12 +66,7 @@ def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RU
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
         channel.spice_subckt(cable_db, name="cable_clock"),
-        "* SUPPLIES",
-        "vvdd vdd 0 {vdd}",
-        "vvdd_det vdd_det 0 {vdd}",
-        "vvdd_ckterm vdd_ckterm 0 {vdd}",
-        "vbench bench 0 {vdd}",
-        "vvss vss 0 0",
+        sources.supplies(),
         "* CLOCK LANE",
         sources.clock_source("clock", "tx_cp", "tx_cn", UI, CLOCK_START, stop, "bench", amplitude=amplitude),
         "xcable tx_cp tx_cn ckp ckn cable_clock",
@@ -149,11 +136,7 @@ def hold_drift(env, folder, vbh):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
-        "vvdd vdd 0 {vdd}",
-        "vvdd_det vdd_det 0 {vdd}",
-        "vvdd_ckterm vdd_ckterm 0 {vdd}",
-        "vbench bench 0 {vdd}",
-        "vvss vss 0 0",
+        sources.supplies(),
         "rclock_p bench ckp 50",
         "rclock_n bench ckn 50",
         "iclock_p ckp 0 10m",
@@ -202,7 +185,7 @@ def main():
                         help="clock source current steered between the pins, mA")
     args = parser.parse_args()
 
-    env = corner()
+    env = ngspice.signoff_environment("detector")
     if not os.environ.get("SIGNOFF_CABLE_DB"):
         raise SystemExit("detector: SIGNOFF_CABLE_DB not set")
     cable_db = float(os.environ["SIGNOFF_CABLE_DB"])

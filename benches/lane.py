@@ -1,5 +1,4 @@
 import json
-import os
 import pathlib
 import sys
 
@@ -23,14 +22,6 @@ RESET_BITS = 16             # divider held in reset after the clocks start
 VCTRL_WINDOW = 0.05
 STEP = 10e-12
 MAX_STEP = 40e-12
-
-
-def corner():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"lane: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
 
 
 def hierarchy():
@@ -66,12 +57,7 @@ def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initi
         hierarchy(),
         channel.spice_subckt(LONG_CABLE_DB, name="cable_data"),
         channel.spice_subckt(LONG_CABLE_DB, name="cable_clock"),
-        "* SUPPLIES",
-        "vvdd vdd 0 {vdd}",
-        "vvdd_det vdd_det 0 {vdd}",
-        "vvdd_ckterm vdd_ckterm 0 {vdd}",
-        "vbench bench 0 {vdd}",
-        "vvss vss 0 0",
+        sources.supplies(),
         "* SOURCES AND CABLES",
         data_lines,
         sources.clock_source("clock", "tx_cp", "tx_cn", UI, UI, stop_s + 10 * UI, "bench"),
@@ -189,7 +175,7 @@ def pulse_response(env, folder, initial, codes):
 
 
 def main():
-    env = corner()
+    env = ngspice.signoff_environment("lane")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 

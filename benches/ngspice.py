@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import subprocess
@@ -66,3 +67,12 @@ def figure(name, value, digits=4):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def signoff_environment(bench):
+    """The corner's header, netlist, run folder, name and supply that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}

@@ -127,5 +127,20 @@ def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}", start_s=0.0):
     ]) + "\n"
 
 
+def supplies():
+    """The slice's three supplies, ground, and the bench supply that feeds the transmitters.
+
+    The energy figure reads vvdd and vvdd_det by name, so the names are fixed here.
+    """
+    return "\n".join([
+        "* SUPPLIES",
+        "vvdd vdd 0 {vdd}",
+        "vvdd_det vdd_det 0 {vdd}",
+        "vvdd_ckterm vdd_ckterm 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "vvss vss 0 0",
+    ]) + "\n"
+
+
 def pad(name, node):
     return f"c{name} {node} 0 {PAD_CAPACITANCE:g}\n"

@@ -75,7 +75,93 @@ Ports
 Results
 -------
 
-RESULTS_DATASHEET
+The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase and h1 chosen from the receiver's own pulse response, and zero trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - PRBS7 errors (bits compared)
+     - 0 (at least 127 bits)
+     - 0 (160)
+     - 0 (160)
+     - 0 (160)
+     - lane
+   * - CTLE eye with h1 removed
+     - at least 60 mV at ss
+     - 244 mV
+     - 240 mV
+     - 213 mV
+     - lane
+   * - h1 applied (DAC code)
+     -
+     - -6 mV (-3)
+     - +22 mV (+9)
+     - -9 mV (-4)
+     - lane
+   * - Energy per bit
+     - at most 25 pJ at tt
+     - 16.2 pJ
+     - 14.4 pJ
+     - 18.9 pJ
+     - lane
+   * - Settled Vctrl, 16 dB cable
+     -
+     - 0.916 V
+     - 0.892 V
+     - 0.934 V
+     - lane
+   * - Vctrl deviation while bits are compared
+     - at most 5 %
+     - 2.9 %
+     - 2.3 %
+     - 2.9 %
+     - lane
+   * - Peaking less cable loss, 4 / 10 / 16 dB
+     - within 3 dB
+     - +0.14 / +0.32 / -0.03 dB
+     - +0.03 / -0.27 / -1.16 dB
+     - +1.03 / +0.93 / -0.19 dB
+     - detector
+   * - Vctrl settling after preset, worst cable
+     - at most 2 us
+     - 0.96 us
+     - 1.45 us
+     - 0.62 us
+     - detector
+   * - Hold node below vdd, worst cable
+     - at least 0.3 V
+     - 0.55 V
+     - 0.61 V
+     - 0.51 V
+     - detector
+   * - Stage 1 compression at 0.5 V differential
+     - at most 1 dB
+     - 0.44 dB
+     - 0.41 dB
+     - 0.32 dB
+     - ctle_dc
+   * - Slicer clock to dout, 5 mV overdrive
+     - at most 500 ps
+     - 309 ps
+     - 426 ps
+     - 235 ps
+     - slicer_tran
+   * - ck_present after a parked clock / a pulled cable
+     - at most 1 us
+     - 83 / 179 ns
+     - 106 / 239 ns
+     - 60 / 124 ns
+     - ck_detect_tran
+
+The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 26.6 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
+
+Not measured yet: the short-cable eye, the trimmed and raw slicer offsets, the model's eye and its agreement with the transistors, wake-up time, and every figure of the logic and its flow. They stand in ``signoff/pending``.
 
 Long cable at tt
 ----------------

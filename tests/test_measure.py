@@ -2,6 +2,8 @@ import math
 from pathlib import Path
 
 import numpy as np
+
+from benches import sources
 import pytest
 
 from model.measure import (
@@ -17,14 +19,8 @@ from model.measure import (
 CASES = Path(__file__).parent / "cases"
 
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits)
+def prbs7(count):
+    return np.array(sources.prbs7(count))
 
 
 def uneven_time(t_stop, points, seed=1):

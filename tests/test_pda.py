@@ -1,4 +1,6 @@
 import numpy as np
+
+from benches import sources
 import pytest
 
 from model.pda import choose_phase, cursors, h1_code, pattern_eye
@@ -9,14 +11,8 @@ T_MAIN = 5 * UI
 KNOWN = {-1: 0.02, 0: 0.3, 1: 0.1, 2: 0.01}
 
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits)
+def prbs7(count):
+    return np.array(sources.prbs7(count))
 
 
 def synthetic_pulse(levels=KNOWN, t_main=T_MAIN, length=24 * UI):

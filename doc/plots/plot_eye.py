@@ -11,7 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice, sources  # noqa: E402
-from model import measure  # noqa: E402
 
 # Makes doc/plots/eye_tt.png from the PRBS record of a lane run, for example
 # python3 doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs

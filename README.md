@@ -20,7 +20,24 @@ Each leaf block is one SPICE subcircuit in `blocks/`. The hierarchy files `rx_da
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations in ngspice (transistors, the kit's res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance). No block is drawn yet, so none is extracted, and the model gives no figure of its own yet. Each figure was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design, at the corner given.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared | at least 127 | 160 | 160 | 160 | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 244 mV | 240 mV | 213 mV | lane |
+| Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 2.9 % | 2.3 % | 2.9 % | lane |
+| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.14 / +0.32 / -0.03 dB | +0.03 / -0.27 / -1.16 dB | +1.03 / +0.93 / -0.19 dB | detector |
+| Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.45 us | 0.62 us | detector |
+| Hold node below vdd, worst cable | at least 0.3 V | 0.55 V | 0.61 V | 0.51 V | detector |
+
+The lane bench settles the detector on the 16 dB cable, takes the pulse response of the whole receiver about a balanced source, chooses the sampling phase and h1 from it by peak-distortion analysis, writes the h1 code into the four threshold DACs with zero trim, and then runs 400 bits of PRBS7 through both cables and the whole transistor receiver. The slicer offsets are not trimmed in this run, because the logic does not exist yet and the run has no mismatch.
+
+At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 9.4 mW of circuits, of which the two CTLE stages take about 6.2 mW (1.72 mA a stage in `ctle_dc`), the clock buffers 1.7 mW into estimated loads and the deserialisers and divider 0.38 mW (`deser_tran`), and each slicer pair 0.31 mW and each threshold DAC 0.18 mW (`slicer_tran`). A third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+
+Rows not met or not built yet, and the parts still to come (logic, model bench, offset bench, slicer layout, flow and faults), stand in `signoff/pending`.
 
 ## Running it
 
