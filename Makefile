@@ -17,8 +17,9 @@ detector:
 detector-swing:
 	mkdir -p doc/runs
 	for current in 18 22; do \
-		signoff sim signoff/hutqal.toml detector --corner tt --at cable_db=4,16 --samples 0 -D source_ma=$$current \
-			--out build/signoff/swing_$$current > doc/runs/detector_swing_$${current}ma.txt & \
+		( echo "Written by make detector-swing: detector bench at tt, clock source $$current mA"; \
+		  signoff sim signoff/hutqal.toml detector --corner tt --at cable_db=4,16 --samples 0 -D source_ma=$$current \
+			--out build/signoff/swing_$$current ) > doc/runs/detector_swing_$${current}ma.txt & \
 	done; wait
 	cat doc/runs/detector_swing_*ma.txt
 

@@ -24,7 +24,7 @@ First review
      - A reference made from ibias and res_high_po cannot follow the pin swing, which moves with the termination corner, so the 4 dB cable reads about 12 dB at ff.
      - fatal
      - Ratiometric reference from the clock pins' low-passed common mode, less a res_high_po fraction of (vdd minus common mode).
-     - Detector bench over 3 corners and 3 cables, and a recorded tt run with the source at 18 and 22 mA (``make detector-swing``). Met on the schematic: peaking less cable loss lies between -1.16 and +1.03 dB over 3 corners and 3 cables (row peaking). The 18 and 22 mA runs at tt were made while designing (16 dB: -0.76 and +1.11 dB, 4 dB: +0.79 and +0.59 dB), and ``make detector-swing`` repeats them into doc/runs.
+     - Detector bench over 3 corners and 3 cables, and a recorded tt run with the source at 18 and 22 mA (``make detector-swing``). Met on the schematic: peaking less cable loss lies between -1.16 and +1.03 dB over 3 corners and 3 cables (row peaking). With the clock source at 18 and 22 mA at tt (``make detector-swing``, recorded in doc/runs), the error is -1.10 and +0.92 dB on the 16 dB cable and +0.22 and +0.05 dB on the 4 dB cable.
    * - R3
      - An NMOS-input Vctrl amplifier cannot pull Vctrl low enough at ss, so the 4 dB cable gets several dB of extra boost.
      - serious
