@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them by hand. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, with concrete cases worked through it. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
 
 First review
 ------------
