@@ -161,6 +161,8 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
 
 The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 26.6 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
 
+Under fixed-seed mismatch of every device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error reaches -5.4 dB, outside the 3 dB window. This is open.
+
 Not measured yet: the short-cable eye, the trimmed and raw slicer offsets, the model's eye and its agreement with the transistors, wake-up time, and every figure of the logic and its flow. They stand in ``signoff/pending``.
 
 Long cable at tt

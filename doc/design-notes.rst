@@ -55,7 +55,7 @@ Loss detector
 - With L = 1 um the output mirrors' resistance was close to the 100 kohm load and cost about 30 % of the gain. L = 4 um fixed it.
 - Setting the amplifier's mid-scale from a vdd divider moved it about 4 % low at ss, the wrong way for the CTLE. A replica of the ctle_stage Vctrl device at a bias-derived current replaced it, so the mid-scale tracks the CTLE over corners.
 - A linear map from hold level to Vctrl left 2.9 dB too much peaking on the 10 dB cable at tt, because the loss-to-k curve and the CTLE's peaking-to-Vctrl curve bend the same way. A knee that doubles the gain above vbh = vref fixes it. The first knee rectified a 10 uA difference current, and mirror mismatch moved it by about 20 mV, so it now compares a 4 uA pair against a 4 uA copy.
-- Under fixed-seed mismatch at tt the 16 dB cable read 5.4 dB low in one of two samples, with Vctrl 0.76 V against 0.92 V. The amplifier's gain of 3.6 to 7.2 turns a few tens of millivolts of offset between vbh and vref into that much Vctrl. It is not fixed yet. The followers, diodes and amplifier inputs must be sized for matching, or the offset trimmed.
+- Under fixed-seed mismatch at tt (4 samples on each of the 4 and 16 dB cables) 4 of 8 samples read more than 3 dB low, the worst by 5.4 dB, with Vctrl 0.76 V against 0.92 V. The amplifier's gain of 3.6 to 7.2 turns a few tens of millivolts of offset between vbh and vref into that much Vctrl. It is not fixed yet. The followers, diodes and amplifier inputs must be sized for matching, or the offset trimmed.
 - A DC comparator of the pin difference reported a parked clock (1 V differential) as present. ck_detect now AC-couples each pin into a peak follower, so a parked clock and a pulled cable both read as absent.
 
 Lane bench

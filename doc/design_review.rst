@@ -112,4 +112,4 @@ Second review
      - A 3-sigma detector mismatch can use up the whole peaking window, and no bench simulates it.
      - serious
      - A fixed-seed mismatch run of the detector bench at 4 and 16 dB, held to plus or minus 3 dB in a row of the project's own.
-     - Detector mismatch run. Confirmed and open: row peaking_mismatch runs 4 fixed-seed samples at tt on the 4 and 16 dB cables. A first two-sample run gave -5.4 dB on the 16 dB cable in one sample, so the detector's matched pairs must be sized for matching or trimmed.
+     - Detector mismatch run. Confirmed and open: row peaking_mismatch runs 4 fixed-seed samples at tt on the 4 and 16 dB cables. In the CI run 4 of the 8 samples lie outside 3 dB, the worst at -5.44 dB on the 16 dB cable, so the detector's matched pairs must be sized for matching or trimmed.
