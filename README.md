@@ -30,6 +30,7 @@ All figures come from schematic simulations in ngspice (transistors, the kit's r
 | Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | lane |
 | Vctrl deviation while bits are compared | at most 5 % | 2.9 % | 2.3 % | 2.9 % | lane |
 | Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.14 / +0.32 / -0.03 dB | +0.03 / -0.27 / -1.16 dB | +1.03 / +0.93 / -0.19 dB | detector |
+| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -5.44 dB worst, unmet | | | detector |
 | Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.45 us | 0.62 us | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.55 V | 0.61 V | 0.51 V | detector |
 
