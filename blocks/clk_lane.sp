@@ -1,4 +1,3 @@
-* Hutqal clock lane: termination and the loss detector
 .subckt clk_lane ckp ckn preset vctrl ck_present
 + ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss
 

@@ -1,4 +1,3 @@
-* Hutqal receiver slice
 .subckt hutqal_rx rxp rxn ckp ckn ck0_in ck180_in vctrl ck_present preset cal rst
 + force_en1 force_en0 force_val1 force_val0
 + code_ep7 code_ep6 code_ep5 code_ep4 code_ep3 code_ep2 code_ep1 code_ep0 code_en7 code_en6 code_en5 code_en4 code_en3 code_en2 code_en1 code_en0 code_op7 code_op6 code_op5 code_op4 code_op3 code_op2 code_op1 code_op0 code_on7 code_on6 code_on5 code_on4 code_on3 code_on2 code_on1 code_on0

@@ -1,5 +1,5 @@
-import re
 import math
+import re
 from functools import lru_cache
 
 import numpy as np
