@@ -1,20 +1,32 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all lane detector detector-swing test pytest signoff plots clean
+# Benches run python3 from PATH, so the project's environment goes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all env lane detector detector-swing test pytest signoff plots clean
 
 all: test
 
+# PYTHON ENVIRONMENT
+env: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
 # LANE AT ONE CORNER
-lane:
+lane: env
 	signoff sim signoff/hutqal.toml lane --corner $(CORNER)
 
-detector:
+detector: env
 	signoff sim signoff/hutqal.toml detector --corner $(CORNER)
 
 # DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
-detector-swing:
+detector-swing: env
 	mkdir -p doc/runs
 	for current in 18 22; do \
 		( echo "Written by make detector-swing: detector bench at tt, clock source $$current mA"; \
@@ -26,17 +38,17 @@ detector-swing:
 # TESTS
 test: pytest signoff
 
-pytest:
+pytest: env
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: env
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # PLOTS
-plots:
+plots: env
 	$(PYTHON) doc/plots/plot_channel.py
 	$(PYTHON) doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs
 
