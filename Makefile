@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector detector-swing test pytest signoff plots clean
+.PHONY: all env lane detector detector-swing lint test pytest signoff plots clean
 
 all: test
 
@@ -34,6 +34,13 @@ detector-swing: env
 			--out build/signoff/swing_$$current ) > doc/runs/detector_swing_$${current}ma.txt & \
 	done; wait
 	cat doc/runs/detector_swing_*ma.txt
+
+# RTL LINT
+RTL_PACKAGE := rtl/hutqal_pkg.sv
+RTL := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(wildcard rtl/*.sv))
+
+lint:
+	verilator --lint-only -Wall --top-module hutqal_logic $(RTL)
 
 # TESTS
 test: pytest signoff
