@@ -1,0 +1,63 @@
+import argparse
+import os
+import pathlib
+import resource
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from verif import run_logic  # noqa: E402
+
+
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def describe(record):
+    failed = [check for check in record["checks"] if not check["ok"]]
+    trims = " ".join(str(record["trims"][name]) for name in ("ep", "en", "op", "on"))
+    ready = ", ".join("never" if value is None else f"{value:.2f} us" for value in record["ready_us"])
+    line = (f"case {record['name']}: {'fail' if failed else 'pass'}, {record['state']} cause {record['cause']}, "
+            f"ready after {ready or 'no wake-up'}, h1 {record['h1']}, trims {trims}, {len(record['checks'])} checks")
+    if record.get("window"):
+        line += f", model window {record['window'][0]}..{record['window'][1]}"
+    return [line] + [f"  failed: {check['check']} ({check['detail']})" for check in failed]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The logic against the bit-level lane model in cocotb on Icarus")
+    parser.add_argument("--out", help="run folder when not run by signoff")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or args.out
+    if not folder:
+        raise SystemExit("logic: SIGNOFF_DIR not set and no --out given")
+
+    started = time.monotonic()
+    records = run_logic.run_cases(pathlib.Path(folder))
+    print(f"Lane model noise {run_logic.NOISE_RMS * 1e3:g} mV rms at the slicer, DAC step {run_logic.LSB * 1e3:g} mV")
+    for record in records.values():
+        print("\n".join(describe(record)))
+
+    # A case that must reach link ready and never does counts at the wait limit of its case.
+    failures = sum(not check["ok"] for record in records.values() for check in record["checks"])
+    slowest = 0.0
+    for record in records.values():
+        if record["must_ready"]:
+            times = [run_logic.WAIT_LIMIT_US if value is None else value for value in record["ready_us"]]
+            slowest = max(slowest, max(times, default=run_logic.WAIT_LIMIT_US))
+    print(f"failures = {failures}")
+    print(f"cases = {len(records)}")
+    print(f"ready_us = {slowest:.3f}")
+    print(f"cpu_s = {cpu_s():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (run_logic.LogicBenchError, ValueError) as error:
+        raise SystemExit(f"logic: {error}")
