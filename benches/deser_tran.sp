@@ -178,8 +178,11 @@ let word_errors = 0
 let words = 0
 let q_before_ns = 100
 let q_after_ns = 100
+let sync_margin_ps = 1e6
+let load_after_shift_ps = 1e6
+let load_before_shift_ps = 1e6
 * At the rising edge of word_ck launched by ck0 edge n, q_i of the even deserialiser must
-* hold line bit 2(n-11+i) and q_i of the odd one line bit 2(n-11+i)-1, from 2 ns before
+* hold line bit 2(n-11+i) and q_i of the odd one line bit 2(n-11+i)+1, from 2 ns before
 * the edge to 2 ns after it.
 let points = length(time)
 let j = 3
@@ -198,22 +201,63 @@ while j <= 12
       if abs(v(qe$i)[at] - line[2*(n-11+$i)]*vs) > 0.1*vs
         let bad = 1
       end
-      if abs(v(qo$i)[at] - line[2*(n-11+$i)-1]*vs) > 0.1*vs
+      if abs(v(qo$i)[at] - line[2*(n-11+$i)+1]*vs) > 0.1*vs
         let bad = 1
       end
     end
   end
+
+  * LOAD AND SYNC TIMING
+  * The load is the rising edge of load_t, between two shifts on the rising edges of its own
+  * clock. sync1 samples the fall of word_ck one ck period before the load, and its margin
+  * runs from its input stage node x crossing half the supply to its clock's rising edge.
+  let since = tw - 8*tck
+  let first = 1
+  let last = 0
+  let side = 0
+  foreach deser xeven xodd
+    set ckname = ck0
+    if side > 0
+      set ckname = ck180
+    end
+    let load_at = -1
+    let shift_before = -1
+    let shift_after = -1
+    let sample = -1
+    let settled = -1
+    meas tran load_at when v({$deser}.load_t)=$&v50 rise=1 td=$&since
+    let window = load_at - tck
+    meas tran shift_before when v({$ckname})=$&v50 rise=1 td=$&window
+    meas tran shift_after when v({$ckname})=$&v50 rise=1 td=$&load_at
+    let window = load_at - 1.5*tck
+    meas tran sample when v({$deser}.ck_n)=$&v50 rise=1 td=$&window
+    let window = sample - tck
+    meas tran settled when v({$deser}.xsync1.x)=$&v50 cross=1 td=$&window
+    if load_at < since
+      let bad = 1
+    end
+    if shift_before < 0 | shift_after < 0 | sample < 0 | settled < 0
+      let bad = 1
+    end
+    if (load_at - shift_before)*1e12 < load_after_shift_ps
+      let load_after_shift_ps = (load_at - shift_before)*1e12
+    end
+    if (shift_after - load_at)*1e12 < load_before_shift_ps
+      let load_before_shift_ps = (shift_after - load_at)*1e12
+    end
+    if (sample - settled)*1e12 < sync_margin_ps
+      let sync_margin_ps = (sample - settled)*1e12
+    end
+    if load_at < first
+      let first = load_at
+    end
+    if load_at > last
+      let last = load_at
+    end
+    let side = side + 1
+  end
   let word_errors = word_errors + bad
   let words = words + 1
-  let since = tw - 8*tck
-  meas tran load_even when v(xeven.load_t)=$&v50 rise=1 td=$&since
-  meas tran load_odd when v(xodd.load_t)=$&v50 rise=1 td=$&since
-  let first = load_even
-  let last = load_odd
-  if load_odd < load_even
-    let first = load_odd
-    let last = load_even
-  end
   if (tw - last)*1e9 < q_before_ns
     let q_before_ns = (tw - last)*1e9
   end
@@ -223,6 +267,7 @@ while j <= 12
   let j = j + 1
 end
 print word_errors words q_before_ns q_after_ns
+print sync_margin_ps load_after_shift_ps load_before_shift_ps
 
 meas tran word_start when v(word_ck)=$&v50 rise=3
 let launch = word_start - tck

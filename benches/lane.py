@@ -237,9 +237,8 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     word_edges = crossings(t, raw["v(word_clk)"], vdd / 2)
     word_edges = word_edges[(word_edges > first_data) & (word_edges < stop)]
     words = np.array([[np.interp(edge, t, raw[f"v(word{i})"]) > vdd / 2 for i in range(16)] for edge in word_edges], dtype=int)
-    # Oldest first, a word reads word8, word0, word9, word1 and so on, because the odd half
-    # is loaded half a clock earlier than the even half.
-    received = np.stack([words[:, 8:], words[:, :8]], axis=2).reshape(-1)
+    # Oldest first, a word reads word0, word8, word1, word9 and so on.
+    received = np.stack([words[:, :8], words[:, 8:]], axis=2).reshape(-1)
     errors, compared, offset = measure.compare_bits(received, bits, max_shift=len(bits) - len(received))
     results["errors"] = errors
     results["bits"] = compared

@@ -57,17 +57,21 @@ xshift7 shift6 ck shift7 shift7_b vdd vss deser_dff
 xshift8 shift7 ck shift8 shift8_b vdd vss deser_dff
 
 * LOAD ENABLE
-* word_ck is retimed into this instance's own ck, and the register loads on the falling
-* edge of ck after word_ck is seen low. The load then falls between two shifts and at
-* least 2.5 ck periods before the next rising edge of word_ck, in either phase.
-* On ck180 word_ck moves half a period before the sampling edge, so the divider delay
-* plus the flop setup must stay under half a ck period.
-xsync1 word_ck ck sync1 sync1_b vdd vss deser_dff
+* word_ck is sampled first on the falling edge of ck, then twice on the rising edge, and the
+* register loads on the falling edge of ck after sync2 has seen word_ck low. word_ck leaves the
+* divider just after a rising edge of ck0, so the ck0 instance samples it half a period later
+* and the ck180 instance a whole period later. The odd word then loads one UI after the even
+* word, after its own next shift, which puts the oldest bit in q0 of the even instance.
+* On ck0 the divider delay plus the sync1 setup must stay under half a ck period.
+xckn ck_n ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size, it clocks sync1 alone
+xpckn ck_n ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsync1 word_ck ck_n sync1 sync1_b vdd vss deser_dff
 xsync2 sync1 ck sync2 sync2_b vdd vss deser_dff
-xpen1 load_en_b sync2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpen2 load_en_b sync1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnen1 load_en_b sync2 load_en_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnen2 load_en_n sync1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsync3 sync2 ck sync3 sync3_b vdd vss deser_dff
+xpen1 load_en_b sync3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpen2 load_en_b sync2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnen1 load_en_b sync3 load_en_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnen2 load_en_n sync2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LOAD CLOCK
 xpld1 load_ck_p ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
