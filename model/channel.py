@@ -210,6 +210,15 @@ def s21(freqs_hz, cable_db):
     return _s21_length(freqs, length_m(cable_db))
 
 
+def abcd(freqs_hz, cable_db):
+    """ABCD matrices of one leg of the lumped model, shape (frequencies, 2, 2)."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    if np.any(~np.isfinite(freqs)) or np.any(freqs < 0):
+        raise ValueError("frequencies must be finite and not negative")
+    a, b, c, d = _cable_abcd(_network(length_m(cable_db)), freqs)
+    return np.stack([np.stack([a, b], axis=-1), np.stack([c, d], axis=-1)], axis=-2)
+
+
 def loss_db(freq_hz, cable_db):
     return -20 * np.log10(np.abs(s21(freq_hz, cable_db)))
 

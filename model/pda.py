@@ -135,3 +135,29 @@ def h1_code(h1_volts, lsb_volts):
             f"h1 of {h1_volts * 1e3:.1f} mV is code {code}, outside {DAC_CODE_MIN}..{DAC_CODE_MAX}"
         )
     return code
+
+
+def sequence_eye(t, pulse, ui, t0, bits, h1, indexes):
+    """Eye with h1 removed over bits[indexes] of a sequence sent once, by superposition.
+
+    The line is balanced before the first bit and after the last, as in a lane run, and
+    bits[n] is sampled at t0 + n * ui. indexes must run in steps of one, since each sample
+    takes h1 off by the bit before it. Returns (samples, eye) for the bits at indexes.
+    """
+    t, pulse = _pulse(t, pulse)
+    ui = check_number("ui", ui, positive=True)
+    t0 = check_number("t0", t0)
+    h1 = check_number("h1", h1)
+    bits = check_bits("bits", bits, min_length=3)
+    indexes = np.asarray(indexes)
+    if indexes.ndim != 1 or indexes.size < 3 or not np.issubdtype(indexes.dtype, np.integer):
+        raise ValueError("indexes must be at least three whole numbers")
+    if np.any(np.diff(indexes) != 1) or indexes[0] < 0 or indexes[-1] >= len(bits):
+        raise ValueError("indexes must run in steps of one inside the bit sequence")
+
+    # Superposition over every bit sent, with the pulse taken as zero outside its record
+    symbols = 2.0 * bits - 1.0
+    lags = indexes[:, None] - np.arange(len(bits))[None, :]
+    levels = np.interp(t0 + lags * ui, t, pulse, left=0.0, right=0.0)
+    samples = levels @ symbols
+    return samples, eye_height(samples, bits[indexes], h1)

@@ -3,7 +3,8 @@ import numpy as np
 from benches import sources
 import pytest
 
-from model.pda import choose_phase, cursors, h1_code, pattern_eye
+from model.measure import eye_height
+from model.pda import choose_phase, cursors, h1_code, pattern_eye, sequence_eye
 
 UI = 1 / 1.65e9
 STEP = UI / 64
@@ -160,6 +161,35 @@ def test_pattern_garbled_input_fails():
         pattern_eye(t, pulse, UI, T_MAIN, prbs7(127), float("nan"))
     with pytest.raises(ValueError, match="main cursor"):
         pattern_eye(t, pulse, UI, t[-1], prbs7(127), 0.1)
+
+
+# SEQUENCE_EYE
+
+def test_sequence_inside_a_long_run_matches_the_pattern():
+    t, pulse = synthetic_pulse({-1: 0.015, 0: 0.25, 1: 0.12, 2: 0.03, 3: -0.02})
+    bits = prbs7(3 * 127)
+    samples, eye = sequence_eye(t, pulse, UI, T_MAIN, bits, 0.12, np.arange(127, 254))
+    periodic, periodic_eye = pattern_eye(t, pulse, UI, T_MAIN, prbs7(127), 0.12)
+    assert samples == pytest.approx(periodic, abs=1e-12)
+    # The first sample serves only as the bit before the second, so the eye can only be wider.
+    assert eye == pytest.approx(eye_height(samples, bits[127:254], 0.12), abs=1e-12)
+    assert eye >= periodic_eye - 1e-12
+
+
+def test_sequence_starts_from_a_balanced_line():
+    t, pulse = synthetic_pulse()
+    bits = np.array([1, 0, 0, 1, 1, 0])
+    samples, _ = sequence_eye(t, pulse, UI, T_MAIN, bits, 0.1, np.arange(0, 6))
+    symbols = 2 * bits - 1
+    assert samples[0] == pytest.approx(0.3 * symbols[0] + 0.02 * symbols[1], abs=1e-12)
+    assert samples[5] == pytest.approx(0.3 * symbols[5] + 0.1 * symbols[4] + 0.01 * symbols[3], abs=1e-12)
+
+
+@pytest.mark.parametrize("indexes", [[0, 2, 3, 4], [4, 5, 6, 7], [-1, 0, 1, 2], [0, 1]])
+def test_sequence_garbled_indexes_fail(indexes):
+    t, pulse = synthetic_pulse()
+    with pytest.raises(ValueError):
+        sequence_eye(t, pulse, UI, T_MAIN, [1, 0, 0, 1, 1, 0, 1], 0.1, np.array(indexes))
 
 
 # H1_CODE

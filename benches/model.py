@@ -1,0 +1,474 @@
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import detector, ngspice, sources  # noqa: E402
+from benches.ngspice import figure  # noqa: E402
+from model import budget, channel, link, measure, pda  # noqa: E402
+
+UI = 1 / 1.65e9
+LONG_CABLE_DB = 16.0
+STRETCH_CABLE_DB = 18.0
+PRBS7 = sources.prbs7(127)
+
+# STATED BUDGET
+JITTER_RMS = 2e-12  # sampling clocks and their buffers, random, assumed
+OFFSET = 10e-3  # trimmed offset at the offset_trimmed limit until the offset bench measures it
+EYE_TARGET = 80e-3  # long-cable design target at ss, so both eye rows hold together
+WIDTH_LEVEL = 60e-3
+
+# FRONT END AC AND NOISE
+AC_START = 100e3
+AC_STOP = 40e9
+AC_POINTS = 100  # per decade
+NOISE_STOP = 5e9
+NOISE_POINTS = 50  # per decade
+# ngspice's grid runs up from the start, so the start is chosen to put a point on 5 GHz.
+NOISE_START = NOISE_STOP / 10 ** (185 / NOISE_POINTS)
+NOISE_AGREEMENT = 0.02  # our integral against ngspice's own total
+# With one slicer of each phase evaluating and the other in reset, the load is that of a
+# sampling instant. The evaluating slicers get thresholds of 24 codes so that they sit
+# decided, because a latch balanced at its trip point makes a poor operating point.
+LOAD_CODES = {"ep": 24, "en": -24, "op": 24, "on": -24}
+
+# SLICER
+SLICER_BUDGET = 350e-12  # slicer and SR latch from the sampling edge
+# Overdrives in steps of about 1.25. Each is held for one ck0 period and then reversed,
+# which also brings out any memory of the last decision.
+OVERDRIVES = (5e-3, 4e-3, 3.2e-3, 2.5e-3, 2e-3)
+TIMING_OVERDRIVE = 5e-3
+SLICER_SOURCE = 400  # ohm, about the CTLE's RD
+SLICER_PERIODS = 3
+SLICER_FIRST = 0.6e-9  # first rising edge of ck0
+
+# CLOCK BUFFERS
+CLOCK_PERIODS = 3
+RESET_BITS = 4
+
+
+def hierarchy():
+    return f".include {ROOT / 'blocks' / 'rx_data_lane.sp'}"
+
+
+def code_bits(code):
+    """Two's complement bits of an 8-bit code, MSB first."""
+    if not -128 <= code <= 127:
+        raise ValueError(f"code {code} outside -128..127")
+    return [(code >> bit) & 1 for bit in range(7, -1, -1)]
+
+
+def code_nodes(codes):
+    level = {0: "vss", 1: "vdd"}
+    return " ".join(level[bit] for name in ("ep", "en", "op", "on") for bit in code_bits(codes[name]))
+
+
+def data_lane(codes):
+    """The data lane with static controls, pins rxp and rxn, ck0_in and ck180_in as clocks."""
+    words = " ".join(f"word{i}" for i in range(15, -1, -1))
+    return (f"xdata rxp rxn vctrl vss ck0_in ck180_in rst vss vss vss vss\n+ {code_nodes(codes)}\n"
+            f"+ {words} word_clk\n+ ibias_ctle1 ibias_ctle2 ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss rx_data_lane\n"
+            "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias\n")
+
+
+def balanced_pins(ac=False):
+    """The bench source at rest, 10 mA from each pin through its 50 ohm. With ac, a
+    differential 1 V between zero-volt sources in series with the pins, whose currents give
+    the receiver's input impedance."""
+    lines = [
+        "rsrc_p bench src_p 50",
+        "rsrc_n bench src_n 50",
+        "isrc_p src_p 0 10m",
+        "isrc_n src_n 0 10m",
+        f"vin_p rxp src_p dc 0{' ac 0.5' if ac else ''}",
+        f"vin_n rxn src_n dc 0{' ac -0.5' if ac else ''}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# DETECTOR
+def settle_detector(env, cable_db, folder):
+    """Settled Vctrl and the hold's starting state for a lane deck on this cable.
+
+    Until the clock has crossed the cable the pins sit balanced and only the bleed moves the
+    hold, so the hold starts lower by that drift and meets the clock at its settled level.
+    """
+    result = detector.settle(env, cable_db, folder)
+    arrival = UI + channel.delay_s(cable_db)
+    state = {node: level - result["hold_drift_v_per_s"] * arrival for node, level in result["state"].items()}
+    return result["vctrl"], state
+
+
+# FRONT END AND CLOCK BUFFERS
+def front_end(env, folder, vctrls, noise_cable):
+    """The whole data lane with the pins balanced: .ac from the pins to the CTLE output at each
+    cable's Vctrl, .noise at the CTLE output at one of them, then a short transient of the
+    clocks through clk_buf at that cable's Vctrl.
+
+    ck0 starts high and ck180 low, so the operating point of .ac and .noise has one slicer of
+    each phase evaluating and the other in reset, as at a sampling instant. Returns
+    ({cable: (freqs, ctle, z_leg)}, (noise freqs, density, ngspice's total), clock delays).
+    """
+    folder = pathlib.Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    cables = list(vctrls)
+    if noise_cable not in cables:
+        raise ValueError(f"no Vctrl for the {noise_cable:g} dB cable")
+    control = ["set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set filetype=binary"]
+    for index, cable in enumerate(cables):
+        control += [
+            f"alter vvctrl dc = {vctrls[cable]:.6f}",
+            f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+            "let vpin = v(rxp) - v(rxn)",
+            "let ctle = (v(xdata.ctle_p) - v(xdata.ctle_n)) / vpin",
+            "let zleg = vpin / (i(vin_n) - i(vin_p))",
+            "let ctle_re = real(ctle)",
+            "let ctle_im = imag(ctle)",
+            "let z_re = real(zleg)",
+            "let z_im = imag(zleg)",
+            f"wrdata ac_{index}.txt ctle_re ctle_im z_re z_im",
+        ]
+        if cable == noise_cable:
+            control += [
+                f"noise v(xdata.ctle_p, xdata.ctle_n) vin_p dec {NOISE_POINTS} {NOISE_START:.9e} {NOISE_STOP * 1.0001:.9e}",
+                "setplot noise1",
+                "wrdata noise.txt onoise_spectrum",
+                "setplot noise2",
+                "print onoise_total",
+            ]
+    control += [
+        f"alter vvctrl dc = {vctrls[noise_cable]:.6f}",
+        "save v(ck0_in) v(ck180_in) v(xdata.ck0) v(xdata.ck180)",
+        f"tran 5p {2 * UI * CLOCK_PERIODS:.6e} 0 10p",
+        "write clocks.raw",
+    ]
+
+    # ck0 falls mid-edge at UI/2 and rises again at 3 UI/2, so its first rising edge comes
+    # after the divider's reset and the operating point sees it high.
+    half = UI / 2 - sources.SAMPLING_EDGE / 2
+    width = UI - sources.SAMPLING_EDGE
+    edge = sources.SAMPLING_EDGE
+    reset_off = RESET_BITS * UI
+    lines = [
+        "* Hutqal front end, pins to CTLE output, and clock buffers",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        hierarchy(),
+        "vvdd vdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "vvss vss 0 0",
+        f"vvctrl vctrl 0 {vctrls[cables[0]]:.6f}",
+        balanced_pins(ac=True),
+        f"vck0 ck0_src 0 pulse({{vdd}} 0 {half:.6e} {edge:g} {edge:g} {width:.6e} {2 * UI:.6e})",
+        f"vck180 ck180_src 0 pulse(0 {{vdd}} {half:.6e} {edge:g} {edge:g} {width:.6e} {2 * UI:.6e})",
+        f"rck0 ck0_src ck0_in {sources.PIN_RESISTANCE:g}",
+        f"rck180 ck180_src ck180_in {sources.PIN_RESISTANCE:g}",
+        f"vrst rst 0 pwl(0 {vdd} {reset_off:.6e} {vdd} {reset_off + 100e-12:.6e} 0)",
+        data_lane(LOAD_CODES),
+        ".nodeset v(xdata.dout_even)=0 v(xdata.dout_odd)=0",
+        # KLU breaks .noise. The slicers' latches defeat the first Newton attempt and the
+        # dynamic gmin ramp (about 10 s each), so the operating point goes to plain gmin steps.
+        ".options sparse noopiter gminsteps=10",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    text = ngspice.run("\n".join(lines) + "\n", folder, "front_end")
+    return front_end_results(folder, cables, text, vdd)
+
+
+def printed(text, names, deck):
+    """Values that an ngspice log prints as 'name = value', each exactly once."""
+    values = []
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ngspice.SimulationError(f"{deck}: {name} was printed {len(found)} times, once expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise ngspice.SimulationError(f"{deck}: {name} = {found[0]} is not a number")
+        values.append(value)
+    return values
+
+
+def clock_delays(raw, vdd, minimum=CLOCK_PERIODS - 1):
+    """Median delay from each clock pin (ck0_in, ck180_in) to its buffered clock in the lane,
+    rising edges at vdd/2, leaving out the first edge."""
+    delays = []
+    for phase in ("ck0", "ck180"):
+        edges_in = budget.crossings(raw["time"], raw[f"v({phase}_in)"], vdd / 2)
+        edges_out = budget.crossings(raw["time"], raw[f"v(xdata.{phase})"], vdd / 2)
+        pairs = [edges_out[edges_out > edge][0] - edge for edge in edges_in[1:] if np.any(edges_out > edge)]
+        if len(pairs) < minimum:
+            raise ngspice.SimulationError(f"front_end: {phase} gave {len(pairs)} rising edges through clk_buf")
+        delays.append(float(np.median(pairs)))
+    return tuple(delays)
+
+
+def front_end_results(folder, cables, text, vdd):
+    """Responses, noise and clock delays from the files and the log of a front-end run."""
+    folder = pathlib.Path(folder)
+    if re.search(r"using klu", text, re.I):
+        raise ngspice.SimulationError("front_end: ngspice used KLU, which breaks .noise")
+    responses = {}
+    for index, cable in enumerate(cables):
+        data = measure.read_wrdata(folder / f"ac_{index}.txt", ["ctle_re", "ctle_im", "z_re", "z_im"])
+        responses[cable] = (data["frequency"], data["ctle_re"] + 1j * data["ctle_im"], data["z_re"] + 1j * data["z_im"])
+    noise = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+    total = printed(text, ["onoise_total"], "front_end")[0]
+    delays = clock_delays(ngspice.read_raw(folder / "clocks.raw"), vdd)
+    return responses, (noise["frequency"], noise["onoise_spectrum"], total), delays
+
+
+# SLICER, THRESHOLD DAC AND TERMINATION
+def slicer_deck(env, overdrives):
+    """One dfe_slice per phase with four thr_dac at code 0 and clocks through clk_buf, beside
+    two thr_dac at codes +64 and -64 and the termination with 0.5 V across one leg.
+
+    The slicers' input alternates between +overdrive and -overdrive from one ck0 period to
+    the next, changing while ck0 is low, through the CTLE's output resistance and the wire.
+    Returns the deck and the decision expected at each rising edge of ck0.
+    """
+    edge = SLICER_FIRST
+    stop = edge + 2 * UI * SLICER_PERIODS
+    zero = " ".join(["vss"] * 8)
+    high, low = (" ".join("vdd" if bit else "vss" for bit in code_bits(code)) for code in (64, -64))
+
+    swing = sources.SAMPLING_EDGE
+    timing = f"{edge + 1.5 * UI:.6e} {swing:.6e} {swing:.6e} {2 * UI - swing:.6e} {4 * UI:.6e}"
+    lines = [
+        "* Hutqal slicer, threshold DAC and termination",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "* DAC STEP AND TERMINATION",
+        "xbias_step vss vss vss vss vss vss ibias_high ibias_low vss vss vdd vss bias",
+        f"xhigh {high} thp_high thn_high ibias_high vdd vss thr_dac",
+        f"xlow {low} thp_low thn_low ibias_low vdd vss thr_dac",
+        "xterm pin_p pin_n vdd term",
+        "vpin pin_p 0 {vdd-0.5}",
+        "vpin_n pin_n 0 {vdd}",
+        "* SLICER THRESHOLDS",
+        "xbias vss vss vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias",
+        *(f"xdac_{name} {zero} thp_{name} thn_{name} ibias_dac{index} vdd vss thr_dac"
+          for index, name in enumerate(("ea", "eb", "oa", "ob"))),
+        "* CLOCKS",
+        sources.sampling_clock("ck0", "ck0_in", edge, UI),
+        sources.sampling_clock("ck180", "ck180_in", edge + UI, UI),
+        "xclk ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss clk_buf",
+        "* INPUT",
+        "vcm cm 0 {vdd-0.45}",
+        f"vodp src_p cm pulse({-overdrives[0] / 2:g} {overdrives[0] / 2:g} {timing})",
+        f"vodn src_n cm pulse({overdrives[0] / 2:g} {-overdrives[0] / 2:g} {timing})",
+        f"rsp src_p inp {SLICER_SOURCE}",
+        f"rsn src_n inn {SLICER_SOURCE}",
+        "cwp inp 0 20f",
+        "cwn inn 0 20f",
+        "* SLICERS, SLICER A OF EACH PHASE FORCED ONTO DOUT",
+        "xeven inp inn thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even vdd vdd vdd vss dfe_slice",
+        "xodd inp inn thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd vdd vdd vdd vss dfe_slice",
+        "cde dout_even 0 5f",
+        "cdo dout_odd 0 5f",
+        ".nodeset v(dout_even)=0 v(dout_odd)=0",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "op",
+        "print v(thp_high)-v(thn_high) v(thp_low)-v(thn_low)",
+        "print 0.5/i(vpin)",
+        "save v(ck0) v(xeven.one_a) v(xeven.zero_a)",
+    ]
+    for index, overdrive in enumerate(overdrives):
+        lines += [
+            f"alter @vodp[pulse] = [ {-overdrive / 2:g} {overdrive / 2:g} {timing} ]",
+            f"alter @vodn[pulse] = [ {overdrive / 2:g} {-overdrive / 2:g} {timing} ]",
+            f"tran 2p {stop:.6e} 0 5p",
+            f"write slicer_{index}.raw",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    expected = ([0] + [1, 0] * SLICER_PERIODS)[:SLICER_PERIODS]
+    return "\n".join(lines) + "\n", expected
+
+
+def slicer_and_dac(env, folder):
+    """Slowest clock-to-decision delay of slicer a at each overdrive, from clk_buf's output,
+    the threshold DAC's step and the termination's resistance."""
+    folder = pathlib.Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    text, expected = slicer_deck(env, OVERDRIVES)
+    text = ngspice.run(text, folder, "slicer")
+    return slicer_results(folder, text, expected, vdd)
+
+
+def slicer_results(folder, text, expected, vdd):
+    """Slicer delays, DAC step and termination from the files and the log of a slicer run."""
+    folder = pathlib.Path(folder)
+    values = printed(text, ["v(thp_high)-v(thn_high)", "v(thp_low)-v(thn_low)", "0.5/i(vpin)"], "slicer")
+    delays = []
+    for index in range(len(OVERDRIVES)):
+        raw = ngspice.read_raw(folder / f"slicer_{index}.raw")
+        each = budget.decision_delays(raw["time"], raw["v(ck0)"], raw["v(xeven.one_a)"], raw["v(xeven.zero_a)"],
+                                      expected, vdd / 2)
+        # The first evaluation follows the start-up, so it is left out.
+        delays.append(float(np.max(each[1:])))
+    return dict(zip(OVERDRIVES, delays)), (values[0] - values[1]) / 128, values[2]
+
+
+# THE MODEL AT THIS CORNER
+def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB)):
+    """Measure the blocks at this corner and run the model on the long cable.
+
+    Returns a dict with the CTLE-output pulse on the long cable (t from the launch of the
+    bit, v for a full symbol), the chosen phase t0 on that time base, h1 and its DAC code,
+    the DAC step, the CTLE noise, the clock delays, the settled Vctrl of every cable and
+    the hold state on the long cable, the slicer figures, the eyes and the margin budget.
+    """
+    folder = pathlib.Path(folder)
+    if LONG_CABLE_DB not in cables:
+        raise ValueError("the long cable must be among the cables")
+    result = {"cables": tuple(cables), "vctrl": {}, "eye_pda": {}, "cpu_s": {}}
+
+    # DETECTOR ON EACH CABLE
+    for cable in cables:
+        start = cpu_s()
+        vctrl, state = settle_detector(env, cable, folder / f"settle_{cable:g}db")
+        result["vctrl"][cable] = vctrl
+        if cable == LONG_CABLE_DB:
+            result["state"] = state
+        result["cpu_s"][f"settle_{cable:g}db"] = cpu_s() - start
+
+    # BLOCKS
+    start = cpu_s()
+    responses, (noise_f, noise_density, noise_total), delays = front_end(env, folder / "front_end", result["vctrl"],
+                                                                         LONG_CABLE_DB)
+    result["clock_delay"], result["clock_delay_180"] = delays
+    result["noise_rms"] = budget.integrated_noise(noise_f, noise_density, NOISE_STOP)
+    if abs(result["noise_rms"] / noise_total - 1) > NOISE_AGREEMENT:
+        raise ngspice.SimulationError(f"front_end: integrated noise {result['noise_rms']:.4g} V against "
+                                      f"ngspice's {noise_total:.4g} V")
+    result["cpu_s"]["front_end"] = cpu_s() - start
+    start = cpu_s()
+    result["slicer_delays"], result["dac_lsb"], result["term_ohm"] = slicer_and_dac(env, folder / "slicer")
+    result["sensitivity"] = budget.sensitivity(list(result["slicer_delays"]), list(result["slicer_delays"].values()),
+                                               SLICER_BUDGET)
+    result["cpu_s"]["slicer"] = cpu_s() - start
+    result["responses"] = responses
+    return run_model(result)
+
+
+def run_model(result):
+    """The model on the blocks that measure_corner found: pulses, phase, eyes and margin."""
+    cables, responses = result["cables"], result["responses"]
+
+    # PULSES
+    pulses = {}
+    for cable in cables:
+        freqs, ctle, z_leg = responses[cable]
+        pulses[cable] = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
+        t, v = pulses[cable]
+        result["eye_pda"][cable] = pda.choose_phase(t, v, UI)[2]
+    result["t"], result["pulse"] = pulses[LONG_CABLE_DB]
+    result["z_leg_dc"] = responses[LONG_CABLE_DB][2][0].real
+    freqs, ctle, _ = responses[LONG_CABLE_DB]
+    result["ctle_dc_db"] = 20 * np.log10(abs(ctle[0]))
+    result["ctle_peak_db"] = 20 * np.log10(np.max(np.abs(ctle)))
+
+    # PHASE, H1 AND EYE ON THE LONG CABLE
+    t, v = result["t"], result["pulse"]
+    t0, h1, _ = budget.choose_phase(t, v, UI, PRBS7, result["noise_rms"], JITTER_RMS, OFFSET, result["sensitivity"])
+    result["t0"], result["h1"] = t0, h1
+    result["h1_code"] = pda.h1_code(h1, result["dac_lsb"])
+    result["eye"] = pda.pattern_eye(t, v, UI, t0, PRBS7, h1)[1]
+    result["pulse_peak_t"] = float(t[np.argmax(v)])
+
+    # EYE WIDTH AND CENTRE AT THE TRAINED H1
+    phases, heights = budget.eye_over_phase(t, v, UI, PRBS7, h1, t0)
+    result["eye_width_60"] = budget.eye_width(phases, heights, t0, WIDTH_LEVEL)[0]
+    # A closed eye has no centre, so the offset is left as None.
+    opening, left, right = budget.eye_width(phases, heights, t0, 0.0)
+    result["eye_centre"] = (left + right) / 2 if opening > 0 else None
+    result["phase_offset"] = t0 - result["eye_centre"] if opening > 0 else None
+
+    # MARGIN AT 1E-12 WITH THE DAC'S H1
+    h1_dac = result["h1_code"] * result["dac_lsb"]
+    result["margin"], result["eye_dac"], result["costs"] = budget.margin(
+        t, v, UI, t0, PRBS7, h1_dac, result["noise_rms"], JITTER_RMS, OFFSET, result["sensitivity"])
+    return result
+
+
+def model_eye(result, t0, h1, bits, indexes):
+    """The model's eye over bits[indexes] of a sequence sent once, at phase t0 and tap h1,
+    on the long-cable pulse of measure_corner's result."""
+    return pda.sequence_eye(result["t"], result["pulse"], UI, t0, bits, h1, indexes)[1]
+
+
+def main():
+    env = ngspice.signoff_environment("model")
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    result = measure_corner(env, folder)
+
+    # EYES
+    figure("eye_long_mv", result["eye"] * 1e3)
+    figure("eye18_mv", result["eye_pda"][STRETCH_CABLE_DB] * 1e3)
+    figure("eye_long_pda_mv", result["eye_pda"][LONG_CABLE_DB] * 1e3)
+    figure("eye_target_mv", EYE_TARGET * 1e3)
+
+    # MARGIN AND WHAT IT ASSUMES
+    figure("margin_mv", result["margin"] * 1e3)
+    figure("eye_dac_h1_mv", result["eye_dac"] * 1e3)
+    figure("noise_rms_mv", result["noise_rms"] * 1e3)
+    figure("noise_cost_mv", result["costs"]["noise"] * 1e3)
+    figure("jitter_rms_ps", JITTER_RMS * 1e12)
+    figure("jitter_cost_mv", result["costs"]["jitter"] * 1e3)
+    figure("offset_mv", OFFSET * 1e3)
+    figure("sensitivity_mv", result["sensitivity"] * 1e3)
+    figure("ber_q", budget.Q_BER)
+
+    # PHASE
+    figure("phase_ps", result["t0"] * 1e12, digits=6)
+    figure("pulse_peak_ps", result["pulse_peak_t"] * 1e12, digits=6)
+    if result["phase_offset"] is None:
+        print("phase_offset_ps not measured: the eye is closed at the chosen phase", flush=True)
+    else:
+        figure("phase_offset_ps", result["phase_offset"] * 1e12)
+    figure("eye_width_60_ps", result["eye_width_60"] * 1e12)
+    figure("h1_mv", result["h1"] * 1e3)
+    figure("h1_code", result["h1_code"])
+
+    # BLOCKS AT THIS CORNER
+    figure("vctrl_16db_v", result["vctrl"][LONG_CABLE_DB])
+    figure("vctrl_18db_v", result["vctrl"][STRETCH_CABLE_DB])
+    figure("dac_lsb_mv", result["dac_lsb"] * 1e3)
+    figure("term_ohm", result["term_ohm"])
+    figure("z_leg_dc_ohm", result["z_leg_dc"])
+    figure("ctle_dc_db", result["ctle_dc_db"])
+    figure("ctle_peak_db", result["ctle_peak_db"])
+    figure("clock_delay_ps", result["clock_delay"] * 1e12)
+    figure("clock_delay_180_ps", result["clock_delay_180"] * 1e12)
+    figure("slicer_5mv_ps", result["slicer_delays"][TIMING_OVERDRIVE] * 1e12)
+    for name, value in result["cpu_s"].items():
+        figure(f"cpu_{name}_s", value)
+    figure("cpu_s", cpu_s())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        raise SystemExit(f"model: {error}")

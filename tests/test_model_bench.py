@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from benches import model
+from benches.ngspice import SimulationError
+
+LOG = """Note: Simulation executed from .control section
+v(thp_high)-v(thn_high) = 1.560000e-01
+v(thp_low)-v(thn_low) = -1.556000e-01
+0.5/i(vpin) = 5.002251e+01
+onoise_total = 1.156000e-03
+"""
+
+
+# PRINTED VALUES
+
+def test_printed_values_in_order():
+    names = ["0.5/i(vpin)", "v(thp_high)-v(thn_high)", "onoise_total"]
+    assert model.printed(LOG, names, "deck") == pytest.approx([50.02251, 0.156, 1.156e-3])
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("onoise_total = 1.156000e-03\n", ""), "0 times"),
+    (LOG + "onoise_total = 1.2e-03\n", "2 times"),
+    (LOG.replace("1.156000e-03", "nan(ind)"), "not a number"),
+    (LOG.replace("1.156000e-03", "nan"), "not a number"),
+])
+def test_printed_value_missing_twice_or_garbled_fails(text, message):
+    with pytest.raises(SimulationError, match=message):
+        model.printed(text, ["onoise_total"], "deck")
+
+
+def test_klu_in_the_noise_run_fails(tmp_path):
+    with pytest.raises(SimulationError, match="KLU"):
+        model.front_end_results(tmp_path, [16.0], LOG + "Using KLU as Direct Linear Solver\n", 1.8)
+
+
+# CLOCK DELAYS
+
+def clocks(delays, periods=4, vdd=1.8, step=1e-12):
+    """Clock pins and buffered clocks as 50 ps ramps, the buffered ones later by delays."""
+    t = np.arange(0, 2 * model.UI * periods + 100e-12, step)
+    raw = {"time": t}
+    for phase, offset, delay in (("ck0", 0.0, delays[0]), ("ck180", model.UI, delays[1])):
+        for name, shift in ((f"v({phase}_in)", 0.0), (f"v(xdata.{phase})", delay)):
+            position = ((t - offset - shift - 200e-12) % (2 * model.UI)) / 50e-12
+            rising = np.clip(position, 0, 1)
+            falling = np.clip(position - model.UI / 50e-12, 0, 1)
+            raw[name] = vdd * (rising - falling)
+    return raw
+
+
+@pytest.mark.parametrize("delays", [(83e-12, 81e-12), (55e-12, 67e-12)])
+def test_clock_delays_known(delays):
+    assert model.clock_delays(clocks(delays), 1.8) == pytest.approx(delays, abs=1.5e-12)
+
+
+def test_clock_delays_need_edges():
+    raw = clocks((83e-12, 81e-12))
+    raw["v(xdata.ck180)"] = np.zeros_like(raw["time"])
+    with pytest.raises(SimulationError, match="ck180"):
+        model.clock_delays(raw, 1.8)
+
+
+# SLICER DECK
+
+def test_slicer_deck_expects_alternating_decisions():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    text, expected = model.slicer_deck(env, model.OVERDRIVES)
+    assert expected == [0, 1, 0][:model.SLICER_PERIODS]
+    assert text.count("\ntran ") == len(model.OVERDRIVES)
+    # the first half of the period holds -overdrive on the p side, so the first decision is a zero
+    assert f"vodp src_p cm pulse({-model.OVERDRIVES[0] / 2:g} {model.OVERDRIVES[0] / 2:g}" in text
