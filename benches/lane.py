@@ -7,14 +7,14 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, ngspice, sources  # noqa: E402
+from benches import model as corner_model  # noqa: E402
+from benches import ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import channel, measure, pda  # noqa: E402
+from model import channel, measure  # noqa: E402
+from verif import run_logic  # noqa: E402
 
 UI = 1 / 1.65e9
 LONG_CABLE_DB = 16.0
-PULSE_DELTA = 2e-3          # small pulse about the balanced source
-FULL_STEER = 10e-3          # a full symbol moves each pin by 10 mA from balance
 PIPELINE_BITS = 32          # slicer, select latch, shift register and word register
 START_BITS = 16             # balanced source before the first bit
 WAKE_BITS = 40              # sampling clocks run this long before the first bit arrives
@@ -23,25 +23,20 @@ VCTRL_WINDOW = 0.05
 STEP = 10e-12
 MAX_STEP = 40e-12
 
+# The lane deck has no mismatch, so the logic trains against a model whose slicers have none.
+NO_OFFSET = {"ep": 0.0, "en": 0.0, "op": 0.0, "on": 0.0}
+
 
 def hierarchy():
     return "\n".join(f".include {ROOT / 'blocks' / name}" for name in ("rx_data_lane.sp", "clk_lane.sp", "hutqal_rx.sp"))
 
 
-def code_bits(code):
-    """Two's complement bits of an 8-bit code, MSB first."""
-    if not -128 <= code <= 127:
-        raise ValueError(f"code {code} outside -128..127")
-    return [(code >> bit) & 1 for bit in range(7, -1, -1)]
-
-
 def top_instance(codes, controls):
     """The hutqal_rx instance with static control levels: each bit tied to vdd or vss."""
-    level = {0: "vss", 1: "vdd"}
-    code_nodes = " ".join(level[bit] for name in ("ep", "en", "op", "on") for bit in code_bits(codes[name]))
     words = " ".join(f"word{i}" for i in range(15, -1, -1))
     return (f"xdut rxp rxn ckp ckn ck0_in ck180_in vctrl ck_present {controls['preset']} {controls['cal']} rst\n"
-            f"+ vss vss vss vss\n+ {code_nodes}\n+ {words} word_clk vdd vdd_det vdd_ckterm vss hutqal_rx\n")
+            f"+ vss vss vss vss\n+ {corner_model.code_nodes(codes)}\n"
+            f"+ {words} word_clk vdd vdd_det vdd_ckterm vss hutqal_rx\n")
 
 
 def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves):
@@ -95,83 +90,14 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def block_figures(env, folder):
-    """Threshold step of thr_dac, from codes +64 and -64 fed by the bias block, and the
-    termination's resistance, at this corner."""
-    high, low = (" ".join(level for level in ("vdd" if bit else "vss" for bit in code_bits(code))) for code in (64, -64))
-    lines = [
-        "* Hutqal threshold DAC step",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "xbias vss vss vss vss vss vss ibias_high ibias_low vss vss vdd vss bias",
-        f"xhigh {high} thp_high thn_high ibias_high vdd vss thr_dac",
-        f"xlow {low} thp_low thn_low ibias_low vdd vss thr_dac",
-        "xterm pin_p pin_n vdd term",
-        "vpin pin_p 0 {vdd-0.5}",
-        "vpin_n pin_n 0 {vdd}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(thp_high)-v(thn_high) v(thp_low)-v(thn_low)",
-        "print 0.5/i(vpin)",
-        ".endc",
-        ".end",
-    ]
-    text = ngspice.run("\n".join(lines) + "\n", folder, "dac")
-    values = [float(line.split("=")[1]) for line in text.splitlines() if line.strip().startswith(("v(thp_", "0.5/i(vpin)"))]
-    if len(values) != 3:
-        raise ngspice.SimulationError("blocks: the threshold steps and the termination were not printed")
-    return (values[0] - values[1]) / 128, values[2]
-
-
-def settle_detector(env, folder):
-    """The clock lane from preset release to its settled level, at the long cable.
-
-    Until the clock has crossed the cable the pins sit balanced and only the bleed moves the
-    hold, so the hold starts lower by that drift and meets the clock at its settled level.
-    """
-    result = detector.settle(env, LONG_CABLE_DB, folder)
-    arrival = UI + channel.delay_s(LONG_CABLE_DB)
-    state = {node: level - result["hold_drift_v_per_s"] * arrival for node, level in result["state"].items()}
-    return result["vctrl"], state
-
-
-def idle_pattern(t, v, t_start, t_stop):
-    """The idle line's waveform, periodic in two UI, folded from a window before the pulse arrives.
-
-    The slicers kick back onto the CTLE output at every sampling edge, so the idle line is not flat
-    and a plain baseline would leave the kickback in every cursor.
-    """
-    period = 2 * UI
-    periods = int((t_stop - t_start) // period)
-    if periods < 4:
-        raise ValueError("the idle window holds fewer than four clock periods")
-    phase = np.linspace(0, period, 64, endpoint=False)
-    grid = t_start + phase[None, :] + period * np.arange(periods)[:, None]
-    pattern = np.interp(grid, t, v).mean(axis=0)
-    return np.interp((t - t_start) % period, phase, pattern, period=period)
-
-
-def pulse_response(env, folder, initial, codes):
-    """Small pulse about a balanced source through the whole receiver, CTLE output and clock delay."""
-    delay = channel.delay_s(LONG_CABLE_DB)
-    launch = (START_BITS + WAKE_BITS // 2) * UI
-    stop = launch + delay + 24 * UI
-    data = sources.pulse_source("data", "tx_dp", "tx_dn", launch, UI, "bench", delta=PULSE_DELTA)
-    saves = ["v(xdut.xdata.ctle_p)", "v(xdut.xdata.ctle_n)", "v(ck0_in)", "v(xdut.xdata.ck0)"]
-    deck = lane_deck(env, "Hutqal pulse response", data, 0.0, START_BITS * UI, stop, codes, initial, saves)
-    ngspice.run(deck, folder, "pulse")
-    raw = ngspice.read_raw(pathlib.Path(folder) / "lane.raw")
-    t = raw["time"]
-    v = raw["v(xdut.xdata.ctle_p)"] - raw["v(xdut.xdata.ctle_n)"]
-    pulse = (v - idle_pattern(t, v, launch + delay - 16 * UI, launch + delay - 2 * UI)) * FULL_STEER / PULSE_DELTA
-    half = float(env["SIGNOFF_VDD"]) / 2
-    edges_in = crossings(t, raw["v(ck0_in)"], half)
-    edges_out = crossings(t, raw["v(xdut.xdata.ck0)"], half)
-    clock_delay = float(np.median([edges_out[edges_out > edge][0] - edge for edge in edges_in[2:-2]]))
-    return t - launch, pulse, clock_delay
+def train(env, folder, corner):
+    """The logic on Icarus against the model at this corner, from the clock's arrival to link ready."""
+    training = run_logic.train(corner["t"], corner["pulse"], corner["t0"], UI, corner["dac_lsb"], corner["noise_rms"],
+                               NO_OFFSET, f"lane-wakeup-{env['SIGNOFF_CORNER']}", folder)
+    if training["ready_us"] is None or training["state"] != "READY":
+        raise ngspice.SimulationError(f"logic: no link ready against the model (state {training['state']}, "
+                                      f"cause {training['cause']})")
+    return training
 
 
 def main():
@@ -179,24 +105,28 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
-    # DETECTOR
-    vctrl_settled, initial = settle_detector(env, folder / "settle")
+    # MODEL AT THIS CORNER
+    corner = corner_model.measure_corner(env, folder / "model", cables=(LONG_CABLE_DB,))
+    vctrl_settled, initial = corner["vctrl"][LONG_CABLE_DB], corner["state"]
+    lsb = corner["dac_lsb"]
     figure("vctrl_settled_v", vctrl_settled)
-
-    # PULSE RESPONSE AND CODES
-    lsb, r_term = block_figures(env, folder / "blocks")
     figure("dac_lsb_mv", lsb * 1e3)
-    figure("term_ohm", r_term)
-    zero = {"ep": 0, "en": 0, "op": 0, "on": 0}
-    t, pulse, clock_delay = pulse_response(env, folder / "pulse", initial, zero)
-    cursor, h1, eye_model = pda.choose_phase(t, pulse, UI)
-    h1_code = pda.h1_code(h1, lsb)
-    codes = {"ep": h1_code, "en": -h1_code, "op": h1_code, "on": -h1_code}
-    figure("cursor_ps", cursor * 1e12)
-    figure("h1_mv", h1 * 1e3)
-    figure("h1_code", h1_code)
-    figure("clock_delay_ps", clock_delay * 1e12)
-    figure("pda_eye_mv", eye_model * 1e3)
+    figure("term_ohm", corner["term_ohm"])
+    figure("phase_ps", corner["t0"] * 1e12, digits=6)
+    figure("clock_delay_ps", corner["clock_delay"] * 1e12)
+    figure("model_h1_mv", corner["h1"] * 1e3)
+    figure("noise_rms_mv", corner["noise_rms"] * 1e3)
+
+    # CODES FROM THE LOGIC
+    training = train(env, folder / "logic", corner)
+    codes = training["codes"]
+    h1 = training["h1"] * lsb
+    figure("ready_us", training["ready_us"])
+    figure("h1_code", training["h1"])
+    for name in ("ep", "en", "op", "on"):
+        figure(f"code_{name}", codes[name])
+    (folder / "logic" / "training.json").write_text(json.dumps(
+        {key: training[key] for key in ("ready_us", "codes", "trims", "h1", "state", "cause")}, indent=1))
 
     # PRBS RUN
     # The record runs for the bit count that the cable's delay asks for, so bits still in
@@ -207,7 +137,7 @@ def main():
     bits = sources.prbs7(n_bits)
     start = START_BITS * UI
     stop = start + n_bits * UI
-    phase = start + cursor - clock_delay
+    phase = start + corner["t0"] - corner["clock_delay"]
     data = sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench")
     saves = ["v(xdut.xdata.ctle_p)", "v(xdut.xdata.ctle_n)", "v(xdut.xdata.ck0)", "v(xdut.xdata.ck180)", "v(vctrl)",
              "v(word_clk)", *(f"v(word{i})" for i in range(16)), "v(rxp)", "v(rxn)",
@@ -216,9 +146,18 @@ def main():
     ngspice.run(deck, folder / "prbs", "lane")
     raw = ngspice.read_raw(folder / "prbs" / "lane.raw")
     record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": n_bits, "start": start, "stop": stop,
-              "cursor": cursor, "h1": h1, "h1_code": h1_code, "vctrl_settled": vctrl_settled, "r_term": r_term}
+              "cursor": corner["t0"], "h1": h1, "h1_code": training["h1"], "codes": codes,
+              "vctrl_settled": vctrl_settled, "r_term": corner["term_ohm"]}
     (folder / "prbs" / "run.json").write_text(json.dumps(record, indent=1))
-    results = analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term)
+    results, sampled = analyse(raw, bits, start, stop, corner["t0"], h1, vctrl_settled, vdd, corner["term_ohm"])
+
+    # MODEL AGAINST TRANSISTORS
+    # Both eyes are taken at the phase where the slicers really sampled, with the DFE's h1,
+    # over the same compared bits.
+    model_eye = corner_model.model_eye(corner, sampled["phase"], h1, bits, sampled["indexes"])
+    results["model_eye_mv"] = model_eye * 1e3
+    results["model_error_pct"] = abs(model_eye * 1e3 - results["eye_mv"]) / results["eye_mv"] * 100
+    results["sampled_phase_ps"] = sampled["phase"] * 1e12
     for name, value in results.items():
         figure(name, value)
     if results["vctrl_deviation_pct"] > VCTRL_WINDOW * 100:
@@ -226,7 +165,8 @@ def main():
 
 
 def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
-    """Figures of one PRBS record: errors, bits, eye, Vctrl hold and energy."""
+    """Figures of one PRBS record: errors, bits, eye, Vctrl hold and energy, and where the
+    slicers sampled (the phase from the first bit's launch and the compared bit indexes)."""
     results = {}
     t = raw["time"]
 
@@ -251,6 +191,7 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     keep = (index >= offset) & (index < offset + compared)
     samples = np.interp(instants[keep], t, differential)
     results["eye_mv"] = measure.eye_height(samples, np.asarray(bits)[index[keep]], h1) * 1e3
+    sampled = {"phase": float(np.median(instants[keep] - start - index[keep] * UI)), "indexes": index[keep]}
 
     # DETECTOR HOLD WHILE BITS ARE COMPARED
     window = (t >= instants[keep][0]) & (t <= instants[keep][-1])
@@ -268,10 +209,11 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     # DATA-PIN TERMINATION, PART OF VDD
     drop = (vdd - raw["v(rxp)"]) + (vdd - raw["v(rxn)"])
     results["p_data_term_mw"] = measure._time_average(t, vdd * drop / r_term, word_edges[0], word_edges[-1]) * 1e3
-    return results
+    return results, sampled
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, ValueError, run_logic.LogicBenchError) as error:
         raise SystemExit(f"lane: {error}")
