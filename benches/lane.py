@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model as corner_model  # noqa: E402
 from benches import ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import channel, measure  # noqa: E402
+from model import budget, channel, measure  # noqa: E402
 from verif import run_logic  # noqa: E402
 
 UI = 1 / 1.65e9
@@ -20,6 +20,8 @@ START_BITS = 16             # balanced source before the first bit
 WAKE_BITS = 40              # sampling clocks run this long before the first bit arrives
 RESET_BITS = 16             # divider held in reset after the clocks start
 VCTRL_WINDOW = 0.05
+WIDTH_LEVEL = 60e-3
+SHIFT_STEP = 2e-12
 STEP = 10e-12
 MAX_STEP = 40e-12
 
@@ -190,8 +192,18 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     index = np.rint((instants - start - cursor) / UI).astype(int)
     keep = (index >= offset) & (index < offset + compared)
     samples = np.interp(instants[keep], t, differential)
-    results["eye_mv"] = measure.eye_height(samples, np.asarray(bits)[index[keep]], h1) * 1e3
+    labels = np.asarray(bits)[index[keep]]
+    results["eye_mv"] = measure.eye_height(samples, labels, h1) * 1e3
     sampled = {"phase": float(np.median(instants[keep] - start - index[keep] * UI)), "indexes": index[keep]}
+
+    # EYE OVER PHASE FROM THE SAME RECORD
+    # The recorded CTLE output is sampled again at shifted instants. The slicers' kickback stays
+    # where the real clocks put it, so this is the eye that a small phase error would meet.
+    shifts = np.arange(-UI, UI + SHIFT_STEP / 2, SHIFT_STEP)
+    heights = [measure.eye_height(np.interp(instants[keep] + shift, t, differential), labels, h1) for shift in shifts]
+    results["eye_width_60_ps"] = budget.eye_width(shifts, heights, 0.0, WIDTH_LEVEL)[0] * 1e12
+    _, left, right = budget.eye_width(shifts, heights, 0.0, 0.0)
+    results["phase_offset_ps"] = -(left + right) / 2 * 1e12
 
     # DETECTOR HOLD WHILE BITS ARE COMPARED
     window = (t >= instants[keep][0]) & (t <= instants[keep][-1])
