@@ -20,6 +20,7 @@ RUN_AFTER_RELEASE = 6.05e-6
 LANE_SETTLE_RUN = 3.5e-6
 FINAL_WINDOW = 1e-6
 SOURCE_AMPLITUDE = 20e-3
+VCTRL_WINDOW = 0.05
 
 # CTLE TONES
 F_HI = 825e6
@@ -27,8 +28,16 @@ F_LO = 825e6 / 32
 TONE_CURRENT = 0.2e-3  # 10 mV differential across the 25 ohm of each pin
 SLICER_LOAD = 60e-15
 
+# PEAKING RUN
+# The window opens once the clock has reached the pins and the hold has taken up its first
+# bottoms, and it holds whole periods of the low tone.
+PEAKING_WAIT = 200e-9
+PEAKING_PERIODS = 4
+
 # The tones lose under 0.1 dB of amplitude at a 200 ps step, and the clock edges
-# hold the average step near 60 ps anyway.
+# hold the average step near 60 ps anyway. The settling record keeps the same step
+# without tones, because the hold integrates the diode current at every clock bottom
+# and a 500 ps limit moved the settled Vctrl by 10 mV on the 16 dB cable.
 STEP = 50e-12
 MAX_STEP = 200e-12
 
@@ -38,9 +47,12 @@ LANE_HOLD_NODE = "xdut.xclock.vbh"
 
 def timing(cable_db, run_after=RUN_AFTER_RELEASE):
     """Preset release and stop time: preset holds 0.5 us past the clock's arrival."""
-    arrival = CLOCK_START + channel.delay_s(cable_db)
-    release = arrival + PRESET_AFTER_ARRIVAL
+    release = arrival(cable_db) + PRESET_AFTER_ARRIVAL
     return release, release + run_after
+
+
+def arrival(cable_db):
+    return CLOCK_START + channel.delay_s(cable_db)
 
 
 def tone_source():
@@ -57,11 +69,39 @@ def tone_source():
     return "\n".join(lines) + "\n"
 
 
-def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RUN_AFTER_RELEASE):
-    release, stop = timing(cable_db, run_after)
-    ctle_bias = "ibias_ctle1 ibias_ctle2" if with_ctle else "vss vss"
-    lines = [
-        f"* Hutqal detector, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
+def ctle_lines():
+    """Both CTLE stages on the tone source, with the slicer load."""
+    return "\n".join([
+        "* DATA LANE TONES",
+        tone_source(),
+        sources.pad("pad_rxp", "rxp"),
+        sources.pad("pad_rxn", "rxn"),
+        "xterm rxp rxn vdd term",
+        "xctle1 rxp rxn stage1_p stage1_n vctrl vss ibias_ctle1 vdd vss ctle_stage",
+        "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
+        "cw_stage1_p stage1_p vss 10f",
+        "cw_stage1_n stage1_n vss 10f",
+        f"cl_ctle_p ctle_p vss {SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {SLICER_LOAD:g}",
+    ]) + "\n"
+
+
+def tone_peaking(raw, t_start, t_stop):
+    """CTLE peaking over the window, less the small tilt that the pins themselves show."""
+    t = raw["time"]
+    out = raw["v(ctle_p)"] - raw["v(ctle_n)"]
+    pins = raw["v(rxp)"] - raw["v(rxn)"]
+    return (measure.peaking_db(t, out, F_HI, F_LO, t_start, t_stop)
+            - measure.peaking_db(t, pins, F_HI, F_LO, t_start, t_stop))
+
+
+def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss"):
+    """Cable, clock source, clock lane and bias, in the same order in every deck of a run.
+
+    A mismatch sample draws its devices in the order of the netlist, so the settling and
+    peaking decks keep the clock lane and bias first to give them the same draws.
+    """
+    return "\n".join([
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
@@ -72,45 +112,56 @@ def deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RU
         "xcable tx_cp tx_cn ckp ckn cable_clock",
         sources.pad("pad_ckp", "ckp"),
         sources.pad("pad_ckn", "ckn"),
-        f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 1e-9:.6e} 0)",
+        preset,
         "xclock ckp ckn preset vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
         "cw_vctrl vctrl vss 150f",
         "* BIAS",
         f"xbias {ctle_bias} ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias",
-    ]
-    saves = ["v(vctrl)", "v(xclock.vbh)", "v(xclock.vref)", "v(ck_present)"]
-    if with_ctle:
-        lines += [
-            "* DATA LANE TONES",
-            tone_source(),
-            sources.pad("pad_rxp", "rxp"),
-            sources.pad("pad_rxn", "rxn"),
-            "xterm rxp rxn vdd term",
-            "xctle1 rxp rxn stage1_p stage1_n vctrl vss ibias_ctle1 vdd vss ctle_stage",
-            "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
-            "cw_stage1_p stage1_p vss 10f",
-            "cw_stage1_n stage1_n vss 10f",
-            f"cl_ctle_p ctle_p vss {SLICER_LOAD:g}",
-            f"cl_ctle_n ctle_n vss {SLICER_LOAD:g}",
-        ]
-        saves += ["v(rxp)", "v(rxn)", "v(ctle_p)", "v(ctle_n)"]
-    lines += [
+    ])
+
+
+def settle_deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, run_after=RUN_AFTER_RELEASE):
+    release, stop = timing(cable_db, run_after)
+    preset = f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 1e-9:.6e} 0)"
+    lines = [
+        f"* Hutqal detector settling, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
+        clock_lane(env, cable_db, amplitude, stop, preset),
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {' '.join(saves)}",
+        "save v(vctrl) v(xclock.vbh) v(xclock.vref) v(ck_present)",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "write detector.raw",
+        "write settle.raw",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", release
 
 
-def simulate(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, with_ctle=True, run_after=RUN_AFTER_RELEASE):
-    text, release = deck(env, cable_db, amplitude, with_ctle, run_after)
-    ngspice.run(text, folder, "detector")
-    return ngspice.read_raw(pathlib.Path(folder) / "detector.raw"), release
+def peaking_deck(env, cable_db, vbh, vctrl, amplitude=SOURCE_AMPLITUDE):
+    """Clock lane from the settled hold, with both CTLE stages on the tones.
+
+    The window closes PEAKING_PERIODS low-tone periods after it opens, and the run goes on for
+    a nanosecond so that the window lies inside the record.
+    """
+    start = arrival(cable_db) + PEAKING_WAIT
+    stop = start + PEAKING_PERIODS / F_LO
+    end = stop + 1e-9
+    lines = [
+        f"* Hutqal CTLE peaking from the settled hold, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
+        clock_lane(env, cable_db, amplitude, end, "vpreset preset 0 0", ctle_bias="ibias_ctle1 ibias_ctle2"),
+        ctle_lines(),
+        f".ic v(xclock.vbh)={vbh:.6f} v(vctrl)={vctrl:.6f}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(vctrl) v(xclock.vbh) v(rxp) v(rxn) v(ctle_p) v(ctle_n)",
+        f"tran {STEP:.3e} {end:.6e} 0 {MAX_STEP:.3e}",
+        "write peaking.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", start, stop
 
 
 def final_value(t, v):
@@ -128,7 +179,7 @@ def hold_drift(env, folder, vbh):
     """Slope of the hold while the clock pins sit balanced, starting from vbh.
 
     Before the clock has crossed the cable the diodes are off and only the bleed
-    moves the hold, so a lane deck that starts from the settled level must
+    moves the hold, so a deck that starts from the settled level must
     start lower by this slope times the clock's arrival time.
     """
     text = "\n".join([
@@ -163,20 +214,39 @@ def hold_drift(env, folder, vbh):
     return float(np.polyfit(t[fit], v[fit], 1)[0])
 
 
-def settle(env, cable_db, folder):
+def settle(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, run_after=LANE_SETTLE_RUN):
     """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives.
 
-    The lane only needs the level, so the record runs 3.5 us past release, about eight
-    time constants of the hold and twice the slowest settling seen.
+    The lane only needs the level, so by default the record runs 3.5 us past release, about
+    eight time constants of the hold and twice the slowest settling seen. The detector bench
+    asks for the full settling record.
     """
-    raw, _ = simulate(env, cable_db, folder, with_ctle=False, run_after=LANE_SETTLE_RUN)
+    text, release = settle_deck(env, cable_db, amplitude, run_after)
+    ngspice.run(text, folder, "settle")
+    raw = ngspice.read_raw(pathlib.Path(folder) / "settle.raw")
     t = raw["time"]
     vbh = final_value(t, raw["v(xclock.vbh)"])
     return {
         "vctrl": final_value(t, raw["v(vctrl)"]),
         "state": {LANE_HOLD_NODE: vbh},
         "hold_drift_v_per_s": hold_drift(env, folder, vbh),
+        "vbh": vbh,
+        "vref": final_value(t, raw["v(xclock.vref)"]),
+        "release": release,
+        "record": raw,
     }
+
+
+def peaking(env, cable_db, folder, settled, amplitude=SOURCE_AMPLITUDE):
+    """Peaking, and Vctrl's largest relative excursion in the window, in a short run from the settled hold."""
+    vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * arrival(cable_db)
+    text, start, stop = peaking_deck(env, cable_db, vbh, settled["vctrl"], amplitude)
+    ngspice.run(text, folder, "peaking")
+    raw = ngspice.read_raw(pathlib.Path(folder) / "peaking.raw")
+    t = raw["time"]
+    inside = t >= start
+    deviation = float(np.max(np.abs(raw["v(vctrl)"][inside] - settled["vctrl"])) / settled["vctrl"])
+    return tone_peaking(raw, start, stop), deviation
 
 
 def main():
@@ -191,35 +261,34 @@ def main():
     cable_db = float(os.environ["SIGNOFF_CABLE_DB"])
     vdd = float(env["SIGNOFF_VDD"])
     folder = pathlib.Path(env["SIGNOFF_DIR"])
+    amplitude = args.source_ma * 1e-3
 
     started = child_cpu_s()
-    raw, release = simulate(env, cable_db, folder, amplitude=args.source_ma * 1e-3)
-    cpu = child_cpu_s() - started
-    t = raw["time"]
 
     # SETTLING
-    vctrl = raw["v(vctrl)"]
-    settle_s = measure.settle_time(t, vctrl, release)
+    settled = settle(env, cable_db, folder, amplitude, run_after=RUN_AFTER_RELEASE)
+    raw = settled["record"]
+    t = raw["time"]
+    settle_s = measure.settle_time(t, raw["v(vctrl)"], settled["release"])
 
-    # PEAKING OVER THE LAST MICROSECOND
-    stop = t[-1]
-    out = raw["v(ctle_p)"] - raw["v(ctle_n)"]
-    pins = raw["v(rxp)"] - raw["v(rxn)"]
-    peaking = (measure.peaking_db(t, out, F_HI, F_LO, stop - FINAL_WINDOW, stop)
-               - measure.peaking_db(t, pins, F_HI, F_LO, stop - FINAL_WINDOW, stop))
+    # PEAKING FROM THE SETTLED HOLD
+    peaking_value, deviation = peaking(env, cable_db, folder, settled, amplitude)
     cable_loss = float(channel.loss_db(F_HI, cable_db))
+    cpu = child_cpu_s() - started
 
-    vbh = final_value(t, raw["v(xclock.vbh)"])
     figure("settle_us", settle_s * 1e6)
-    figure("peaking_db", peaking)
+    figure("peaking_db", peaking_value)
     figure("cable_loss_db", cable_loss)
-    figure("peaking_error_db", peaking - cable_loss)
-    figure("vbh_v", vbh)
-    figure("vref_v", final_value(t, raw["v(xclock.vref)"]))
-    figure("vctrl_v", final_value(t, vctrl))
-    figure("vbh_headroom_v", vdd - vbh)
+    figure("peaking_error_db", peaking_value - cable_loss)
+    figure("vbh_v", settled["vbh"])
+    figure("vref_v", settled["vref"])
+    figure("vctrl_v", settled["vctrl"])
+    figure("vbh_headroom_v", vdd - settled["vbh"])
     figure("ck_present", float(raw["v(ck_present)"][-1] > vdd / 2))
+    figure("vctrl_peaking_dev_pct", deviation * 100)
     figure("cpu_s", cpu)
+    if deviation > VCTRL_WINDOW:
+        raise SystemExit(f"detector: Vctrl left {VCTRL_WINDOW:.0%} of its settled level in the peaking window")
 
 
 if __name__ == "__main__":
