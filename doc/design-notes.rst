@@ -26,6 +26,7 @@ CTLE, termination and bias
 - ngspice draws one mismatch sample per instance, so an m = N group showed the sigma of one unit and offsets came out about twice too large. The groups carry mult = N too, which scales only the mismatch. Single nf = N devices were not used, because they moved mirror ratios by 13 %.
 - At L = 0.15 um the undegenerated M3,4 pair dominated the untrimmed offset at high boost. L went to 0.2 um. A larger pair pulled the stage 1 output pole to 1.2 GHz at ss, so M1 and the dummy pair were made smaller instead to keep 2.17 GHz at ss.
 - The first cut had a two-stage DC gain of 0.12 and only 0.1 dB of compression, far more degeneration than linearity needs. The degeneration came down from 1.4 kohm to 0.9 kohm, and M3,4 were retuned to keep 18 dB of peaking.
+- At low boost the M3,4 current is a difference of two 20 uA copies, so the steering mirrors' mismatch moved the 4 dB peaking by 1.6 dB at 1 sigma under the detector's mismatch run. The NMOS steering set (xnd, xnd2, xne, xt34, xtd) now uses 4/1 um units and the PMOS set 16/4 um, which halves it, with the same currents and the same stage DC figures (``ctle_dc``: output common-mode spread 9.0, 14.8 and 9.5 mV at tt, ss and ff). The numbers are under Detector mismatch in the Loss detector section.
 
 Slicers and threshold DACs
 --------------------------
@@ -45,6 +46,9 @@ Clock buffer, deserialisers and divider
 - The buffer first drew 1.78 mW, because the TSPC clocked devices put about 40 fF on each deserialiser's clock. Minimum-width clocked devices halved that load with no loss of timing at ss.
 - Above 1.2 GHz at ss the odd half of the word shifted by one bit, because the divider's falling edge took 345 ps and the ck180 deserialiser saw word_ck move half a period before it sampled. A stronger precharge stage, NOR and buffer cut the delay to 290 ps, which moves the limit above 1.25 GHz.
 - The deserialiser bench first reported no errors with word_ck stuck, because a failed measure keeps its old value. The bench now presets the edge time, counts a missing word_ck edge as an error and prints the count before any measure that can fail.
+- The oldest bit of each word landed in word[8] and not in word[0]. Both deserialisers sampled word_ck on the rising edge of their own clock, and ck180 rises half a period after the ck0 edge that launches word_ck, so the odd word loaded half a clock before the even one. Swapping the two halves would have moved the ck180 slicers into word[7:0], away from code_ep, code_en and force_en[0], so the load timing was changed instead. sync1 now samples word_ck on the falling edge of its clock through a local inverter, and two flops retime it on the rising edge. The ck0 instance samples half a period after the launch and the ck180 instance a whole period after it, so the odd word loads one UI after the even word, after its own next shift. word[7:0] keeps the ck0 slicers and word[0] holds the oldest bit.
+- The half-period crossing of word_ck has moved from the ck180 instance to the ck0 instance, and it gains the inverter delay. In ``deser_tran`` (schematic) sync1's input settles 303 ps before its clock edge at ss (377 ps at tt, 425 ps at ff). The load falls at least 786 ps after a shift and 322 ps before the next one, and the last load comes 2.41 ns before the rising edge of word_ck and the next 6.66 ns after it, over all three corners. The third flop and the inverter add about 35 uW at tt, so the deserialisers and divider draw 0.41 mW.
+- The ``word_halves`` bench (schematic) runs two data lanes without a cable on 128 bits of PRBS7, each with one phase forced onto its slicer a at code +127. The forced half must read zeros and the other half the line bits, at one alignment for both lanes. At tt with the earlier load timing, 23 of the 48 odd bits were wrong. With the halves swapped instead, 22 and 28 of the 48 bits of the forced halves read ones, which are the other phase's data.
 
 Loss detector
 -------------
@@ -55,8 +59,174 @@ Loss detector
 - With L = 1 um the output mirrors' resistance was close to the 100 kohm load and cost about 30 % of the gain. L = 4 um fixed it.
 - Setting the amplifier's mid-scale from a vdd divider moved it about 4 % low at ss, the wrong way for the CTLE. A replica of the ctle_stage Vctrl device at a bias-derived current replaced it, so the mid-scale tracks the CTLE over corners.
 - A linear map from hold level to Vctrl left 2.9 dB too much peaking on the 10 dB cable at tt, because the loss-to-k curve and the CTLE's peaking-to-Vctrl curve bend the same way. A knee that doubles the gain above vbh = vref fixes it. The first knee rectified a 10 uA difference current, and mirror mismatch moved it by about 20 mV, so it now compares a 4 uA pair against a 4 uA copy.
-- Under fixed-seed mismatch at tt (4 samples on each of the 4 and 16 dB cables) 4 of 8 samples read more than 3 dB low, the worst by 5.4 dB, with Vctrl 0.76 V against 0.92 V. The amplifier's gain of 3.6 to 7.2 turns a few tens of millivolts of offset between vbh and vref into that much Vctrl. It is not fixed yet. The followers, diodes and amplifier inputs must be sized for matching, or the offset trimmed.
+- Under fixed-seed mismatch at tt (row peaking_mismatch, 4 samples on each of the 4 and 16 dB cables) the first cut put 4 of 8 samples more than 3 dB low, the worst at -5.44 dB, with Vctrl up to 190 mV from nominal. The detector is feed-forward, so nothing corrects such an error. Most of it came from copies of 20 uA bias currents that meet a signal current of a few uA, in vctrl_amp, in ref_gen's alpha amplifier and in the CTLE's Vctrl steering. Those groups were sized up, as set out under Detector mismatch below.
 - A DC comparator of the pin difference reported a parked clock (1 V differential) as present. ck_detect now AC-couples each pin into a peak follower, so a parked clock and a pulled cable both read as absent.
+- The detector bench first simulated the clock lane, the cable, both CTLE stages and their tones for 6 us at a 50 ps step, which took 232, 244 and 393 CPU seconds at tt on the 4, 10 and 16 dB cables in one run of that bench on the first cut. It now settles the clock lane alone for 6.05 us after preset release, then runs the CTLE with its tones for about 0.5 us from the settled hold. The saving is small, because the clock lane and the cable's ladder take most of the old run at the step the hold needs, and the CTLE with its tones only about a fifth. The cable and its source alone took 66 of the 309 CPU seconds of a settling record on the 16 dB cable. The same bench takes 173 and 332 s on the first cut's blocks (4 and 16 dB cables at tt), and on the present blocks 176, 206 and 350 s at tt, 226, 241 and 398 s at ss and 165, 158 and 240 s at ff.
+- A 500 ps step limit in the settling record saved only 8 % of the points and moved the settled Vctrl up by 10 mV on the 16 dB cable (0.926 V against 0.916 V), because the hold integrates the diode current over every clock bottom. A 100 ps limit gives 0.911 V, so the 200 ps limit of the old bench stays, with an error of about +7 mV (under 0.2 dB) on that cable.
+- In the peaking run the hold starts lower by its drift over the clock's delay, and vctrl starts at its settled level. Vctrl first follows the lower hold and then returns with it, so the tone window opens 200 ns after the clock reaches the pins, and the bench fails if Vctrl leaves 5 % of its settled level in the window. It stays within 0.1 to 0.5 % over the corners. A mismatch sample draws its devices in netlist order, so both decks put the clock lane and the bias ahead of the CTLE. In two mismatch draws both decks gave the same vref, ref_pin and bias levels at their operating points.
+
+Detector mismatch
+~~~~~~~~~~~~~~~~~
+
+We move one device at a time in a DC deck of the detector chain and read the change of Vctrl (bench ``detector_offsets``, run as ``signoff sim signoff/hutqal.toml detector_offsets --corner tt``, schematic). A transistor is moved by a source in series with its gate and a resistor by its body value, and each change is scaled by that device's own sigma from the kit's mismatch coefficients: the threshold sigma is A/sqrt(W L mult) with A of 3.36, 5.46, 5.86 and 10.89 mV um for nfet, nfet_lvt, pfet and pfet_lvt. A group is the root sum of squares of its devices. The hold pins sit at the DC level that gives the cable's Vctrl, so the clocked hold is taken at its DC point. The two CTLE stages run with Vctrl forced to find the Vctrl at which their peaking equals each cable's loss (0.604 and 0.916 V at tt) and the slope there (43.6 and 26.0 dB/V). The hold column divides the Vctrl error by the amplifier's gain at that point (3.53 and 7.04). A CTLE device is read through the M3,4 current of its stage and turned into the Vctrl that would give the same current, and since it moves one stage of two, its group counts half the slope with both stages' draws added.
+
+The first cut at tt, with 3 sigma in parentheses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Group (devices)
+     - 4 dB, hold mV
+     - 4 dB, peaking dB
+     - 16 dB, hold mV
+     - 16 dB, peaking dB
+   * - vctrl_amp tails (xnb, xnt1, xnt2)
+     - 13.8 (41.3)
+     - 2.12 (6.36)
+     - 6.8 (20.4)
+     - 1.25 (3.74)
+   * - CTLE Vctrl steering (xnref, xpref, xpctl, xplive, xmv, xrv, xnd, xnd2, xne, xt34, xtd)
+     - 10.6 (31.8)
+     - 1.63 (4.89)
+     - 2.6 (7.7)
+     - 0.47 (1.42)
+   * - vctrl_amp output mirrors (xp1 to xp4, xn3, xn4)
+     - 9.5 (28.5)
+     - 1.46 (4.38)
+     - 4.7 (14.0)
+     - 0.86 (2.57)
+   * - ref_gen alpha loads (xp1 to xp3)
+     - 7.2 (21.7)
+     - 1.11 (3.34)
+     - 7.2 (21.6)
+     - 1.32 (3.96)
+   * - ref_gen alpha pair (xn1, xn2)
+     - 4.3 (12.8)
+     - 0.66 (1.97)
+     - 4.2 (12.7)
+     - 0.78 (2.33)
+   * - vctrl_amp knee (xnta, xntb, xnk, xnkb, xrk, xpt, xpk, xpk2)
+     - 0.0 (0.1)
+     - 0.00 (0.01)
+     - 3.7 (11.0)
+     - 0.67 (2.01)
+   * - vctrl_amp mid-scale replica (xnr, xpr, xpm, xmv, xrv)
+     - 1.6 (4.9)
+     - 0.25 (0.76)
+     - 2.8 (8.5)
+     - 0.52 (1.55)
+   * - ref_gen follower (xnf)
+     - 2.7 (8.0)
+     - 0.41 (1.23)
+     - 2.7 (8.0)
+     - 0.49 (1.47)
+   * - bottom_hold followers (xnfp, xnfn)
+     - 1.9 (5.7)
+     - 0.29 (0.88)
+     - 1.9 (5.7)
+     - 0.35 (1.05)
+   * - ref_gen bleed copies (xnbl, xpbd, xprs)
+     - 1.7 (5.0)
+     - 0.25 (0.76)
+     - 1.7 (4.9)
+     - 0.30 (0.91)
+   * - bottom_hold bleed (xnbl, xpbd, xpbl)
+     - 1.4 (4.1)
+     - 0.21 (0.63)
+     - 1.4 (4.1)
+     - 0.25 (0.75)
+   * - bias core (xmn1, xmn2, xmp1, xmp2, xrs, start-up)
+     - 1.8 (5.4)
+     - 0.28 (0.83)
+     - 0.8 (2.3)
+     - 0.14 (0.43)
+   * - ref_gen replica diode (xnr)
+     - 1.2 (3.6)
+     - 0.19 (0.56)
+     - 1.2 (3.6)
+     - 0.22 (0.66)
+   * - vctrl_amp input pair (xn1, xn2)
+     - 1.2 (3.6)
+     - 0.19 (0.56)
+     - 0.6 (1.8)
+     - 0.11 (0.33)
+   * - ref_gen mirror (xnb, xnt, xno, xns)
+     - 1.2 (3.6)
+     - 0.18 (0.55)
+     - 1.2 (3.5)
+     - 0.22 (0.65)
+   * - ref_gen alpha resistors (xr1, xr2)
+     - 1.1 (3.2)
+     - 0.16 (0.49)
+     - 1.1 (3.2)
+     - 0.20 (0.59)
+   * - bottom_hold follower sinks (xnb, xnsp, xnsn)
+     - 0.9 (2.6)
+     - 0.13 (0.40)
+     - 0.9 (2.6)
+     - 0.16 (0.48)
+   * - bottom_hold diodes (xndp, xndn)
+     - 0.9 (2.6)
+     - 0.13 (0.39)
+     - 0.9 (2.6)
+     - 0.16 (0.47)
+   * - bias outputs (xo3 to xo5)
+     - 0.5 (1.4)
+     - 0.07 (0.21)
+     - 0.3 (1.0)
+     - 0.06 (0.19)
+   * - all others (xrs, xrl, the common-mode resistors, the rest of ctle_stage)
+     - 0.2 (0.6)
+     - 0.04 (0.11)
+     - 0.1 (0.2)
+     - 0.02 (0.05)
+   * - total
+     - 22.2 (66.5)
+     - 3.41 (10.2)
+     - 13.7 (41.1)
+     - 2.51 (7.54)
+
+The hold column of a CTLE group is the hold offset that would move Vctrl as far. The vctrl_amp tails, the CTLE steering and the output mirrors alone gave 3 sigma of 6.4, 4.9 and 4.4 dB on the 4 dB cable. The two largest groups share a cause. vctrl_amp's input pair is degenerated by 60 kohm, so 40 mV between vbh and vref moves well under 1 uA, while its tails and mirrors each copy 20 uA, so 1 % of mismatch in a copy moves Vctrl by 20 to 40 mV. In the CTLE the M3,4 current at low boost is xplive's copy less xnd2's copy of what xpctl leaves beside the Vctrl device, so the copies' mismatch adds undivided to a current of a few uA. ref_gen's low-threshold loads were 4/1 um (5.4 mV sigma each) and reach ref_pin with the amplifier's noise gain of 1.82.
+
+Changes of the second attempt, all at the first cut's currents and W/L unless stated:
+
+- vctrl_amp: xrs went from 60 to 30 kohm and xrl from 101 to 31 kohm, which keeps the gain with the replica's 30 kohm in the load, so every copy error counts against twice the signal current. The tails are 16/4 um (from 4/1), the output mirrors 32/8 and 16/8 um (from 16/4 and 8/4), the knee tails, xpt and xnk pair four times their area, and the replica mirrors 8/8 um. The narrow short devices of the first cut (W of 1 and 0.8 um at L = 1 um) carried about 15 % less than their W/L, so their long replacements have the widths that restore the first cut's currents. ``vctrl_amp_dc`` at tt gives 0.602, 0.740 and 0.913 V at vbh - vref of -39, -1 and +28 mV with gains of 3.58 and 6.97 (first cut 0.603, 0.740 and 0.911 V, 3.56 and 7.09).
+- ref_gen: the alpha pair is 8/2 um, the loads 16/4 um with xp3 at their density, the follower 16/1 um and the bleed copies 2/8 um with mult = 3. The Miller capacitor went from 0.8 to 3.2 pF for the slower mirror node. After a 20 mV step of the pins' common mode, ref_pin moves by the expected 36 mV without ringing at tt and ss and with a 2 mV undershoot at ff.
+- bottom_hold: the followers are 16/1 um like ref_gen's, and the bleed 2/8 um.
+- ctle_stage: xnd, xnd2, xne, xt34 and xtd went from 2/0.5 to 4/1 um units, so the mirrors into M3,4 and the dummy tail keep one length, and xpref, xpctl and xplive from 4/1 to 16/4 um.
+
+On the second attempt the same bench gives 7.3 mV at the hold at 1 sigma (21.9 mV and 3.84 dB at 3 sigma) on the 4 dB cable, and 4.8 mV (14.4 mV and 2.72 dB) on the 16 dB cable. The CTLE steering is still the largest group on the 4 dB cable at 0.80 dB sigma, then vctrl_amp's mirrors (0.47 dB) and ref_gen's alpha pair (0.37 dB). On the 16 dB cable the alpha pair (0.40 dB) and loads (0.31 dB) lead.
+
+Attempts at row peaking_mismatch, 4 samples at tt, peaking less cable loss in dB (``signoff sim signoff/hutqal.toml detector --corner tt --samples 4 --at cable_db=4,16``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 30 10
+
+   * - Attempt
+     - 4 dB cable, samples 1 to 4
+     - 16 dB cable, samples 1 to 4
+     - Worst
+   * - First cut, CI run with the old bench
+     - down to -5.10
+     - down to -5.44 (4 of 8 outside 3 dB)
+     - -5.44
+   * - First cut, present bench
+     - +1.07, -4.03, +1.03, -5.13
+     - +0.89, -5.44, -2.52, -4.90
+     - -5.44
+   * - Second attempt, sized as above
+     - +0.10, -1.24, +0.79, -1.60
+     - +0.72, -0.69, +0.13, -0.75
+     - -1.60
+
+The present bench draws the same samples as the old one and gives the same worst figure on the first cut. The second attempt meets the row. Its samples spread by 1.12 and 0.70 dB sigma on the two cables, against the 1.28 and 0.91 dB that the contribution table predicts. Without mismatch the same design gives +0.40, +0.62 and +0.44 dB at tt, +0.63, +0.45 and +0.11 dB at ss and +0.70, +0.51 and -0.29 dB at ff on the 4, 10 and 16 dB cables (first cut with the old bench in CI: +0.14, +0.32 and -0.03 dB at tt, +0.03, -0.27 and -1.16 dB at ss, +1.03, +0.93 and -0.19 dB at ff), Vctrl settles within 0.92 to 0.96 us at tt, 1.45 to 1.47 us at ss and 0.59 to 0.63 us at ff, the hold sits at least 0.479 V below vdd (ff, 16 dB, first cut 0.51 V), and ck_present is high in every run. vdd_det draws 7.6 uA more than in the first cut while Vctrl settles on the 16 dB cable at tt (267 against 260 uA), under 0.003 pJ/bit in the energy figure. The whole lane has not been rerun on these blocks.
+
+Two fixes were tried and dropped on the way:
+
+- Output mirrors of 64/16 um with the first cut's degeneration put about 12 pF on each mirror node. Vctrl then settled in 2.14 us on the 10 dB cable at tt and lagged the hold by about 0.4 us in the peaking run. Halving the degeneration gave the same matching with 32/8 um mirrors.
+- A 32/16 um knee mirror (xpk, xpk2) has a pole near 190 ns at the few uA it carries, and Vctrl lagged the hold on the 16 dB cable. The knee mirror is 8/4 um again, since its own mismatch counts for little.
 
 Lane bench
 ----------
@@ -64,3 +234,22 @@ Lane bench
 - The first pulse responses gave a peak-distortion eye of 71 mV where the lane later showed 277 mV, because the slicers' kickback at every sampling edge sat in each cursor after a plain baseline was taken off. The idle line is now folded over two UI before the pulse arrives and subtracted as a periodic pattern, and the pulse is 2 mA instead of 1 mA.
 - The first whole-lane run at tt did not finish within 40 minutes. The time step was held at 5 ps through the 117 ns of cable delay, and the ladder sat before the delay line, so it moved with every transmitted edge. The delay line now comes first, the sampling clocks start 40 UI before the first bit arrives, and the step is limited to 40 ps with KLU, so the tt lane takes about 17 CPU minutes.
 - With the hold started at its settled level, Vctrl sat 6.7 % high while bits were compared at tt, because the bleed lifts the hold at about 97 kV/s while the pins sit balanced for the cable's delay. The hold now starts lower by that drift times the clock's arrival time, so it meets the clock at its settled level.
+
+Model
+-----
+
+- The first model run stopped with a pulse record too short for the cable. The FFT spanned the cable's delay and 40 UI, while the pattern sums keep 60 UI after the pulse peak. The FFT now spans 80 UI past the delay.
+- The CTLE noise was first integrated only to 4.79 GHz, because ngspice's grid of 50 points a decade started at 1 MHz and never landed on 5 GHz. The grid now starts at 5 GHz less 185 whole steps (0.998 MHz), the integral refuses a table that ends short of 5 GHz, and it must agree with ngspice's own onoise_total within 2 %.
+- Each operating point of the whole data lane took about 11 s at ss, because the slicers' latches defeat the first Newton attempt and the dynamic gmin ramp before plain gmin steps succeed. The front-end deck goes straight to 10 gmin steps and reaches the same CTLE operating point in about 1 s. Its evaluating slicers get thresholds of 24 codes, because a latch resting on its trip point is a poor operating point for .ac and .noise.
+- ngspice spends 10 to 30 s setting up the kit's models for each deck, more than most analyses take. The bench therefore runs four decks at a corner, and the slicer's overdrive ladder changes its input source with alter inside one run rather than with alterparam and reset.
+- With an input alternating between +2 mV and -2 mV from one ck0 period to the next, slicer a decided zero for both signs at ss, and 2.5 mV was decided correctly but 67 ps past the 350 ps budget. A step that decides wrongly is therefore never interpolated, and the last correct step of the ladder stands as the sensitivity.
+- A wrong sheet resistance in R1 did not close the model's eye at ss. In model runs on the schematic front end at ss, made while designing (before the Vctrl steering devices were lengthened), the eye of 310 mV fell to 188 mV with R1's length computed for res_xhigh_po's sheet, and to 106 mV with its width computed for that sheet. R1's length computed for res_generic_po's sheet gave 277 mV, with a peak-distortion eye of -175 mV. Only R1 below about 110 ohm took the eye under 60 mV (46 mV at 95 ohm). The planted CTLE fault therefore returns R1 to vss, which turns the high-pass pair off.
+
+Logic
+-----
+
+- In the Icarus reset test the error count read back as unknown, because the PRBS7 checker stayed unknown for good once unknown words had followed reset. Its lock and its generator then only feed each other. The checker is now held unlocked outside H1 and READY, where the slicers carry no PRBS7 anyway, so it seeds itself from the received words at every wake-up.
+- An edge search stepping inward one code at a time from the ends of the coarse window has no useful bound, because a 2-word judgement sees 32 of the 254 line positions and can pass codes far outside the error-free window. The inward walk moves by the coarse step instead, each code confirmed over 16 words, and only the last coarse step at each edge goes one code at a time. The h1 search then takes at most 40 confirmations, and wake-up at most 1652 word clocks (16.0 us) from leaving WAIT. The 2062-cycle time-out therefore cannot fire with these counts, and it stays as a guard.
+- The trim search ends on the highest code below the offset, because a trial bit is kept only when more than half of the decisions are ones. Without noise the residual offset lies between 0 and 1 LSB rather than within half an LSB. This is not changed, so the offset budget carries up to 1 LSB of quantisation.
+- The logic bench's first code monitor flagged 5 clean clocks at the start of H1 on the 16 dB cable, because it compared the codes with trims read during CAL, before the last search step had written them. The monitor now takes only trims read after H1 began.
+- An offset near 165 mV cannot reach the overflow cause. Calibration accepts trims up to 68 codes and the h1 sweep ends at 60, so trim + h1 leaves the DAC range only for a trim of exactly +68 with h1 at +60 (or -60 on a slicer b). The overflow case therefore uses 171.25 mV (68.5 steps at 2.5 mV), halfway between two thresholds, so 3 mV rms of noise does not tip the search to 67 or 69.
