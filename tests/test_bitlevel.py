@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import sources
+import pulses
 from model.bitlevel import LATENCY_WORDS, LaneModel, read_pulse, seed_from_name, word_position
 
 UI = 1 / 1.65e9
@@ -15,12 +16,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 SEVEN_ONES_RUN = 120  # first bit of the run of seven ones in sources.prbs7(127)
 
 
-def synthetic_pulse(levels, t_main=T_MAIN, length=30 * UI):
-    t = np.arange(0, length + STEP / 2, STEP)
-    knots = dict.fromkeys(range(-6, 24), 0.0)
-    knots.update(levels)
-    offsets = sorted(knots)
-    return t, np.interp(t, t_main + np.array(offsets) * UI, [knots[k] for k in offsets])
+def synthetic_pulse(levels):
+    return pulses.synthetic_pulse(levels, T_MAIN, 30 * UI, STEP)
 
 
 def model(levels, offsets=ZERO, noise=0.0, seed="bitlevel-test", lsb=LSB):

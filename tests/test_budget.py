@@ -5,33 +5,17 @@ import pytest
 
 from benches import sources
 from model import budget, pda
+from pulses import POSTCURSOR_STEEP, PRECURSOR_STEEP, synthetic_pulse
 
 UI = 1 / 1.65e9
-STEP = UI / 64
 T_MAIN = 5 * UI
 PRBS7 = np.array(sources.prbs7(127))
 
 
-def synthetic_pulse(levels, t_main=T_MAIN, length=24 * UI):
-    """Piecewise-linear pulse through levels {offset in UI: volts}, zero at every other whole UI."""
-    t = np.arange(0, length + STEP / 2, STEP)
-    knots = dict.fromkeys(range(-6, 15), 0.0)
-    knots.update(levels)
-    offsets = sorted(knots)
-    return t, np.interp(t, t_main + np.array(offsets) * UI, [knots[k] for k in offsets])
 
 
 # Flat top over +-0.375 UI and a main cursor alone
 FLAT = {-0.625: 0.0, -0.375: 0.3, 0: 0.3, 0.375: 0.3, 0.625: 0.0, 1: 0.0}
-# Near-flat top with one steep residual cursor either before or after it
-PRECURSOR_STEEP = {
-    -1.375: 0.0, -1: 0.04, -0.625: 0.08, -0.375: 0.299, 0: 0.3, 0.375: 0.299,
-    0.625: 0.1, 1: 0.1, 1.375: 0.1, 1.625: 0.02, 2: 0.01, 2.375: 0.0,
-}
-POSTCURSOR_STEEP = {
-    -1.375: 0.0, -1: 0.01, -0.625: 0.02, -0.375: 0.299, 0: 0.3, 0.375: 0.299,
-    0.625: 0.1, 1: 0.1, 1.375: 0.1, 1.625: 0.08, 2: 0.04, 2.375: 0.0,
-}
 
 
 # NOISE INTEGRATION

@@ -3,6 +3,8 @@ import numpy as np
 from benches import sources
 import pytest
 
+import pulses
+from pulses import POSTCURSOR_STEEP, PRECURSOR_STEEP
 from model.measure import eye_height
 from model.pda import choose_phase, cursors, h1_code, pattern_eye, sequence_eye
 
@@ -17,12 +19,7 @@ def prbs7(count):
 
 
 def synthetic_pulse(levels=KNOWN, t_main=T_MAIN, length=24 * UI):
-    """Piecewise-linear pulse through levels {offset in UI: volts}, zero at every other whole UI."""
-    t = np.arange(0, length + STEP / 2, STEP)
-    knots = dict.fromkeys(range(-6, 15), 0.0)
-    knots.update(levels)
-    offsets = sorted(knots)
-    return t, np.interp(t, t_main + np.array(offsets) * UI, [knots[k] for k in offsets])
+    return pulses.synthetic_pulse(levels, t_main, length)
 
 
 # CURSORS
@@ -84,15 +81,6 @@ def test_phase_negative_h1():
     assert eye == pytest.approx(0.54, abs=1e-4)
 
 
-# Near-flat top with one steep residual cursor either before or after it
-PRECURSOR_STEEP = {
-    -1.375: 0.0, -1: 0.04, -0.625: 0.08, -0.375: 0.299, 0: 0.3, 0.375: 0.299,
-    0.625: 0.1, 1: 0.1, 1.375: 0.1, 1.625: 0.02, 2: 0.01, 2.375: 0.0,
-}
-POSTCURSOR_STEEP = {
-    -1.375: 0.0, -1: 0.01, -0.625: 0.02, -0.375: 0.299, 0: 0.3, 0.375: 0.299,
-    0.625: 0.1, 1: 0.1, 1.375: 0.1, 1.625: 0.08, 2: 0.04, 2.375: 0.0,
-}
 
 
 @pytest.mark.parametrize(
