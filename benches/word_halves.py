@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice, sources  # noqa: E402
+from benches.model import code_bits  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 
 UI = lane.UI
@@ -27,6 +28,7 @@ CASES = {
     "even": {"force_en": (0, 1), "force_val": (0, 1), "codes": {"ep": FULL_SCALE, "en": 0, "op": 0, "on": 0}},
     "odd": {"force_en": (1, 0), "force_val": (1, 0), "codes": {"ep": 0, "en": 0, "op": FULL_SCALE, "on": 0}},
 }
+FORCED_THRESHOLD = {"even": ("thp_ea", "thn_ea"), "odd": ("thp_oa", "thn_oa")}
 
 
 def line_order(words):
@@ -83,7 +85,7 @@ def half_errors(words_even_forced, words_odd_forced, bits):
 def lane_instance(case, settings):
     """One rx_data_lane with its own pins, clocks and bias, controls tied to the rails."""
     level = {0: "vss", 1: "vdd"}
-    codes = " ".join(level[bit] for name in ("ep", "en", "op", "on") for bit in lane.code_bits(settings["codes"][name]))
+    codes = " ".join(level[bit] for name in ("ep", "en", "op", "on") for bit in code_bits(settings["codes"][name]))
     controls = " ".join(level[bit] for bit in settings["force_en"] + settings["force_val"])
     words = " ".join(f"word{i}_{case}" for i in range(15, -1, -1))
     bias = " ".join(f"ibias_{name}_{case}" for name in ("ctle1", "ctle2", "dac0", "dac1", "dac2", "dac3"))
@@ -116,7 +118,8 @@ def deck(env, bits, start, stop, phase):
             lane_instance(case, settings),
         ]
         saves += [f"v(word_clk_{case})", *(f"v(word{i}_{case})" for i in range(16)),
-                  f"v(x{case}.ctle_p)", f"v(x{case}.ctle_n)", f"v(x{case}.ck0)", f"v(x{case}.ck180)"]
+                  f"v(x{case}.ctle_p)", f"v(x{case}.ctle_n)", f"v(x{case}.ck0)", f"v(x{case}.ck180)",
+                  *(f"v(x{case}.{node})" for node in FORCED_THRESHOLD[case])]
     lines += [
         "* START-UP",
         ".nodeset " + " ".join(f"v(x{case}.dout_even)=0 v(x{case}.dout_odd)=0" for case in CASES),
@@ -157,10 +160,6 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
-    # FORCED SLICER THRESHOLD
-    lsb, _ = lane.block_figures(env, folder / "blocks")
-    figure("forced_threshold_mv", FULL_SCALE * lsb * 1e3)
-
     # BOTH CASES
     bits = sources.prbs7(N_BITS)
     start = START_BITS * UI
@@ -168,6 +167,12 @@ def main():
     phase = start + UI / 2        # the clock buffer's delay about matches the filter's, so the slicers sample mid-bit
     ngspice.run(deck(env, bits, start, stop, phase), folder, "halves")
     raw = ngspice.read_raw(folder / "halves.raw")
+
+    # FORCED SLICER THRESHOLD
+    window = (raw["time"] > start) & (raw["time"] < stop)
+    thresholds = [np.mean(raw[f"v(x{case}.{high})"][window] - raw[f"v(x{case}.{low})"][window])
+                  for case, (high, low) in FORCED_THRESHOLD.items()]
+    figure("forced_threshold_mv", min(thresholds) * 1e3)
 
     # SLICER INPUT
     levels = np.concatenate([sample_levels(raw, case, start, stop, vdd) for case in CASES])
