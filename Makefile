@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector detector-swing lint test pytest signoff plots clean
+.PHONY: all env lane detector model logic detector-swing crossed lint test pytest signoff plots clean
 
 all: test
 
@@ -25,6 +25,12 @@ lane: env
 detector: env
 	signoff sim signoff/hutqal.toml detector --corner $(CORNER)
 
+model: env
+	signoff sim signoff/hutqal.toml model --corner $(CORNER)
+
+logic: env
+	signoff sim signoff/hutqal.toml logic
+
 # DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
 detector-swing: env
 	mkdir -p doc/runs
@@ -34,6 +40,25 @@ detector-swing: env
 			--out build/signoff/swing_$$current ) > doc/runs/detector_swing_$${current}ma.txt & \
 	done; wait
 	cat doc/runs/detector_swing_*ma.txt
+
+# BLOCK BENCHES AT THE CROSSED CORNERS, RECORDED IN doc/runs
+# Every run is recorded with its exit status, failures included, and the target goes on.
+CROSSED := benches/crossed_corners.toml
+CROSSED_CORNERS := ss_cold,ff_hot,ss_rc_low,ff_rc_high
+CROSSED_SIM := signoff sim $(CROSSED) --corner $(CROSSED_CORNERS) -j 2
+
+crossed: env
+	mkdir -p doc/runs
+	( echo "Written by make crossed: block benches of $(CROSSED) at $(CROSSED_CORNERS)"; \
+	  for run in "ctle_dc thr_dac_dc slicer_tran --out build/signoff/crossed_blocks" \
+	             "deser_tran word_halves --out build/signoff/crossed_deser" \
+	             "vctrl_amp_dc ck_detect_tran --out build/signoff/crossed_clock" \
+	             "detector --at cable_db=4,16 --samples 0 --out build/signoff/crossed_detector"; do \
+		echo "== $(CROSSED_SIM) $$run"; \
+		$(CROSSED_SIM) $$run 2>&1; \
+		echo "exit status $$?"; \
+	  done ) > doc/runs/crossed_corners.txt
+	cat doc/runs/crossed_corners.txt
 
 # RTL LINT
 RTL_PACKAGE := rtl/hutqal_pkg.sv
@@ -58,6 +83,7 @@ signoff: env
 plots: env
 	$(PYTHON) doc/plots/plot_channel.py
 	$(PYTHON) doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs
+	$(PYTHON) doc/plots/plot_training.py build/signoff/hutqal.sim.logic/spec/logic/tt/trace_offsets_1.csv
 
 clean:
 	rm -rf build spec
