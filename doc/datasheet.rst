@@ -67,15 +67,107 @@ Ports
      - threshold codes, two's complement, one per slicer (trim plus h1 into the a slicers, trim minus h1 into the b slicers)
    * - word[15:0], word_clk
      - out
-     - even bits in word[7:0], odd bits in word[15:8], 16 consecutive line bits per word; the oldest bit is in word[8]
+     - bits of the ck0 slicers in word[7:0] and of the ck180 slicers in word[15:8], 16 consecutive line bits per word; oldest first they read word[0], word[8], word[1], word[9] and so on
    * - vdd, vdd_det, vdd_ckterm, vss
      - supply
      - data lane, detector, clock-pin termination, ground
 
+Logic
+-----
+
+The logic (rtl/, SystemVerilog) runs on word_clk at 103.125 MHz. It wakes the slice up when ck_present rises, trims the four slicers, finds h1 on PRBS7 and raises link_ready. ck_present passes a two-flop synchroniser, and rst_n is asserted asynchronously and released on the clock. Its outputs drive preset, cal, force_en, force_val and the four codes of the analog ports above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Word clocks
+     - What happens
+   * - WAIT
+     - until ck_present
+     - codes held, link_ready low
+   * - PRESET
+     - 32
+     - detector preset high, codes cleared
+   * - SETTLE
+     - 240
+     - Vctrl settles on the forwarded clock
+   * - CAL
+     - 321
+     - stage 1 in cal and both selects forced. The a slicers of both phases, then the b slicers, are searched by an 8-bit successive approximation, 16 words a step, each step keeping its trial bit when more than 64 of 128 decisions are ones
+   * - H1
+     - about 390 to 450, at most 1058
+     - PRBS7 at the pins. h1 is swept from -60 to +60 codes in steps of 4 over 2 words each, each edge of the error-free window is confirmed over 16 words, and the centre is confirmed over 16 words
+   * - READY
+     -
+     - link_ready high, codes held, the PRBS7 checker counts errors
+
+A failed step parks the sequencer in FAIL with link_ready low and a cause in STATUS. A fall of ck_present returns it to WAIT from every state, READY and FAIL included, and wake-up starts again when the clock returns. The cause stays readable until a new one is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Code
+     - Meaning
+   * - NONE
+     - 0
+     - no failure since reset
+   * - TRIM_RANGE
+     - 1
+     - a trim beyond plus or minus 68 codes, the DAC range less the room that h1 needs
+   * - TRIM_RAIL
+     - 2
+     - a trim search ended at -128 or +127, so the offset lies beyond the DAC
+   * - NO_H1
+     - 3
+     - no h1 code was error-free, or the chosen centre failed its confirmation
+   * - OVERFLOW
+     - 4
+     - the error-free window reached an h1 code for which some trim plus or minus h1 leaves -128 to 127. Such a code is never written
+   * - CLOCK_LOST
+     - 5
+     - ck_present fell during wake-up or in READY
+   * - TIMEOUT
+     - 6
+     - no READY within 2062 word clocks (20 us) of leaving WAIT
+
+The registers sit on a simple synchronous bus (bus_addr[2:0], bus_write, bus_wdata[15:0], bus_rdata[15:0]). A write takes effect at the clock edge where bus_write is high, and bus_rdata returns the register addressed at the previous edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Contents
+   * - 0
+     - CTRL
+     - [0] start: writing 1 restarts wake-up (reads 0). [1] manual: skip both searches and use the H1 and TRIM values written. [3:2] force_en and [5:4] force_val, applied in READY of a manual wake-up
+   * - 1
+     - STATUS (read only)
+     - [3:0] state (WAIT 0, PRESET 1, SETTLE 2, CAL 3, H1 4, READY 5, FAIL 6), [4] link_ready, [5] ck_present after the synchroniser, [11:8] cause
+   * - 2
+     - H1
+     - h1 in use, signed 8 bits (read). The manual value (write)
+   * - 3 to 6
+     - TRIM0 to TRIM3
+     - trims of the ep, en, op and on slicers in use (read). The manual values (write)
+   * - 7
+     - ERRORS
+     - PRBS7 bit errors counted in READY, 16 bits, saturating. Any write clears it
+
+The PRBS7 checker seeds its own generator (x^7 + x^6 + 1) from the received line bits and locks when a whole word matches. It counts mismatched bits and drops the lock after a word with more than 4 errors.
+
+The trim search keeps the highest code whose threshold lies below the slicer's offset, so the residual offset after trim lies between 0 and 1 LSB.
+
+The trace below is one case of the logic bench (``make logic``, the RTL on Icarus against the bit-level model on a stored 16 dB pulse with slicer offsets of 60 to 100 mV): the state, the four trims and h1 as read from the registers.
+
+.. image:: plots/training_trace.png
+
 Results
 -------
 
-The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase and h1 chosen from the receiver's own pulse response, and zero trim.
+The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. No figure comes from an extracted layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -85,90 +177,148 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - tt
      - ss
      - ff
-     - Bench
+     - Bench and source
    * - PRBS7 errors (bits compared)
      - 0 (at least 127 bits)
      - 0 (160)
      - 0 (160)
      - 0 (160)
-     - lane
+     - lane, schematic
    * - CTLE eye with h1 removed
      - at least 60 mV at ss
-     - 244 mV
-     - 240 mV
-     - 213 mV
-     - lane
-   * - h1 applied (DAC code)
+     - 245 mV
+     - 281 mV
+     - 229 mV
+     - lane, schematic
+   * - Eye width at 60 mV
      -
-     - -6 mV (-3)
-     - +22 mV (+9)
-     - -9 mV (-4)
-     - lane
+     - 383 ps
+     - 345 ps
+     - 421 ps
+     - lane, schematic
+   * - Sampling phase less the eye's centre
+     -
+     - +10 ps
+     - +5 ps
+     - +14 ps
+     - lane, schematic
+   * - h1 trained (DAC code)
+     -
+     - -13 mV (-6)
+     - -15 mV (-6)
+     - -21 mV (-9)
+     - lane, logic on the corner's model
+   * - Wake-up to link ready
+     - at most 20 us
+     - 9.1 us
+     - 8.9 us
+     - 9.1 us
+     - lane, logic on the corner's model
    * - Energy per bit
      - at most 25 pJ at tt
      - 16.2 pJ
      - 14.4 pJ
      - 18.9 pJ
-     - lane
+     - lane, schematic
    * - Settled Vctrl, 16 dB cable
      -
-     - 0.916 V
-     - 0.892 V
-     - 0.934 V
-     - lane
+     - 0.931 V
+     - 0.940 V
+     - 0.924 V
+     - lane, schematic
    * - Vctrl deviation while bits are compared
      - at most 5 %
-     - 2.9 %
-     - 2.3 %
-     - 2.9 %
+     - 3.0 %
+     - 2.4 %
+     - 3.5 %
+     - lane, schematic
+   * - Model eye at the lane's phase, h1 and bits
+     -
+     - 249 mV
+     - 278 mV
+     - 237 mV
+     - lane, model
+   * - Model against transistor eye
+     - at most 20 %
+     - 1.4 %
+     - 1.1 %
+     - 3.3 %
      - lane
+   * - Model eye with h1 removed at the model's phase
+     - at least 60 mV at ss
+     - 311 mV
+     - 327 mV
+     - 266 mV
+     - model
+   * - 18 dB cable, worst-case eye (stretch)
+     - open at ss
+     - 245 mV
+     - 248 mV
+     - 205 mV
+     - model
+   * - Margin at 1e-12, estimate (stretch)
+     - at least 30 mV
+     - 271 mV
+     - 283 mV
+     - 229 mV
+     - model
+   * - CTLE output noise to 5 GHz
+     -
+     - 0.98 mV rms
+     - 1.11 mV rms
+     - 0.89 mV rms
+     - model, schematic .noise
    * - Peaking less cable loss, 4 / 10 / 16 dB
      - within 3 dB
-     - +0.14 / +0.32 / -0.03 dB
-     - +0.03 / -0.27 / -1.16 dB
-     - +1.03 / +0.93 / -0.19 dB
-     - detector
+     - +0.40 / +0.62 / +0.44 dB
+     - +0.63 / +0.45 / +0.11 dB
+     - +0.70 / +0.51 / -0.29 dB
+     - detector, schematic
    * - Vctrl settling after preset, worst cable
      - at most 2 us
      - 0.96 us
-     - 1.45 us
-     - 0.62 us
-     - detector
+     - 1.47 us
+     - 0.63 us
+     - detector, schematic
    * - Hold node below vdd, worst cable
      - at least 0.3 V
-     - 0.55 V
-     - 0.61 V
-     - 0.51 V
-     - detector
+     - 0.52 V
+     - 0.57 V
+     - 0.48 V
+     - detector, schematic
    * - Stage 1 compression at 0.5 V differential
      - at most 1 dB
      - 0.44 dB
      - 0.41 dB
      - 0.32 dB
-     - ctle_dc
+     - ctle_dc, schematic
    * - Slicer clock to dout, 5 mV overdrive
      - at most 500 ps
      - 309 ps
      - 426 ps
      - 235 ps
-     - slicer_tran
+     - slicer_tran, schematic
    * - ck_present after a parked clock / a pulled cable
      - at most 1 us
      - 83 / 179 ns
      - 106 / 239 ns
      - 60 / 124 ns
-     - ck_detect_tran
+     - ck_detect_tran, schematic
 
 The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 26.6 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
 
-Under fixed-seed mismatch of every device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error reaches -5.4 dB, outside the 3 dB window. This is open.
+The 160 compared bits of each lane run are a short run and prove no low error rate. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured slicer sensitivity (2.0, 3.2 and 2.0 mV at tt, ss and ff) and the CTLE noise above, each to 7.03 sigma where it is random.
 
-Not measured yet: the short-cable eye, the trimmed and raw slicer offsets, the model's eye and its agreement with the transistors, wake-up time, and every figure of the logic and its flow. They stand in ``signoff/pending``.
+Under fixed-seed mismatch of every detector and CTLE device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error lies between -1.60 and +0.79 dB.
+
+The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
+
+Not measured yet: the short-cable eye, the trimmed and raw slicer offsets, and the logic's flow. They stand in ``signoff/pending``.
 
 Long cable at tt
 ----------------
 
-The eye below is the CTLE output of the lane bench at tt on the 16 dB cable, with the detector's Vctrl and the codes that the bench chose from the pulse response. The left panel shows the output around each sampling edge, and the right panel each sample with h1 taken off, for every bit of the record.
+The eye below is the CTLE output of the lane bench at tt on the 16 dB cable, with the detector's Vctrl and the codes that the logic found against the model. The left panel shows the output around each sampling edge, and the right panel each sample with h1 taken off, for every bit of the record.
 
 .. image:: plots/eye_tt.png
 

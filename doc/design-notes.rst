@@ -231,6 +231,9 @@ Two fixes were tried and dropped on the way:
 Lane bench
 ----------
 
+- The lane's sampling phase was the pulse peak of its own transient pulse response, about 75 ps early of the eye's centre. The phase now comes from the model's bathtub at the corner, and the lane re-samples its recorded CTLE output at shifted instants to print its own eye width and the phase's offset from the eye's centre. In the lane runs at tt, ss and ff made while designing, the offset is +10, +5 and +14 ps (schematic).
+- The lane's own small-pulse run cost about 4 CPU minutes a corner and gave the same timing as the model's pulse, which takes the CTLE's .ac response at the settled Vctrl. The lane now takes the model's pulse, phase and noise, and the model's eye agrees with the transistor eye within 1.1 to 3.4 % at the same phase, h1 and bits in those runs.
+
 - The first pulse responses gave a peak-distortion eye of 71 mV where the lane later showed 277 mV, because the slicers' kickback at every sampling edge sat in each cursor after a plain baseline was taken off. The idle line is now folded over two UI before the pulse arrives and subtracted as a periodic pattern, and the pulse is 2 mA instead of 1 mA.
 - The first whole-lane run at tt did not finish within 40 minutes. The time step was held at 5 ps through the 117 ns of cable delay, and the ladder sat before the delay line, so it moved with every transmitted edge. The delay line now comes first, the sampling clocks start 40 UI before the first bit arrives, and the step is limited to 40 ps with KLU, so the tt lane takes about 17 CPU minutes.
 - With the hold started at its settled level, Vctrl sat 6.7 % high while bits were compared at tt, because the bleed lifts the hold at about 97 kV/s while the pins sit balanced for the cable's delay. The hold now starts lower by that drift times the clock's arrival time, so it meets the clock at its settled level.
@@ -253,3 +256,4 @@ Logic
 - The trim search ends on the highest code below the offset, because a trial bit is kept only when more than half of the decisions are ones. Without noise the residual offset lies between 0 and 1 LSB rather than within half an LSB. This is not changed, so the offset budget carries up to 1 LSB of quantisation.
 - The logic bench's first code monitor flagged 5 clean clocks at the start of H1 on the 16 dB cable, because it compared the codes with trims read during CAL, before the last search step had written them. The monitor now takes only trims read after H1 began.
 - An offset near 165 mV cannot reach the overflow cause. Calibration accepts trims up to 68 codes and the h1 sweep ends at 60, so trim + h1 leaves the DAC range only for a trim of exactly +68 with h1 at +60 (or -60 on a slicer b). The overflow case therefore uses 171.25 mV (68.5 steps at 2.5 mV), halfway between two thresholds, so 3 mV rms of noise does not tip the search to 67 or 69.
+- On the long cable the error-free h1 window is wider than the sweep. In the lane runs at tt, ss and ff (schematic, codes from the logic on the corner's model) the model's own h1 lies at -34 to -43 mV, and the window reaches the sweep's end at -60 codes, so its centre and the trained h1 land at -6 to -9 codes (-13 to -21 mV). The lane stays error-free with those codes. The eye rows take off the h1 that the DFE applies, so they read about 2 |h1 error| less than the pulse alone would give. The sweep stays at plus or minus 60 codes, because a wider one would let trim plus h1 leave the DAC's range for trims that calibration accepts.

@@ -19,17 +19,17 @@ First review
      - A diode from a clock pin low level of 1.2 to 1.55 V puts the hold node above vdd at ff on the 16 dB cable, so the hold rests on its bleed and Vctrl no longer follows the cable.
      - fatal
      - Matched level shift of both clock pins ahead of the hold diodes and in the reference path.
-     - Detector bench prints ``vbh_headroom_v``. Met on the schematic: the hold sits 0.51 V below vdd at ff on the 16 dB cable and at least 0.51 V everywhere, and it rises monotonically over 4, 10 and 16 dB at all three corners (row hold_headroom).
+     - Detector bench prints ``vbh_headroom_v``. Met on the schematic in the CI run: the hold sits 0.48 V below vdd at ff on the 16 dB cable, 0.57 V at ss and 0.52 V at tt, and it rises monotonically over 4, 10 and 16 dB at all three corners (row hold_headroom).
    * - R2
      - A reference made from ibias and res_high_po cannot follow the pin swing, which moves with the termination corner, so the 4 dB cable reads about 12 dB at ff.
      - fatal
      - Ratiometric reference from the clock pins' low-passed common mode, less a res_high_po fraction of (vdd minus common mode).
-     - Detector bench over 3 corners and 3 cables, and a recorded tt run with the source at 18 and 22 mA (``make detector-swing``). Met on the schematic: peaking less cable loss lies between -1.16 and +1.03 dB over 3 corners and 3 cables (row peaking). With the clock source at 18 and 22 mA at tt (``make detector-swing``, recorded in doc/runs), the error is -1.10 and +0.92 dB on the 16 dB cable and +0.22 and +0.05 dB on the 4 dB cable.
+     - Detector bench over 3 corners and 3 cables, and a recorded tt run with the source at 18 and 22 mA (``make detector-swing``). Met on the schematic in the CI run: peaking less cable loss lies between -0.29 and +0.70 dB over 3 corners and 3 cables (row peaking), with +0.63, +0.45 and +0.11 dB at ss and +0.70, +0.51 and -0.29 dB at ff. With the clock source at 18 and 22 mA at tt (``make detector-swing``, recorded in doc/runs), the error is -1.10 and +0.92 dB on the 16 dB cable and +0.22 and +0.05 dB on the 4 dB cable.
    * - R3
      - An NMOS-input Vctrl amplifier cannot pull Vctrl low enough at ss, so the 4 dB cable gets several dB of extra boost.
      - serious
      - vctrl_amp has an output stage that covers the whole Vctrl range.
-     - DC sweep ``benches/vctrl_amp_dc.sp``. Met on the schematic: vctrl_amp drives 0.21 to 0.24 V at the bottom and 1.46 to 1.63 V at the top over the corners, beyond the CTLE's 0.4 to 1.3 V (rows vctrl_floor and vctrl_ceiling). The 4 dB peaking row is met at every corner.
+     - DC sweep ``benches/vctrl_amp_dc.sp``. Met on the schematic in the CI run: vctrl_amp drives 0.15 to 0.18 V at the bottom and 1.48 to 1.63 V at the top over the corners (1.48 V at ss), beyond the CTLE's 0.4 to 1.3 V (rows vctrl_floor and vctrl_ceiling). The 4 dB peaking row is met at every corner.
    * - R4
      - A switch across the slicer inputs leaves about a fifth of the PRBS7 on them, so each step of the trim search is decided by data.
      - serious
@@ -39,47 +39,47 @@ First review
      - Stage 1 without degeneration clips long PRBS7 runs, so the lane no longer matches the linear pulse response.
      - serious
      - Stage 1 degenerated with res_high_po. Pulse responses taken with small pulses about a balanced source.
-     - DC transfer sweep ``benches/ctle_dc.sp``. Met on the schematic: stage 1 compresses by 0.44, 0.41 and 0.32 dB at tt, ss and ff (row stage1_compression). The model's pulse response is taken with a 2 mA pulse about the balanced source.
+     - DC transfer sweep ``benches/ctle_dc.sp``. Met on the schematic in the CI run: stage 1 compresses by 0.44, 0.41 and 0.32 dB at tt, ss and ff (row stage1_compression). The model's pulse comes from the .ac response of the front end at the settled Vctrl, and the model's eye lies within 1.1 to 3.3 % of the transistor lane's at tt, ss and ff (row model_match).
    * - R6
      - The logic cannot tell that the clock is missing or gone.
      - serious
      - ck_present from ck_detect, time-outs and restart in the sequencer.
-     - cocotb cases and ck_detect runs at ss and ff. Partly built: ck_detect and its runs exist (S1). The logic is not built.
+     - cocotb cases and ck_detect runs at ss and ff. Met: the logic bench (``benches/logic.py``, RTL on Icarus against the bit-level model) stays in WAIT with no time-out when the clock never appears, and after a cable pulled at link ready and plugged back it drops link ready and reaches READY again 9.5 us after the clock returns. Both cables reach READY. ``benches/ck_detect_tran.sp`` runs at tt, ss and ff (S1).
    * - R7
      - A 7-bit DAC wraps when trim plus h1 overflows.
      - serious
      - 8-bit signed DAC with a 2.5 mV LSB, overflow checked by the logic.
-     - cocotb offset cases. Partly built: thr_dac is an 8-bit signed DAC with a 2.1 to 2.7 mV step over the corners (row dac_lsb). The logic's overflow check is not built.
+     - cocotb offset cases. Met in the logic bench: offsets of plus or minus 60, 75 and 100 mV on every slicer reach READY with each trim within one step of its offset, 230 mV on each slicer in turn ends in FAIL with the trim-range cause, 340 mV rails the search (trim-rail cause), and a trim of +68 with a large h1 ends in the overflow cause with no code written outside -128 to 127 at any clock. thr_dac is an 8-bit signed DAC with a 2.1 to 2.7 mV step over the corners (row dac_lsb).
    * - R8
      - An h1 search judged over 64 bits accepts codes outside the true window.
      - serious
      - Coarse sweep, then each edge confirmed over 16 words.
-     - cocotb case that errs only on the run of seven ones. Open: the logic is not built.
+     - cocotb case that errs only on the run of seven ones. Met in the logic bench: the trained h1 is 14 codes against a window of -9 to 35 (centre 13), with no error over 64 words. With the 16-word confirmation planted down to one word (the logic fault), the same case trains 9 and fails.
    * - R9
      - A lane run that starts from a DC point with the clock source unbalanced pulls the hold low for the whole cable delay.
      - serious
      - Balanced clock source before its first edge. The lane bench fails if Vctrl leaves 5 % of its settled level while bits are compared.
-     - Lane bench prints ``vctrl_deviation_pct`` and exits non-zero above 5 %. Met on the schematic: Vctrl stays within 2.9 % of its settled level at all three corners. The hold starts lower by the bleed's drift over the cable's delay, because the balanced pins alone let the bleed lift it by about 11 mV before the clock arrives.
+     - Lane bench prints ``vctrl_deviation_pct`` and exits non-zero above 5 %. Met on the schematic in the CI run: Vctrl stays within 3.0, 2.4 and 3.5 % of its settled level at tt, ss and ff. The hold starts lower by the bleed's drift over the cable's delay, because the balanced pins alone let the bleed lift it by about 11 mV before the clock arrives.
    * - R10
      - The clock-pin termination drew its current from vdd, which the energy figure reads.
      - serious
      - Separate vdd_ckterm pin, reported apart. Bench source on its own supply.
-     - ``tests/test_energy.py`` on a deck with known resistors on each supply, and the lane bench's supply powers. Met: the pytest passes on the resistor deck, and the lane bench prints 16.2 pJ/bit at tt with vdd_ckterm (17.2 mW) reported apart.
+     - ``tests/test_energy.py`` on a deck with known resistors on each supply, and the lane bench's supply powers. Met: the pytest passes on the resistor deck, and the lane bench prints 16.2 pJ/bit at tt in the CI run with vdd_ckterm (17.2 mW) reported apart.
    * - R11
      - A 66 mV transistor eye passes eye_long while a model eye of 53 mV fails model_eye_long.
      - serious
      - Design target of 80 mV at ss for the long-cable eye.
-     - Lane and model benches at ss. Open: the transistor eye at ss is 240 mV against the 80 mV target, but the model bench is not built.
+     - Lane and model benches at ss. Met: in the CI run the transistor eye at ss is 281 mV against the 80 mV target, the model's eye at its own phase is 327 mV, and at the lane's phase, h1 and bits the model gives 278 mV, 1.1 % from the transistors (rows eye_long, model_eye_long, model_match).
    * - R12
      - The noise budget counted 1 mV rms where the CTLE gives about 3 mV rms.
      - serious
      - The model takes its noise from a .noise run at the corner.
-     - .noise of both stages at ss. Open: the .noise run and the margin are not built.
+     - .noise of both stages at ss. Met in the model bench: the CTLE output noise at the long-cable Vctrl, integrated to 5 GHz, is 1.11 mV rms at ss (0.98 at tt, 0.89 at ff, CI run), printed beside margin_mv (283 mV, an estimate).
    * - R13
      - 300 simulated bits leave fewer than 127 compared bits behind 100 to 125 ns of cable delay.
      - serious
      - The lane bench sets its bit count from the channel model's delay.
-     - ``tests/test_energy.py`` (bit count against delay) and the lane bench's ``bits``. Met: the bit count is 400 for the 117 ns delay of the 16 dB cable, leaving 160 compared bits at every corner, and the pytest checks the count against delay.
+     - ``tests/test_energy.py`` (bit count against delay) and the lane bench's ``bits``. Met: the bit count is 400 for the 117 ns delay of the 16 dB cable, leaving 160 compared bits at every corner in the CI run, and the pytest checks the count against delay.
 
 Second review
 -------------
@@ -107,9 +107,82 @@ Second review
      - A clock dropout during wake-up parks the sequencer in FAIL after the clock returns.
      - serious
      - Return to WAIT whenever ck_present falls, from every later state, with the cause kept readable.
-     - cocotb cases dropping the clock in each wake-up step. Open: the logic is not built.
+     - cocotb cases dropping the clock in each wake-up step. Met in the logic bench: a clock dropped in PRESET, SETTLE, CAL and H1 sends the sequencer to WAIT with the clock-lost cause, and it reaches READY 9.1 to 9.9 us after the clock returns.
    * - S4
      - A 3-sigma detector mismatch can use up the whole peaking window, and no bench simulates it.
      - serious
      - A fixed-seed mismatch run of the detector bench at 4 and 16 dB, held to plus or minus 3 dB in a row of the project's own.
-     - Detector mismatch run. Confirmed and open: row peaking_mismatch runs 4 fixed-seed samples at tt on the 4 and 16 dB cables. In the CI run 4 of the 8 samples lie outside 3 dB, the worst at -5.44 dB on the 16 dB cable, so the detector's matched pairs must be sized for matching or trimmed.
+     - Detector mismatch run. Confirmed on the first cut, where 4 of the 8 samples lay outside 3 dB, the worst at -5.44 dB. Met on the schematic after the fix of L2: in the CI run every sample lies between -1.60 and +0.79 dB (row peaking_mismatch).
+
+Review of the first lane
+------------------------
+
+The landed lane was reviewed as a netlist and from the waveforms of one CI run at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - L1
+     - The sampling phase was the pulse peak, about 75 ps early of the eye's centre, so early clock error ate the margin three times faster than late error.
+     - serious
+     - The model chooses the phase on a bathtub of its 1e-12 margin under the measured noise and a stated 2 ps rms of jitter, and the lane samples there less the clock buffers' delay measured at the corner.
+     - The model and lane benches print ``eye_width_60_ps`` and ``phase_offset_ps``. The lane re-samples its own recorded CTLE output at shifted instants. Met on the schematic in the CI run: the lane's sampling phase lies +10, +5 and +14 ps from its eye's centre at tt, ss and ff, with an eye width of 383, 345 and 421 ps at 60 mV. The model's own phase lies -4.6, -0.4 and +11.5 ps from its centre, with 393, 347 and 433 ps.
+   * - L2
+     - Under fixed-seed mismatch 4 of 8 detector samples missed the plus or minus 3 dB peaking window, the worst by 5.44 dB.
+     - serious
+     - A DC bench (``detector_offsets``) moves one device at a time by its mismatch sigma and reads Vctrl. The tails and output mirrors of vctrl_amp, ref_gen's reference amplifier and the CTLE's Vctrl steering copied 20 uA against a signal current of a few uA. vctrl_amp's degeneration was halved and those groups were sized up, with no change of current or nominal gain. The contribution table is in the design notes.
+     - Row peaking_mismatch, 4 fixed-seed samples at tt on the 4 and 16 dB cables. Met on the schematic in the CI run on the second recorded attempt: +0.10, -1.24, +0.79, -1.60 dB on the 4 dB cable and +0.72, -0.69, +0.13, -0.75 dB on the 16 dB cable. The predicted 3 sigma fell from 10.2 and 7.5 dB to 3.8 and 2.7 dB.
+   * - L3
+     - The oldest bit of a word landed in word[8] and not in word[0].
+     - serious
+     - The deserialisers' first sync flop samples word_ck on the falling edge of its own clock, so the ck180 deserialiser loads one UI after the ck0 one, after its own next shift. word[7:0] stays with the ck0 slicers.
+     - ``deser_tran`` checks 10 words bit by bit with word[0] oldest, and the lane compares in the order word[0], word[8], word[1] and so on. Met on the schematic: no word error in ``deser_tran`` at tt, ss and ff, and no bit error in the lane at any corner (CI run). At ss sync1's input settles 303 ps before its clock, and the load falls 885 ps after a shift and 322 ps before the next. With the old load timing at tt, ``deser_tran`` finds 10 of 10 words wrong.
+   * - L4
+     - On a fresh clone ``make lane`` stopped with "No module named 'scipy'", because only CI built the Python environment.
+     - serious
+     - The Makefile builds ``build/venv`` from ``requirements.txt`` as a prerequisite of every target that runs Python, puts it first on PATH for the benches, and CI calls ``make test``.
+     - ``make lane`` and ``make test`` on a fresh clone with an empty HOME. FRESH_L4
+   * - L5
+     - CI took 32 minutes, most of it in 17 detector runs that each simulated the CTLE and cable for 6 us.
+     - moderate
+     - The detector bench settles the clock lane alone for 6.05 us, then measures peaking in a short run of the CTLE and its tones from the settled hold, as the lane bench starts from it.
+     - CPU seconds of each bench in the README. Unmet. In runs of the detector bench at tt while designing, a run took 176, 206 and 350 CPU seconds on the 4, 10 and 16 dB cables against 232, 244 and 393 before, because the clock lane and its cable, not the CTLE, set the cost of each run. With the model, logic and word-halves benches added, the CI run of a clean clone took 50 minutes on 8 cores (pending ci_time).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - P1
+     - With stage 1 in cal the trim search never sees stage 1's live M1,2 and M3,4 offset, and trims in the dummy pair's offset, which is gone after release.
+     - serious
+     - Bring stage 1's live offset inside the trim, or size its M3,4 and dummy pair so both terms stay small, and budget both.
+     - Open. It comes with the offset bench of the drawn slicer pair, which prints the live and cal-only terms apart (pending review_s2 and hutqal:spec:offset_trimmed).
+   * - P2
+     - Fixing L3 by swapping the deserialiser halves would trim each even slicer on the odd slicer's decisions.
+     - serious
+     - L3 is fixed by load timing, so code_ep, code_en, force_en[0] and word[7:0] all stay with the ck0 slicers.
+     - Bench ``word_halves``: two data lanes without a cable on 128 bits of PRBS7, each with one phase forced onto slicer a at code +127. Met on the schematic at tt, ss and ff: no one in the forced half and no error in the other half, of 48 bits each (rows word_even_forced, word_odd_follow, word_odd_forced, word_even_follow). With the halves swapped at tt the forced halves read 22 and 28 ones.
+   * - P3
+     - A 230 mV offset trims inside the DAC's range, so the h1 sweep overflows first and the calibration that must be able to fail never does.
+     - serious
+     - The trim range is the DAC range less the room for h1 (plus or minus 68 codes), with its own cause. The h1 sweep is signed, from -60 to +60 codes.
+     - Logic bench: 230 mV on each slicer ends in FAIL with the trim-range cause and 340 mV in the trim-rail cause, link ready never high. Met.
+   * - P4
+     - The full 16-word trim search on transistors costs about an hour of CPU a sample.
+     - serious
+     - The offset bench restarts each search step from the DC point and judges it on a few decisions. The data-leak check of R4 runs once, nominally.
+     - Open. It comes with the offset bench of the drawn slicer pair (pending hutqal:spec:offset_trimmed).

@@ -18,46 +18,86 @@ The filter follows the clock-loss tracking equaliser of Kim, Kim, Shon and Kim, 
 
 Each leaf block is one SPICE subcircuit in `blocks/`. The hierarchy files `rx_data_lane.sp`, `clk_lane.sp` and `hutqal_rx.sp` only instantiate leaf blocks and carry estimated wire capacitors.
 
+The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the slice up when ck_present rises: detector preset, a fixed settling wait, an 8-bit trim search of the four slicers with stage 1 in cal, an h1 search on PRBS7, then link ready, with a cause in its status register for each way that wake-up can fail. `doc/datasheet.rst` gives the pins, registers and wake-up sequence.
+
+![Wake-up of the logic against the model, one case of the logic bench](doc/plots/training_trace.png)
+
 ## Results
 
-All figures come from schematic simulations in ngspice (transistors, the kit's res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance). No block is drawn yet, so none is extracted, and the model gives no figure of its own yet. Each figure was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design, at the corner given.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from schematic simulations in ngspice (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance); no block is drawn yet, so none is extracted. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared | at least 127 | 160 | 160 | 160 | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 244 mV | 240 mV | 213 mV | lane |
-| Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 2.9 % | 2.3 % | 2.9 % | lane |
-| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.14 / +0.32 / -0.03 dB | +0.03 / -0.27 / -1.16 dB | +1.03 / +0.93 / -0.19 dB | detector |
-| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -5.44 dB worst, unmet | | | detector |
-| Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.45 us | 0.62 us | detector |
-| Hold node below vdd, worst cable | at least 0.3 V | 0.55 V | 0.61 V | 0.51 V | detector |
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic | lane |
+| PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 245 mV | 281 mV | 229 mV | schematic | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 383 ps / +10 ps | 345 ps / +5 ps | 421 ps / +14 ps | schematic | lane |
+| Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | schematic | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.4 % | 3.5 % | schematic | lane |
+| Wake-up to link ready at the corner | at most 20 us | 9.1 us | 8.9 us | 9.1 us | logic on the corner's model | lane |
+| h1 and trims trained (DAC codes, ep/en/op/on) | | -6 (-6/6/-6/6) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
+| Model eye at the lane's phase, h1 and bits | | 249 mV | 278 mV | 237 mV | model | lane |
+| Model against transistor eye | at most 20 % | 1.4 % | 1.1 % | 3.3 % | model and schematic | lane |
+| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 311 mV | 327 mV | 266 mV | model | model |
+| 18 dB cable, worst-case eye (stretch) | open at ss | 245 mV | 248 mV | 205 mV | model | model |
+| Margin at 1e-12, estimate (stretch) | at least 30 mV | 271 mV | 283 mV | 229 mV | model | model |
+| CTLE output noise to 5 GHz (in the margin) | | 0.98 mV rms | 1.11 mV rms | 0.89 mV rms | schematic .noise | model |
+| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.40 / +0.62 / +0.44 dB | +0.63 / +0.45 / +0.11 dB | +0.70 / +0.51 / -0.29 dB | schematic | detector |
+| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.60 to +0.79 dB | | | schematic | detector |
+| Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.47 us | 0.63 us | schematic | detector |
+| Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
+| Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
+| Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
 
-The lane bench settles the detector on the 16 dB cable, takes the pulse response of the whole receiver about a balanced source, chooses the sampling phase and h1 from it by peak-distortion analysis, writes the h1 code into the four threshold DACs with zero trim, and then runs 400 bits of PRBS7 through both cables and the whole transistor receiver. The slicer offsets are not trimmed in this run, because the logic does not exist yet and the run has no mismatch.
+The margin assumes the 10 mV offset_trimmed limit, 2 ps rms of clock jitter, the measured slicer sensitivity (2.0, 3.2 and 2.0 mV) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
-At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 9.4 mW of circuits, of which the two CTLE stages take about 6.2 mW (1.72 mA a stage in `ctle_dc`), the clock buffers 1.7 mW into estimated loads and the deserialisers and divider 0.38 mW (`deser_tran`), and each slicer pair 0.31 mW and each threshold DAC 0.18 mW (`slicer_tran`). A third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
-Rows not met or not built yet, and the parts still to come (logic, model bench, offset bench, slicer layout, flow and faults), stand in `signoff/pending`.
+At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 9.5 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+
+Rows not met or not built yet (the short-cable bench, the offset bench, the slicer layout, the flow and the loss sweep) stand in `signoff/pending`.
+
+### CPU time
+
+Wall minutes of each run in the CI run above. That machine ran two more simulations beside CI's eight, so each run's CPU time is about three quarters of its wall time (the model bench counts 13 to 14 CPU minutes a corner).
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| lane | 3 corners | 22 to 25 | 72 |
+| model | 3 corners | 17 to 18 | 52 |
+| detector, nominal | 3 corners x 3 cables | 5 to 13 | 67 |
+| detector, mismatch | 4 samples x 2 cables | 4 to 7 | 40 |
+| word_halves | 3 corners | 7 to 8 | 23 |
+| slicer_tran | 3 corners | 7 | 21 |
+| deser_tran | 3 corners | 5 | 14 |
+| ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 5 |
+| logic, reset | 1 each | 1 | 1 |
+| faults (model at ss, logic) | 1 each | 8.5 | 9 |
+
+The whole CI run took 50 minutes (237 CPU minutes), above the 30 minutes that we aim at. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice` and `make`, and the SKY130 kit under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys` and `make`, Python 3.11 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the whole lane at tt and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`). |
+| `make lane` | Runs the whole lane at tt and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 25 minutes on one core. |
 | `make test` | Runs the tests: pytest, then `signoff run` on each configuration in `signoff/`. |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
+
+Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | leaf blocks and hierarchy files |
-| benches/ | decks, sources, channel, bench scripts |
-| model/ | cable model, peak-distortion analysis and measurement code |
-| signoff/ | configuration, the locked limits copy, pending list |
-| doc/ | design review, design notes, plots |
-| tests/ | pytest, with cases/ and fixtures/ |
+| benches/ | decks, sources, bench scripts |
+| model/ | cable model, front-end link, peak-distortion analysis, margin budget, bit-level model and measurement code |
+| rtl/ | wake-up sequencer, PRBS7 generator and checker, register block |
+| verif/ | cocotb bench of the logic against the model, Icarus reset test |
+| signoff/ | configuration, the locked limits copies, pending list |
+| doc/ | datasheet, design review, design notes, plots, recorded runs |
+| tests/ | pytest, with cases/ and faults/ |
