@@ -65,6 +65,8 @@ Loss detector
 - A 500 ps step limit in the settling record saved only 8 % of the points and moved the settled Vctrl up by 10 mV on the 16 dB cable (0.926 V against 0.916 V), because the hold integrates the diode current over every clock bottom. A 100 ps limit gives 0.911 V, so the 200 ps limit of the old bench stays, with an error of about +7 mV (under 0.2 dB) on that cable.
 - In the peaking run the hold starts lower by its drift over the clock's delay, and vctrl starts at its settled level. Vctrl first follows the lower hold and then returns with it, so the tone window opens 200 ns after the clock reaches the pins, and the bench fails if Vctrl leaves 5 % of its settled level in the window. It stays within 0.1 to 0.5 % over the corners. A mismatch sample draws its devices in netlist order, so both decks put the clock lane and the bias ahead of the CTLE. In two mismatch draws both decks gave the same vref, ref_pin and bias levels at their operating points.
 
+- At the crossed corners (``make crossed``, recorded in doc/runs, schematic) every detector row holds, but the 16 dB peaking error reaches -2.64 dB with ss transistors and low resistors and capacitors, and +2.14 dB with ff transistors and high ones, against +0.11 and -0.29 dB at the locked ss and ff corners. The CTLE's boost at 825 MHz follows its R1 C1 high-pass, and vctrl_amp's replica follows only the Vctrl device and its resistor, so nothing in the detector tracks R1 C1. It is not mended yet. With the mismatch spread of the tt run (0.7 dB sigma on this cable) the ss, low R C crossing would likely leave the window, which is an estimate, as no mismatch was run at the crossings.
+
 Detector mismatch
 ~~~~~~~~~~~~~~~~~
 
