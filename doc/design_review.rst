@@ -152,7 +152,7 @@ The landed lane was reviewed as a netlist and from the waveforms of one CI run a
      - CI took 32 minutes, most of it in 17 detector runs that each simulated the CTLE and cable for 6 us.
      - moderate
      - The detector bench settles the clock lane alone for 6.05 us, then measures peaking in a short run of the CTLE and its tones from the settled hold, as the lane bench starts from it.
-     - CPU seconds of each bench in the README. Unmet. In runs of the detector bench at tt while designing, a run took 176, 206 and 350 CPU seconds on the 4, 10 and 16 dB cables against 232, 244 and 393 before, because the clock lane and its cable, not the CTLE, set the cost of each run. With the model, logic and word-halves benches added, a CI run of a clean clone took 38 minutes on 8 cores with the machine to itself (pending ci_time).
+     - CPU seconds of each bench in the README. Unmet. In runs of the detector bench at tt while designing, a run took 176, 206 and 350 CPU seconds on the 4, 10 and 16 dB cables against 232, 244 and 393 before, because the clock lane and its cable, not the CTLE, set the cost of each run. With the model, logic and word-halves benches added, a CI run of a clean clone took 38 minutes on 8 cores (pending ci_time).
 
 Review of the revised plan
 --------------------------

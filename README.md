@@ -74,7 +74,7 @@ Wall minutes of each run in the CI run above. That machine ran two more simulati
 | logic, reset | 1 each | 1 | 1 |
 | faults (model at ss, logic) | 1 each | 8.5 | 9 |
 
-That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of the same design, with the machine to itself, took 38 minutes (191 CPU minutes) and printed the same figures. Both are above the 30 minutes that we aim at. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
+That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of the same design, which shared the machine with one lane run for its first 16 minutes, took 38 minutes (191 CPU minutes) and printed the same figures. Both are above the 30 minutes that we aim at. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
 
 ## Running it
 
