@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector model logic detector-swing crossed lint test pytest signoff plots clean
+.PHONY: all env lane detector model logic detector-swing crossed extracted lint test pytest signoff plots clean
 
 all: test
 
@@ -60,6 +60,22 @@ crossed: env
 	  done ) > doc/runs/crossed_corners.txt
 	cat doc/runs/crossed_corners.txt
 
+# LANE AND SLICER BENCH ON THE DRAWN PAIR, RECORDED IN doc/runs
+# benches/extracted_pair.toml is signoff/hutqal.toml with the slicer pair's layout, so both benches
+# simulate its extraction. Every run is recorded with its exit status, failures included.
+EXTRACTED := benches/extracted_pair.toml
+
+extracted: env layout
+	mkdir -p doc/runs
+	( echo "Written by make extracted: lane and slicer_tran of $(EXTRACTED) at tt, ss and ff"; \
+	  for run in "slicer_tran --corner tt,ss,ff -j 2 --out build/signoff/extracted_slicer" \
+	             "lane --corner tt,ss,ff -j 3 --out build/signoff/extracted_lane"; do \
+		echo "== signoff sim $(EXTRACTED) $$run"; \
+		signoff sim $(EXTRACTED) $$run 2>&1; \
+		echo "exit status $$?"; \
+	  done ) > doc/runs/extracted_pair.txt
+	cat doc/runs/extracted_pair.txt
+
 # RTL LINT
 RTL_PACKAGE := rtl/hutqal_pkg.sv
 RTL := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(wildcard rtl/*.sv))
@@ -67,13 +83,30 @@ RTL := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(wildcard rtl/*.sv))
 lint:
 	verilator --lint-only -Wall --top-module hutqal_logic $(RTL)
 
+# SLICER PAIR LAYOUT
+.PHONY: layout layout-plot
+LAYOUT_GDS := build/layout/dfe_slice.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/dfe_slice.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dfe_slice.tcl < /dev/null
+	test -s $@
+
+# Writes doc/plots/layout_dfe_slice.png
+layout-plot: doc/plots/layout_dfe_slice.png
+
+doc/plots/layout_dfe_slice.png: $(LAYOUT_GDS) doc/plots/layout_plot.py
+	$(PYTHON_EXE) doc/plots/layout_plot.py
+
 # TESTS
 test: pytest signoff
 
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-signoff: env
+signoff: env layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
