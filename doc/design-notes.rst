@@ -230,6 +230,19 @@ Two fixes were tried and dropped on the way:
 - Output mirrors of 64/16 um with the first cut's degeneration put about 12 pF on each mirror node. Vctrl then settled in 2.14 us on the 10 dB cable at tt and lagged the hold by about 0.4 us in the peaking run. Halving the degeneration gave the same matching with 32/8 um mirrors.
 - A 32/16 um knee mirror (xpk, xpk2) has a pole near 190 ns at the few uA it carries, and Vctrl lagged the hold on the 16 dB cable. The knee mirror is 8/4 um again, since its own mismatch counts for little.
 
+Slicer pair layout
+------------------
+
+The pair is drawn by ``layout/dfe_slice.tcl`` and judged on its extraction by ``benches/extracted_pair.toml``, which is the lane's configuration with the layout added (``make extracted``, recorded in doc/runs/extracted_pair.txt). Every figure below is from slicer_tran on the extraction unless stated, with the schematic giving an offset of 0.2 to 0.4 mV, no DFE error and a clock-to-dout delay at 5 mV of 324, 437 and 245 ps at tt, ss and ff.
+
+- The first drawing read a 30 mV offset at tt and 17 DFE errors. The clock coupled 1.48 fF into out_p but 0.28 fF into out_n, and out_p ran a micron further to its mux. In scratch threshold searches the clock's coupling into the outputs cost about 100 mV per fF of imbalance, into the drains about 70 mV/fF, and a plain drain imbalance 30 to 35 mV/fF. The reset devices were grouped on each slicer's inner side, the clock was routed up each slicer's axis, the drain and output tracks were drawn to equal lengths, and a short track on drain_n trims what is left (about 10 mV per um of track).
+- The second drawing read 0.6, 1.7 and -2.7 mV but 22 DFE errors at tt and ss, because the slicer repeated its last decision. After 0.6 ns of reset out_n sat at 1.775 V and out_p at 1.824 V. The 4.5 fF between the equal-length output tracks had kicked out_p above vdd, and the 0.84 um reset device restores it with about 150 ps. Each slicer now has an output equaliser (xea, xeb) that shorts out_p to out_n while ck is low, the output tracks cross once at right angles, and the out-gated halves of the NOR muxes sit beside the latch. With the equaliser both 5 mV decisions resolve.
+- The third drawing had no memory, but dout followed the clock 559, 752 and 419 ps after it at 5 mV, against 500 ps in the row slicer_timing, and ss showed 5 DFE errors. The zero path's first inverter went from 0.84/0.42 to 2/1 um, as it drives the longest wire on dout's slow edge. The fourth drawing gives 559, 720 and 428 ps with no DFE error and 0.3, -0.9 and -0.1 mV of offset.
+- The drawn pair is still 1.5 to 2.4 times slower than its schematic, and slicer_timing is unmet at tt and ss. Edits of the extraction at ss show where the time goes (5 mV, ps): 752 at the start; a tail twice as wide 704; stronger cross-coupled pairs 743; all NOR PMOS 1.5 times wider 719; wire capacitance cut to 0.3 times on the drains 726, on the outputs 684, and on the NOR, latch and dout nets 589; all of these with the tail doubled 508. The wiring of the NOR outputs and the select latch costs most, so the next drawing must put whole NORs and the zero chain in the slicer rows and the select latch between the slicers, with larger zero-path devices. Hold limits the rest, because the schematic leaves only 38 ps of hold at ff.
+- On the fourth drawing the lane bench stops at tt and ss, because the model's slicer measurement finds no overdrive at which slicer a decides within its 350 ps budget. At ff the lane carries 160 compared bits without error, with a 229 mV eye. The lane's configuration therefore still simulates the schematic pair, and the drawn pair is signed off alone in signoff/dfe_slice.toml.
+- The slicer_offset bench first measured each slicer's turn with all four slicers deciding side by side, and the kickback of the other three locked them into shared results. A slicer's turn moves by about 2.7 mV with its neighbour's decision and 2.4 mV with the other phase's, and the two add. The bench now holds every other slicer firm, with the other phase at the value that selects the slicer and its neighbour at one and then at zero, and takes the worse. The trim search itself still runs all four side by side, as the logic does, so the residual counts the kickback that the search sees and use does not.
+- The bench's input first had RD alone. Stage 2's output capacitance (about 100 fF, from its output impedance at tt) carries part of the kickback and moved offsets by 6 to 7 mV in a one-off test, so the bench's source now has it as a MIM capacitor.
+
 Lane bench
 ----------
 

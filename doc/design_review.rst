@@ -186,3 +186,28 @@ Review of the revised plan
      - serious
      - The offset bench restarts each search step from the DC point and judges it on a few decisions. The data-leak check of R4 runs once, nominally.
      - Open. It comes with the offset bench of the drawn slicer pair (pending hutqal:spec:offset_trimmed).
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project before it reruns the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``tests/faults/ctle_r1_return.patch``
+     - R1 of the CTLE stage returned to vss, so M3,4 are off and the long cable is left unequalised
+     - row model_eye_long at every corner (model bench)
+   * - ``tests/faults/logic_h1_unconfirmed.patch``
+     - the h1 search confirms each edge code over one word instead of 16
+     - row logic_failures (logic bench)
+   * - ``tests/faults/thr_dac_bit5_units.patch``
+     - bit 5 of the threshold DAC gets bit 4's unit count, so the step from code 31 to 32 falls by 15 LSB
+     - row dac_dnl (``thr_dac_dc``, 17.3 LSB at tt against 0.5), a short DAC bench rather than the 30-sample offset run
+   * - ``tests/faults/dfe_slice_layout_via.patch``
+     - the stripe and via that join each equaliser's out_p side to out_p are left out of the drawing
+     - LVS of the drawn pair in ``signoff/dfe_slice.toml``

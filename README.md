@@ -57,6 +57,21 @@ At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA aver
 
 Rows not met or not built yet (the short-cable bench, the offset bench, the slicer layout, the flow and the loss sweep) stand in `signoff/pending`.
 
+### Slicer pair layout
+
+![dfe_slice as drawn by layout/dfe_slice.tcl](doc/plots/layout_dfe_slice.png)
+
+The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's device generators (`make layout`, 30.8 x 18.4 um). Each slicer's input and threshold pairs form one common-centroid row with dummies at its ends, slicer B mirrors slicer A, and each slicer is symmetric about its own axis. `signoff/dfe_slice.toml` signs it off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS against `blocks/dfe_slice.sp`, and the trimmed offset of two placed pairs. The figures below come from the extraction (Magic, capacitance only).
+
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| Worst offset after the trim search, 30 samples | at most 10 mV | 2.2 to 5.3 mV | | | extracted | slicer_offset |
+| Worst offset before trim, same samples | | 5.5 to 43.4 mV | | | extracted | slicer_offset |
+| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran (`make extracted`) |
+| DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran (`make extracted`) |
+
+The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss. The lane's configuration therefore still simulates the schematic pair, and the lane on the extraction stands in `signoff/pending`. On the extraction at ff the lane carries 160 compared bits without error with a 229 mV eye (doc/runs/extracted_pair.txt). The slicer_offset figures come from `signoff sim signoff/dfe_slice.toml slicer_offset --corner tt --samples 30` on the committed layout; CI's run of that configuration gives them again.
+
 ### CPU time
 
 Wall minutes of each run in the CI run above. That machine ran two more simulations beside CI's eight, so each run's CPU time is about three quarters of its wall time (the model bench counts 13 to 14 CPU minutes a corner).
@@ -78,7 +93,7 @@ That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of th
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys` and `make`, Python 3.11 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `magic` and `make`, Python 3.11 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
 
 | Command | What it does |
 |---|---|
@@ -87,7 +102,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
 
-Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
+Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make extracted` records the lane and slicer_tran on the drawn slicer pair in `doc/runs/`, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
 
 ## Layout of the repository
 
