@@ -3,7 +3,7 @@ Hutqal receiver slice datasheet
 
 Hutqal receives one 1.65 Gb/s NRZ data lane of a TMDS-style display link and delivers it as a 16-bit word at 103.125 MHz. It also carries the loss detector on the forwarded 165 MHz clock lane, whose Vctrl sets the CTLE of this lane and of the two other data lanes. The cable may be 4 dB to 16 dB at 825 MHz, and the slice opens it with no data-driven adaptation.
 
-Every figure below is from a schematic simulation in ngspice with the kit's device models, junction areas and estimated wire capacitance. None comes from an extracted layout, because no block is drawn yet. Each figure names the bench that made it. Rows that are not met or not measured yet stand in ``signoff/pending``.
+Every figure below is from a schematic simulation in ngspice with the kit's device models, junction areas and estimated wire capacitance. None comes from an extracted layout. The slicer pair is drawn and signed off alone, with the figures given in the README, but the lane still simulates its schematic, because the drawn pair misses its clock-to-dout row on the extraction. Each figure names the bench that made it. Rows that are not met or not measured yet stand in ``signoff/pending``.
 
 Operating conditions
 --------------------
@@ -167,7 +167,7 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. No figure comes from an extracted layout yet.
+The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. No figure of this table comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -192,14 +192,14 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - lane, schematic
    * - Eye width at 60 mV
      -
-     - 383 ps
-     - 345 ps
+     - 382 ps
+     - 344 ps
      - 421 ps
      - lane, schematic
    * - Sampling phase less the eye's centre
      -
-     - +10 ps
-     - +5 ps
+     - +11 ps
+     - +6 ps
      - +14 ps
      - lane, schematic
    * - h1 trained (DAC code)
@@ -240,9 +240,9 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 1.4 %
-     - 1.1 %
-     - 3.3 %
+     - 1.6 %
+     - 1.0 %
+     - 3.4 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss

@@ -24,20 +24,20 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from schematic simulations in ngspice (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance); no block is drawn yet, so none is extracted. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from schematic simulations in ngspice (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance). The slicer pair is drawn, but this configuration still simulates its schematic; its extracted figures are in the next section. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic | lane |
 | CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 245 mV | 281 mV | 229 mV | schematic | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 383 ps / +10 ps | 345 ps / +5 ps | 421 ps / +14 ps | schematic | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 382 ps / +11 ps | 344 ps / +6 ps | 421 ps / +14 ps | schematic | lane |
 | Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | schematic | lane |
 | Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.4 % | 3.5 % | schematic | lane |
 | Wake-up to link ready at the corner | at most 20 us | 9.1 us | 8.9 us | 9.1 us | logic on the corner's model | lane |
 | h1 and trims trained (DAC codes, ep/en/op/on) | | -6 (-6/6/-6/6) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
 | Model eye at the lane's phase, h1 and bits | | 249 mV | 278 mV | 237 mV | model | lane |
-| Model against transistor eye | at most 20 % | 1.4 % | 1.1 % | 3.3 % | model and schematic | lane |
+| Model against transistor eye | at most 20 % | 1.6 % | 1.0 % | 3.4 % | model and schematic | lane |
 | Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 311 mV | 327 mV | 266 mV | model | model |
 | 18 dB cable, worst-case eye (stretch) | open at ss | 245 mV | 248 mV | 205 mV | model | model |
 | Margin at 1e-12, estimate (stretch) | at least 30 mV | 271 mV | 283 mV | 229 mV | model | model |
@@ -89,7 +89,7 @@ Wall minutes of each run in the CI run above. That machine ran two more simulati
 | logic, reset | 1 each | 1 | 1 |
 | faults (model at ss, logic) | 1 each | 8.5 | 9 |
 
-That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of the same design, which shared the machine with one lane run for its first 16 minutes, took 38 minutes (191 CPU minutes) and printed the same figures. Both are above the 30 minutes that we aim at. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
+That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of the same design, which shared the machine with one lane run for its first 16 minutes, took 38 minutes (191 CPU minutes) and printed the same figures. Both are above the 30 minutes that we aim at. The latest clean-clone CI run, with the drawn pair's own configuration added (11 minutes, 30 slicer_offset samples of about 100 CPU seconds each), took 64 minutes while up to three other simulations shared the machine. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
 
 ## Running it
 
