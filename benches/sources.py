@@ -127,6 +127,11 @@ def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}", start_s=0.0):
     ]) + "\n"
 
 
+def sampling_clocks(phase_s, ui):
+    """ck0_in rising at phase_s and ck180_in one UI later, each through its own 50 ohm."""
+    return sampling_clock("ck0", "ck0_in", phase_s, ui) + sampling_clock("ck180", "ck180_in", phase_s + ui, ui)
+
+
 def supplies():
     """The slice's three supplies, ground, and the bench supply that feeds the transmitters.
 

@@ -64,10 +64,10 @@ xcnp inp outp sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ cancels the overlap of 
 xcnn inn outn sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 * DUMMY PAIR
-xmdp outn vbd sdp vss sky130_fd_pr__nfet_01v8 w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ degenerated, its offset shows only in cal
-xmdn outp vbd sdn vss sky130_fd_pr__nfet_01v8 w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-xrdp sdp sd vss sky130_fd_pr__res_high_po w=4 l=2.42
-xrdn sdn sd vss sky130_fd_pr__res_high_po w=4 l=2.42
+xmdp outn vbd sdp vss sky130_fd_pr__nfet_01v8 w=30 l=0.7 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ long and degenerated, because its offset is trimmed in cal and gone after release
+xmdn outp vbd sdn vss sky130_fd_pr__nfet_01v8 w=30 l=0.7 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ l doubled off the signal path, drain load unchanged
+xrdp sdp sd vss sky130_fd_pr__res_high_po w=16 l=9.68 $ same resistance as w=4 l=2.42 with 16 times the area, for matching
+xrdn sdn sd vss sky130_fd_pr__res_high_po w=16 l=9.68 $ likewise
 
 * LOADS
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=4 l=4.76 $ RD, 0.44 V drop at tt

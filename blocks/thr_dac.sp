@@ -1,15 +1,17 @@
 .subckt thr_dac code7 code6 code5 code4 code3 code2 code1 code0 thp thn ibias vdd vss
 
 * BIAS
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=190 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 190 units share the 20 uA (about 0.105 uA each)
+* Groups of unit devices carry mult equal to m, so a mismatch run draws one
+* threshold shift for the whole group area and not for a single unit.
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=190 mult=190 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 190 units share the 20 uA (about 0.105 uA each)
 
 * LOADS
 xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=22.8 $ 11.3 kohm, 0.45 V below vdd at 40 uA
 xrn vdd thn vss sky130_fd_pr__res_high_po w=0.69 l=22.8
 
 * COMMON-MODE SINKS
-xcmp thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcmn thn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcmp thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 mult=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcmn thn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 mult=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CODE INVERTERS
 xip7 code7_n code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,13 +34,13 @@ xin0 code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * BINARY SOURCES
 * The DC step is held near 2.4 mV because the kickback that the slicer takes through the 400 ohm CTLE
 * output raises the step seen at the slicer by about 8 percent.
-xms7 source7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
-xms6 source6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms5 source5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms4 source4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms3 source3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms2 source2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms1 source1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms7 source7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
+xms6 source6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms5 source5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms4 source4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms3 source3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2 source2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1 source1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xms0 source0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * One fixed unit into thp removes the half step that the offset-binary steering leaves at code 0.
 xmsh thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

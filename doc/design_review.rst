@@ -34,7 +34,7 @@ First review
      - A switch across the slicer inputs leaves about a fifth of the PRBS7 on them, so each step of the trim search is decided by data.
      - serious
      - No switch at the slicers. In cal the signal current is steered into a dummy pair that keeps the load current (moved to stage 1 by S2).
-     - Offset bench with PRBS7 at the input. Open: the offset bench is not built. The dummy-pair steering is built into ctle_stage.
+     - Data-leak run of the offset bench (``make offset-leak``, recorded in doc/runs), nominal at tt on the extracted slicer pair with the schematic front end. The logic's full search, 16 words a step, runs with stage 1 in cal and PRBS7 at the pins and again on a balanced input, at Vctrl 0.4 and 1.3 V. Missed by one code at full boost (row offset_leak_move, at most 0 codes). The data leaves 4.5 and 11.8 mV at the slicer input at the sampling edges. At 0.4 V every trim agrees. At 1.3 V the balanced search ends both group b slicers at code 0, while on PRBS7 they keep code 1 with 71 and 67 ones of 128 decisions, because code 1 lies within the leak of their flip. Each run took about 26 CPU minutes.
    * - R5
      - Stage 1 without degeneration clips long PRBS7 runs, so the lane no longer matches the linear pulse response.
      - serious
@@ -102,7 +102,7 @@ Second review
      - With stage 2's signal steered into its dummy pair in cal, the trim cancels the dummy pair's offset, which is absent in operation.
      - serious
      - Stage 1 steers its signal current into its dummy pair in cal. Stage 2's live pairs keep conducting with equal inputs, so the trim covers the offsets that exist in operation.
-     - Offset bench measuring the residual after cal is released at full boost. Built in the circuit, not yet measured: stage 1 has the cal steering and stage 2's cal is tied low. The untrimmed stage 1 offset is about 15 mV at 3 sigma at full boost (30 fixed-seed samples of the CTLE alone at tt, made while designing). The offset bench is not built.
+     - Offset bench (``benches/offset.py``), 30 fixed-seed samples at tt on the extracted slicer pair with the schematic front end (``signoff sim`` run offset_30). Each sample trims with stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. The residual is 0.12 to 10.33 mV, with 29 of 30 samples within 10 mV (row offset_trimmed, missed in sample 17, see P1). The raw offset at code 0 is 9.0 to 40.2 mV (row offset_raw).
    * - S3
      - A clock dropout during wake-up parks the sequencer in FAIL after the clock returns.
      - serious
@@ -169,8 +169,8 @@ Review of the revised plan
    * - P1
      - With stage 1 in cal the trim search never sees stage 1's live M1,2 and M3,4 offset, and trims in the dummy pair's offset, which is gone after release.
      - serious
-     - Bring stage 1's live offset inside the trim, or size its M3,4 and dummy pair so both terms stay small, and budget both.
-     - Open. It comes with the offset bench of the drawn slicer pair, which prints the live and cal-only terms apart (pending review_s2 and hutqal:spec:offset_trimmed).
+     - Bring stage 1's live offset inside the trim, or size its M3,4 and dummy pair so both terms stay small, and budget both. The dummy pair's length is doubled to 0.7 um and its degeneration resistors have 16 times the area at the same value. M3,4 keep their size, because a larger M3,4 moves the peaking.
+     - The offset bench prints stage 1's live term (``stage1_live_mv``) and its cal-only term (``stage1_cal_mv``) apart, both at the slicer input. In run offset_30 (tt, 30 samples, extracted slicer pair, schematic front end) they span -10.67 to +9.78 mV (sigma 4.86) and -6.16 to +5.63 mV (sigma 2.47), and their difference has a sigma of 4.29 mV. A run of the same seeds before the dummy pair was resized, made while designing, gave a cal-only sigma of 3.56 mV and a difference sigma of 4.55 mV. After the change a .ac of both stages with the slicer load moved by at most 0.09 dB and 1.2 % in peak frequency at Vctrl 0.4, 0.9 and 1.3 V, and the detector's peaking at tt moved by 0.02 dB. The live term is mostly M3,4. Trials with M3,4 of 48/0.24 um (C1 and R1 rescaled) and 56/0.28 um moved the peak at full boost from 1.15 to 1.03 and 0.95 GHz, and 44/0.22 um moved it to 1.09 GHz for a 6 % smaller M3,4 term. Unmet: the worst residual, 10.33 mV in sample 17, is that sample's live term of -10.67 mV, which the trim cannot see (pending hutqal:spec:offset_trimmed).
    * - P2
      - Fixing L3 by swapping the deserialiser halves would trim each even slicer on the odd slicer's decisions.
      - serious
@@ -185,7 +185,7 @@ Review of the revised plan
      - The full 16-word trim search on transistors costs about an hour of CPU a sample.
      - serious
      - The offset bench restarts each search step from the DC point and judges it on a few decisions. The data-leak check of R4 runs once, nominally.
-     - Open. It comes with the offset bench of the drawn slicer pair (pending hutqal:spec:offset_trimmed).
+     - Built. The 30-sample bench judges each search step on one decision a phase after one left out, each from the DC point. In run offset_30 (tt, extracted slicer pair, schematic front end) a sample took 77 to 187 CPU seconds (70 CPU minutes for 30, 19 minutes on 4 workers) with 42 to 51 short runs. In two runs of sample 1 side by side, made while designing, one decision a search step and DC points that go straight to gmin stepping took it from 155 to 130 CPU seconds with the same codes and residuals. The data-leak run of R4 took 26 and 27 CPU minutes for its two boosts and runs outside CI (``make offset-leak``).
 
 Planted faults
 --------------

@@ -1,0 +1,676 @@
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ngspice, sources  # noqa: E402
+from benches.ngspice import SimulationError, figure  # noqa: E402
+
+UI = 1 / 1.65e9
+FULL_BOOST_VCTRL = 1.3      # M3,4 current saturated, peaking within 0.03 dB of its ceiling at tt
+BALANCED = 10e-3            # bench source current in each pin
+LSB = 2.5e-3                # nominal DAC step, where the step above the trim can't be measured
+STEP = 10e-12
+MAX_STEP = 40e-12
+
+# DECISIONS
+# Each test starts from the DC point with the sampling clocks low, so every slicer starts
+# in reset. The clocks then rise at FIRST_EDGE. The first decision of each phase is left
+# out, as it can land up to 1.5 mV away from the later ones, which agree to 0.1 mV. dout
+# is read 1.25 UI after its edge, past the 500 ps of slicer, latch and mux, while the
+# keeper holds it with the clock low.
+FIRST_EDGE = 0.15e-9
+SKIPPED = 1
+DECISIONS = 1               # judged in each phase at each step of the trim search
+FLIP_DECISIONS = 1          # judged in each phase at each test of the flip search
+READ_DELAY = 1.25 * UI
+RECORD_TAIL = 0.2e-9        # past the last read, for the clock buffer's delay
+
+# FLIP SEARCH
+# Tests move current from rxp to rxn on top of the balanced 10 mA, so the pins see the
+# bench source's own impedance. Resolutions and margins are at the slicer input.
+PROBE_STEER = 0.2e-3        # for the front end's DC gains, about 10 mV at the pins
+TRIM_RESOLUTION = 0.25e-3
+RAW_RESOLUTION = 1e-3
+BRACKET_MARGIN = 0.3e-3
+MAX_BAND = 1e-3             # widest band of mixed decisions accepted at a flip
+MAX_TESTS = 40              # a flip search with more tests than this has gone wrong
+
+# DATA-LEAK RUN
+# Each step of the logic's trim search is restarted from the DC point. The PRBS runs
+# LEAD_BITS before the judged window, long past the CTLE's memory, and the window holds
+# the logic's 16 words, 128 decisions a phase.
+LEAD_BITS = 16
+JUDGED_WORDS = 16
+WORD_BITS = 16
+CHECK_BITS = 32             # decisions are counted every 32 UI while a step runs
+LEAK_LOOKAHEAD = 25e-12     # the leak is read this long before each sampling edge, ahead of the kickback
+
+SLICERS = ("ep", "en", "op", "on")
+THRESHOLDS = {"ep": "ea", "en": "eb", "op": "oa", "on": "ob"}
+GROUPS = {"a": ("ep", "op"), "b": ("en", "on")}
+ERROR_LINE = re.compile(r"no such command|simulation\(s\) aborted|simulation not started|interrupted due to error|"
+                        r"unable to open|undefined parameter|is not available", re.I)
+
+
+# TRIM SEARCH
+def keeps(ones, count):
+    """The logic's rule: a trial bit stays when more than half the decisions are ones."""
+    if count <= 0 or not 0 <= ones <= count:
+        raise ValueError(f"{ones} ones of {count} decisions")
+    return 2 * ones > count
+
+
+def successive_approximation(judge):
+    """The logic's 8-bit trim search for two slicers side by side.
+
+    judge(code_even, code_odd) returns (ones_even, count_even, ones_odd, count_odd) for those
+    codes. Each step writes the trial in two's complement, the bit under trial stays when
+    keeps() says so, and the next lower bit is set for the next trial. Returns both codes.
+    """
+    trials = [0x80, 0x80]           # offset binary, code + 128
+    for bit in range(7, -1, -1):
+        mask = 1 << bit
+        result = judge(trials[0] - 128, trials[1] - 128)
+        if len(result) != 4:
+            raise ValueError("a judgement gives ones and count for each phase")
+        for phase in (0, 1):
+            if not keeps(result[2 * phase], result[2 * phase + 1]):
+                trials[phase] &= ~mask
+            if bit:
+                trials[phase] |= mask >> 1
+    return trials[0] - 128, trials[1] - 128
+
+
+def decided(ones, count, total):
+    """The logic's outcome once it can no longer change: True to keep, False to clear, None while open."""
+    if not 0 <= ones <= count <= total:
+        raise ValueError(f"{ones} ones of {count} decisions, {total} judged")
+    if 2 * ones > total:
+        return True
+    if 2 * (ones + total - count) <= total:
+        return False
+    return None
+
+
+# FLIP SEARCH
+def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TESTS):
+    """The slicer-input level at which each phase's decisions turn to ones.
+
+    test(x) returns ({phase: True for ones}, level) at the input x, where level is the slicer
+    input at the DC point, and ones rise with x. brackets gives each phase's expected
+    (low, high). Overlapping brackets are first tested at the ends of their union, others at
+    their own ends. Each further test serves the phase with the widest bracket, and its
+    decision narrows every phase's bracket that it falls in.
+
+    A phase ends when its highest zero and lowest one lie within resolution of each other.
+    Near its flip a slicer can also give a one below a zero. Such a band ends the phase
+    too, and one wider than max_band fails. Returns {phase: (level, half width)}, the level
+    midway between the highest zero and the lowest one.
+    """
+    if not brackets:
+        raise ValueError("no phase to search")
+    if any(not high > low for low, high in brackets.values()):
+        raise ValueError("each bracket's high must lie above its low")
+    if not resolution > 0:
+        raise ValueError("resolution must be positive")
+    phases = tuple(sorted(brackets))
+    seen = {}
+
+    def run(x):
+        if len(seen) >= max_tests:
+            raise SimulationError(f"flip search: no bracket within {max_tests} tests")
+        outcome, level = test(x)
+        if tuple(sorted(outcome)) != phases:
+            raise ValueError("a test returned other phases")
+        seen[x] = (dict(outcome), float(level))
+
+    def bracket(phase):
+        """Highest zero and lowest one, and whether they are crossed."""
+        ones = [x for x, (outcome, _) in seen.items() if outcome[phase]]
+        zeros = [x for x, (outcome, _) in seen.items() if not outcome[phase]]
+        x_low, x_high = (max(zeros) if zeros else None), (min(ones) if ones else None)
+        crossed = x_low is not None and x_high is not None and x_low > x_high
+        if crossed and abs(seen[x_low][1] - seen[x_high][1]) > max_band:
+            raise SimulationError(f"flip search: phase {phase} gives ones at {seen[x_high][1] * 1e3:.3f} mV "
+                                  f"and zeros at {seen[x_low][1] * 1e3:.3f} mV above it")
+        return x_low, x_high, crossed
+
+    lows = [low for low, _ in brackets.values()]
+    highs = [high for _, high in brackets.values()]
+    if max(lows) < min(highs):
+        starts = [min(lows), max(highs)]
+    else:
+        starts = sorted({x for pair in brackets.values() for x in pair})
+    for x in starts:
+        run(x)
+
+    steps = {phase: high - low for phase, (low, high) in brackets.items()}
+    while True:
+        wanted = []
+        for phase in phases:
+            x_low, x_high, crossed = bracket(phase)
+            expected_low, expected_high = brackets[phase]
+            if crossed:
+                continue
+            if x_low is None or x_high is None:
+                width = np.inf
+            else:
+                width = seen[x_high][1] - seen[x_low][1]
+                if width <= resolution:
+                    continue
+            # A flip outside its bracket is approached in doubling steps from the bracket,
+            # and not by halving the gap to another phase's tests.
+            if x_high is not None and x_high <= expected_low:
+                x, widening = x_high - steps[phase], True
+                if x_low is not None and x <= x_low:
+                    x, widening = (x_low + x_high) / 2, False
+            elif x_low is not None and x_low >= expected_high:
+                x, widening = x_low + steps[phase], True
+                if x_high is not None and x >= x_high:
+                    x, widening = (x_low + x_high) / 2, False
+            else:
+                x, widening = (x_low + x_high) / 2, False
+            wanted.append((width, phase, x, widening))
+        if not wanted:
+            break
+        _, phase, x, widening = max(wanted)
+        if widening:
+            steps[phase] *= 2
+        run(x)
+
+    flips = {}
+    for phase in phases:
+        x_low, x_high, _ = bracket(phase)
+        low, high = seen[x_low][1], seen[x_high][1]
+        flips[phase] = ((low + high) / 2, abs(high - low) / 2)
+    return flips
+
+
+def worst(values):
+    """The largest magnitude of a non-empty set of finite values."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst of an empty or unfinished set")
+    return float(np.max(np.abs(values)))
+
+
+# DECISIONS FROM A RECORD
+def rising_edges(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def decisions(t, clock, dout, vdd, after=0.0, count=None):
+    """dout READ_DELAY after each rising edge of clock from after on, as 0 or 1 about vdd/2.
+    With count, exactly that many are returned and a record that holds fewer fails."""
+    edges = rising_edges(t, clock, vdd / 2)
+    reads = edges[edges >= after] + READ_DELAY
+    reads = reads[reads <= t[-1]]
+    if count is not None:
+        if len(reads) < count:
+            raise SimulationError(f"{len(reads)} decisions in the record, {count} wanted")
+        reads = reads[:count]
+    return (np.interp(reads, t, dout) > vdd / 2).astype(int)
+
+
+# NGSPICE IN PIPE MODE
+class Session:
+    """One ngspice process that keeps its circuit, and so its mismatch sample, between commands."""
+
+    MARKER = "@@offset-bench@@"
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.name = name
+        self.command("set num_threads=1")
+        self.command("set filetype=binary")
+
+    def command(self, text):
+        """Run one command and return what ngspice printed; any error line fails."""
+        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"{self.name}: ngspice ended during '{text}'; see {self.log.name}")
+            if line.strip() == self.MARKER:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        bad = [line for line in lines if ngspice.ERROR_LINE.match(line.strip()) or ERROR_LINE.search(line)]
+        if bad:
+            raise SimulationError(f"{self.name}: ngspice failed on '{text}' ({bad[0].strip()}); see {self.log.name}")
+        return output
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        if self.process.wait() != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {self.process.returncode}")
+
+
+# DECK
+def code_bits(code):
+    """Two's complement bits of an 8-bit code, MSB first."""
+    if not -128 <= code <= 127:
+        raise ValueError(f"code {code} outside -128..127")
+    return [(code >> bit) & 1 for bit in range(7, -1, -1)]
+
+
+def deck(env, vctrl, source_lines, phase_s):
+    """The data lane without its deserialisers and divider, every control on its own source
+    so that the search can alter it. Their clock and data inputs stay as estimated loads."""
+    lines = [
+        "* Hutqal slicer offset with the front end",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        sources.supplies(),
+        f"vvctrl vctrl 0 {vctrl}",
+        "* DATA SOURCE AND PADS",
+        source_lines,
+        sources.pad("pad_rxp", "rxp"),
+        sources.pad("pad_rxn", "rxn"),
+        "* SAMPLING CLOCKS",
+        sources.sampling_clocks(phase_s, UI),
+        "* CONTROLS",
+        "vcal cal 0 0",
+        "vforce_en0 force_en0 0 {vdd}",
+        "vforce_en1 force_en1 0 {vdd}",
+        "vforce_val0 force_val0 0 {vdd}",
+        "vforce_val1 force_val1 0 {vdd}",
+        *(f"vcode_{name}{bit} code_{name}{bit} 0 0" for name in SLICERS for bit in range(7, -1, -1)),
+        "* FRONT END",
+        "xterm rxp rxn vdd term",
+        "xctle1 rxp rxn stage1_p stage1_n vctrl cal ibias_ctle1 vdd vss ctle_stage",
+        "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
+        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias",
+        "* THRESHOLD DACS",
+        *(f"xdac_{name} {' '.join(f'code_{name}{bit}' for bit in range(7, -1, -1))} "
+          f"thp_{THRESHOLDS[name]} thn_{THRESHOLDS[name]} ibias_dac{index} vdd vss thr_dac"
+          for index, name in enumerate(SLICERS)),
+        "* SLICERS AND CLOCKS",
+        "xslice_even ctle_p ctle_n thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even force_en0 force_val0 vdd vss dfe_slice",
+        "xslice_odd ctle_p ctle_n thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd force_en1 force_val1 vdd vss dfe_slice",
+        "xclk ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss clk_buf",
+        "* WIRE ESTIMATES",
+        wire_estimates(),
+        "* DESERIALISER AND DIVIDER INPUTS",
+        # Charge drawn over a rail-to-rail edge at tt: 1.5 fF at a deserialiser's data input,
+        # 25 fF at its clock and 12 fF at the divider's, which runs on ck0.
+        "cdeser_even dout_even vss 1.5f",
+        "cdeser_odd dout_odd vss 1.5f",
+        "cdeser_ck0 ck0 vss 37f",
+        "cdeser_ck180 ck180 vss 25f",
+        ".nodeset v(dout_even)=0 v(dout_odd)=0",
+        # Every DC point of this deck needs gmin stepping, so the plain Newton start is skipped.
+        ".options klu noinit noopiter",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def wire_estimates(hierarchy=ROOT / "blocks" / "rx_data_lane.sp"):
+    """The data lane's own wire capacitors, those on nets that this deck has."""
+    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd",
+            *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
+    lines = [line.split("$")[0].strip() for line in pathlib.Path(hierarchy).read_text().splitlines()
+             if line.lower().startswith("cw_")]
+    kept = [line for line in lines if line.split()[1] in nets]
+    if not kept:
+        raise ValueError(f"no wire estimates found in {hierarchy}")
+    return "\n".join(kept) + "\n"
+
+
+def balanced_source():
+    lines = [
+        f"rsrc_p bench rxp {sources.PIN_RESISTANCE:g}",
+        f"rsrc_n bench rxn {sources.PIN_RESISTANCE:g}",
+        f"isrc_p rxp 0 {BALANCED:g}",
+        f"isrc_n rxn 0 {BALANCED:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Lane:
+    """The lane deck in one session, with the controls that the logic would drive."""
+
+    PROBES = ("ck0", "ck180", "dout_even", "dout_odd", "ctle_p", "ctle_n", "stage1_p", "stage1_n", "rxp", "rxn")
+
+    def __init__(self, env, folder, name, vctrl, source_lines=None, phase_s=FIRST_EDGE):
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.session = Session(deck(env, vctrl, source_lines or balanced_source(), phase_s), folder, name)
+        self.folder = pathlib.Path(folder)
+        self.name = name
+        self.phase_s = phase_s
+        self.codes = dict.fromkeys(SLICERS, 0)
+        thresholds = [f"v(th{side}_{node})" for node in THRESHOLDS.values() for side in "pn"]
+        self.session.command("save " + " ".join([f"v({node})" for node in self.PROBES] + thresholds))
+        self.tests = 0
+        self.leak = 0.0
+        self.cal = False
+        self.group = "a"
+        self.steer = 0.0
+        self.trace = open(self.folder / f"{name}_tests.csv", "w")
+        self.trace.write("test,cal,group,code_ep,code_en,code_op,code_on,steer_ma,level_mv,ones_even,count_even,ones_odd,count_odd\n")
+
+    def set_codes(self, **codes):
+        for name, code in codes.items():
+            for bit, (old, new) in enumerate(zip(code_bits(self.codes[name]), code_bits(code))):
+                if old != new:
+                    self.session.command(f"alter vcode_{name}{7 - bit} dc = {new * self.vdd}")
+            self.codes[name] = code
+
+    def set_cal(self, on):
+        self.session.command(f"alter vcal dc = {self.vdd if on else 0}")
+        self.cal = on
+
+    def set_group(self, group):
+        level = self.vdd if group == "a" else 0
+        for phase in (0, 1):
+            self.session.command(f"alter vforce_val{phase} dc = {level}")
+        self.group = group
+
+    def set_steer(self, current):
+        """Move current from rxp to rxn, so a positive current raises rxp over rxn."""
+        self.session.command(f"alter isrc_p dc = {BALANCED - current:.9e}")
+        self.session.command(f"alter isrc_n dc = {BALANCED + current:.9e}")
+        self.steer = current
+
+    def log(self, level, counts):
+        self.tests += 1
+        codes = ",".join(str(self.codes[name]) for name in SLICERS)
+        self.trace.write(f"{self.tests},{int(self.cal)},{self.group},{codes},{self.steer * 1e3:.6f},{level * 1e3:.4f},"
+                         f"{','.join(str(value) for value in counts)}\n")
+        self.trace.flush()
+
+    def operating_point(self):
+        self.session.command("destroy all")
+        self.session.command("op")
+        return {name: float(values[0]) for name, values in self._record("op").items()}
+
+    def transient(self, stop, breaks=()):
+        """A transient from the DC point to stop, yielding the record at each time in breaks
+        and at the end. The caller ends it early by leaving the loop.
+
+        A stop condition stays true once met, so each one is deleted before the next is set.
+        delete all would drop the save list too. ngspice warns that the first stop of a run
+        lies in the past of the run before it, and sets it all the same.
+        """
+        self.session.command("destroy all")
+        self._clear_stops()
+        pending = list(breaks)
+        if pending:
+            self.session.command(f"stop when time > {pending[0]:.6e}")
+        output = self.session.command(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
+        while pending:
+            if "simulation interrupted" not in output:
+                raise SimulationError(f"{self.name}: the transient did not pause at {pending[0]:.4g} s")
+            pending.pop(0)
+            yield self._record("tran")
+            self._clear_stops()
+            if pending:
+                self.session.command(f"stop when time > {pending[0]:.6e}")
+            output = self.session.command("resume")
+        yield self._record("tran")
+
+    def _clear_stops(self):
+        for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", self.session.command("status")):
+            self.session.command(f"delete {number}")
+
+    def _record(self, kind):
+        path = self.folder / f"{self.name}_{kind}.raw"
+        self.session.command(f"write {path.name}")
+        return ngspice.read_raw(path)
+
+    def judge(self, count=DECISIONS, skipped=SKIPPED):
+        """Ones and decisions of each phase in one short run from the DC point, with the level
+        at the slicer input (ctle_p - ctle_n) at that point."""
+        stop = FIRST_EDGE + (2 * (skipped + count) - 1) * UI + READ_DELAY + RECORD_TAIL
+        record = list(self.transient(stop))[-1]
+        t = record["time"]
+        even = decisions(t, record["v(ck0)"], record["v(dout_even)"], self.vdd, count=skipped + count)[skipped:]
+        odd = decisions(t, record["v(ck180)"], record["v(dout_odd)"], self.vdd, count=skipped + count)[skipped:]
+        level = float(record["v(ctle_p)"][0] - record["v(ctle_n)"][0])
+        counts = (int(even.sum()), count, int(odd.sum()), count)
+        self.log(level, counts)
+        return (*counts, level)
+
+    def close(self):
+        self.trace.close()
+        self.session.close()
+
+
+# ONE SAMPLE
+def trim_search(lane, judge=None):
+    """Both groups in turn with stage 1 in cal, group a first. Returns the four codes."""
+    judge = judge or (lambda: lane.judge()[:4])
+    lane.set_cal(True)
+    lane.set_codes(**dict.fromkeys(SLICERS, 0))
+    for group, (even, odd) in GROUPS.items():
+        lane.set_group(group)
+
+        def step(code_even, code_odd):
+            lane.set_codes(**{even: code_even, odd: code_odd})
+            return judge()
+
+        code_even, code_odd = successive_approximation(step)
+        lane.set_codes(**{even: code_even, odd: code_odd})
+    return dict(lane.codes)
+
+
+def front_end(lane):
+    """DC levels with the pins balanced, live and in cal, and the live gains of the front end
+    (slicer input per steering current, stage 2 output per stage 1 output)."""
+    lane.set_steer(0.0)
+    lane.set_cal(False)
+    live = lane.operating_point()
+    lane.set_steer(PROBE_STEER)
+    probe = lane.operating_point()
+    lane.set_steer(0.0)
+    lane.set_cal(True)
+    cal = lane.operating_point()
+
+    def diff(point, node):
+        return point[f"v({node}_p)"] - point[f"v({node}_n)"]
+
+    gain_steer = (diff(probe, "ctle") - diff(live, "ctle")) / PROBE_STEER
+    gain_stage2 = (diff(probe, "ctle") - diff(live, "ctle")) / (diff(probe, "stage1") - diff(live, "stage1"))
+    return {
+        "slicer_live": diff(live, "ctle"), "slicer_cal": diff(cal, "ctle"),
+        "stage1_live": diff(live, "stage1"), "stage1_cal": diff(cal, "stage1"),
+        "gain_steer": gain_steer, "gain_stage2": gain_stage2, "point": live,
+    }
+
+
+def threshold_levels(point):
+    return {name: point[f"v(thp_{node})"] - point[f"v(thn_{node})"] for name, node in THRESHOLDS.items()}
+
+
+def flips(lane, front, brackets, resolution):
+    """Slicer-input level at which each slicer flips with stage 1 live, and its half width,
+    both groups in turn, each searched from its own (low, high) bracket of slicer-input levels."""
+    lane.set_cal(False)
+    found = {}
+    for group, (even, odd) in GROUPS.items():
+        lane.set_group(group)
+
+        def test(level):
+            lane.set_steer((level - front["slicer_live"]) / front["gain_steer"])
+            ones_even, count_even, ones_odd, count_odd, measured = lane.judge(count=FLIP_DECISIONS)
+            return {even: keeps(ones_even, count_even), odd: keeps(ones_odd, count_odd)}, measured
+
+        found.update(flip_search(test, {name: brackets[name] for name in (even, odd)}, resolution))
+    lane.set_steer(0.0)
+    return found
+
+
+def sample(env, folder):
+    lane = Lane(env, folder, "sample", FULL_BOOST_VCTRL)
+    front = front_end(lane)
+
+    # TRIM SEARCH WITH STAGE 1 IN CAL
+    codes = trim_search(lane)
+
+    # DAC LEVELS AT THE TRIM, ONE STEP ABOVE IT AND AT CODE 0
+    lane.set_cal(False)
+    trimmed_levels = threshold_levels(lane.operating_point())
+    lane.set_codes(**{name: min(code + 1, 127) for name, code in codes.items()})
+    above_levels = threshold_levels(lane.operating_point())
+    lane.set_codes(**dict.fromkeys(SLICERS, 0))
+    zero_levels = threshold_levels(lane.operating_point())
+
+    # RESIDUAL WITH CAL RELEASED
+    # The search left each threshold below the cal level and the next code's at or above it,
+    # so each flip is looked for within one DAC step (as measured at DC) under that level.
+    lane.set_codes(**codes)
+    brackets = {}
+    for name in SLICERS:
+        step = above_levels[name] - trimmed_levels[name] if codes[name] < 127 else LSB
+        brackets[name] = (front["slicer_cal"] - max(step, 0.0) - BRACKET_MARGIN, front["slicer_cal"] + BRACKET_MARGIN)
+    trimmed = flips(lane, front, brackets, TRIM_RESOLUTION)
+
+    # RAW OFFSET AT CODE 0
+    # Expected at the trimmed flip less the threshold that the trim adds at the DAC output.
+    lane.set_codes(**dict.fromkeys(SLICERS, 0))
+    brackets = {}
+    for name in SLICERS:
+        added = trimmed_levels[name] - zero_levels[name]
+        spread = 0.03 * abs(added) + 2 * BRACKET_MARGIN
+        brackets[name] = (trimmed[name][0] - added - spread, trimmed[name][0] - added + spread)
+    raw = flips(lane, front, brackets, RAW_RESOLUTION)
+    lane.close()
+
+    return {
+        "codes": codes, "front": front, "tests": lane.tests,
+        "residual": {name: trimmed[name][0] - front["slicer_live"] for name in SLICERS},
+        "raw": {name: raw[name][0] - front["slicer_live"] for name in SLICERS},
+        "steps": {name: above_levels[name] - trimmed_levels[name] for name in SLICERS},
+        "uncertainty": max(half for _, half in trimmed.values()),
+    }
+
+
+# DATA-LEAK RUN
+def leak_judge(lane, vdd):
+    """The logic's judgement of one step on PRBS7: LEAD_BITS of data, then 16 words. The run
+    pauses every CHECK_BITS and ends as soon as both phases' outcomes are fixed, which gives
+    the outcome of all 128 decisions exactly. Returns (ones, count) of each phase as the
+    whole window would read for that outcome, and keeps the largest excursion of the slicer
+    input from its DC level at the sampling edges in lane.leak."""
+    first = LEAD_BITS * UI + lane.phase_s
+    total = JUDGED_WORDS * WORD_BITS // 2
+    stop = first + (2 * total - 1) * UI + READ_DELAY + RECORD_TAIL
+    breaks = [first + bits * UI for bits in range(CHECK_BITS, 2 * total, CHECK_BITS)]
+    for record in lane.transient(stop, breaks):
+        t = record["time"]
+        counts = []
+        for clock, dout, offset in (("ck0", "dout_even", 0.0), ("ck180", "dout_odd", UI)):
+            found = decisions(t, record[f"v({clock})"], record[f"v({dout})"], vdd, after=first + offset - UI / 2)
+            found = found[:total]
+            counts.append((int(found.sum()), len(found)))
+        outcomes = [decided(ones, count, total) for ones, count in counts]
+        if all(outcome is not None for outcome in outcomes):
+            break
+    else:
+        raise SimulationError("leak: a step ended with an open outcome")
+
+    level = record["v(ctle_p)"] - record["v(ctle_n)"]
+    edges = np.concatenate([rising_edges(t, record[f"v({clock})"], vdd / 2) for clock in ("ck0", "ck180")])
+    edges = edges[edges > first - UI / 2] - LEAK_LOOKAHEAD
+    lane.leak = max(lane.leak, float(np.max(np.abs(np.interp(edges, t, level) - level[0]))))
+    lane.log(level[0], [value for pair in counts for value in pair])
+    return tuple(value for outcome in outcomes for value in ((total, total) if outcome else (0, total)))
+
+
+def leak(env, folder, vctrl):
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = pathlib.Path(folder)
+
+    # BALANCED INPUT
+    lane = Lane(env, folder, "balanced", vctrl)
+    balanced = trim_search(lane)
+    lane.close()
+
+    # PRBS7 AT THE PINS
+    bits = sources.prbs7(LEAD_BITS + JUDGED_WORDS * WORD_BITS + 8)
+    start = UI
+    data = sources.data_source("data", "rxp", "rxn", bits, UI, start, "bench")
+    phase = start + UI / 2      # the clock buffer's delay about matches the filter's, so the slicers sample mid-bit
+    lane = Lane(env, folder, "prbs", vctrl, source_lines=data, phase_s=phase)
+    prbs = trim_search(lane, judge=lambda: leak_judge(lane, vdd))
+    lane.close()
+    return balanced, prbs, lane.leak
+
+
+# MAIN
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Slicer offset of the lane with stage 1's cal, under mismatch")
+    parser.add_argument("--leak", action="store_true",
+                        help="the logic's full 16-word trim search on PRBS7 against the balanced search, at "
+                             "Vctrl = $SIGNOFF_LEAK_VCTRL")
+    args = parser.parse_args()
+    env = ngspice.signoff_environment("offset")
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+
+    if args.leak:
+        if not os.environ.get("SIGNOFF_LEAK_VCTRL"):
+            raise SystemExit("offset: SIGNOFF_LEAK_VCTRL not set")
+        vctrl = float(os.environ["SIGNOFF_LEAK_VCTRL"])
+        balanced, prbs, excursion = leak(env, folder, vctrl)
+        for name in SLICERS:
+            figure(f"code_balanced_{name}", balanced[name])
+            figure(f"code_prbs_{name}", prbs[name])
+        figure("trim_move_codes", worst(prbs[name] - balanced[name] for name in SLICERS))
+        figure("leak_sampled_mv", excursion * 1e3)
+        figure("cpu_s", child_cpu_s())
+        return
+
+    result = sample(env, folder)
+    front = result["front"]
+    for name in SLICERS:
+        figure(f"code_{name}", result["codes"][name])
+        figure(f"residual_{name}_mv", result["residual"][name] * 1e3)
+        figure(f"raw_{name}_mv", result["raw"][name] * 1e3)
+        figure(f"dac_step_{name}_mv", result["steps"][name] * 1e3)
+    figure("trimmed_mv", worst(result["residual"].values()) * 1e3)
+    figure("trimmed_uncertainty_mv", result["uncertainty"] * 1e3)
+    figure("raw_mv", worst(result["raw"].values()) * 1e3)
+    figure("stage1_live_mv", front["stage1_live"] * front["gain_stage2"] * 1e3)
+    figure("stage1_cal_mv", front["stage1_cal"] * front["gain_stage2"] * 1e3)
+    figure("slicer_live_mv", front["slicer_live"] * 1e3)
+    figure("slicer_cal_mv", front["slicer_cal"] * 1e3)
+    figure("stage2_gain", front["gain_stage2"])
+    figure("tests", result["tests"])
+    figure("cpu_s", child_cpu_s())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as error:
+        raise SystemExit(f"offset: {error}")
