@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector model logic detector-swing crossed extracted lint test pytest signoff plots clean
+.PHONY: all env lane detector model logic detector-swing crossed offset-leak lint test pytest signoff plots clean
 
 all: test
 
@@ -19,20 +19,20 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # LANE AT ONE CORNER
-lane: env
+lane: env layout
 	signoff sim signoff/hutqal.toml lane --corner $(CORNER)
 
-detector: env
+detector: env layout
 	signoff sim signoff/hutqal.toml detector --corner $(CORNER)
 
-model: env
+model: env layout
 	signoff sim signoff/hutqal.toml model --corner $(CORNER)
 
 logic: env
 	signoff sim signoff/hutqal.toml logic
 
 # DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
-detector-swing: env
+detector-swing: env layout
 	mkdir -p doc/runs
 	for current in 18 22; do \
 		( echo "Written by make detector-swing: detector bench at tt, clock source $$current mA"; \
@@ -60,21 +60,16 @@ crossed: env
 	  done ) > doc/runs/crossed_corners.txt
 	cat doc/runs/crossed_corners.txt
 
-# LANE AND SLICER BENCH ON THE DRAWN PAIR, RECORDED IN doc/runs
-# benches/extracted_pair.toml is signoff/hutqal.toml with the slicer pair's layout, so both benches
-# simulate its extraction. Every run is recorded with its exit status, failures included.
-EXTRACTED := benches/extracted_pair.toml
+# DATA-LEAK RUN OF THE OFFSET BENCH, RECORDED IN doc/runs
+OFFSET_LEAK_SIM := signoff sim benches/offset_leak.toml offset_leak --corner tt -j 2 --out build/signoff/offset_leak
 
-extracted: env layout
+offset-leak: env layout
 	mkdir -p doc/runs
-	( echo "Written by make extracted: lane and slicer_tran of $(EXTRACTED) at tt, ss and ff"; \
-	  for run in "slicer_tran --corner tt,ss,ff -j 2 --out build/signoff/extracted_slicer" \
-	             "lane --corner tt,ss,ff -j 3 --out build/signoff/extracted_lane"; do \
-		echo "== signoff sim $(EXTRACTED) $$run"; \
-		signoff sim $(EXTRACTED) $$run 2>&1; \
-		echo "exit status $$?"; \
-	  done ) > doc/runs/extracted_pair.txt
-	cat doc/runs/extracted_pair.txt
+	( echo "Written by make offset-leak: trim search on PRBS7 against a balanced input, tt, extracted slicer pair"; \
+	  echo "== $(OFFSET_LEAK_SIM)"; \
+	  $(OFFSET_LEAK_SIM) 2>&1; \
+	  echo "exit status $$?" ) > doc/runs/offset_leak.txt
+	cat doc/runs/offset_leak.txt
 
 # RTL LINT
 RTL_PACKAGE := rtl/hutqal_pkg.sv

@@ -19,7 +19,7 @@ PRBS7 = sources.prbs7(127)
 
 # STATED BUDGET
 JITTER_RMS = 2e-12  # sampling clocks and their buffers, random, assumed
-OFFSET = 10e-3  # trimmed offset at the offset_trimmed limit until the offset bench measures it
+OFFSET = 10e-3  # trimmed offset at the offset_trimmed limit
 EYE_TARGET = 80e-3  # long-cable design target at ss, so both eye rows hold together
 WIDTH_LEVEL = 60e-3
 
@@ -39,9 +39,10 @@ LOAD_CODES = {"ep": 24, "en": -24, "op": 24, "on": -24}
 
 # SLICER
 SLICER_BUDGET = 350e-12  # slicer and SR latch from the sampling edge
-# Overdrives in steps of about 1.25. Each is held for one ck0 period and then reversed,
+# Overdrives in steps of about 1.25 below 5 mV and of 2 above it, for a slicer that needs
+# more than 5 mV within the budget. Each is held for one ck0 period and then reversed,
 # which also brings out any memory of the last decision.
-OVERDRIVES = (5e-3, 4e-3, 3.2e-3, 2.5e-3, 2e-3)
+OVERDRIVES = (160e-3, 80e-3, 40e-3, 20e-3, 10e-3, 5e-3, 4e-3, 3.2e-3, 2.5e-3, 2e-3)
 TIMING_OVERDRIVE = 5e-3
 SLICER_SOURCE = 400  # ohm, about the CTLE's RD
 SLICER_PERIODS = 3
@@ -268,8 +269,7 @@ def slicer_deck(env, overdrives):
         *(f"xdac_{name} {zero} thp_{name} thn_{name} ibias_dac{index} vdd vss thr_dac"
           for index, name in enumerate(("ea", "eb", "oa", "ob"))),
         "* CLOCKS",
-        sources.sampling_clock("ck0", "ck0_in", edge, UI),
-        sources.sampling_clock("ck180", "ck180_in", edge + UI, UI),
+        sources.sampling_clocks(edge, UI),
         "xclk ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss clk_buf",
         "* INPUT",
         "vcm cm 0 {vdd-0.45}",

@@ -233,15 +233,26 @@ Two fixes were tried and dropped on the way:
 Slicer pair layout
 ------------------
 
-The pair is drawn by ``layout/dfe_slice.tcl`` and judged on its extraction by ``benches/extracted_pair.toml``, which is the lane's configuration with the layout added (``make extracted``, recorded in doc/runs/extracted_pair.txt). Every figure below is from slicer_tran on the extraction unless stated, with the schematic giving an offset of 0.2 to 0.4 mV, no DFE error and a clock-to-dout delay at 5 mV of 324, 437 and 245 ps at tt, ss and ff.
+The pair is drawn by ``layout/dfe_slice.tcl``, and signoff/hutqal.toml simulates its extraction in every bench of the lane. The drawings below were judged with the lane's configuration and the layout added (recorded for the fourth drawing in doc/runs/extracted_pair.txt). Every figure below is from slicer_tran on the extraction unless stated, with the schematic giving an offset of 0.2 to 0.4 mV, no DFE error and a clock-to-dout delay at 5 mV of 324, 437 and 245 ps at tt, ss and ff.
 
 - The first drawing read a 30 mV offset at tt and 17 DFE errors. The clock coupled 1.48 fF into out_p but 0.28 fF into out_n, and out_p ran a micron further to its mux. In scratch threshold searches the clock's coupling into the outputs cost about 100 mV per fF of imbalance, into the drains about 70 mV/fF, and a plain drain imbalance 30 to 35 mV/fF. The reset devices were grouped on each slicer's inner side, the clock was routed up each slicer's axis, the drain and output tracks were drawn to equal lengths, and a short track on drain_n trims what is left (about 10 mV per um of track).
 - The second drawing read 0.6, 1.7 and -2.7 mV but 22 DFE errors at tt and ss, because the slicer repeated its last decision. After 0.6 ns of reset out_n sat at 1.775 V and out_p at 1.824 V. The 4.5 fF between the equal-length output tracks had kicked out_p above vdd, and the 0.84 um reset device restores it with about 150 ps. Each slicer now has an output equaliser (xea, xeb) that shorts out_p to out_n while ck is low, the output tracks cross once at right angles, and the out-gated halves of the NOR muxes sit beside the latch. With the equaliser both 5 mV decisions resolve.
 - The third drawing had no memory, but dout followed the clock 559, 752 and 419 ps after it at 5 mV, against 500 ps in the row slicer_timing, and ss showed 5 DFE errors. The zero path's first inverter went from 0.84/0.42 to 2/1 um, as it drives the longest wire on dout's slow edge. The fourth drawing gives 559, 720 and 428 ps with no DFE error and 0.3, -0.9 and -0.1 mV of offset.
 - The drawn pair is still 1.5 to 2.4 times slower than its schematic, and slicer_timing is unmet at tt and ss. Edits of the extraction at ss show where the time goes (5 mV, ps): 752 at the start; a tail twice as wide 704; stronger cross-coupled pairs 743; all NOR PMOS 1.5 times wider 719; wire capacitance cut to 0.3 times on the drains 726, on the outputs 684, and on the NOR, latch and dout nets 589; all of these with the tail doubled 508. The wiring of the NOR outputs and the select latch costs most, so the next drawing must put whole NORs and the zero chain in the slicer rows and the select latch between the slicers, with larger zero-path devices. Hold limits the rest, because the schematic leaves only 38 ps of hold at ff.
-- On the fourth drawing the lane bench stops at tt and ss, because the model's slicer measurement finds no overdrive at which slicer a decides within its 350 ps budget. At ff the lane carries 160 compared bits without error, with a 229 mV eye. The lane's configuration therefore still simulates the schematic pair, and the drawn pair is signed off alone in signoff/dfe_slice.toml.
+- On the fourth drawing the lane bench stopped at tt and ss, because the model's slicer measurement found no overdrive up to 5 mV at which slicer a decides within its 350 ps budget. The model's ladder now goes on to 160 mV in steps of 2, and the extracted pair needs 8.0 mV at tt and 53.8 mV at ss (schematic 2.0 and 3.2 mV). The lane on the extraction then carries 160 compared bits without error at tt and ss with eyes of 246 and 280 mV, because the data reach the slicers with far more than 5 mV. The slicer_timing row stays unmet after three drawings that aimed at it, and it stands in signoff/pending until the rest of the specification is built. The estimated wire capacitors of the hierarchy files all sit on nets between blocks (stage 2 to the four slicers, clocks, thresholds and dout), so they stay beside the extraction, which holds only the wiring inside the pair.
 - The slicer_offset bench first measured each slicer's turn with all four slicers deciding side by side, and the kickback of the other three locked them into shared results. A slicer's turn moves by about 2.7 mV with its neighbour's decision and 2.4 mV with the other phase's, and the two add. The bench now holds every other slicer firm, with the other phase at the value that selects the slicer and its neighbour at one and then at zero, and takes the worse. The trim search itself still runs all four side by side, as the logic does, so the residual counts the kickback that the search sees and use does not.
 - The bench's input first had RD alone. Stage 2's output capacitance (about 100 fF, from its output impedance at tt) carries part of the kickback and moved offsets by 6 to 7 mV in a one-off test, so the bench's source now has it as a MIM capacitor.
+
+Offset in the lane
+------------------
+
+The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1 in cal, stage 2, the four thr_dac and both extracted slicer pairs, then releases cal at full boost and finds each slicer's flip with a balanced input. Its figures below are from 30 fixed-seed samples at tt (``signoff sim signoff/hutqal.toml offset --corner tt --samples 30``), schematic front end.
+
+- The first 30-sample run gave up to 41.3 mV after trim, with 9 samples over 10 mV, while the pair's own bench gave at most 5.3 mV. The DAC's step at code -1 came out at 21 to 46 mV in 8 samples. Its grouped devices carried m= without mult=, so each group drew one unit's threshold shift for its whole area. With mult equal to m the worst fell to 11.7 mV in a trial on the schematic pair. Under mismatch the step into code 0 still reaches 3.6 to 6.0 mV in 6 of 120 slicers, about 1.7 LSB, while the DAC's rows run without mismatch.
+- The residual that is left is stage 1's live offset less its cal-only offset, which the trim takes in with stage 1 in cal. Per device at full boost (1 sigma at the slicer) M3,4 gave 2.46 mV, the dummy pair's degeneration 2.04 mV and the dummy pair 0.73 mV. The degeneration resistors now have 16 times the area at the same value and the dummy pair is 0.7 um long, which brings those two to 0.77 and 0.53 mV and the difference from 4.55 to 4.29 mV sigma. Peaking moved by at most 0.09 dB.
+- M3,4 of 56/0.28 um, of 48/0.24 um with C1 and R1 rescaled, and of 44/0.22 um moved the peak at full boost from 1.15 GHz to 0.95, 1.03 and 1.09 GHz, and the smallest of them cut the M3,4 term by only 6 %. They were not kept, so offset_trimmed stays unmet at 10.33 mV in sample 17, whose live term is -10.67 mV. The other 29 samples lie within 9.27 mV.
+- The logic's search leaves a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). A half-LSB shift of the thresholds during cal only would centre it, which is worth up to 1.25 mV. This needs a cal input on thr_dac and is not built.
+- In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved.
 
 Lane bench
 ----------
@@ -261,6 +272,7 @@ Model
 - Each operating point of the whole data lane took about 11 s at ss, because the slicers' latches defeat the first Newton attempt and the dynamic gmin ramp before plain gmin steps succeed. The front-end deck goes straight to 10 gmin steps and reaches the same CTLE operating point in about 1 s. Its evaluating slicers get thresholds of 24 codes, because a latch resting on its trip point is a poor operating point for .ac and .noise.
 - ngspice spends 10 to 30 s setting up the kit's models for each deck, more than most analyses take. The bench therefore runs four decks at a corner, and the slicer's overdrive ladder changes its input source with alter inside one run rather than with alterparam and reset.
 - With an input alternating between +2 mV and -2 mV from one ck0 period to the next, slicer a decided zero for both signs at ss, and 2.5 mV was decided correctly but 67 ps past the 350 ps budget. A step that decides wrongly is therefore never interpolated, and the last correct step of the ladder stands as the sensitivity.
+- The drawn slicer pair decides within the budget only above 5 mV at tt and ss, and the ladder then ended the run. It now starts at 160 mV and halves down to 5 mV before its steps of 1.25, and a slicer that misses the budget even at 160 mV still stops the bench.
 - A wrong sheet resistance in R1 did not close the model's eye at ss. In model runs on the schematic front end at ss, made while designing (before the Vctrl steering devices were lengthened), the eye of 310 mV fell to 188 mV with R1's length computed for res_xhigh_po's sheet, and to 106 mV with its width computed for that sheet. R1's length computed for res_generic_po's sheet gave 277 mV, with a peak-distortion eye of -175 mV. Only R1 below about 110 ohm took the eye under 60 mV (46 mV at 95 ohm). The planted CTLE fault therefore returns R1 to vss, which turns the high-pass pair off.
 
 Logic

@@ -24,7 +24,7 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from schematic simulations in ngspice (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance). The slicer pair is drawn, but this configuration still simulates its schematic; its extracted figures are in the next section. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -49,13 +49,13 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
 
-The margin assumes the 10 mV offset_trimmed limit, 2 ps rms of clock jitter, the measured slicer sensitivity (2.0, 3.2 and 2.0 mV) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
+The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 10.33 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (SENS) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
 The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
 At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 9.5 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
 
-Rows not met or not built yet (the short-cable bench, the offset bench, the slicer layout, the flow and the loss sweep) stand in `signoff/pending`.
+Rows not met or not built yet (the short-cable bench, the trimmed offset, the drawn pair's clock-to-dout delay, the flow and the loss sweep) stand in `signoff/pending`.
 
 ### Slicer pair layout
 
@@ -67,10 +67,10 @@ The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's 
 |---|---|---|---|---|---|---|
 | Worst offset after the trim search, 30 samples | at most 10 mV | 2.2 to 5.3 mV | | | extracted | slicer_offset |
 | Worst offset before trim, same samples | | 5.5 to 43.4 mV | | | extracted | slicer_offset |
-| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran (`make extracted`) |
-| DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran (`make extracted`) |
+| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran |
+| DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran |
 
-The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss. The lane's configuration therefore still simulates the schematic pair, and the lane on the extraction stands in `signoff/pending`. On the extraction at ff the lane carries 160 compared bits without error with a 229 mV eye (doc/runs/extracted_pair.txt). The slicer_offset figures come from `signoff sim signoff/dfe_slice.toml slicer_offset --corner tt --samples 30` on the committed layout; CI's run of that configuration gives them again.
+The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss after three drawings aimed at it (row slicer_timing, in `signoff/pending`). The lane carries its data all the same, since the data reach the slicers with far more than 5 mV of overdrive. The slicer_offset figures come from `signoff sim signoff/dfe_slice.toml slicer_offset --corner tt --samples 30` on the committed layout; CI's run of that configuration gives them again.
 
 ### CPU time
 
@@ -102,7 +102,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
 
-Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make extracted` records the lane and slicer_tran on the drawn slicer pair in `doc/runs/`, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
+Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
 
 ## Layout of the repository
 
