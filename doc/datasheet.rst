@@ -3,7 +3,7 @@ Hutqal receiver slice datasheet
 
 Hutqal receives one 1.65 Gb/s NRZ data lane of a TMDS-style display link and delivers it as a 16-bit word at 103.125 MHz. It also carries the loss detector on the forwarded 165 MHz clock lane, whose Vctrl sets the CTLE of this lane and of the two other data lanes. The cable may be 4 dB to 16 dB at 825 MHz, and the slice opens it with no data-driven adaptation.
 
-Every figure below is from a schematic simulation in ngspice with the kit's device models, junction areas and estimated wire capacitance. None comes from an extracted layout. The slicer pair is drawn and signed off alone, with the figures given in the README, but the lane still simulates its schematic, because the drawn pair misses its clock-to-dout row on the extraction. Each figure names the bench that made it. Rows that are not met or not measured yet stand in ``signoff/pending``.
+Every transistor figure below is from an ngspice simulation of the schematics, with the kit's device models, junction areas and estimated wire capacitance between blocks, and with the slicer pair's extraction (Magic, capacitance only) in place of its schematic wherever the pair is simulated. Those figures are marked "extracted pair". Each figure names the bench that made it. Rows that are not met or not measured yet stand in ``signoff/pending``.
 
 Operating conditions
 --------------------
@@ -167,7 +167,7 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. No figure of this table comes from an extracted layout.
+The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. The lane, model, offset and slicer_tran benches simulate the slicer pair's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +183,25 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 0 (160)
      - 0 (160)
      - 0 (160)
-     - lane, schematic
+     - lane, schematic, extracted pair
    * - CTLE eye with h1 removed
      - at least 60 mV at ss
-     - 245 mV
+     - 246 mV
      - 281 mV
-     - 229 mV
-     - lane, schematic
+     - 231 mV
+     - lane, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 382 ps
+     - 384 ps
      - 344 ps
-     - 421 ps
-     - lane, schematic
+     - 419 ps
+     - lane, schematic, extracted pair
    * - Sampling phase less the eye's centre
      -
      - +11 ps
-     - +6 ps
-     - +14 ps
-     - lane, schematic
+     - +3 ps
+     - +11 ps
+     - lane, schematic, extracted pair
    * - h1 trained (DAC code)
      -
      - -13 mV (-6)
@@ -212,67 +212,67 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - at most 20 us
      - 9.1 us
      - 8.9 us
-     - 9.1 us
+     - 9.3 us
      - lane, logic on the corner's model
    * - Energy per bit
      - at most 25 pJ at tt
-     - 16.2 pJ
-     - 14.4 pJ
-     - 18.9 pJ
-     - lane, schematic
+     - 16.5 pJ
+     - 14.7 pJ
+     - 19.2 pJ
+     - lane, schematic, extracted pair
    * - Settled Vctrl, 16 dB cable
      -
      - 0.931 V
      - 0.940 V
      - 0.924 V
-     - lane, schematic
+     - lane, schematic, extracted pair
    * - Vctrl deviation while bits are compared
      - at most 5 %
      - 3.0 %
      - 2.4 %
      - 3.5 %
-     - lane, schematic
+     - lane, schematic, extracted pair
    * - Model eye at the lane's phase, h1 and bits
      -
      - 249 mV
      - 278 mV
-     - 237 mV
+     - 239 mV
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 1.6 %
-     - 1.0 %
-     - 3.4 %
+     - 1.2 %
+     - 0.9 %
+     - 3.3 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss
-     - 311 mV
-     - 327 mV
-     - 266 mV
+     - 310 mV
+     - 323 mV
+     - 267 mV
      - model
    * - 18 dB cable, worst-case eye (stretch)
      - open at ss
-     - 245 mV
-     - 248 mV
+     - 243 mV
+     - 244 mV
      - 205 mV
      - model
    * - Margin at 1e-12, estimate (stretch)
      - at least 30 mV
-     - 271 mV
-     - 283 mV
-     - 229 mV
+     - 259 mV
+     - 166 mV
+     - 227 mV
      - model
    * - CTLE output noise to 5 GHz
      -
-     - 0.98 mV rms
-     - 1.11 mV rms
-     - 0.89 mV rms
+     - 0.95 mV rms
+     - 1.07 mV rms
+     - 0.87 mV rms
      - model, schematic .noise
    * - Peaking less cable loss, 4 / 10 / 16 dB
      - within 3 dB
-     - +0.40 / +0.62 / +0.44 dB
-     - +0.63 / +0.45 / +0.11 dB
-     - +0.70 / +0.51 / -0.29 dB
+     - +0.38 / +0.60 / +0.42 dB
+     - +0.60 / +0.43 / +0.09 dB
+     - +0.68 / +0.50 / -0.31 dB
      - detector, schematic
    * - Vctrl settling after preset, worst cable
      - at most 2 us
@@ -292,12 +292,24 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 0.41 dB
      - 0.32 dB
      - ctle_dc, schematic
+   * - Worst slicer offset after trim, released at full boost (30 samples)
+     - at most 10 mV
+     - 0.12 to 10.33 mV (1 sample over)
+     -
+     -
+     - offset, schematic, extracted pair
+   * - Worst slicer offset before trim, same samples (stretch)
+     -
+     - 9.0 to 40.2 mV
+     -
+     -
+     - offset, schematic, extracted pair
    * - Slicer clock to dout, 5 mV overdrive
      - at most 500 ps
-     - 309 ps
-     - 426 ps
-     - 235 ps
-     - slicer_tran, schematic
+     - 559 ps
+     - 720 ps
+     - 428 ps
+     - slicer_tran, extracted pair (row unmet)
    * - ck_present after a parked clock / a pulled cable
      - at most 1 us
      - 83 / 179 ns
@@ -305,15 +317,15 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 60 / 124 ns
      - ck_detect_tran, schematic
 
-The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 26.6 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
+The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 27.1 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
 
-The 160 compared bits of each lane run are a short run and prove no low error rate. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured slicer sensitivity (2.0, 3.2 and 2.0 mV at tt, ss and ff) and the CTLE noise above, each to 7.03 sigma where it is random.
+The 160 compared bits of each lane run are a short run and prove no low error rate. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (8.0, 60.0 and 3.3 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
 
-Under fixed-seed mismatch of every detector and CTLE device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error lies between -1.60 and +0.79 dB.
+Under fixed-seed mismatch of every detector and CTLE device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error lies between -1.62 and +0.77 dB.
 
 The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
 
-Not measured yet: the short-cable eye, the trimmed and raw slicer offsets, and the logic's flow. They stand in ``signoff/pending``.
+The trimmed offset misses its row in one sample of 30, by 0.33 mV, and the drawn slicer pair misses its clock-to-dout row at tt and ss. Not measured yet: the short-cable eye and the logic's flow. They stand in ``signoff/pending``.
 
 Long cable at tt
 ----------------

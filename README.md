@@ -28,32 +28,36 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic | lane |
-| PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 245 mV | 281 mV | 229 mV | schematic | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 382 ps / +11 ps | 344 ps / +6 ps | 421 ps / +14 ps | schematic | lane |
-| Energy per bit | at most 25 pJ at tt | 16.2 pJ | 14.4 pJ | 18.9 pJ | schematic | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.4 % | 3.5 % | schematic | lane |
-| Wake-up to link ready at the corner | at most 20 us | 9.1 us | 8.9 us | 9.1 us | logic on the corner's model | lane |
+| PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic, extracted pair | lane |
+| PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic, extracted pair | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 246 mV | 281 mV | 231 mV | schematic, extracted pair | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 384 ps / +11 ps | 344 ps / +3 ps | 419 ps / +11 ps | schematic, extracted pair | lane |
+| Energy per bit | at most 25 pJ at tt | 16.5 pJ | 14.7 pJ | 19.2 pJ | schematic, extracted pair | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.4 % | 3.5 % | schematic, extracted pair | lane |
+| Wake-up to link ready at the corner | at most 20 us | 9.1 us | 8.9 us | 9.3 us | logic on the corner's model | lane |
 | h1 and trims trained (DAC codes, ep/en/op/on) | | -6 (-6/6/-6/6) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
-| Model eye at the lane's phase, h1 and bits | | 249 mV | 278 mV | 237 mV | model | lane |
-| Model against transistor eye | at most 20 % | 1.6 % | 1.0 % | 3.4 % | model and schematic | lane |
-| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 311 mV | 327 mV | 266 mV | model | model |
-| 18 dB cable, worst-case eye (stretch) | open at ss | 245 mV | 248 mV | 205 mV | model | model |
-| Margin at 1e-12, estimate (stretch) | at least 30 mV | 271 mV | 283 mV | 229 mV | model | model |
-| CTLE output noise to 5 GHz (in the margin) | | 0.98 mV rms | 1.11 mV rms | 0.89 mV rms | schematic .noise | model |
-| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.40 / +0.62 / +0.44 dB | +0.63 / +0.45 / +0.11 dB | +0.70 / +0.51 / -0.29 dB | schematic | detector |
-| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.60 to +0.79 dB | | | schematic | detector |
+| Model eye at the lane's phase, h1 and bits | | 249 mV | 278 mV | 239 mV | model | lane |
+| Model against transistor eye | at most 20 % | 1.2 % | 0.9 % | 3.3 % | model and schematic, extracted pair | lane |
+| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 310 mV | 323 mV | 267 mV | model | model |
+| 18 dB cable, worst-case eye (stretch) | open at ss | 243 mV | 244 mV | 205 mV | model | model |
+| Margin at 1e-12, estimate (stretch) | at least 30 mV | 259 mV | 166 mV | 227 mV | model | model |
+| CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
+| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.38 / +0.60 / +0.42 dB | +0.60 / +0.43 / +0.09 dB | +0.68 / +0.50 / -0.31 dB | schematic | detector |
+| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.62 to +0.77 dB | | | schematic | detector |
 | Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.47 us | 0.63 us | schematic | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
 | Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
+| Worst slicer offset after the trim search, released at full boost, 30 samples | at most 10 mV | 0.12 to 10.33 mV (1 sample over) | | | schematic, extracted pair | offset |
+| Worst slicer offset before trim, same samples (stretch) | | 9.0 to 40.2 mV | | | schematic, extracted pair | offset |
 
-The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 10.33 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (SENS) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
+The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 10.33 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (8.0, 60.0 and 3.3 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
 The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
-At tt the 26.6 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 9.5 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.0 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+
+The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. One sample of 30 misses by 0.33 mV, because stage 1's live offset (mostly M3,4) lies outside what the trim can see with stage 1 in cal (doc/design-notes.rst, Offset in the lane). The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves two trims by one code at full boost.
 
 Rows not met or not built yet (the short-cable bench, the trimmed offset, the drawn pair's clock-to-dout delay, the flow and the loss sweep) stand in `signoff/pending`.
 
@@ -74,22 +78,22 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-Wall minutes of each run in the CI run above. That machine ran two more simulations beside CI's eight, so each run's CPU time is about three quarters of its wall time (the model bench counts 13 to 14 CPU minutes a corner).
+Wall minutes of each run in the clean-clone CI run of this design, which had the machine's 8 cores to itself. Every run is one ngspice or one Python process on one core, so its wall time is close to its CPU time.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| lane | 3 corners | 22 to 25 | 72 |
-| model | 3 corners | 17 to 18 | 52 |
-| detector, nominal | 3 corners x 3 cables | 5 to 13 | 67 |
-| detector, mismatch | 4 samples x 2 cables | 4 to 7 | 40 |
-| word_halves | 3 corners | 7 to 8 | 23 |
-| slicer_tran | 3 corners | 7 | 21 |
-| deser_tran | 3 corners | 5 | 14 |
-| ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 5 |
-| logic, reset | 1 each | 1 | 1 |
-| faults (model at ss, logic) | 1 each | 8.5 | 9 |
+| offset | 30 samples | 2.2 to 3.3 | 84 |
+| lane | 3 corners | 16 to 17 | 50 |
+| model | 3 corners | 10 to 11 | 31 |
+| detector, nominal | 3 corners x 3 cables | 2 to 5 | 29 |
+| detector, mismatch | 4 samples x 2 cables | 2 to 5 | 30 |
+| word_halves | 3 corners | 6 to 7 | 18 |
+| slicer_tran | 3 corners | 5 | 16 |
+| deser_tran | 3 corners | 3 | 9 |
+| ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 4 |
+| logic, reset | 1 each | under 1 | 1 |
 
-That CI run took 50 minutes (237 CPU minutes). A second clean-clone CI run of the same design, which shared the machine with one lane run for its first 16 minutes, took 38 minutes (191 CPU minutes) and printed the same figures. Both are above the 30 minutes that we aim at. The latest clean-clone CI run, with the drawn pair's own configuration added (11 minutes, 30 slicer_offset samples of about 100 CPU seconds each), took 64 minutes while up to three other simulations shared the machine. The clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again.
+The run took 56 minutes: 7 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 36 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 2 for the Python environment and pytest. This is well above the 30 minutes that we aim at (pending ci_time). The 30 offset samples are a third of the lane's CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench costs 26 CPU minutes at each of its two boosts and runs outside CI (`make offset-leak`).
 
 ## Running it
 
@@ -97,12 +101,12 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the whole lane at tt and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 16 minutes on one core after the Python environment is built. |
+| `make lane` | Draws the slicer pair, then runs the whole lane at tt on its extraction and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 17 minutes on one core after the Python environment is built. |
 | `make test` | Runs the tests: pytest, then `signoff run` on each configuration in `signoff/`. |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
 
-Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
+Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make offset-leak` records the offset bench's data-leak run there, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
 
 ## Layout of the repository
 
