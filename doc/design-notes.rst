@@ -251,6 +251,31 @@ The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1
 - The first 30-sample run gave up to 41.3 mV after trim, with 9 samples over 10 mV, while the pair's own bench gave at most 5.3 mV. The DAC's step at code -1 came out at 21 to 46 mV in 8 samples. Its grouped devices carried m= without mult=, so each group drew one unit's threshold shift for its whole area. With mult equal to m the worst fell to 11.7 mV in a trial on the schematic pair. Under mismatch the step into code 0 still reaches 3.6 to 6.0 mV in 6 of 120 slicers, about 1.7 LSB, while the DAC's rows run without mismatch.
 - The residual that is left is stage 1's live offset less its cal-only offset, which the trim takes in with stage 1 in cal. Per device at full boost (1 sigma at the slicer) M3,4 gave 2.46 mV, the dummy pair's degeneration 2.04 mV and the dummy pair 0.73 mV. The degeneration resistors now have 16 times the area at the same value and the dummy pair is 0.7 um long, which brings those two to 0.77 and 0.53 mV and the difference from 4.55 to 4.29 mV sigma. Peaking moved by at most 0.09 dB.
 - M3,4 of 56/0.28 um, of 48/0.24 um with C1 and R1 rescaled, and of 44/0.22 um moved the peak at full boost from 1.15 GHz to 0.95, 1.03 and 1.09 GHz, and the smallest of them cut the M3,4 term by only 6 %. They were not kept, so offset_trimmed stays unmet at 10.33 mV in sample 17, whose live term is -10.67 mV. The other 29 samples lie within 9.27 mV.
+- The offset budget at the slicer input, from the 30 samples of the clean-clone CI run (sample standard deviation):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Term
+       - Sigma
+       - After release
+     * - stage 2, slicers and DAC at the trimmed code
+       - trimmed
+       - within the search's quantisation
+     * - stage 1 live pairs, tails and termination (``stage1_live_mv``)
+       - 4.86 mV
+       - left, as the search never sees it
+     * - stage 1 dummy pair in cal (``stage1_cal_mv``)
+       - 2.47 mV
+       - trimmed in, then gone, so it is left with the opposite sign
+     * - live less cal-only
+       - 4.29 mV
+       - left
+     * - quantisation of the search
+       - 0 to 1 LSB (2.2 to 2.4 mV)
+       - left
+
+  At 2.4 sigma, about the worst of 30 samples, the stage 1 terms alone take 10.3 mV, so the row cannot hold with every sample inside it while stage 1 stays outside the trim.
 - The logic's search leaves a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). A half-LSB shift of the thresholds during cal only would centre it, which is worth up to 1.25 mV. This needs a cal input on thr_dac and is not built.
 - In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved.
 
