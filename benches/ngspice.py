@@ -12,6 +12,70 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Session:
+    """ngspice in pipe mode on one deck, so that every command keeps the circuit and its
+    mismatch sample. Any line that ERROR_LINE or the caller's errors pattern finds fails."""
+
+    def __init__(self, deck_text, folder, name, program=("ngspice", "-p"), errors=None):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.name = name
+        self.errors = errors
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen([*program, deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            self.command(["set noaskquit", "set num_threads=1", "set filetype=binary"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Send LINES and wait for their echo marker. Returns the stripped lines printed before it."""
+        if isinstance(lines, str):
+            raise TypeError("a session takes a list of commands")
+        self.count += 1
+        marker = f"step {self.count} done"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice ended before the command was sent") from None
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line.strip())
+        else:
+            raise SimulationError(f"{self.name}: ngspice ended before {marker}; see {self.log.name}")
+        bad = [line for line in text if ERROR_LINE.match(line) or (self.errors and self.errors.search(line))]
+        if bad:
+            raise SimulationError(f"{self.name}: ngspice failed ({bad[0]}); see {self.log.name}")
+        return text
+
+    def close(self):
+        """Quit ngspice and return its exit status."""
+        self.log.flush()
+        if self.process.poll() is None:
+            try:
+                rest, _ = self.process.communicate("quit\n")
+                self.log.write(rest or "")
+            except BrokenPipeError:
+                self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
 def run(deck_text, folder, name, timeout_s=3600):
     """Write DECK into FOLDER/NAME.sp, run ngspice in batch on one thread and fail loudly on any error."""
     folder = pathlib.Path(folder)

@@ -3,7 +3,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -12,7 +11,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import ngspice, sources  # noqa: E402
-from benches.ngspice import SimulationError, figure  # noqa: E402
+from benches.lane import crossings  # noqa: E402
+from benches.model import code_bits  # noqa: E402
+from benches.ngspice import Session, SimulationError, figure, read_raw  # noqa: E402
+from benches.slicer_offset import majority, search_codes  # noqa: E402
 
 UI = 1 / 1.65e9
 FULL_BOOST_VCTRL = 1.3      # M3,4 current saturated, peaking within 0.03 dB of its ceiling at tt
@@ -61,35 +63,7 @@ ERROR_LINE = re.compile(r"no such command|simulation\(s\) aborted|simulation not
                         r"unable to open|undefined parameter|is not available", re.I)
 
 
-# TRIM SEARCH
-def keeps(ones, count):
-    """The logic's rule: a trial bit stays when more than half the decisions are ones."""
-    if count <= 0 or not 0 <= ones <= count:
-        raise ValueError(f"{ones} ones of {count} decisions")
-    return 2 * ones > count
-
-
-def successive_approximation(judge):
-    """The logic's 8-bit trim search for two slicers side by side.
-
-    judge(code_even, code_odd) returns (ones_even, count_even, ones_odd, count_odd) for those
-    codes. Each step writes the trial in two's complement, the bit under trial stays when
-    keeps() says so, and the next lower bit is set for the next trial. Returns both codes.
-    """
-    trials = [0x80, 0x80]           # offset binary, code + 128
-    for bit in range(7, -1, -1):
-        mask = 1 << bit
-        result = judge(trials[0] - 128, trials[1] - 128)
-        if len(result) != 4:
-            raise ValueError("a judgement gives ones and count for each phase")
-        for phase in (0, 1):
-            if not keeps(result[2 * phase], result[2 * phase + 1]):
-                trials[phase] &= ~mask
-            if bit:
-                trials[phase] |= mask >> 1
-    return trials[0] - 128, trials[1] - 128
-
-
+# DECISION RULE
 def decided(ones, count, total):
     """The logic's outcome once it can no longer change: True to keep, False to clear, None while open."""
     if not 0 <= ones <= count <= total:
@@ -204,16 +178,10 @@ def worst(values):
 
 
 # DECISIONS FROM A RECORD
-def rising_edges(t, v, level):
-    above = v > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
-
-
 def decisions(t, clock, dout, vdd, after=0.0, count=None):
     """dout READ_DELAY after each rising edge of clock from after on, as 0 or 1 about vdd/2.
     With count, exactly that many are returned and a record that holds fewer fails."""
-    edges = rising_edges(t, clock, vdd / 2)
+    edges = crossings(t, clock, vdd / 2)
     reads = edges[edges >= after] + READ_DELAY
     reads = reads[reads <= t[-1]]
     if count is not None:
@@ -223,61 +191,7 @@ def decisions(t, clock, dout, vdd, after=0.0, count=None):
     return (np.interp(reads, t, dout) > vdd / 2).astype(int)
 
 
-# NGSPICE IN PIPE MODE
-class Session:
-    """One ngspice process that keeps its circuit, and so its mismatch sample, between commands."""
-
-    MARKER = "@@offset-bench@@"
-
-    def __init__(self, deck_text, folder, name):
-        self.folder = pathlib.Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / f"{name}.sp").write_text(deck_text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.name = name
-        self.command("set num_threads=1")
-        self.command("set filetype=binary")
-
-    def command(self, text):
-        """Run one command and return what ngspice printed; any error line fails."""
-        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                raise SimulationError(f"{self.name}: ngspice ended during '{text}'; see {self.log.name}")
-            if line.strip() == self.MARKER:
-                break
-            lines.append(line)
-        output = "".join(lines)
-        self.log.write(output)
-        bad = [line for line in lines if ngspice.ERROR_LINE.match(line.strip()) or ERROR_LINE.search(line)]
-        if bad:
-            raise SimulationError(f"{self.name}: ngspice failed on '{text}' ({bad[0].strip()}); see {self.log.name}")
-        return output
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        rest = self.process.stdout.read()
-        self.log.write(rest)
-        self.log.close()
-        if self.process.wait() != 0:
-            raise SimulationError(f"{self.name}: ngspice exited with {self.process.returncode}")
-
-
 # DECK
-def code_bits(code):
-    """Two's complement bits of an 8-bit code, MSB first."""
-    if not -128 <= code <= 127:
-        raise ValueError(f"code {code} outside -128..127")
-    return [(code >> bit) & 1 for bit in range(7, -1, -1)]
-
-
 def deck(env, vctrl, source_lines, phase_s):
     """The data lane without its deserialisers and divider, every control on its own source
     so that the search can alter it. Their clock and data inputs stay as estimated loads."""
@@ -359,13 +273,14 @@ class Lane:
 
     def __init__(self, env, folder, name, vctrl, source_lines=None, phase_s=FIRST_EDGE):
         self.vdd = float(env["SIGNOFF_VDD"])
-        self.session = Session(deck(env, vctrl, source_lines or balanced_source(), phase_s), folder, name)
+        self.session = Session(deck(env, vctrl, source_lines or balanced_source(), phase_s), folder, name,
+                               errors=ERROR_LINE)
         self.folder = pathlib.Path(folder)
         self.name = name
         self.phase_s = phase_s
         self.codes = dict.fromkeys(SLICERS, 0)
         thresholds = [f"v(th{side}_{node})" for node in THRESHOLDS.values() for side in "pn"]
-        self.session.command("save " + " ".join([f"v({node})" for node in self.PROBES] + thresholds))
+        self.command("save " + " ".join([f"v({node})" for node in self.PROBES] + thresholds))
         self.tests = 0
         self.leak = 0.0
         self.cal = False
@@ -374,27 +289,30 @@ class Lane:
         self.trace = open(self.folder / f"{name}_tests.csv", "w")
         self.trace.write("test,cal,group,code_ep,code_en,code_op,code_on,steer_ma,level_mv,ones_even,count_even,ones_odd,count_odd\n")
 
+    def command(self, text):
+        return "\n".join(self.session.command([text]))
+
     def set_codes(self, **codes):
         for name, code in codes.items():
             for bit, (old, new) in enumerate(zip(code_bits(self.codes[name]), code_bits(code))):
                 if old != new:
-                    self.session.command(f"alter vcode_{name}{7 - bit} dc = {new * self.vdd}")
+                    self.command(f"alter vcode_{name}{7 - bit} dc = {new * self.vdd}")
             self.codes[name] = code
 
     def set_cal(self, on):
-        self.session.command(f"alter vcal dc = {self.vdd if on else 0}")
+        self.command(f"alter vcal dc = {self.vdd if on else 0}")
         self.cal = on
 
     def set_group(self, group):
         level = self.vdd if group == "a" else 0
         for phase in (0, 1):
-            self.session.command(f"alter vforce_val{phase} dc = {level}")
+            self.command(f"alter vforce_val{phase} dc = {level}")
         self.group = group
 
     def set_steer(self, current):
         """Move current from rxp to rxn, so a positive current raises rxp over rxn."""
-        self.session.command(f"alter isrc_p dc = {BALANCED - current:.9e}")
-        self.session.command(f"alter isrc_n dc = {BALANCED + current:.9e}")
+        self.command(f"alter isrc_p dc = {BALANCED - current:.9e}")
+        self.command(f"alter isrc_n dc = {BALANCED + current:.9e}")
         self.steer = current
 
     def log(self, level, counts):
@@ -405,8 +323,8 @@ class Lane:
         self.trace.flush()
 
     def operating_point(self):
-        self.session.command("destroy all")
-        self.session.command("op")
+        self.command("destroy all")
+        self.command("op")
         return {name: float(values[0]) for name, values in self._record("op").items()}
 
     def transient(self, stop, breaks=()):
@@ -417,12 +335,12 @@ class Lane:
         delete all would drop the save list too. ngspice warns that the first stop of a run
         lies in the past of the run before it, and sets it all the same.
         """
-        self.session.command("destroy all")
+        self.command("destroy all")
         self._clear_stops()
         pending = list(breaks)
         if pending:
-            self.session.command(f"stop when time > {pending[0]:.6e}")
-        output = self.session.command(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
+            self.command(f"stop when time > {pending[0]:.6e}")
+        output = self.command(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
         while pending:
             if "simulation interrupted" not in output:
                 raise SimulationError(f"{self.name}: the transient did not pause at {pending[0]:.4g} s")
@@ -430,18 +348,18 @@ class Lane:
             yield self._record("tran")
             self._clear_stops()
             if pending:
-                self.session.command(f"stop when time > {pending[0]:.6e}")
-            output = self.session.command("resume")
+                self.command(f"stop when time > {pending[0]:.6e}")
+            output = self.command("resume")
         yield self._record("tran")
 
     def _clear_stops(self):
-        for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", self.session.command("status")):
-            self.session.command(f"delete {number}")
+        for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", self.command("status")):
+            self.command(f"delete {number}")
 
     def _record(self, kind):
         path = self.folder / f"{self.name}_{kind}.raw"
-        self.session.command(f"write {path.name}")
-        return ngspice.read_raw(path)
+        self.command(f"write {path.name}")
+        return read_raw(path)
 
     def judge(self, count=DECISIONS, skipped=SKIPPED):
         """Ones and decisions of each phase in one short run from the DC point, with the level
@@ -458,24 +376,29 @@ class Lane:
 
     def close(self):
         self.trace.close()
-        self.session.close()
+        status = self.session.close()
+        if status != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {status}")
 
 
 # ONE SAMPLE
 def trim_search(lane, judge=None):
-    """Both groups in turn with stage 1 in cal, group a first. Returns the four codes."""
+    """Both groups in turn with stage 1 in cal, group a first. judge() gives the ones and
+    decisions of each phase, (ones_even, count_even, ones_odd, count_odd). Returns the four codes."""
     judge = judge or (lambda: lane.judge()[:4])
     lane.set_cal(True)
     lane.set_codes(**dict.fromkeys(SLICERS, 0))
     for group, (even, odd) in GROUPS.items():
         lane.set_group(group)
 
-        def step(code_even, code_odd):
-            lane.set_codes(**{even: code_even, odd: code_odd})
-            return judge()
+        def step(codes):
+            lane.set_codes(**codes)
+            counts = judge()
+            if len(counts) != 4:
+                raise ValueError("a judgement gives ones and count for each phase")
+            return {even: majority(counts[0], counts[1]), odd: majority(counts[2], counts[3])}
 
-        code_even, code_odd = successive_approximation(step)
-        lane.set_codes(**{even: code_even, odd: code_odd})
+        lane.set_codes(**search_codes(step, (even, odd)))
     return dict(lane.codes)
 
 
@@ -518,7 +441,7 @@ def flips(lane, front, brackets, resolution):
         def test(level):
             lane.set_steer((level - front["slicer_live"]) / front["gain_steer"])
             ones_even, count_even, ones_odd, count_odd, measured = lane.judge(count=FLIP_DECISIONS)
-            return {even: keeps(ones_even, count_even), odd: keeps(ones_odd, count_odd)}, measured
+            return {even: majority(ones_even, count_even), odd: majority(ones_odd, count_odd)}, measured
 
         found.update(flip_search(test, {name: brackets[name] for name in (even, odd)}, resolution))
     lane.set_steer(0.0)
@@ -595,7 +518,7 @@ def leak_judge(lane, vdd):
         raise SimulationError("leak: a step ended with an open outcome")
 
     level = record["v(ctle_p)"] - record["v(ctle_n)"]
-    edges = np.concatenate([rising_edges(t, record[f"v({clock})"], vdd / 2) for clock in ("ck0", "ck180")])
+    edges = np.concatenate([crossings(t, record[f"v({clock})"], vdd / 2) for clock in ("ck0", "ck180")])
     edges = edges[edges > first - UI / 2] - LEAK_LOOKAHEAD
     lane.leak = max(lane.leak, float(np.max(np.abs(np.interp(edges, t, level) - level[0]))))
     lane.log(level[0], [value for pair in counts for value in pair])

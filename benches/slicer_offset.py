@@ -1,6 +1,5 @@
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -9,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice  # noqa: E402
-from benches.ngspice import SimulationError, figure  # noqa: E402
+from benches.ngspice import Session, SimulationError, figure  # noqa: E402
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -146,62 +145,6 @@ def summary(offsets, codes, lsb=LSB):
 
 # NGSPICE SESSION
 
-class Session:
-    """ngspice in pipe mode on one deck, so that every step keeps the sample's mismatch."""
-
-    def __init__(self, deck_text, folder, name, program=("ngspice", "-p")):
-        self.folder = pathlib.Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(deck_text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.count = 0
-        self.process = subprocess.Popen([*program, deck.name], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        try:
-            self.command(["set noaskquit", "set filetype=binary"])
-        except SimulationError:
-            self.close()
-            raise
-
-    def command(self, lines):
-        """Send LINES and wait for their echo marker. Any error line, or an early end, fails."""
-        self.count += 1
-        marker = f"step {self.count} done"
-        try:
-            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError("ngspice ended before the command was sent") from None
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line.strip())
-        else:
-            raise SimulationError(f"ngspice ended before {marker}; see {self.log.name}")
-        bad = [line for line in text if ngspice.ERROR_LINE.match(line) or FAILED.search(line)]
-        if bad:
-            raise SimulationError(f"ngspice failed ({bad[0]}); see {self.log.name}")
-        return text
-
-    def close(self):
-        self.log.flush()
-        if self.process.poll() is None:
-            try:
-                self.process.communicate("quit\n")
-            except BrokenPipeError:
-                self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
-
-
 # BENCH
 
 def source_name(phase, slicer):
@@ -325,7 +268,7 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
-    with Session(deck(env, vdd), folder, "slicer_offset") as session:
+    with Session(deck(env, vdd), folder, "slicer_offset", errors=FAILED) as session:
         bench = PairBench(session, vdd)
 
         # TRIM SEARCH, SLICERS A THEN B

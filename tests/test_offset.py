@@ -6,36 +6,46 @@ import pytest
 
 from benches import sources
 from benches.ngspice import SimulationError
-from benches.offset import (READ_DELAY, UI, Session, code_bits, decided, decisions, flip_search, keeps,
-                            successive_approximation, wire_estimates, worst)
+from benches.ngspice import Session
+from benches.offset import (ERROR_LINE, READ_DELAY, UI, Lane, code_bits, decided, decisions, flip_search, trim_search,
+                            wire_estimates, worst)
 
 STEP = 2.5e-3
 
 
-def slicers(offset_even, offset_odd, seen=None):
-    """A judge for two ideal slicers whose threshold is code * STEP: ones while the threshold
-    lies below the offset, 128 decisions each, like the logic's 16 words."""
-    def judge(code_even, code_odd):
-        if seen is not None:
-            seen.append((code_even, code_odd))
-        return (128 * (code_even * STEP < offset_even), 128, 128 * (code_odd * STEP < offset_odd), 128)
-    return judge
+class FakeLane:
+    """Ideal slicers whose threshold is code * STEP: ones while the threshold lies below the
+    slicer's offset, 128 decisions each, like the logic's 16 words."""
+
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.codes = dict.fromkeys(offsets, 99)
+        self.group = None
+        self.cal = False
+        self.seen = []
+
+    def set_cal(self, on):
+        self.cal = on
+
+    def set_group(self, group):
+        self.group = group
+
+    def set_codes(self, **codes):
+        self.codes.update(codes)
+
+    def judge(self):
+        assert self.cal
+        even, odd = {"a": ("ep", "op"), "b": ("en", "on")}[self.group]
+        self.seen.append((self.group, self.codes[even], self.codes[odd]))
+        return tuple(value for name in (even, odd)
+                     for value in (128 * (self.codes[name] * STEP < self.offsets[name]), 128)) + (0.0,)
+
+
+def offsets(ep, op, en=0.0, on=0.0):
+    return {"ep": ep, "en": en, "op": op, "on": on}
 
 
 # DECISION RULE
-
-def test_more_than_half_keeps_the_bit():
-    assert keeps(65, 128)
-    assert not keeps(64, 128)
-    assert keeps(2, 2)
-    assert not keeps(1, 2)
-
-
-@pytest.mark.parametrize("ones, count", [(3, 2), (-1, 2), (0, 0)])
-def test_impossible_counts_fail(ones, count):
-    with pytest.raises(ValueError):
-        keeps(ones, count)
-
 
 def test_outcome_is_fixed_once_half_is_passed():
     assert decided(65, 65, 128) is True
@@ -55,29 +65,36 @@ def test_outcome_needs_a_sane_count():
 # TRIM SEARCH
 
 def test_search_follows_the_logic_step_by_step():
-    seen = []
-    codes = successive_approximation(slicers(27.6e-3, -10.1e-3, seen))
-    assert codes == (11, -5)
-    assert [even for even, _ in seen] == [0, 64, 32, 16, 8, 12, 10, 11]
-    assert [odd for _, odd in seen] == [0, -64, -32, -16, -8, -4, -6, -5]
+    lane = FakeLane(offsets(27.6e-3, -10.1e-3))
+    assert trim_search(lane) == {"ep": 11, "en": -1, "op": -5, "on": -1}
+    group_a = [(even, odd) for group, even, odd in lane.seen if group == "a"]
+    assert [even for even, _ in group_a] == [0, 64, 32, 16, 8, 12, 10, 11]
+    assert [odd for _, odd in group_a] == [0, -64, -32, -16, -8, -4, -6, -5]
 
 
-def test_search_keeps_each_phase_to_its_own_slicer():
-    assert successive_approximation(slicers(-10.1e-3, 27.6e-3)) == (-5, 11)
+def test_search_keeps_each_phase_and_group_to_its_own_slicer():
+    codes = trim_search(FakeLane(offsets(-10.1e-3, 27.6e-3, en=5.1e-3, on=-7.4e-3)))
+    assert codes == {"ep": -5, "en": 2, "op": 11, "on": -3}
+
+
+def test_search_runs_group_a_before_group_b():
+    lane = FakeLane(offsets(0.0, 0.0))
+    trim_search(lane)
+    assert [group for group, _, _ in lane.seen] == ["a"] * 8 + ["b"] * 8
 
 
 def test_search_truncates_to_the_step_below_the_offset():
-    assert successive_approximation(slicers(2.4e-3, 0.1e-3)) == (0, 0)
-    assert successive_approximation(slicers(2.6e-3, -0.1e-3)) == (1, -1)
+    assert trim_search(FakeLane(offsets(2.4e-3, 0.1e-3))) == {"ep": 0, "en": -1, "op": 0, "on": -1}
+    assert trim_search(FakeLane(offsets(2.6e-3, -0.1e-3))) == {"ep": 1, "en": -1, "op": -1, "on": -1}
 
 
 def test_search_reaches_both_rails():
-    assert successive_approximation(slicers(0.4, -0.4)) == (127, -128)
+    assert trim_search(FakeLane(offsets(0.4, -0.4, en=-0.4, on=0.4))) == {"ep": 127, "en": -128, "op": -128, "on": 127}
 
 
 def test_search_refuses_a_short_judgement():
     with pytest.raises(ValueError):
-        successive_approximation(lambda even, odd: (1, 2))
+        trim_search(FakeLane(offsets(0.0, 0.0)), judge=lambda: (1, 2))
 
 
 def test_code_bits_are_twos_complement():
@@ -268,29 +285,48 @@ def test_ck180_rises_one_ui_after_ck0():
 def session(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.end\n"
-    running = Session(deck, tmp_path, "divider")
+    running = Session(deck, tmp_path, "divider", errors=ERROR_LINE)
     yield running
-    running.process.kill()
+    running.close()
 
 
-def printed(text):
-    return float(re.search(r"v\(b\) = (\S+)", text)[1])
+def printed(lines):
+    return float(re.search(r"v\(b\) = (\S+)", "\n".join(lines))[1])
 
 
 def test_session_keeps_its_circuit_between_commands(session):
-    session.command("op")
-    assert printed(session.command("print v(b)")) == pytest.approx(0.75)
-    session.command("alter v1 dc = 2")
-    session.command("op")
-    assert printed(session.command("print v(b)")) == pytest.approx(1.5)
+    session.command(["op"])
+    assert printed(session.command(["print v(b)"])) == pytest.approx(0.75)
+    session.command(["alter v1 dc = 2"])
+    session.command(["op"])
+    assert printed(session.command(["print v(b)"])) == pytest.approx(1.5)
 
 
 def test_session_fails_on_an_unknown_command(session):
     with pytest.raises(SimulationError):
-        session.command("frobnicate")
+        session.command(["frobnicate"])
 
 
 def test_session_fails_on_a_missing_vector(session):
-    session.command("op")
+    session.command(["op"])
     with pytest.raises(SimulationError):
-        session.command("print v(nowhere)")
+        session.command(["print v(nowhere)"])
+
+
+def test_session_takes_a_list_of_commands(session):
+    with pytest.raises(TypeError):
+        session.command("op")
+
+
+def test_transient_pauses_at_each_break_and_ends(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = "* rc\nv1 a 0 pulse(0 1 0 0.1n 0.1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+    lane = Lane.__new__(Lane)
+    lane.session = Session(deck, tmp_path, "rc", errors=ERROR_LINE)
+    lane.folder, lane.name = tmp_path, "rc"
+    ends = [record["time"][-1] for record in lane.transient(2e-9, breaks=[0.5e-9, 1e-9])]
+    lane.session.close()
+    assert len(ends) == 3
+    assert ends[0] == pytest.approx(0.5e-9, abs=50e-12)
+    assert ends[1] == pytest.approx(1e-9, abs=50e-12)
+    assert ends[2] == pytest.approx(2e-9, abs=1e-12)
