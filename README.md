@@ -93,7 +93,7 @@ Wall minutes of each run in the clean-clone CI run of this design, which had the
 | ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 4 |
 | logic, reset | 1 each | under 1 | 1 |
 
-The run took 56 minutes: 7 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 36 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 2 for the Python environment and pytest. This is well above the 30 minutes that we aim at (pending ci_time). The 30 offset samples are a third of the lane's CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench costs 26 CPU minutes at each of its two boosts and runs outside CI (`make offset-leak`).
+The run took 56 minutes: 7 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 36 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 2 for the Python environment and pytest. A second clean-clone run of the final commit, also alone on the machine, printed the same figures and took 65 minutes (41 for the rows, 11 for the faults). Both are well above the 30 minutes that we aim at (pending ci_time). The 30 offset samples are a third of the lane's CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench costs 26 CPU minutes at each of its two boosts and runs outside CI (`make offset-leak`).
 
 ## Running it
 
