@@ -1,3 +1,4 @@
+import argparse
 import json
 import pathlib
 import sys
@@ -41,19 +42,19 @@ def top_instance(codes, controls):
             f"+ {words} word_clk vdd vdd_det vdd_ckterm vss hutqal_rx\n")
 
 
-def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves):
+def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves, cable_db=LONG_CABLE_DB):
     """The whole receiver behind both cables. The sampling clocks start WAKE_BITS before the
     first bit reaches the pins, so the receiver idles cheaply through the cable's delay."""
     vdd = float(env["SIGNOFF_VDD"])
-    clocks_on = first_bit_s + channel.delay_s(LONG_CABLE_DB) - WAKE_BITS * UI
+    clocks_on = first_bit_s + channel.delay_s(cable_db) - WAKE_BITS * UI
     reset_off = clocks_on + RESET_BITS * UI
     lines = [
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy(),
-        channel.spice_subckt(LONG_CABLE_DB, name="cable_data"),
-        channel.spice_subckt(LONG_CABLE_DB, name="cable_clock"),
+        channel.spice_subckt(cable_db, name="cable_data"),
+        channel.spice_subckt(cable_db, name="cable_clock"),
         sources.supplies(),
         "* SOURCES AND CABLES",
         data_lines,
@@ -103,13 +104,17 @@ def train(env, folder, corner):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="The whole lane on transistors behind one cable")
+    parser.add_argument("--cable-db", type=float, default=LONG_CABLE_DB, help="loss of both cables at 825 MHz, dB")
+    cable_db = parser.parse_args().cable_db
+
     env = ngspice.signoff_environment("lane")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
     # MODEL AT THIS CORNER
-    corner = corner_model.measure_corner(env, folder / "model", cables=(LONG_CABLE_DB,))
-    vctrl_settled, initial = corner["vctrl"][LONG_CABLE_DB], corner["state"]
+    corner = corner_model.measure_corner(env, folder / "model", cables=(cable_db,), long_cable=cable_db)
+    vctrl_settled, initial = corner["vctrl"][cable_db], corner["state"]
     lsb = corner["dac_lsb"]
     figure("vctrl_settled_v", vctrl_settled)
     figure("dac_lsb_mv", lsb * 1e3)
@@ -133,7 +138,7 @@ def main():
     # PRBS RUN
     # The record runs for the bit count that the cable's delay asks for, so bits still in
     # flight at its end are sent but never compared.
-    delay = channel.delay_s(LONG_CABLE_DB)
+    delay = channel.delay_s(cable_db)
     n_bits = measure.bits_to_simulate(delay, UI, PIPELINE_BITS)
     figure("bits_simulated", n_bits)
     bits = sources.prbs7(n_bits)
@@ -144,7 +149,7 @@ def main():
     saves = ["v(xdut.xdata.ctle_p)", "v(xdut.xdata.ctle_n)", "v(xdut.xdata.ck0)", "v(xdut.xdata.ck180)", "v(vctrl)",
              "v(word_clk)", *(f"v(word{i})" for i in range(16)), "v(rxp)", "v(rxn)",
              "i(vvdd)", "i(vvdd_det)", "i(vvdd_ckterm)", "i(vbench)"]
-    deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves)
+    deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves, cable_db)
     ngspice.run(deck, folder / "prbs", "lane")
     raw = ngspice.read_raw(folder / "prbs" / "lane.raw")
     record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": n_bits, "start": start, "stop": stop,

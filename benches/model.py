@@ -331,8 +331,8 @@ def slicer_results(folder, text, expected, vdd):
 
 
 # THE MODEL AT THIS CORNER
-def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB)):
-    """Measure the blocks at this corner and run the model on the long cable.
+def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_cable=LONG_CABLE_DB):
+    """Measure the blocks at this corner and run the model on the long cable (long_cable dB).
 
     Returns a dict with the CTLE-output pulse on the long cable (t from the launch of the
     bit, v for a full symbol), the chosen phase t0 on that time base, h1 and its DAC code,
@@ -340,23 +340,23 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB)):
     the hold state on the long cable, the slicer figures, the eyes and the margin budget.
     """
     folder = pathlib.Path(folder)
-    if LONG_CABLE_DB not in cables:
+    if long_cable not in cables:
         raise ValueError("the long cable must be among the cables")
-    result = {"cables": tuple(cables), "vctrl": {}, "eye_pda": {}, "cpu_s": {}}
+    result = {"cables": tuple(cables), "long_cable": long_cable, "vctrl": {}, "eye_pda": {}, "cpu_s": {}}
 
     # DETECTOR ON EACH CABLE
     for cable in cables:
         start = cpu_s()
         vctrl, state = settle_detector(env, cable, folder / f"settle_{cable:g}db")
         result["vctrl"][cable] = vctrl
-        if cable == LONG_CABLE_DB:
+        if cable == long_cable:
             result["state"] = state
         result["cpu_s"][f"settle_{cable:g}db"] = cpu_s() - start
 
     # BLOCKS
     start = cpu_s()
     responses, (noise_f, noise_density, noise_total), delays = front_end(env, folder / "front_end", result["vctrl"],
-                                                                         LONG_CABLE_DB)
+                                                                         long_cable)
     result["clock_delay"], result["clock_delay_180"] = delays
     result["noise_rms"] = budget.integrated_noise(noise_f, noise_density, NOISE_STOP)
     if abs(result["noise_rms"] / noise_total - 1) > NOISE_AGREEMENT:
@@ -374,7 +374,7 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB)):
 
 def run_model(result):
     """The model on the blocks that measure_corner found: pulses, phase, eyes and margin."""
-    cables, responses = result["cables"], result["responses"]
+    cables, responses, long_cable = result["cables"], result["responses"], result["long_cable"]
 
     # PULSES
     pulses = {}
@@ -383,9 +383,9 @@ def run_model(result):
         pulses[cable] = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
         t, v = pulses[cable]
         result["eye_pda"][cable] = pda.choose_phase(t, v, UI)[2]
-    result["t"], result["pulse"] = pulses[LONG_CABLE_DB]
-    result["z_leg_dc"] = responses[LONG_CABLE_DB][2][0].real
-    freqs, ctle, _ = responses[LONG_CABLE_DB]
+    result["t"], result["pulse"] = pulses[long_cable]
+    result["z_leg_dc"] = responses[long_cable][2][0].real
+    freqs, ctle, _ = responses[long_cable]
     result["ctle_dc_db"] = 20 * np.log10(abs(ctle[0]))
     result["ctle_peak_db"] = 20 * np.log10(np.max(np.abs(ctle)))
 
