@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector model logic detector-swing crossed offset-leak lint test pytest signoff plots clean
+.PHONY: all env lane detector short model logic flow detector-swing crossed offset-leak sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
 
 all: test
 
@@ -25,11 +25,18 @@ lane: env layout
 detector: env layout
 	signoff sim signoff/hutqal.toml detector --corner $(CORNER)
 
+short: env layout
+	signoff sim signoff/hutqal.toml short --corner $(CORNER)
+
 model: env layout
 	signoff sim signoff/hutqal.toml model --corner $(CORNER)
 
 logic: env
 	signoff sim signoff/hutqal.toml logic
+
+# STOCK OPENROAD FLOW ON THE LOGIC
+flow: env
+	signoff sim signoff/hutqal.toml flow
 
 # DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
 detector-swing: env layout
@@ -71,6 +78,70 @@ offset-leak: env layout
 	  echo "exit status $$?" ) > doc/runs/offset_leak.txt
 	cat doc/runs/offset_leak.txt
 
+# CABLE FROM 4 TO 18 DB AT TT, SS AND FF, RECORDED IN doc/runs
+# Every run is recorded with its exit status and the bench's own printout, failures included,
+# and the target goes on. Four runs go at once, the longest first, so the records are joined
+# from build/sweep once all have ended.
+SWEEP_SIM := signoff sim benches/sweep.toml
+SWEEP_CORNERS := ss tt ff
+SWEEP_LANE_DB := 4 10 16 18
+SWEEP_PARTS := build/sweep
+
+sweep: env layout
+	rm -rf $(SWEEP_PARTS)
+	mkdir -p $(SWEEP_PARTS) doc/runs
+	( for corner in $(SWEEP_CORNERS); do \
+		echo "$$corner sweep $$corner build/signoff/sweep_$$corner sweep --corner $$corner"; \
+	  done; \
+	  for cable in $$(echo $(SWEEP_LANE_DB) | tr ' ' '\n' | sort -rn); do \
+		echo "lane_$${cable}db lane_cable tt build/signoff/sweep_lane_$${cable}db lane_cable --corner tt -D sweep_cable_db=$$cable"; \
+	  done ) | \
+	xargs -P 4 -L 1 sh -c 'part=$$0 bench=$$1 corner=$$2 out=$$3; shift 3; \
+		{ echo "== $(SWEEP_SIM) $$* --out $$out"; \
+		  $(SWEEP_SIM) "$$@" --out $$out 2>&1; \
+		  echo "exit status $$?"; \
+		  echo "== cat $$out/spec/$$bench/$$corner/command.log"; \
+		  cat $$out/spec/$$bench/$$corner/command.log 2>&1; \
+		  echo "exit status $$?"; } > $(SWEEP_PARTS)/$$part.txt'
+	for corner in $(SWEEP_CORNERS); do \
+		( if [ $$corner = tt ]; then \
+			echo "Written by make sweep: detector and model on the cable from 4 to 18 dB at tt and the whole lane at $(SWEEP_LANE_DB) dB at tt, extracted slicer pair, run four at a time and joined in this order"; \
+		  else \
+			echo "Written by make sweep: detector and model on the cable from 4 to 18 dB at $$corner, extracted slicer pair"; \
+		  fi; \
+		  cat $(SWEEP_PARTS)/$$corner.txt; \
+		  if [ $$corner = tt ]; then for cable in $(SWEEP_LANE_DB); do cat $(SWEEP_PARTS)/lane_$${cable}db.txt; done; fi \
+		) > doc/runs/sweep_$$corner.txt; \
+	done
+	$(PYTHON) doc/plots/plot_sweep.py $(foreach corner,$(SWEEP_CORNERS),doc/runs/sweep_$(corner).txt)
+	grep -h "^== \|^exit status\|failed\|closed\|no margin" doc/runs/sweep_*.txt
+
+# FIGURES THAT ONLY THE DATASHEET REPORTS, RECORDED IN doc/runs
+DATASHEET_SIM := signoff sim benches/datasheet.toml --corner tt,ss,ff -j 2
+
+datasheet-runs: power-split lane-short
+
+power-split: env layout
+	mkdir -p doc/runs
+	( echo "Written by make power-split: supply split on the 4 and 16 dB cables, extracted slicer pair"; \
+	  echo "== $(DATASHEET_SIM) power_long power_short --out build/signoff/datasheet_power"; \
+	  $(DATASHEET_SIM) power_long power_short --out build/signoff/datasheet_power 2>&1; \
+	  echo "exit status $$?" ) > doc/runs/power_split.txt
+	cat doc/runs/power_split.txt
+
+lane-short: env layout
+	mkdir -p doc/runs
+	( echo "Written by make lane-short: the whole lane on the 4 dB cable, extracted slicer pair"; \
+	  echo "== $(DATASHEET_SIM) lane_short --out build/signoff/datasheet_lane_short"; \
+	  $(DATASHEET_SIM) lane_short --out build/signoff/datasheet_lane_short 2>&1; \
+	  echo "exit status $$?"; \
+	  for corner in tt ss ff; do \
+		echo "== cat build/signoff/datasheet_lane_short/spec/lane_short/$$corner/command.log"; \
+		cat build/signoff/datasheet_lane_short/spec/lane_short/$$corner/command.log 2>&1; \
+		echo "exit status $$?"; \
+	  done ) > doc/runs/lane_short.txt
+	cat doc/runs/lane_short.txt
+
 # RTL LINT
 RTL_PACKAGE := rtl/hutqal_pkg.sv
 RTL := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(wildcard rtl/*.sv))
@@ -110,7 +181,8 @@ signoff: env layout
 # PLOTS
 plots: env
 	$(PYTHON) doc/plots/plot_channel.py
-	$(PYTHON) doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs
+	$(PYTHON) doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs 16
+	$(PYTHON) doc/plots/plot_eye.py build/signoff/datasheet_lane_short/spec/lane_short/ss/prbs 4
 	$(PYTHON) doc/plots/plot_training.py build/signoff/hutqal.sim.logic/spec/logic/tt/trace_offsets_1.csv
 
 clean:

@@ -167,7 +167,12 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from one ``signoff run signoff/hutqal.toml`` of the committed design, the CI run of a clean clone. The lane rows are for the 16 dB cable, with Vctrl from the detector, the sampling phase from the model at the corner and the codes that the logic found against that model. Schematic figures are transistor simulations in ngspice, model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. The lane, model, offset and slicer_tran benches simulate the slicer pair's extraction.
+The figures come from five kinds of run of the committed design. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone. The short cable's whole lane and the supply split come from ``make lane-short`` and ``make power-split`` (records in ``doc/runs/lane_short.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+
+Schematic figures are transistor simulations in ngspice, with the slicer pair's extraction in place of its schematic where marked "extracted pair". Model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. Each lane run compares 160 bits and each short-cable run 142 bits. These are short runs and prove no low error rate.
+
+Long cable (16 dB)
+~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +225,7 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 14.7 pJ
      - 19.2 pJ
      - lane, schematic, extracted pair
-   * - Settled Vctrl, 16 dB cable
+   * - Settled Vctrl
      -
      - 0.931 V
      - 0.940 V
@@ -232,6 +237,18 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 2.4 %
      - 3.5 %
      - lane, schematic, extracted pair
+   * - Peaking less cable loss
+     - within 3 dB
+     - +0.42 dB
+     - +0.09 dB
+     - -0.31 dB
+     - detector, schematic
+   * - Vctrl settling to 5 % after preset
+     - at most 2 us
+     - 0.96 us
+     - 1.47 us
+     - 0.63 us
+     - detector, schematic
    * - Model eye at the lane's phase, h1 and bits
      -
      - 249 mV
@@ -250,48 +267,146 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 323 mV
      - 267 mV
      - model
-   * - 18 dB cable, worst-case eye (stretch)
-     - open at ss
-     - 243 mV
-     - 244 mV
-     - 205 mV
-     - model
    * - Margin at 1e-12, estimate (stretch)
      - at least 30 mV
      - 259 mV
      - 166 mV
      - 227 mV
      - model
-   * - CTLE output noise to 5 GHz
+   * - 18 dB cable, worst-case eye (stretch)
+     - open at ss
+     - 243 mV
+     - 244 mV
+     - 205 mV
+     - model
+
+Short cable (4 dB)
+~~~~~~~~~~~~~~~~~~
+
+The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench and source
+   * - CTLE eye with h1 removed, Vctrl from the detector
+     - at least 150 mV at ss
+     - 280 mV
+     - 329 mV
+     - 259 mV
+     - short, schematic, extracted pair
+   * - Eye width at 60 mV, same run
      -
-     - 0.95 mV rms
-     - 1.07 mV rms
-     - 0.87 mV rms
-     - model, schematic .noise
-   * - Peaking less cable loss, 4 / 10 / 16 dB
+     - 538 ps
+     - 528 ps
+     - 542 ps
+     - short, schematic, extracted pair
+   * - PRBS7 errors (bits compared)
+     -
+     - 0 (160)
+     - 0 (160)
+     - 0 (160)
+     - make lane-short, schematic, extracted pair
+   * - CTLE eye with the DFE's h1 removed
+     -
+     - 255 mV
+     - 311 mV
+     - 228 mV
+     - make lane-short, schematic, extracted pair
+   * - Eye width at 60 mV
+     -
+     - 533 ps
+     - 525 ps
+     - 544 ps
+     - make lane-short, schematic, extracted pair
+   * - h1 trained (DAC code)
+     -
+     - 0 mV (0)
+     - 0 mV (0)
+     - 0 mV (0)
+     - make lane-short, logic on the corner's model
+   * - Wake-up to link ready
+     - at most 20 us
+     - 8.5 us
+     - 8.5 us
+     - 8.5 us
+     - make lane-short, logic on the corner's model
+   * - Energy per bit
+     - at most 25 pJ at tt
+     - 16.9 pJ
+     - 15.0 pJ
+     - 19.7 pJ
+     - make lane-short, schematic, extracted pair
+   * - Settled Vctrl
+     -
+     - 0.620 V
+     - 0.613 V
+     - 0.633 V
+     - make lane-short, schematic, extracted pair
+   * - Vctrl deviation while bits are compared
+     - at most 5 %
+     - 1.3 %
+     - 1.1 %
+     - 1.6 %
+     - make lane-short, schematic, extracted pair
+   * - Peaking less cable loss
      - within 3 dB
-     - +0.38 / +0.60 / +0.42 dB
-     - +0.60 / +0.43 / +0.09 dB
-     - +0.68 / +0.50 / -0.31 dB
+     - +0.38 dB
+     - +0.60 dB
+     - +0.68 dB
      - detector, schematic
-   * - Vctrl settling after preset, worst cable
+   * - Vctrl settling to 5 % after preset
      - at most 2 us
-     - 0.96 us
-     - 1.47 us
-     - 0.63 us
+     - 0.92 us
+     - 1.45 us
+     - 0.59 us
      - detector, schematic
-   * - Hold node below vdd, worst cable
-     - at least 0.3 V
-     - 0.52 V
-     - 0.57 V
-     - 0.48 V
-     - detector, schematic
-   * - Stage 1 compression at 0.5 V differential
-     - at most 1 dB
-     - 0.44 dB
-     - 0.41 dB
-     - 0.32 dB
-     - ctle_dc, schematic
+   * - Model eye at the lane's phase, h1 and bits
+     -
+     - 328 mV
+     - 379 mV
+     - 286 mV
+     - make lane-short, model
+   * - Model against transistor eye
+     -
+     - 28.9 %
+     - 21.9 %
+     - 25.7 %
+     - make lane-short
+   * - Model eye with h1 removed at the model's phase
+     -
+     - 376 mV
+     - 444 mV
+     - 333 mV
+     - make sweep, model
+   * - Margin at 1e-12, estimate
+     -
+     - 329 mV
+     - 294 mV
+     - 298 mV
+     - make sweep, model
+
+On the short cable the error-free h1 window spans the logic's whole sweep of plus or minus 60 codes, so its centre and the trained h1 land at code 0, where the model's own h1 is -23 to -32 mV.
+
+The model overestimates the transistor eye on this cable by 22 to 29 % at the same phase, h1 and bits. The specification holds the 20 % agreement on the long cable, where it is met, and the short cable's own row is the short bench's transistor eye. On the short cable the CTLE stages limit. Vctrl is lowest there, so M3,4 carry little tail current and each stage's full swing is small, while the pins see their largest signal. In the tt run the transistor output flattens at plus or minus 173 mV where the model's linear pulse reaches 243 mV (``signoff/pending``, model_short_cable).
+
+Both cables
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench and source
    * - Worst slicer offset after trim, released at full boost (30 samples)
      - at most 10 mV
      - 0.12 to 10.33 mV (1 sample over)
@@ -304,6 +419,30 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      -
      -
      - offset, schematic, extracted pair
+   * - Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB
+     - within 3 dB
+     - -1.62 to +0.77 dB
+     -
+     -
+     - detector, schematic
+   * - Hold node below vdd, worst cable
+     - at least 0.3 V
+     - 0.52 V
+     - 0.57 V
+     - 0.48 V
+     - detector, schematic
+   * - CTLE output noise to 5 GHz
+     -
+     - 0.95 mV rms
+     - 1.07 mV rms
+     - 0.87 mV rms
+     - model, schematic .noise
+   * - Stage 1 compression at 0.5 V differential
+     - at most 1 dB
+     - 0.44 dB
+     - 0.41 dB
+     - 0.32 dB
+     - ctle_dc, schematic
    * - Slicer clock to dout, 5 mV overdrive
      - at most 500 ps
      - 559 ps
@@ -317,23 +456,204 @@ The figures come from one ``signoff run signoff/hutqal.toml`` of the committed d
      - 60 / 124 ns
      - ck_detect_tran, schematic
 
-The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. At tt, vdd carries 27.1 mW, of which 17.2 mW is the data-pin termination. The clock-pin termination draws 17.2 mW from vdd_ckterm, which is reported and not counted.
+The offset bench trims with a balanced input and stage 1 in cal, so its figures hold for either cable. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (8.0, 60.0 and 3.3 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
 
-The 160 compared bits of each lane run are a short run and prove no low error rate. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (8.0, 60.0 and 3.3 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
+Where the power goes
+~~~~~~~~~~~~~~~~~~~~
 
-Under fixed-seed mismatch of every detector and CTLE device (4 samples at tt on the 4 and 16 dB cables, row peaking_mismatch) the peaking error lies between -1.62 and +0.77 dB.
+The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. The clock-pin termination on vdd_ckterm is reported and not counted. The split below comes from ``make power-split``, a run of the whole receiver behind both cables in which each block group of the data lane has its own supply source. Its totals agree with the lane runs within 0.05 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (mW)
+     - 16 dB tt
+     - 16 dB ss
+     - 16 dB ff
+     - 4 dB tt
+     - 4 dB ss
+     - 4 dB ff
+   * - Data-pin termination
+     - 17.15
+     - 15.14
+     - 19.36
+     - 17.78
+     - 15.65
+     - 20.13
+   * - CTLE, both stages
+     - 6.23
+     - 5.56
+     - 7.93
+     - 6.26
+     - 5.59
+     - 7.98
+   * - Clock buffers and divider
+     - 1.47
+     - 1.35
+     - 1.62
+     - 1.47
+     - 1.35
+     - 1.62
+   * - Slicer pairs
+     - 1.01
+     - 0.91
+     - 1.11
+     - 0.99
+     - 0.89
+     - 1.09
+   * - Threshold DACs
+     - 0.54
+     - 0.48
+     - 0.68
+     - 0.54
+     - 0.48
+     - 0.68
+   * - Bias
+     - 0.40
+     - 0.37
+     - 0.51
+     - 0.40
+     - 0.37
+     - 0.51
+   * - Deserialisers
+     - 0.39
+     - 0.36
+     - 0.42
+     - 0.35
+     - 0.33
+     - 0.39
+   * - Detector (a third counted)
+     - 0.36
+     - 0.32
+     - 0.45
+     - 0.30
+     - 0.27
+     - 0.38
+   * - Energy per bit (pJ)
+     - 16.55
+     - 14.71
+     - 19.26
+     - 16.91
+     - 15.00
+     - 19.71
+   * - Clock-pin termination, not counted
+     - 17.15
+     - 15.14
+     - 19.36
+     - 17.78
+     - 15.65
+     - 20.13
+
+The termination takes two thirds of the energy. Its power follows the transmitter's 10 mA average per pin, not the slice, and it is higher on the short cable because the pins swing further from vdd.
+
+Loss sweep
+~~~~~~~~~~
+
+``make sweep`` runs the cable from 4 to 18 dB in 2 dB steps at tt, ss and ff. At each loss it settles the detector, measures the peaking from the settled hold and runs the model at that Vctrl, with the extracted slicer pair's sensitivity. It also runs the whole transistor lane at 4, 10, 16 and 18 dB at tt. Every run of the sweep ended without error, and every loss at every corner has an open model eye and a positive margin.
+
+.. image:: plots/sweep.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss
+     - Vctrl tt / ss / ff
+     - Peaking less loss tt / ss / ff
+     - Model eye tt / ss / ff
+     - Margin at 1e-12, estimate, tt / ss / ff
+     - Lane at tt, errors (bits), eye
+   * - 4 dB
+     - 0.620 / 0.613 / 0.633 V
+     - +0.38 / +0.67 / +0.68 dB
+     - 376 / 444 / 333 mV
+     - 329 / 294 / 298 mV
+     - 0 (160), 255 mV
+   * - 10 dB
+     - 0.753 / 0.750 / 0.763 V
+     - +0.60 / +0.48 / +0.50 dB
+     - 355 / 404 / 305 mV
+     - 309 / 251 / 268 mV
+     - 0 (160), 264 mV
+   * - 16 dB
+     - 0.931 / 0.940 / 0.924 V
+     - +0.42 / +0.15 / -0.31 dB
+     - 310 / 323 / 267 mV
+     - 259 / 166 / 227 mV
+     - 0 (160), 246 mV
+   * - 18 dB
+     - 0.984 / 0.996 / 0.968 V
+     - -0.26 / -0.56 / -1.19 dB
+     - 278 / 281 / 241 mV
+     - 227 / 121 / 201 mV
+     - 0 (160), 239 mV
+
+The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB (model_short_cable). The sweep settles the detector with a shorter record than the detector bench, so its peaking figures differ from that bench's by up to 0.08 dB.
+
+Other runs
+~~~~~~~~~~
 
 The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
 
-The trimmed offset misses its row in one sample of 30, by 0.33 mV, and the drawn slicer pair misses its clock-to-dout row at tt and ss. Not measured yet: the short-cable eye and the logic's flow. They stand in ``signoff/pending``.
+The trimmed offset misses its row in one sample of 30, by 0.33 mV, and the drawn slicer pair misses its clock-to-dout row at tt and ss. Both stand in ``signoff/pending``, with their attempts in doc/design-notes.rst.
 
-Long cable at tt
-----------------
+Logic implementation
+--------------------
+
+The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, bench flow, ``make flow``) at 103.125 MHz. Synthesis maps against the slow Liberty, and the flow repairs timing at the slow and fast corners together. The bench then times the routed design with one corner loaded at a time, from the final extraction, with a derate of 5 % on every cell and net (early 0.95, late 1.05). The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and 0 C, so the slow corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack, slow corner
+     - at least 0
+     - +0.24 ns
+   * - Worst hold slack, slow corner
+     - at least 0
+     - +0.32 ns
+   * - Worst setup slack, fast corner
+     - at least 0
+     - +4.06 ns
+   * - Worst hold slack, fast corner
+     - at least 0
+     - +0.11 ns
+   * - Derate applied
+     - at least 5 %
+     - 5 %
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Antenna violations
+     - 0
+     - 0
+   * - Standard cells (no fill, tap or decap) and their area
+     -
+     - 2802 cells, 26140 um2
+   * - Die
+     -
+     - 209 x 209 um, 50 % core utilisation
+
+ck_present enters through a two-flop synchroniser and rst_n only clears the reset synchroniser, so both are false paths from their ports, with the reason beside each in ``flow/hutqal.sdc``. The released reset is timed as a clocked path (recovery and removal). The word input counts its delay from the clock port, because the deserialiser's word register is clocked by word_clk ahead of this block's clock tree. There is no multicycle path.
+
+The setup slack at the slow corner is small. The worst path runs from the sequencer's state into its counter, and the PRBS checker's count of wrong bits reaches the sequencer and the error counter in one cycle (doc/design-notes.rst, Logic implementation).
+
+Plots
+-----
 
 The eye below is the CTLE output of the lane bench at tt on the 16 dB cable, with the detector's Vctrl and the codes that the logic found against the model. The left panel shows the output around each sampling edge, and the right panel each sample with h1 taken off, for every bit of the record.
 
-.. image:: plots/eye_tt.png
+.. image:: plots/eye_16db_tt.png
+
+The same view of the lane on the 4 dB cable at ss, from ``make lane-short``. There the logic trained h1 at code 0, so the right panel shows the samples as they reach the slicers.
+
+.. image:: plots/eye_4db_ss.png
 
 The cable model's insertion loss and its 16 dB pulse response, checked against an FFT of its S21, are shown below.
 
 .. image:: plots/channel_loss.png
+
+The slicer pair as drawn by ``layout/dfe_slice.tcl`` (30.8 x 18.4 um):
+
+.. image:: plots/layout_dfe_slice.png

@@ -299,6 +299,7 @@ Model
 - With an input alternating between +2 mV and -2 mV from one ck0 period to the next, slicer a decided zero for both signs at ss, and 2.5 mV was decided correctly but 67 ps past the 350 ps budget. A step that decides wrongly is therefore never interpolated, and the last correct step of the ladder stands as the sensitivity.
 - The drawn slicer pair decides within the budget only above 5 mV at tt and ss, and the ladder then ended the run. It now starts at 160 mV and halves down to 5 mV before its steps of 1.25, and a slicer that misses the budget even at 160 mV still stops the bench.
 - A wrong sheet resistance in R1 did not close the model's eye at ss. In model runs on the schematic front end at ss, made while designing (before the Vctrl steering devices were lengthened), the eye of 310 mV fell to 188 mV with R1's length computed for res_xhigh_po's sheet, and to 106 mV with its width computed for that sheet. R1's length computed for res_generic_po's sheet gave 277 mV, with a peak-distortion eye of -175 mV. Only R1 below about 110 ohm took the eye under 60 mV (46 mV at 95 ohm). The planted CTLE fault therefore returns R1 to vss, which turns the high-pass pair off.
+- On the 4 dB cable the model's eye lies 22 to 29 % above the transistor eye at the same phase, h1 and bits (make lane-short at tt, ss and ff, extracted pair), where the long cable agrees within 3.3 %. The CTLE stages limit on this cable. In a comparison made while designing, a fit of the tt lane's samples to the model's samples at the same instants gives a gain of 0.74 with 34 mV rms left over, and the transistor output flattens at plus or minus 173 mV where the model reaches 243 mV. The 16 dB lane swings to plus or minus 263 mV, because each stage's full swing is its tail current times RD, and M3,4's share of that current follows Vctrl, which is 0.62 V on the short cable against 0.93 V on the long one. The eye rows hold on both cables, so the circuit is left as it is. The model's pulse is linear, and the fix is a limit in the model taken from each stage's large-signal swing at the corner (pending model_short_cable).
 
 Logic
 -----
@@ -309,3 +310,10 @@ Logic
 - The logic bench's first code monitor flagged 5 clean clocks at the start of H1 on the 16 dB cable, because it compared the codes with trims read during CAL, before the last search step had written them. The monitor now takes only trims read after H1 began.
 - An offset near 165 mV cannot reach the overflow cause. Calibration accepts trims up to 68 codes and the h1 sweep ends at 60, so trim + h1 leaves the DAC range only for a trim of exactly +68 with h1 at +60 (or -60 on a slicer b). The overflow case therefore uses 171.25 mV (68.5 steps at 2.5 mV), halfway between two thresholds, so 3 mV rms of noise does not tip the search to 67 or 69.
 - On the long cable the error-free h1 window is wider than the sweep. In the lane runs at tt, ss and ff (schematic, codes from the logic on the corner's model) the model's own h1 lies at -34 to -43 mV, and the window reaches the sweep's end at -60 codes, so its centre and the trained h1 land at -6 to -9 codes (-13 to -21 mV). The lane stays error-free with those codes. The eye rows take off the h1 that the DFE applies, so they read about 2 |h1 error| less than the pulse alone would give. The sweep stays at plus or minus 60 codes, because a wider one would let trim plus h1 leave the DAC's range for trims that calibration accepts.
+
+Logic implementation
+--------------------
+
+- In flow runs made while designing, the logic with the stock adder mapping missed setup at the slow corner (ss, 1.60 V, 100 C) by about 4.5 ns after the floorplan's repair, because the kit's full-adder cells are slow there. ABC now builds adders from gates, which left -0.94 ns at global routing.
+- Synthesis mapped against the platform's typical Liberty, which ranks the cells differently from the slow view where setup binds. Mapping against the slow Liberty at 50 % utilisation gave -0.20 ns after routing.
+- The worst path, from the PRBS checker's count of wrong bits into the sequencer, strung three wide OR or three-input XOR gates, each close to 1 ns at the slow corner. Those cells are now kept out of the mapping, and the routed design has +0.24 ns of setup slack at the slow corner (bench flow). A denser placement (-0.64 ns at global routing) and resizing across footprints (-0.49 ns) did not help. The margin is small, and registering the checker's count before the sequencer would add a cycle of latency but give real margin.

@@ -12,9 +12,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice, sources  # noqa: E402
 
-# Makes doc/plots/eye_tt.png from the PRBS record of a lane run, for example
-# python3 doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs
-folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/hutqal.sim.lane/spec/lane/tt/prbs")
+# Makes doc/plots/eye_16db_tt.png from the PRBS record of a lane run on the 16 dB cable, for example
+# python3 doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs 16
+if len(sys.argv) != 3:
+    raise SystemExit("usage: plot_eye.py PRBS_FOLDER CABLE_DB")
+folder = pathlib.Path(sys.argv[1])
+cable_db = float(sys.argv[2])
 record = json.loads((folder / "run.json").read_text())
 raw = ngspice.read_raw(folder / "lane.raw")
 t = raw["time"]
@@ -38,7 +41,7 @@ for instant in instants:
 left.axvline(0, color="k", lw=0.8)
 left.set_xlabel("time from sampling edge (ps)")
 left.set_ylabel("CTLE output (mV)")
-left.set_title(f"CTLE output, 16 dB cable, {record['corner']}")
+left.set_title(f"CTLE output, {cable_db:g} dB cable, {record['corner']}")
 
 # SAMPLES WITH H1 REMOVED
 samples = np.interp(instants, t, differential) - record["h1"] * 1e3 * (2 * bits[index - 1] - 1)
@@ -52,4 +55,4 @@ right.set_title("samples with h1 removed")
 right.legend(loc="upper right", fontsize=8)
 
 figure.tight_layout()
-figure.savefig(ROOT / "doc/plots" / f"eye_{record['corner']}.png")
+figure.savefig(ROOT / "doc/plots" / f"eye_{cable_db:g}db_{record['corner']}.png")

@@ -44,6 +44,7 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
 | Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.38 / +0.60 / +0.42 dB | +0.60 / +0.43 / +0.09 dB | +0.68 / +0.50 / -0.31 dB | schematic | detector |
 | Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.62 to +0.77 dB | | | schematic | detector |
+| CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | 280 mV | 329 mV | 259 mV | schematic, extracted pair | short |
 | Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.47 us | 0.63 us | schematic | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
 | Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
@@ -52,6 +53,8 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Worst slicer offset before trim, same samples (stretch) | | 9.0 to 40.2 mV | | | schematic, extracted pair | offset |
 
 The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 10.33 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (8.0, 60.0 and 3.3 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
+
+On the 4 dB cable the whole lane (`make lane-short`, outside CI) also made no error in 160 bits at tt, ss and ff, with eyes of 255, 311 and 228 mV, wake-up in 8.5 us and 16.9 pJ per bit at tt. `make sweep` runs the cable from 4 to 18 dB, and `doc/datasheet.rst` gives both cables at every corner, the supply split and the sweep.
 
 The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
@@ -106,7 +109,19 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
 
-Other targets: `make model`, `make detector` and `make logic` run one bench (`CORNER=ss` picks the corner), `make lint` runs Verilator's lint on the RTL, `make detector-swing` and `make crossed` record the detector at 18 and 22 mA of clock source and the block benches at crossed corners in `doc/runs/`, `make offset-leak` records the offset bench's data-leak run there, `make layout` draws the pair into `build/layout/` (Magic) and `make layout-plot` redraws its picture, and `make plots` redraws the plots from the runs of `make lane` and `make logic`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model`, `make detector`, `make short`, `make logic`, `make flow` | one bench (`CORNER=ss` picks the corner of the transistor benches) |
+| `make lint` | Verilator's lint on the RTL |
+| `make sweep` | the cable from 4 to 18 dB at tt, ss and ff (detector and model) and the whole lane at 4, 10, 16 and 18 dB at tt, recorded in `doc/runs/sweep_*.txt` with `doc/plots/sweep.png`, about 45 minutes on 4 cores |
+| `make datasheet-runs` | the lane on the 4 dB cable (`make lane-short`) and the supply split on both cables (`make power-split`) at tt, ss and ff, recorded in `doc/runs/` |
+| `make detector-swing`, `make crossed`, `make offset-leak` | the detector at 18 and 22 mA of clock source, the block benches at crossed corners and the offset bench's data-leak run, recorded in `doc/runs/` |
+| `make layout`, `make layout-plot` | draws the pair into `build/layout/` (Magic) and redraws its picture |
+| `make plots` | redraws the plots from the runs of `make lane`, `make lane-short` and `make logic` |
+
+These runs are not part of CI. Their records keep every command with its exit status, failures included.
 
 ## Layout of the repository
 
@@ -117,6 +132,7 @@ Other targets: `make model`, `make detector` and `make logic` run one bench (`CO
 | model/ | cable model, front-end link, peak-distortion analysis, margin budget, bit-level model and measurement code |
 | rtl/ | wake-up sequencer, PRBS7 generator and checker, register block |
 | verif/ | cocotb bench of the logic against the model, Icarus reset test |
+| flow/ | the logic through the stock OpenROAD flow |
 | signoff/ | configuration, the locked limits copies, pending list |
 | doc/ | datasheet, design review, design notes, plots, recorded runs |
 | tests/ | pytest, with cases/ and faults/ |
