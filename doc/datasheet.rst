@@ -283,7 +283,7 @@ Long cable (16 dB)
 Short cable (4 dB)
 ~~~~~~~~~~~~~~~~~~
 
-The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase.
+The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase. CI judges the row at ss. The tt and ff figures of the same bench come from ``signoff sim signoff/hutqal.toml short --corner tt,ff`` on the same design.
 
 .. list-table::
    :header-rows: 1

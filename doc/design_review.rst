@@ -39,7 +39,7 @@ First review
      - Stage 1 without degeneration clips long PRBS7 runs, so the lane no longer matches the linear pulse response.
      - serious
      - Stage 1 degenerated with res_high_po. Pulse responses taken with small pulses about a balanced source.
-     - DC transfer sweep ``benches/ctle_dc.sp``. Met on the schematic in the CI run: stage 1 compresses by 0.44, 0.41 and 0.32 dB at tt, ss and ff (row stage1_compression). The model's pulse comes from the .ac response of the front end at the settled Vctrl, and the model's eye lies within 1.1 to 3.3 % of the transistor lane's at tt, ss and ff (row model_match).
+     - DC transfer sweep ``benches/ctle_dc.sp``. Met on the schematic in the CI run: stage 1 compresses by 0.44, 0.41 and 0.32 dB at tt, ss and ff (row stage1_compression). The model's pulse comes from the .ac response of the front end at the settled Vctrl, and the model's eye lies within 1.1 to 3.3 % of the transistor lane's at tt, ss and ff (row model_match). On the 4 dB cable the stages still limit at the CTLE output, where Vctrl is low and M3,4 carry little current, and the model's eye lies 22 to 29 % above the transistor eye at tt, ss and ff (make lane-short, doc/runs/lane_short.txt). Open for the short cable (pending model_short_cable). The short cable's eye row, judged on transistors, is met (bench short).
    * - R6
      - The logic cannot tell that the clock is missing or gone.
      - serious
@@ -152,7 +152,7 @@ The landed lane was reviewed as a netlist and from the waveforms of one CI run a
      - CI took 32 minutes, most of it in 17 detector runs that each simulated the CTLE and cable for 6 us.
      - moderate
      - The detector bench settles the clock lane alone for 6.05 us, then measures peaking in a short run of the CTLE and its tones from the settled hold, as the lane bench starts from it.
-     - CPU seconds of each bench in the README. Unmet. In runs of the detector bench at tt while designing, a run took 176, 206 and 350 CPU seconds on the 4, 10 and 16 dB cables against 232, 244 and 393 before, because the clock lane and its cable, not the CTLE, set the cost of each run. With the model, logic and word-halves benches added, a CI run of a clean clone took 38 minutes on 8 cores (pending ci_time).
+     - CPU seconds of each bench in the README. Unmet. In runs of the detector bench at tt while designing, a run took 176, 206 and 350 CPU seconds on the 4, 10 and 16 dB cables against 232, 244 and 393 before, because the clock lane and its cable, not the CTLE, set the cost of each run. With the model, logic and word-halves benches added, a CI run of a clean clone took 38 minutes on 8 cores. With the offset bench's 30 samples, the short bench and the flow added, the last one took 62 minutes (pending ci_time).
 
 Review of the revised plan
 --------------------------

@@ -49,6 +49,8 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
 | Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
+| Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.24 / +0.32 ns, fast +4.06 / +0.11 ns | | | routed netlist, sky130hd | flow |
+| Detailed-route and antenna violations | 0 | 0 and 0 | | | stock OpenROAD flow | flow |
 | Worst slicer offset after the trim search, released at full boost, 30 samples | at most 10 mV | 0.12 to 10.33 mV (1 sample over) | | | schematic, extracted pair | offset |
 | Worst slicer offset before trim, same samples (stretch) | | 9.0 to 40.2 mV | | | schematic, extracted pair | offset |
 
@@ -62,7 +64,9 @@ At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA aver
 
 The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. One sample of 30 misses by 0.33 mV, because stage 1's live offset (mostly M3,4) lies outside what the trim can see with stage 1 in cal (doc/design-notes.rst, Offset in the lane). The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves two trims by one code at full boost.
 
-Rows not met or not built yet (the short-cable bench, the trimmed offset, the drawn pair's clock-to-dout delay, the flow and the loss sweep) stand in `signoff/pending`.
+The logic goes through the stock OpenROAD flow for sky130hd (bench flow): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.32 ns of hold slack at the slow corner and +4.06 ns and +0.11 ns at the fast corner, under a 5 % derate. It holds 2802 standard cells (26140 um2).
+
+Rows not met stand in `signoff/pending`: the trimmed offset, the drawn pair's clock-to-dout delay, the data-leak run's one-code move, the CI time and the model's agreement on the short cable.
 
 ### Slicer pair layout
 
@@ -81,26 +85,27 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-Wall minutes of each run in the clean-clone CI run of this design, which had the machine's 8 cores to itself. Every run is one ngspice or one Python process on one core, so its wall time is close to its CPU time.
+Wall minutes of each run in the clean-clone CI run of this design, which had the machine's 8 cores to itself. Every run but the flow is one ngspice or one Python process on one core, so its wall time is close to its CPU time.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 2.2 to 3.3 | 84 |
-| lane | 3 corners | 16 to 17 | 50 |
-| model | 3 corners | 10 to 11 | 31 |
-| detector, nominal | 3 corners x 3 cables | 2 to 5 | 29 |
-| detector, mismatch | 4 samples x 2 cables | 2 to 5 | 30 |
-| word_halves | 3 corners | 6 to 7 | 18 |
+| offset | 30 samples | 2.1 to 3.3 | 82 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 2.3 to 6.0 | 60 |
+| lane | 3 corners | 17 to 19 | 54 |
+| flow | 1, OpenROAD on 2 threads | 23 (36 CPU minutes) | 23 |
+| model | 3 corners | 11 | 33 |
+| word_halves | 3 corners | 5 to 7 | 18 |
 | slicer_tran | 3 corners | 5 | 16 |
 | deser_tran | 3 corners | 3 | 9 |
+| short | ss | 5 | 5 |
 | ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 4 |
 | logic, reset | 1 each | under 1 | 1 |
 
-The run took 56 minutes: 7 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 36 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 2 for the Python environment and pytest. A second clean-clone run of the final commit, also alone on the machine, printed the same figures and took 65 minutes (41 for the rows, 11 for the faults). Both are well above the 30 minutes that we aim at (pending ci_time). The 30 offset samples are a third of the lane's CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench costs 26 CPU minutes at each of its two boosts and runs outside CI (`make offset-leak`).
+The run took 62 minutes: 8 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 46 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 1 for the Python environment and pytest. This is twice the 30 minutes that we aim at (pending ci_time). The 30 offset samples take a quarter of the CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `magic` and `make`, Python 3.11 with its venv module, and the SKY130 kit under `$PDK_ROOT`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `openroad`, `magic` and `make`, Python 3.11 with its venv module, the SKY130 kit under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
 
 | Command | What it does |
 |---|---|
