@@ -309,7 +309,7 @@ Logic
 - The trim search ends on the highest code below the offset, because a trial bit is kept only when more than half of the decisions are ones. Without noise the residual offset lies between 0 and 1 LSB rather than within half an LSB. This is not changed, so the offset budget carries up to 1 LSB of quantisation.
 - The logic bench's first code monitor flagged 5 clean clocks at the start of H1 on the 16 dB cable, because it compared the codes with trims read during CAL, before the last search step had written them. The monitor now takes only trims read after H1 began.
 - An offset near 165 mV cannot reach the overflow cause. Calibration accepts trims up to 68 codes and the h1 sweep ends at 60, so trim + h1 leaves the DAC range only for a trim of exactly +68 with h1 at +60 (or -60 on a slicer b). The overflow case therefore uses 171.25 mV (68.5 steps at 2.5 mV), halfway between two thresholds, so 3 mV rms of noise does not tip the search to 67 or 69.
-- On the long cable the error-free h1 window is wider than the sweep. In the lane runs at tt, ss and ff (schematic, codes from the logic on the corner's model) the model's own h1 lies at -34 to -43 mV, and the window reaches the sweep's end at -60 codes, so its centre and the trained h1 land at -6 to -9 codes (-13 to -21 mV). The lane stays error-free with those codes. The eye rows take off the h1 that the DFE applies, so they read about 2 |h1 error| less than the pulse alone would give. The sweep stays at plus or minus 60 codes, because a wider one would let trim plus h1 leave the DAC's range for trims that calibration accepts.
+- On the long cable the error-free h1 window is wider than the sweep. In the lane runs at tt, ss and ff (schematic, codes from the logic on the corner's model) the model's own h1 lies at -34 to -43 mV, and the window reaches the sweep's end at -60 codes, so its centre and the trained h1 land at -6 to -9 codes (-13 to -21 mV). The lane stays error-free with those codes. The eye rows take off the h1 that the DFE applies, so they read about twice the h1 error less than the pulse alone would give. The sweep stays at plus or minus 60 codes, because a wider one would let trim plus h1 leave the DAC's range for trims that calibration accepts.
 
 Logic implementation
 --------------------
