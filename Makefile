@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector short model logic flow detector-swing crossed offset-leak sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
+.PHONY: all env lane detector short model logic flow detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
 
 all: test
 
@@ -48,6 +48,23 @@ detector-swing: env layout
 	done; wait
 	cat doc/runs/detector_swing_*ma.txt
 
+# CLOCK LANE'S FITTED CABLE AGAINST ITS LADDER, RECORDED IN doc/runs
+# The detector bench on each cable at tt, ss and ff, once with each form of the clock cable.
+CLOCK_CABLE_SIM := signoff sim signoff/hutqal.toml detector --corner tt,ss,ff --at cable_db=4,10,16 --samples 0 -j 4
+
+clock-cable: env layout
+	mkdir -p doc/runs
+	( echo "Written by make clock-cable: detector bench with the clock lane's cable as its ladder and as the vector fit that stands for it"; \
+	  for form in ladder fit; do \
+		echo "== $(CLOCK_CABLE_SIM) -D clock_cable=$$form --out build/signoff/clock_cable_$$form"; \
+		$(CLOCK_CABLE_SIM) -D clock_cable=$$form --out build/signoff/clock_cable_$$form 2>&1; \
+		echo "exit status $$?"; \
+	  done; \
+	  echo "== python3 benches/clock_cable.py build/signoff/clock_cable_ladder build/signoff/clock_cable_fit"; \
+	  python3 benches/clock_cable.py build/signoff/clock_cable_ladder build/signoff/clock_cable_fit 2>&1; \
+	  echo "exit status $$?" ) > doc/runs/clock_cable.txt
+	cat doc/runs/clock_cable.txt
+
 # BLOCK BENCHES AT THE CROSSED CORNERS, RECORDED IN doc/runs
 # Every run is recorded with its exit status, failures included, and the target goes on.
 CROSSED := benches/crossed_corners.toml
@@ -77,6 +94,23 @@ offset-leak: env layout
 	  $(OFFSET_LEAK_SIM) 2>&1; \
 	  echo "exit status $$?" ) > doc/runs/offset_leak.txt
 	cat doc/runs/offset_leak.txt
+
+# SHORT AGAINST REFERENCE DECISIONS OF THE OFFSET BENCH, RECORDED IN doc/runs
+# The first five samples of offset_trimmed (seeds 1 to 5) with both settings, then the
+# comparison of their codes, flips and CPU seconds.
+OFFSET_DECISIONS_OUT ?= build/signoff/offset_decisions
+OFFSET_DECISIONS_SIM := signoff sim benches/offset_decisions.toml offset offset_reference --corner tt --samples 5 -j 3 --out $(OFFSET_DECISIONS_OUT)
+
+offset-decisions: env layout
+	mkdir -p doc/runs
+	( echo "Written by make offset-decisions: offset bench with short and reference decisions, first 5 samples at tt, extracted slicer pair"; \
+	  echo "== $(OFFSET_DECISIONS_SIM)"; \
+	  $(OFFSET_DECISIONS_SIM) 2>&1; \
+	  echo "exit status $$?"; \
+	  echo "== python3 benches/offset_decisions.py $(OFFSET_DECISIONS_OUT)"; \
+	  python3 benches/offset_decisions.py $(OFFSET_DECISIONS_OUT) 2>&1; \
+	  echo "exit status $$?" ) > doc/runs/offset_decisions.txt
+	cat doc/runs/offset_decisions.txt
 
 # CABLE FROM 4 TO 18 DB AT TT, SS AND FF, RECORDED IN doc/runs
 # Every run is recorded with its exit status and the bench's own printout, failures included,
@@ -172,11 +206,30 @@ test: pytest signoff
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, the drawn pair's on two cores beside the rest, and each run's
+# wall and CPU time are kept beside its log for the CPU table.
+CORES := $(shell nproc)
+DRAWN_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
+SIGNOFF_TIME := /usr/bin/time -f "%e s wall, %U s user, %S s system"
+
 signoff: env layout
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cores=$(CORES); [ $$name = dfe_slice ] && cores=$(DRAWN_CORES); \
+		( $(SIGNOFF_TIME) -o build/signoff/$$name.time signoff run $$config -j $$cores \
+			> build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/signoff/$$name.log; \
+		[ "$$(cat build/signoff/$$name.status)" = 0 ] || failed=1; \
+	done; \
+	echo "== CPU time"; \
+	$(PYTHON) benches/cpu_time.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))) build/signoff/$(basename $(notdir $(config))).time) || failed=1; \
+	exit $$failed
 
 # PLOTS
 plots: env

@@ -1,7 +1,6 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -16,9 +15,16 @@ from model import channel, measure  # noqa: E402
 UI = 1 / 1.65e9
 CLOCK_START = 20e-9
 PRESET_AFTER_ARRIVAL = 0.5e-6
-RUN_AFTER_RELEASE = 6.05e-6
-LANE_SETTLE_RUN = 3.5e-6
 FINAL_WINDOW = 1e-6
+
+# SETTLING RUN
+# The run lasts at least SETTLE_MIN_RUN past preset release and then goes on in steps of
+# SETTLE_CHECK until Vctrl has held within SETTLE_BAND of its final value (the mean over the
+# last FINAL_WINDOW) for that whole window. A run that has not settled by SETTLE_MAX_RUN fails.
+SETTLE_MIN_RUN = 3e-6
+SETTLE_CHECK = 0.5e-6
+SETTLE_BAND = 0.01
+SETTLE_MAX_RUN = 12e-6
 SOURCE_AMPLITUDE = 20e-3
 VCTRL_WINDOW = 0.05
 
@@ -35,20 +41,26 @@ PEAKING_WAIT = 200e-9
 PEAKING_PERIODS = 4
 
 # The tones lose under 0.1 dB of amplitude at a 200 ps step, and the clock edges
-# hold the average step near 60 ps anyway. The settling record keeps the same step
-# without tones, because the hold integrates the diode current at every clock bottom
-# and a 500 ps limit moved the settled Vctrl by 10 mV on the 16 dB cable.
+# hold the average step near 60 ps anyway. The settling record takes a finer limit,
+# because the hold integrates the diode current at every clock bottom. On the 16 dB
+# cable at tt the settled Vctrl lies 5 mV below its converged level at a 200 ps limit
+# and 1.4 mV above it at 100 ps.
 STEP = 50e-12
 MAX_STEP = 200e-12
+SETTLE_MAX_STEP = 100e-12
+
+# The clock lane takes the cable's fitted form. The ladder stays for the comparison that
+# checks the fit (make clock-cable).
+CABLE_FORMS = {"fit": channel.fitted_subckt, "ladder": channel.spice_subckt}
 
 # The hold capacitor node as the lane deck names it, for its initial condition.
 LANE_HOLD_NODE = "xdut.xclock.vbh"
 
 
-def timing(cable_db, run_after=RUN_AFTER_RELEASE):
-    """Preset release and stop time: preset holds 0.5 us past the clock's arrival."""
+def timing(cable_db):
+    """Preset release and the latest stop: preset holds 0.5 us past the clock's arrival."""
     release = arrival(cable_db) + PRESET_AFTER_ARRIVAL
-    return release, release + run_after
+    return release, release + SETTLE_MAX_RUN
 
 
 def arrival(cable_db):
@@ -95,7 +107,7 @@ def tone_peaking(raw, t_start, t_stop):
             - measure.peaking_db(t, pins, F_HI, F_LO, t_start, t_stop))
 
 
-def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss"):
+def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss", cable_form="fit"):
     """Cable, clock source, clock lane and bias, in the same order in every deck of a run.
 
     A mismatch sample draws its devices in the order of the netlist, so the settling and
@@ -105,7 +117,7 @@ def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss"):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
-        channel.spice_subckt(cable_db, name="cable_clock"),
+        CABLE_FORMS[cable_form](cable_db, name="cable_clock"),
         sources.supplies(),
         "* CLOCK LANE",
         sources.clock_source("clock", "tx_cp", "tx_cn", UI, CLOCK_START, stop, "bench", amplitude=amplitude),
@@ -120,25 +132,19 @@ def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss"):
     ])
 
 
-def settle_deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, run_after=RUN_AFTER_RELEASE):
-    release, stop = timing(cable_db, run_after)
+def settle_deck(env, cable_db, amplitude=SOURCE_AMPLITUDE, cable_form="fit"):
+    """The settling deck for a pipe session, with its release and latest stop."""
+    release, stop = timing(cable_db)
     preset = f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 1e-9:.6e} 0)"
     lines = [
         f"* Hutqal detector settling, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
-        clock_lane(env, cable_db, amplitude, stop, preset),
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save v(vctrl) v(xclock.vbh) v(xclock.vref) v(ck_present)",
-        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "write settle.raw",
-        ".endc",
+        clock_lane(env, cable_db, amplitude, stop, preset, cable_form=cable_form),
         ".end",
     ]
-    return "\n".join(lines) + "\n", release
+    return "\n".join(lines) + "\n", release, stop
 
 
-def peaking_deck(env, cable_db, vbh, vctrl, amplitude=SOURCE_AMPLITUDE):
+def peaking_deck(env, cable_db, vbh, vctrl, amplitude=SOURCE_AMPLITUDE, cable_form="fit"):
     """Clock lane from the settled hold, with both CTLE stages on the tones.
 
     The window closes PEAKING_PERIODS low-tone periods after it opens, and the run goes on for
@@ -149,7 +155,8 @@ def peaking_deck(env, cable_db, vbh, vctrl, amplitude=SOURCE_AMPLITUDE):
     end = stop + 1e-9
     lines = [
         f"* Hutqal CTLE peaking from the settled hold, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
-        clock_lane(env, cable_db, amplitude, end, "vpreset preset 0 0", ctle_bias="ibias_ctle1 ibias_ctle2"),
+        clock_lane(env, cable_db, amplitude, end, "vpreset preset 0 0", ctle_bias="ibias_ctle1 ibias_ctle2",
+                   cable_form=cable_form),
         ctle_lines(),
         f".ic v(xclock.vbh)={vbh:.6f} v(vctrl)={vctrl:.6f}",
         ".control",
@@ -168,11 +175,6 @@ def final_value(t, v):
     """Mean over the last microsecond of the record."""
     window = t >= t[-1] - FINAL_WINDOW
     return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def hold_drift(env, folder, vbh):
@@ -214,16 +216,28 @@ def hold_drift(env, folder, vbh):
     return float(np.polyfit(t[fit], v[fit], 1)[0])
 
 
-def settle(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, run_after=LANE_SETTLE_RUN):
-    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives.
+def settled_record(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, cable_form="fit"):
+    """The settling record, from the start to the first pause at which Vctrl has held, and the release.
 
-    The lane only needs the level, so by default the record runs 3.5 us past release, about
-    eight time constants of the hold and twice the slowest settling seen. The detector bench
-    asks for the full settling record.
+    The run pauses at SETTLE_MIN_RUN past release and every SETTLE_CHECK after that, and ends at
+    SETTLE_MAX_RUN.
     """
-    text, release = settle_deck(env, cable_db, amplitude, run_after)
-    ngspice.run(text, folder, "settle")
-    raw = ngspice.read_raw(pathlib.Path(folder) / "settle.raw")
+    text, release, stop = settle_deck(env, cable_db, amplitude, cable_form)
+    pauses = np.arange(release + SETTLE_MIN_RUN, stop - SETTLE_CHECK / 2, SETTLE_CHECK)
+    with ngspice.Session(text, folder, "settle") as session:
+        session.command(["save v(vctrl) v(xclock.vbh) v(xclock.vref) v(ck_present)"])
+        tran = f"tran {STEP:.3e} {stop:.6e} 0 {SETTLE_MAX_STEP:.3e}"
+        for raw in session.paused_transient(tran, pauses, "settle.raw"):
+            _, spread = measure.final_spread(raw["time"], raw["v(vctrl)"], FINAL_WINDOW)
+            if spread <= SETTLE_BAND:
+                return raw, release
+    raise ngspice.SimulationError(f"settle: Vctrl still moves by {spread:.1%} in the last "
+                                  f"{FINAL_WINDOW * 1e6:g} us at {SETTLE_MAX_RUN * 1e6:g} us past release")
+
+
+def settle(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, cable_form="fit"):
+    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives."""
+    raw, release = settled_record(env, cable_db, folder, amplitude, cable_form)
     t = raw["time"]
     vbh = final_value(t, raw["v(xclock.vbh)"])
     return {
@@ -237,10 +251,10 @@ def settle(env, cable_db, folder, amplitude=SOURCE_AMPLITUDE, run_after=LANE_SET
     }
 
 
-def peaking(env, cable_db, folder, settled, amplitude=SOURCE_AMPLITUDE):
+def peaking(env, cable_db, folder, settled, amplitude=SOURCE_AMPLITUDE, cable_form="fit"):
     """Peaking, and Vctrl's largest relative excursion in the window, in a short run from the settled hold."""
     vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * arrival(cable_db)
-    text, start, stop = peaking_deck(env, cable_db, vbh, settled["vctrl"], amplitude)
+    text, start, stop = peaking_deck(env, cable_db, vbh, settled["vctrl"], amplitude, cable_form)
     ngspice.run(text, folder, "peaking")
     raw = ngspice.read_raw(pathlib.Path(folder) / "peaking.raw")
     t = raw["time"]
@@ -253,6 +267,8 @@ def main():
     parser = argparse.ArgumentParser(description="Detector settling and CTLE peaking on one cable")
     parser.add_argument("--source-ma", type=float, default=SOURCE_AMPLITUDE * 1e3,
                         help="clock source current steered between the pins, mA")
+    parser.add_argument("--clock-cable", choices=sorted(CABLE_FORMS), default="fit",
+                        help="form of the clock lane's cable: the vector fit, or the ladder that it stands for")
     args = parser.parse_args()
 
     env = ngspice.signoff_environment("detector")
@@ -263,28 +279,30 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     amplitude = args.source_ma * 1e-3
 
-    started = child_cpu_s()
+    started = ngspice.cpu_s()
 
     # SETTLING
-    settled = settle(env, cable_db, folder, amplitude, run_after=RUN_AFTER_RELEASE)
+    settled = settle(env, cable_db, folder, amplitude, args.clock_cable)
     raw = settled["record"]
     t = raw["time"]
-    settle_s = measure.settle_time(t, raw["v(vctrl)"], settled["release"])
+    settle_s = measure.settle_time(t, raw["v(vctrl)"], settled["release"], final_window=FINAL_WINDOW,
+                                   min_run=SETTLE_MIN_RUN)
 
     # PEAKING FROM THE SETTLED HOLD
-    peaking_value, deviation = peaking(env, cable_db, folder, settled, amplitude)
+    peaking_value, deviation = peaking(env, cable_db, folder, settled, amplitude, args.clock_cable)
     cable_loss = float(channel.loss_db(F_HI, cable_db))
-    cpu = child_cpu_s() - started
+    cpu = ngspice.cpu_s() - started
 
     figure("settle_us", settle_s * 1e6)
-    figure("peaking_db", peaking_value)
+    figure("peaking_db", peaking_value, digits=6)
     figure("cable_loss_db", cable_loss)
     figure("peaking_error_db", peaking_value - cable_loss)
     figure("vbh_v", settled["vbh"])
     figure("vref_v", settled["vref"])
-    figure("vctrl_v", settled["vctrl"])
+    figure("vctrl_v", settled["vctrl"], digits=6)
     figure("vbh_headroom_v", vdd - settled["vbh"])
     figure("ck_present", float(raw["v(ck_present)"][-1] > vdd / 2))
+    figure("settle_run_us", (t[-1] - settled["release"]) * 1e6)
     figure("vctrl_peaking_dev_pct", deviation * 100)
     figure("cpu_s", cpu)
     if deviation > VCTRL_WINDOW:

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model as corner_model  # noqa: E402
 from benches import ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import budget, channel, measure  # noqa: E402
+from model import budget, channel, measure, prbs  # noqa: E402
 from verif import run_logic  # noqa: E402
 
 UI = 1 / 1.65e9
@@ -54,7 +54,7 @@ def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initi
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy(),
         channel.spice_subckt(cable_db, name="cable_data"),
-        channel.spice_subckt(cable_db, name="cable_clock"),
+        channel.fitted_subckt(cable_db, name="cable_clock"),
         sources.supplies(),
         "* SOURCES AND CABLES",
         data_lines,
@@ -141,7 +141,7 @@ def main():
     delay = channel.delay_s(cable_db)
     n_bits = measure.bits_to_simulate(delay, UI, PIPELINE_BITS)
     figure("bits_simulated", n_bits)
-    bits = sources.prbs7(n_bits)
+    bits = prbs.prbs7(n_bits)
     start = START_BITS * UI
     stop = start + n_bits * UI
     phase = start + corner["t0"] - corner["clock_delay"]
@@ -167,6 +167,7 @@ def main():
     results["sampled_phase_ps"] = sampled["phase"] * 1e12
     for name, value in results.items():
         figure(name, value)
+    figure("cpu_s", ngspice.cpu_s())
     if results["vctrl_deviation_pct"] > VCTRL_WINDOW * 100:
         raise SystemExit(f"lane: vctrl left {VCTRL_WINDOW:.0%} of its settled level while bits were compared")
 

@@ -1,6 +1,5 @@
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -10,12 +9,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import detector, ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import budget, channel, link, measure, pda  # noqa: E402
+from model import budget, channel, link, measure, pda, prbs  # noqa: E402
 
 UI = 1 / 1.65e9
 LONG_CABLE_DB = 16.0
 STRETCH_CABLE_DB = 18.0
-PRBS7 = sources.prbs7(127)
+PRBS7 = prbs.prbs7(127)
 
 # STATED BUDGET
 JITTER_RMS = 2e-12  # sampling clocks and their buffers, random, assumed
@@ -90,11 +89,6 @@ def balanced_pins(ac=False):
         f"vin_n rxn src_n dc 0{' ac -0.5' if ac else ''}",
     ]
     return "\n".join(lines) + "\n"
-
-
-def cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # DETECTOR
@@ -346,15 +340,15 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
 
     # DETECTOR ON EACH CABLE
     for cable in cables:
-        start = cpu_s()
+        start = ngspice.cpu_s()
         vctrl, state = settle_detector(env, cable, folder / f"settle_{cable:g}db")
         result["vctrl"][cable] = vctrl
         if cable == long_cable:
             result["state"] = state
-        result["cpu_s"][f"settle_{cable:g}db"] = cpu_s() - start
+        result["cpu_s"][f"settle_{cable:g}db"] = ngspice.cpu_s() - start
 
     # BLOCKS
-    start = cpu_s()
+    start = ngspice.cpu_s()
     responses, (noise_f, noise_density, noise_total), delays = front_end(env, folder / "front_end", result["vctrl"],
                                                                          long_cable)
     result["clock_delay"], result["clock_delay_180"] = delays
@@ -362,12 +356,12 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
     if abs(result["noise_rms"] / noise_total - 1) > NOISE_AGREEMENT:
         raise ngspice.SimulationError(f"front_end: integrated noise {result['noise_rms']:.4g} V against "
                                       f"ngspice's {noise_total:.4g} V")
-    result["cpu_s"]["front_end"] = cpu_s() - start
-    start = cpu_s()
+    result["cpu_s"]["front_end"] = ngspice.cpu_s() - start
+    start = ngspice.cpu_s()
     result["slicer_delays"], result["dac_lsb"], result["term_ohm"] = slicer_and_dac(env, folder / "slicer")
     result["sensitivity"] = budget.sensitivity(list(result["slicer_delays"]), list(result["slicer_delays"].values()),
                                                SLICER_BUDGET)
-    result["cpu_s"]["slicer"] = cpu_s() - start
+    result["cpu_s"]["slicer"] = ngspice.cpu_s() - start
     result["responses"] = responses
     return run_model(result)
 
@@ -464,7 +458,7 @@ def main():
     figure("slicer_5mv_ps", result["slicer_delays"][TIMING_OVERDRIVE] * 1e12)
     for name, value in result["cpu_s"].items():
         figure(f"cpu_{name}_s", value)
-    figure("cpu_s", cpu_s())
+    figure("cpu_s", ngspice.cpu_s())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -56,6 +57,41 @@ class Session:
         if bad:
             raise SimulationError(f"{self.name}: ngspice failed ({bad[0]}); see {self.log.name}")
         return text
+
+    def paused_transient(self, tran, pauses, raw_name):
+        """Run the tran command, pausing at each time in pauses (all before its stop) and at its
+        end, and yield the record so far each time, written to raw_name in the session's folder.
+        The caller ends the run early by leaving the loop.
+
+        A stop condition stays true once met, so each one is deleted before the next is set.
+        """
+        pending = sorted(float(time) for time in pauses)
+        self._clear_stops()
+        if pending:
+            self.command([f"stop when time > {pending[0]:.9e}"])
+        output = self.command([tran])
+        while pending:
+            if not any("simulation interrupted" in line for line in output):
+                raise SimulationError(f"{self.name}: the transient did not pause at {pending[0]:.4g} s")
+            pending.pop(0)
+            yield self._written(raw_name)
+            self._clear_stops()
+            if pending:
+                self.command([f"stop when time > {pending[0]:.9e}"])
+            output = self.command(["resume"])
+        if any("simulation interrupted" in line for line in output):
+            raise SimulationError(f"{self.name}: the transient paused where no pause was set")
+        yield self._written(raw_name)
+
+    def _clear_stops(self):
+        for line in self.command(["status"]):
+            number = re.match(r"^(\d+)\s+stop when", line)
+            if number:
+                self.command([f"delete {number.group(1)}"])
+
+    def _written(self, raw_name):
+        self.command([f"write {raw_name}"])
+        return read_raw(self.folder / raw_name)
 
     def close(self):
         """Quit ngspice and return its exit status."""
@@ -124,6 +160,13 @@ def read_raw(path):
         raise SimulationError(f"{path} is cut short")
     table = values[:count * points].reshape(points, count)
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def cpu_s():
+    """CPU seconds of this process and of every child that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value, digits=4):

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import pathlib
 import re
@@ -15,6 +16,7 @@ from benches.lane import crossings  # noqa: E402
 from benches.model import code_bits  # noqa: E402
 from benches.ngspice import Session, SimulationError, figure, read_raw  # noqa: E402
 from benches.slicer_offset import majority, search_codes  # noqa: E402
+from model import prbs  # noqa: E402
 
 UI = 1 / 1.65e9
 FULL_BOOST_VCTRL = 1.3      # M3,4 current saturated, peaking within 0.03 dB of its ceiling at tt
@@ -34,7 +36,21 @@ SKIPPED = 1
 DECISIONS = 1               # judged in each phase at each step of the trim search
 FLIP_DECISIONS = 1          # judged in each phase at each test of the flip search
 READ_DELAY = 1.25 * UI
-RECORD_TAIL = 0.2e-9        # past the last read, for the clock buffer's delay
+
+
+# DECISION SETTINGS
+# The short settings end each record sooner after its last read and take larger gmin steps to
+# its DC point, which moves no node by more than 20 uV, so every decision stays as it was. A
+# longer time step or a sooner first edge would move flips by 0.1 mV or more, which changes
+# trim codes and the raw flips' 1 mV brackets.
+@dataclasses.dataclass(frozen=True)
+class DecisionSettings:
+    record_tail: float      # past the last read, for the clock buffer's delay (74 ps at tt)
+    gmin_factor: float      # dynamic gmin stepping factor of ngspice for each DC point
+
+
+SHORT_DECISIONS = DecisionSettings(record_tail=0.1e-9, gmin_factor=15)
+REFERENCE_DECISIONS = DecisionSettings(record_tail=0.2e-9, gmin_factor=10)
 
 # FLIP SEARCH
 # Tests move current from rxp to rxn on top of the balanced 10 mA, so the pins see the
@@ -192,7 +208,7 @@ def decisions(t, clock, dout, vdd, after=0.0, count=None):
 
 
 # DECK
-def deck(env, vctrl, source_lines, phase_s):
+def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
     """The data lane without its deserialisers and divider, every control on its own source
     so that the search can alter it. Their clock and data inputs stay as estimated loads."""
     lines = [
@@ -238,7 +254,7 @@ def deck(env, vctrl, source_lines, phase_s):
         "cdeser_ck180 ck180 vss 25f",
         ".nodeset v(dout_even)=0 v(dout_odd)=0",
         # Every DC point of this deck needs gmin stepping, so the plain Newton start is skipped.
-        ".options klu noinit noopiter",
+        f".options klu noinit noopiter gminfactor={settings.gmin_factor:g}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -266,14 +282,20 @@ def balanced_source():
     return "\n".join(lines) + "\n"
 
 
+def record_end(decisions_per_phase, settings):
+    """End of a test's record: the odd phase's last read, with its clock one UI after ck0's."""
+    return FIRST_EDGE + (2 * decisions_per_phase - 1) * UI + READ_DELAY + settings.record_tail
+
+
 class Lane:
     """The lane deck in one session, with the controls that the logic would drive."""
 
     PROBES = ("ck0", "ck180", "dout_even", "dout_odd", "ctle_p", "ctle_n", "stage1_p", "stage1_n", "rxp", "rxn")
 
-    def __init__(self, env, folder, name, vctrl, source_lines=None, phase_s=FIRST_EDGE):
+    def __init__(self, env, folder, name, vctrl, source_lines=None, phase_s=FIRST_EDGE, settings=SHORT_DECISIONS):
         self.vdd = float(env["SIGNOFF_VDD"])
-        self.session = Session(deck(env, vctrl, source_lines or balanced_source(), phase_s), folder, name,
+        self.settings = settings
+        self.session = Session(deck(env, vctrl, source_lines or balanced_source(), phase_s, settings), folder, name,
                                errors=ERROR_LINE)
         self.folder = pathlib.Path(folder)
         self.name = name
@@ -364,8 +386,7 @@ class Lane:
     def judge(self, count=DECISIONS, skipped=SKIPPED):
         """Ones and decisions of each phase in one short run from the DC point, with the level
         at the slicer input (ctle_p - ctle_n) at that point."""
-        stop = FIRST_EDGE + (2 * (skipped + count) - 1) * UI + READ_DELAY + RECORD_TAIL
-        record = list(self.transient(stop))[-1]
+        record = list(self.transient(record_end(skipped + count, self.settings)))[-1]
         t = record["time"]
         even = decisions(t, record["v(ck0)"], record["v(dout_even)"], self.vdd, count=skipped + count)[skipped:]
         odd = decisions(t, record["v(ck180)"], record["v(dout_odd)"], self.vdd, count=skipped + count)[skipped:]
@@ -373,6 +394,13 @@ class Lane:
         counts = (int(even.sum()), count, int(odd.sum()), count)
         self.log(level, counts)
         return (*counts, level)
+
+    def iterations(self):
+        """Newton iterations of every analysis in the session so far, a cost that the machine's load can't move."""
+        found = re.search(r"Total iterations\s*=\s*(\d+)", self.command("rusage totiter"))
+        if not found:
+            raise SimulationError(f"{self.name}: ngspice gave no iteration count")
+        return int(found[1])
 
     def close(self):
         self.trace.close()
@@ -448,8 +476,8 @@ def flips(lane, front, brackets, resolution):
     return found
 
 
-def sample(env, folder):
-    lane = Lane(env, folder, "sample", FULL_BOOST_VCTRL)
+def sample(env, folder, settings=SHORT_DECISIONS):
+    lane = Lane(env, folder, "sample", FULL_BOOST_VCTRL, settings=settings)
     front = front_end(lane)
 
     # TRIM SEARCH WITH STAGE 1 IN CAL
@@ -482,10 +510,11 @@ def sample(env, folder):
         spread = 0.03 * abs(added) + 2 * BRACKET_MARGIN
         brackets[name] = (trimmed[name][0] - added - spread, trimmed[name][0] - added + spread)
     raw = flips(lane, front, brackets, RAW_RESOLUTION)
+    iterations = lane.iterations()
     lane.close()
 
     return {
-        "codes": codes, "front": front, "tests": lane.tests,
+        "codes": codes, "front": front, "tests": lane.tests, "iterations": iterations,
         "residual": {name: trimmed[name][0] - front["slicer_live"] for name in SLICERS},
         "raw": {name: raw[name][0] - front["slicer_live"] for name in SLICERS},
         "steps": {name: above_levels[name] - trimmed_levels[name] for name in SLICERS},
@@ -502,7 +531,7 @@ def leak_judge(lane, vdd):
     input from its DC level at the sampling edges in lane.leak."""
     first = LEAD_BITS * UI + lane.phase_s
     total = JUDGED_WORDS * WORD_BITS // 2
-    stop = first + (2 * total - 1) * UI + READ_DELAY + RECORD_TAIL
+    stop = first + (2 * total - 1) * UI + READ_DELAY + lane.settings.record_tail
     breaks = [first + bits * UI for bits in range(CHECK_BITS, 2 * total, CHECK_BITS)]
     for record in lane.transient(stop, breaks):
         t = record["time"]
@@ -526,20 +555,21 @@ def leak_judge(lane, vdd):
 
 
 def leak(env, folder, vctrl):
+    """Both searches with the reference decisions, which the data-leak run's record was made with."""
     vdd = float(env["SIGNOFF_VDD"])
     folder = pathlib.Path(folder)
 
     # BALANCED INPUT
-    lane = Lane(env, folder, "balanced", vctrl)
+    lane = Lane(env, folder, "balanced", vctrl, settings=REFERENCE_DECISIONS)
     balanced = trim_search(lane)
     lane.close()
 
     # PRBS7 AT THE PINS
-    bits = sources.prbs7(LEAD_BITS + JUDGED_WORDS * WORD_BITS + 8)
+    bits = prbs.prbs7(LEAD_BITS + JUDGED_WORDS * WORD_BITS + 8)
     start = UI
     data = sources.data_source("data", "rxp", "rxn", bits, UI, start, "bench")
     phase = start + UI / 2      # the clock buffer's delay about matches the filter's, so the slicers sample mid-bit
-    lane = Lane(env, folder, "prbs", vctrl, source_lines=data, phase_s=phase)
+    lane = Lane(env, folder, "prbs", vctrl, source_lines=data, phase_s=phase, settings=REFERENCE_DECISIONS)
     prbs = trim_search(lane, judge=lambda: leak_judge(lane, vdd))
     lane.close()
     return balanced, prbs, lane.leak
@@ -551,12 +581,23 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description="Slicer offset of the lane with stage 1's cal, under mismatch")
     parser.add_argument("--leak", action="store_true",
                         help="the logic's full 16-word trim search on PRBS7 against the balanced search, at "
                              "Vctrl = $SIGNOFF_LEAK_VCTRL")
-    args = parser.parse_args()
+    parser.add_argument("--reference-decisions", action="store_true",
+                        help="the longer record and default gmin stepping that the short decisions are compared "
+                             "with (make offset-decisions)")
+    args = parser.parse_args(argv)
+    if args.leak and args.reference_decisions:
+        parser.error("the data-leak run always takes the reference decisions")
+    args.settings = REFERENCE_DECISIONS if args.reference_decisions else SHORT_DECISIONS
+    return args
+
+
+def main():
+    args = arguments()
     env = ngspice.signoff_environment("offset")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
 
@@ -573,7 +614,7 @@ def main():
         figure("cpu_s", child_cpu_s())
         return
 
-    result = sample(env, folder)
+    result = sample(env, folder, args.settings)
     front = result["front"]
     for name in SLICERS:
         figure(f"code_{name}", result["codes"][name])
@@ -589,6 +630,7 @@ def main():
     figure("slicer_cal_mv", front["slicer_cal"] * 1e3)
     figure("stage2_gain", front["gain_stage2"])
     figure("tests", result["tests"])
+    figure("iterations", result["iterations"], digits=9)
     figure("cpu_s", child_cpu_s())
 
 

@@ -12,7 +12,7 @@ from benches import model as corner_model  # noqa: E402
 from benches import ngspice, sources  # noqa: E402
 from benches.lane import crossings  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import channel, measure  # noqa: E402
+from model import channel, measure, prbs  # noqa: E402
 
 UI = 1 / 1.65e9
 MEASURED_WORDS = 8
@@ -81,7 +81,7 @@ def power_deck(env, cable_db, vctrl_state, stop):
     arrival = UI + channel.delay_s(cable_db)
     start = max(UI, arrival - WAKE_BITS * UI)
     reset_off = start + RESET_BITS * UI
-    bits = sources.prbs7(int(np.ceil(stop / UI)))
+    bits = prbs.prbs7(int(np.ceil(stop / UI)))
     words = " ".join(f"word{i}" for i in range(15, -1, -1))
     split = split_supplies((ROOT / "blocks" / "rx_data_lane.sp").read_text())
     supplies = [f"v{net} {net} 0 {{vdd}}" for net in (*SPLIT_NETS, "vdd_bias")]
@@ -91,14 +91,15 @@ def power_deck(env, cable_db, vctrl_state, stop):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
         split,
-        channel.spice_subckt(cable_db, name="cable"),
+        channel.spice_subckt(cable_db, name="cable_data"),
+        channel.fitted_subckt(cable_db, name="cable_clock"),
         sources.supplies(),
         *supplies,
         "* SOURCES",
         sources.data_source("data", "tx_dp", "tx_dn", bits, UI, UI, "bench"),
         sources.clock_source("clock", "tx_cp", "tx_cn", UI, UI, stop + 10 * UI, "bench"),
-        "xcable_data tx_dp tx_dn rxp rxn cable",
-        "xcable_clock tx_cp tx_cn ckp ckn cable",
+        "xcable_data tx_dp tx_dn rxp rxn cable_data",
+        "xcable_clock tx_cp tx_cn ckp ckn cable_clock",
         sources.pad("pad_rxp", "rxp"), sources.pad("pad_rxn", "rxn"),
         sources.pad("pad_ckp", "ckp"), sources.pad("pad_ckn", "ckn"),
         sources.sampling_clock("ck0", "ck0_in", start, UI, start_s=start),

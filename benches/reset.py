@@ -2,6 +2,7 @@ import hashlib
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -101,6 +102,8 @@ def main():
             print(line)
     print(f"checked_cycles = {cycles}")
     print(f"unknown_outputs = {unknown}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(one.ru_utime + one.ru_stime for one in usage):.1f}")
     return 0
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from benches import detector, ngspice, offset, sources  # noqa: E402
 from benches import model as corner_model  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import budget, channel, measure  # noqa: E402
+from model import budget, channel, measure, prbs  # noqa: E402
 
 UI = 1 / 1.65e9
 CABLE_DB = 4.0
@@ -164,7 +164,7 @@ def main():
     env = ngspice.signoff_environment("short")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    started = detector.child_cpu_s()
+    started = ngspice.cpu_s()
 
     # SETTLED DETECTOR
     # The deck's clock starts where the detector's own does, so the hold starts lower by its
@@ -172,12 +172,12 @@ def main():
     settled = detector.settle(env, CABLE_DB, folder / "settle")
     vctrl_settled = settled["vctrl"]
     vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * detector.arrival(CABLE_DB)
-    settle_cpu = detector.child_cpu_s() - started
+    settle_cpu = ngspice.cpu_s() - started
 
     # PRBS RUN
     delay = channel.delay_s(CABLE_DB)
     n_bits = measure.bits_to_simulate(delay, UI, FRONT_END_BITS, guard_bits=GUARD_BITS)
-    bits = np.array(sources.prbs7(n_bits))
+    bits = np.array(prbs.prbs7(n_bits))
     start = detector.CLOCK_START
     stop = start + n_bits * UI
     slicer_phase = start + delay + SLICER_PHASE
@@ -216,7 +216,7 @@ def main():
     # DETECTOR HOLD WHILE BITS ARE COMPARED
     window = (t >= launches[0] + phase) & (t <= launches[-1] + phase)
     deviation = float(np.max(np.abs(raw["v(vctrl)"][window] - vctrl_settled)) / abs(vctrl_settled))
-    cpu = detector.child_cpu_s() - started
+    cpu = ngspice.cpu_s() - started
 
     figure("eye_mv", eye * 1e3)
     figure("h1_mv", h1 * 1e3)

@@ -301,6 +301,7 @@ def main():
         figure(f"code_{phase}_{slicer}", codes[(phase, slicer)])
         for beside, name in ((1, "one"), (0, "zero")):
             figure(f"offset_{phase}_{slicer}_beside_{name}_mv", states[beside] * 1e3)
+    figure("cpu_s", ngspice.cpu_s())
 
 
 if __name__ == "__main__":

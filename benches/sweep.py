@@ -91,15 +91,15 @@ def main():
     # A loss that fails is recorded and the sweep goes on, so every loss gets its line.
     failed = []
     for cable_db in LOSSES:
-        start = model.cpu_s()
+        start = ngspice.cpu_s()
         try:
             figures = loss_point(env, folder / label(cable_db), cable_db, blocks)
-            figures["cpu_s"] = model.cpu_s() - start
+            figures["cpu_s"] = ngspice.cpu_s() - start
             report(cable_db, figures)
         except (ngspice.SimulationError, ValueError) as error:
             print(f"sweep: {cable_db:g} dB cable failed: {error}", flush=True)
             failed.append(cable_db)
-    figure("cpu_s", model.cpu_s())
+    figure("cpu_s", ngspice.cpu_s())
     if failed:
         raise SystemExit(f"sweep: {len(failed)} of {len(LOSSES)} losses failed ({', '.join(f'{x:g}' for x in failed)} dB)")
 

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 from benches import lane, ngspice, sources  # noqa: E402
 from benches.model import code_bits  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 UI = lane.UI
 START_BITS = 16             # balanced source before the first bit
@@ -161,7 +162,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # BOTH CASES
-    bits = sources.prbs7(N_BITS)
+    bits = prbs7(N_BITS)
     start = START_BITS * UI
     stop = start + N_BITS * UI
     phase = start + UI / 2        # the clock buffer's delay about matches the filter's, so the slicers sample mid-bit

@@ -63,6 +63,11 @@ Loss detector
 - A DC comparator of the pin difference reported a parked clock (1 V differential) as present. ck_detect now AC-couples each pin into a peak follower, so a parked clock and a pulled cable both read as absent.
 - The detector bench first simulated the clock lane, the cable, both CTLE stages and their tones for 6 us at a 50 ps step, which took 232, 244 and 393 CPU seconds at tt on the 4, 10 and 16 dB cables in one run of that bench on the first cut. It now settles the clock lane alone for 6.05 us after preset release, then runs the CTLE with its tones for about 0.5 us from the settled hold. The saving is small, because the clock lane and the cable's ladder take most of the old run at the step the hold needs, and the CTLE with its tones only about a fifth. The cable and its source alone took 66 of the 309 CPU seconds of a settling record on the 16 dB cable. The same bench takes 173 and 332 s on the first cut's blocks (4 and 16 dB cables at tt), and on the present blocks 176, 206 and 350 s at tt, 226, 241 and 398 s at ss and 165, 158 and 240 s at ff.
 - A 500 ps step limit in the settling record saved only 8 % of the points and moved the settled Vctrl up by 10 mV on the 16 dB cable (0.926 V against 0.916 V), because the hold integrates the diode current over every clock bottom. A 100 ps limit gives 0.911 V, so the 200 ps limit of the old bench stays, with an error of about +7 mV (under 0.2 dB) on that cable.
+- The clock lane's ladder set the cost of every settling run. On the 16 dB cable at tt a settling record took 32 CPU seconds with a lossless T line in place of the cable and about 120 s with the ladder (40 sections of 14 branches a leg). The clock lane now takes a vector fit (scikit-rf) of the ladder's own S-matrix behind the same T line, order 34 with 2 real poles, fitted from DC to 4 GHz. A first fit of S21 with the ladder's delay taken out missed by 0.2 to 0.7 at every order tried, because a response advanced by its whole group delay is no longer causal and stable poles cannot follow it. The delay now stays in the fit, which then misses the ladder by at most 1.7e-4 at DC and at the clock's odd harmonics, and its largest singular value stays at 1 to 12 GHz.
+- scikit-rf's own SPICE synthesis writes each state on a 1 F capacitor with a resistor of 1/|p|. On the 10 dB cable a far real pole gave a resistor under 1e-12 ohm, which ngspice raised to 1e-12, and the cable's DC output read 1.33 V against the ladder's 0.87 V. The states also sat near 1e-10 V, far below the simulator's tolerances. The subcircuit is now written by the project (``channel.fitted_subckt``) with each state scaled by its pole's magnitude, so the states carry about the wave's amplitude on 1/|p| F and 1 to 100 ohm. In a .ac and .op check it matches the ladder to 1e-4 at DC, 165 and 825 MHz (tests/test_clock_cable.py).
+- With ngspice's HSPICE compatibility mode, as signoff sets it, the settled Vctrl on the 16 dB cable at tt read 0.93055 V at the old bench's 200 ps step limit over 6 us, 0.92488 V with the ladder at a 50 ps limit and 0.92506 and 0.92543 V with the fit at 50 and 100 ps (runs made while designing). The 200 ps limit was 5.7 mV high. The settling record now runs at a 100 ps limit. Taken at 3 us past release instead of 6 us, the same record reads 1.1 mV higher, because the hold still creeps.
+- The settling record ran 6.05 us past preset release although the slowest corner settles within 1.5 us. It now pauses at 3 us past release and every 0.5 us after that, and ends at the first pause at which Vctrl has stayed within 1 % of its final value (the mean over the last 1 us) for that whole microsecond. A record that has not settled by 12 us fails. In the record of the fit against the ladder (``make clock-cable``, doc/runs/clock_cable.txt) the runs ended at 3 us, and two at ss at 3.5 us.
+- ``make clock-cable`` runs the detector bench on the 4, 10 and 16 dB cables at tt, ss and ff, once with the ladder and once with the fit, at the same step and settling rule. The fit's settled Vctrl lies within 0.80 mV of the ladder's and its peaking within 0.040 dB, against 2 mV and 0.1 dB allowed. A detector run on the 16 dB cable took 0.38 to 0.63 of the ladder's CPU time, and on the 4 dB cable, whose ladder has only 16 sections, 0.83 to 1.15.
 - In the peaking run the hold starts lower by its drift over the clock's delay, and vctrl starts at its settled level. Vctrl first follows the lower hold and then returns with it, so the tone window opens 200 ns after the clock reaches the pins, and the bench fails if Vctrl leaves 5 % of its settled level in the window. It stays within 0.1 to 0.5 % over the corners. A mismatch sample draws its devices in netlist order, so both decks put the clock lane and the bias ahead of the CTLE. In two mismatch draws both decks gave the same vref, ref_pin and bias levels at their operating points.
 
 - At the crossed corners (``make crossed``, recorded in doc/runs, schematic) every detector row holds, but the 16 dB peaking error reaches -2.64 dB with ss transistors and low resistors and capacitors, and +2.14 dB with ff transistors and high ones, against +0.11 and -0.29 dB at the locked ss and ff corners. The CTLE's boost at 825 MHz follows its R1 C1 high-pass, and vctrl_amp's replica follows only the Vctrl device and its resistor, so nothing in the detector tracks R1 C1. It is not mended yet. With the mismatch spread of the tt run (0.7 dB sigma on this cable) the ss, low R C crossing would likely leave the window, which is an estimate, as no mismatch was run at the crossings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, with concrete cases worked through it. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, with concrete cases worked through it. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one, L1 to L5 from the review of the first lane, P1 to P4 from the review of the revised plan, T1 to T9 from the review of the trained lane and Q1 to Q5 from the review of the plan after it. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -186,6 +186,104 @@ Review of the revised plan
      - serious
      - The offset bench restarts each search step from the DC point and judges it on a few decisions. The data-leak check of R4 runs once, nominally.
      - Built. The 30-sample bench judges each search step on one decision a phase after one left out, each from the DC point. In run offset_30 (tt, extracted slicer pair, schematic front end) a sample took 77 to 187 CPU seconds (70 CPU minutes for 30, 19 minutes on 4 workers) with 42 to 51 short runs. In two runs of sample 1 side by side, made while designing, one decision a search step and DC points that go straight to gmin stepping took it from 155 to 130 CPU seconds with the same codes and residuals. The data-leak run of R4 took 26 and 27 CPU minutes for its two boosts and runs outside CI (``make offset-leak``).
+
+Review of the trained lane
+--------------------------
+
+The landed lane was read as netlists, from one clean-clone CI run, from the recorded runs and from short decks run at review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - T1
+     - The trim is made with stage 1 in cal and cannot see stage 1's live offset (4.86 mV sigma at the slicer), so one sample of 30 ends at 10.33 mV against the 10 mV row.
+     - serious
+     - A DC offset-cancellation loop (dcoc) holds the slicers' common input at the same DC level in cal and in operation, so the trim covers both stages.
+     - Open, not built yet (pending review_t1 and hutqal:spec:offset_trimmed).
+   * - T2
+     - The DAC step follows the constant-gm bias over temperature (2.02, 2.22 and 2.73 mV at 0, 25 and 85 C at tt), so a trim made cold is about 13 mV wrong hot, and thr_dac_dc's ideal source hides it.
+     - serious
+     - A temperature-flat reference (iref) for the DACs' unit current, over a resistor of the loads' own type.
+     - Open, not built yet (pending review_t2).
+   * - T3
+     - On the drawn pair at ss a -1.25 mV decision after a +1.25 mV one is lost, because a decision that completes after ck falls is dropped and the keeper holds the last bit.
+     - serious
+     - An SR latch per slicer that holds a late decision through reset, with the zero path balanced by sizing.
+     - Open, not built yet (pending review_t3).
+   * - T4
+     - At the crossed corners the 16 dB peaking error reaches -2.64 dB (ss, low R and C) and +2.14 dB (ff, high R and C), and 2 of 4 mismatch samples leave the 3 dB window, because the boost follows R1 C1 and the detector does not.
+     - serious
+     - The detector's replica tracks R1 C1, or R1 C1 sits far enough below 825 MHz that the boost there follows the gm ratio.
+     - Open, not built yet (pending review_t4).
+   * - T5
+     - The drawn pair is 1.5 to 2.4 times slower than its schematic and needs 54 mV to decide within 350 ps at ss.
+     - serious
+     - A fifth drawing with each SR latch and whole NORs in its slicer's row and the select latch between the slicers.
+     - Open, not built yet (pending review_t5 and hutqal:spec:slicer_timing).
+   * - T6
+     - The trained h1 is the centre of a clipped error-free window, so it lands at -13 to -21 mV on the 16 dB cable where the model's h1 is -34 to -43 mV.
+     - serious
+     - h1 from each slicer's own window at the trained phase.
+     - Open, not built yet (pending review_t6).
+   * - T7
+     - CI took 62 minutes on 8 cores and about 350 CPU minutes, so on a 2-core machine it would pass the 120-minute limit.
+     - serious
+     - The clock lane's cable is a vector fit of the ladder's S-matrix behind the same T line, checked against the ladder (``make clock-cable``). Settling runs stop at the first check after 3 us past preset release where Vctrl has held within 1 % for 1 us. The offset bench's decisions are shorter, checked on its first five samples (``make offset-decisions``). The block benches run shorter records, the flow skips what no row reads, and the configurations run side by side with the lane chains first.
+     - CPU_T7_STATE
+   * - T8
+     - The DACs' output common mode sits 46 mV (tt) to 70 mV (ss) below the slicers' input common mode.
+     - moderate
+     - DAC output common mode from a replica of the CTLE's RD I.
+     - Open, not built yet (pending review_t8).
+   * - T9
+     - The ck0b and ck180b drivers (13/5 um) drive only the keepers' gates and about 10 fF.
+     - moderate
+     - Size them for their load.
+     - Open, not built yet (pending review_t9).
+
+Review of the revised plan after the trained lane
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - Q1
+     - The offset bench already restarts each step from the DC point in one session a sample, so its 82 CPU minutes cannot fall to 25, and trims at 0 and 85 C on every sample would double it.
+     - serious
+     - CI aims at 30 minutes on 8 cores and about 220 CPU minutes. The temperature check will be a short run of a few samples of its own.
+     - CPU_Q1_STATE
+   * - Q2
+     - A dcoc of one pair on 40 uA has a loop gain near 0.16, so it removes 14 % of the offset, and its range is 11 mV at the slicer against a 3 sigma of about 15 mV.
+     - serious
+     - An integrator (OTA of at least 40 dB with a MIM capacitor) drives a correction pair of about 160 uA tail, with the closed-loop corner between 150 kHz and 1 MHz.
+     - Open, not built yet (pending review_q2).
+   * - Q3
+     - A code jump of the sampling delay line can cut a runt and drop the divider into its illegal loop, which the logic cannot reset.
+     - serious
+     - The delay line takes a new code only while its output is low, the logic moves one code per word clock, and clk_div corrects itself from any state.
+     - Open, not built yet (pending review_q3).
+   * - Q4
+     - A 6-bit line that spans 1 UI at ff spans about 1.5 UI at ss, so a cyclic search can centre near 148 ps early.
+     - serious
+     - A 7-bit linear code space with at least 1100 ps of range and at most 15 ps a step at ss.
+     - Open, not built yet (pending review_q4).
+   * - Q5
+     - The model's short-cable window edge lies near 101 codes of 2.5 mV, beyond the sweep, so the trained h1 is clipped.
+     - serious
+     - DAC reach of at least 365 mV each way beyond a 108 mV trim range, and the model's short-cable eye within 20 % of the transistors.
+     - Open, not built yet (pending review_q5 and model_short_cable).
 
 Planted faults
 --------------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.sources import prbs7
+from model.prbs import prbs7
 from model.measure import check_number, check_signal, check_time
 from model.pda import DAC_CODE_MAX, DAC_CODE_MIN
 

@@ -300,3 +300,172 @@ def _leg_lines(leg, cells, td):
             shunt_index += 1
     last = re.compile(rf"(?<=\s){re.escape(node)}(?=\s|$)")
     return [last.sub(f"out_{leg}", line) for line in lines]
+
+
+# FITTED FORM FOR THE CLOCK LANE
+# The clock lane needs the cable's response at the harmonics of 165 MHz only, and the ladder's
+# hundreds of small branches set the simulator's step and matrix size. A vector fit of the
+# ladder's own S-matrix, behind the same lossless T line, replaces them. The ladder's delay is
+# left inside the fit, because a fit of S21 advanced by that delay is no longer causal and
+# the poles cannot follow it.
+FIT_HIGH = 4e9
+FIT_POINTS = 801
+FIT_REAL_POLES = 2
+FIT_COMPLEX_POLES = 16
+FIT_MAX_ERROR = 1e-3  # largest |S| error at DC and at the clock's odd harmonics to FIT_HIGH
+# A series resistance has a singular value of exactly 1 at DC (both ports driven alike pass
+# it without loss), so the fit sits on the passivity bound there and is allowed this much.
+FIT_GAIN_MARGIN = 1e-6
+CLOCK_FREQ = 165e6
+
+
+def ladder_s(freqs, cable_db):
+    """S-matrix (frequencies, 2, 2) of the ladder alone, without the T line, at 50 ohm."""
+    network = _network(length_m(cable_db))
+    a, b, c, d = _ladder_abcd(network, np.asarray(freqs, dtype=float))
+    den = a + b / Z0 + c * Z0 + d
+    s = np.empty((len(a), 2, 2), dtype=complex)
+    s[:, 0, 0] = (a + b / Z0 - c * Z0 - d) / den
+    s[:, 1, 1] = (-a + b / Z0 - c * Z0 + d) / den
+    s[:, 0, 1] = (2 * (a * d - b * c)) / den
+    s[:, 1, 0] = 2 / den
+    return s
+
+
+def clock_check_freqs():
+    """DC and the odd harmonics of the forwarded clock up to the top of the fit."""
+    harmonics = np.arange(1, int(FIT_HIGH / CLOCK_FREQ) + 1, 2) * CLOCK_FREQ
+    return np.concatenate(([0.0], harmonics))
+
+
+@lru_cache(maxsize=None)
+def ladder_fit(cable_db):
+    """Vector fit of the ladder's S-matrix with common poles, as a scikit-rf VectorFitting.
+
+    Fails when a pole is unstable, when the largest singular value of the fitted S-matrix
+    exceeds 1 + FIT_GAIN_MARGIN anywhere to three times the fit's top, or when the fit misses
+    the ladder by more than FIT_MAX_ERROR at DC or at any odd harmonic of the clock.
+    """
+    import logging
+    import warnings
+
+    import skrf
+
+    freqs = np.linspace(0.0, FIT_HIGH, FIT_POINTS)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freqs, unit="hz"), s=ladder_s(freqs, cable_db), z0=Z0)
+    fit = skrf.vectorFitting.VectorFitting(network)
+    skrf_log = logging.getLogger("skrf")
+    level = skrf_log.level
+    skrf_log.setLevel(logging.ERROR)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            fit.vector_fit(n_poles_real=FIT_REAL_POLES, n_poles_cmplx=FIT_COMPLEX_POLES,
+                           fit_constant=True, fit_proportional=False)
+    finally:
+        skrf_log.setLevel(level)
+    error = fit_error(fit, cable_db)
+    if error > FIT_MAX_ERROR:
+        raise ValueError(f"the {cable_db:g} dB ladder fit misses by {error:.2e} at the clock harmonics")
+    if np.any(fit.poles.real >= 0):
+        raise ValueError(f"the {cable_db:g} dB ladder fit has an unstable pole")
+    gain = fit_gain(fit)
+    if gain > 1 + FIT_GAIN_MARGIN:
+        raise ValueError(f"the {cable_db:g} dB ladder fit has a gain of {gain:.7f}, so it is not passive")
+    return fit
+
+
+def fit_gain(fit):
+    """Largest singular value of a fitted S-matrix from DC to three times the fit's top."""
+    freqs = np.linspace(0.0, 3 * FIT_HIGH, 3 * FIT_POINTS)
+    return float(np.max(np.linalg.svd(fit_response(fit, freqs), compute_uv=False)))
+
+
+def fit_response(fit, freqs):
+    freqs = np.asarray(freqs, dtype=float)
+    return np.stack([np.stack([fit.get_model_response(i, j, freqs) for j in range(2)], axis=-1)
+                     for i in range(2)], axis=-2)
+
+
+def fit_error(fit, cable_db):
+    """Largest |S| error of a ladder fit at DC and at the clock's odd harmonics."""
+    freqs = clock_check_freqs()
+    return float(np.max(np.abs(fit_response(fit, freqs) - ladder_s(freqs, cable_db))))
+
+
+def fitted_s21(freqs_hz, cable_db):
+    """S21 of the fitted form: the T line, then the fitted ladder."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    network = _network(length_m(cable_db))
+    return fit_response(ladder_fit(cable_db), freqs)[:, 1, 0] * np.exp(-2j * np.pi * freqs * network["td"])
+
+
+def fitted_subckt(cable_db, name="cable_fit"):
+    """The cable's fitted form in SPICE: per leg the same T line as the ladder's, then the fit.
+
+    Same ports as spice_subckt.
+    """
+    network = _network(length_m(cable_db))
+    fit = ladder_fit(cable_db)
+    inner = f"{name}_ladder"
+    lines = [
+        f"* {cable_db:g} dB at 825 MHz, {network['length']:.3f} m of 28 AWG pair, {delay_s(cable_db) * 1e9:.3f} ns, "
+        f"ladder as a vector fit of order {fit.get_model_order(fit.poles)}",
+        *_state_space_lines(fit, inner),
+        f".subckt {name} in_p in_n out_p out_n",
+    ]
+    for leg in ("p", "n"):
+        lines.append(f"t{leg} in_{leg} 0 {leg}_far 0 z0={Z0:g} td={network['td']:.6e} rel=10")
+        lines.append(f"x{leg} {leg}_far out_{leg} {inner}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def _state_space_lines(fit, name):
+    """A two-port subcircuit (ports 1 and 2 to ground) whose S-matrix at Z0 is the fit's.
+
+    Each port is Z0 from a current-sensing source to ground, fed by controlled sources that
+    give the reflected wave b = D a + sum of residue times state. Each pole's state is driven
+    by the port's incident wave a = (V + Z0 I) / (2 sqrt(Z0)). The states are scaled by the
+    pole's magnitude, so they carry about the wave's own amplitude and the capacitors are
+    1/|p| farads; unscaled states on 1 F capacitors lie far below the simulator's tolerances.
+    """
+    wave_v = 1 / (2 * math.sqrt(Z0))
+    wave_i = math.sqrt(Z0) / 2
+    reflected = 2 / math.sqrt(Z0)
+    poles = fit.poles
+    lines = [f".subckt {name} p1 p2"]
+    for i in range(2):
+        lines += [f"* PORT {i + 1}", f"vsense{i + 1} p{i + 1} s{i + 1} 0", f"rport{i + 1} s{i + 1} 0 {Z0:g}"]
+        for j in range(2):
+            response = 2 * i + j
+            constant = fit.constant_coeff[response]
+            if constant:
+                lines.append(f"gd{i + 1}{j + 1} 0 s{i + 1} p{j + 1} 0 {reflected * constant * wave_v:.12e}")
+                lines.append(f"fd{i + 1}{j + 1} 0 s{i + 1} vsense{j + 1} {reflected * constant * wave_i:.12e}")
+            for k, pole in enumerate(poles):
+                size = abs(pole)
+                residue = fit.residues[response, k] / size
+                if pole.imag == 0:
+                    lines.append(f"gr{k}_{i + 1}{j + 1} 0 s{i + 1} x{k}_{j + 1} 0 {reflected * residue.real:.12e}")
+                else:
+                    lines.append(f"gr{k}r_{i + 1}{j + 1} 0 s{i + 1} x{k}r_{j + 1} 0 {reflected * residue.real:.12e}")
+                    lines.append(f"gr{k}i_{i + 1}{j + 1} 0 s{i + 1} x{k}i_{j + 1} 0 {reflected * residue.imag:.12e}")
+        lines.append(f"* STATES DRIVEN BY PORT {i + 1}")
+        for k, pole in enumerate(poles):
+            size = abs(pole)
+            if pole.imag == 0:
+                state = f"x{k}_{i + 1}"
+                lines += [f"c{state} {state} 0 {1 / size:.12e}", f"r{state} {state} 0 1",
+                          f"g{state} 0 {state} p{i + 1} 0 {wave_v:.12e}",
+                          f"f{state} 0 {state} vsense{i + 1} {wave_i:.12e}"]
+            else:
+                real, imag = f"x{k}r_{i + 1}", f"x{k}i_{i + 1}"
+                lines += [f"c{real} {real} 0 {1 / size:.12e}", f"r{real} {real} 0 {-size / pole.real:.12e}",
+                          f"g{real} 0 {real} p{i + 1} 0 {2 * wave_v:.12e}",
+                          f"f{real} 0 {real} vsense{i + 1} {2 * wave_i:.12e}",
+                          f"g{real}x 0 {real} {imag} 0 {pole.imag / size:.12e}",
+                          f"c{imag} {imag} 0 {1 / size:.12e}", f"r{imag} {imag} 0 {-size / pole.real:.12e}",
+                          f"g{imag}x 0 {imag} {real} 0 {-pole.imag / size:.12e}"]
+    lines.append(f".ends {name}")
+    return lines

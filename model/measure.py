@@ -239,6 +239,22 @@ def eye_height(samples, bits, h1):
     return float(np.min(corrected[current == 1]) - np.max(corrected[current == 0]))
 
 
+def final_spread(t, v, window=1e-6):
+    """Final value (the time average over the last window of the record) and the largest
+    departure from it within that window, relative to |final|."""
+    t = check_time(t)
+    v = check_signal("v", v, length=len(t))
+    window = check_number("window", window, positive=True)
+    if t[-1] - t[0] < window:
+        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than the {window:g} s window")
+    start = t[-1] - window
+    final = _time_average(t, v, start, t[-1])
+    if final == 0:
+        raise ValueError("final value is zero, so a relative spread is undefined")
+    inside = np.concatenate(([start], t[t > start]))
+    return float(final), float(np.max(np.abs(np.interp(inside, t, v) - final)) / abs(final))
+
+
 def settle_time(t, v, t_release, tolerance=0.05, final_window=1e-6, min_run=6e-6):
     """Time after t_release from which v stays within tolerance * |final| of its final value.
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import sources
+from model import prbs
 import pulses
 from model.bitlevel import LATENCY_WORDS, LaneModel, read_pulse, seed_from_name, word_position
 
@@ -13,7 +13,7 @@ T_MAIN = 6 * UI
 LSB = 2.5e-3
 ZERO = {"ep": 0.0, "en": 0.0, "op": 0.0, "on": 0.0}
 CASES = Path(__file__).resolve().parent / "cases"
-SEVEN_ONES_RUN = 120  # first bit of the run of seven ones in sources.prbs7(127)
+SEVEN_ONES_RUN = 120  # first bit of the run of seven ones in prbs.prbs7(127)
 
 
 def synthetic_pulse(levels):
@@ -54,7 +54,7 @@ def test_known_cursors_give_prbs7_after_two_words():
     # h1 close to the main cursor, so a slip of h1's sign or of the DFE select closes the eye
     lane = model({0: 0.1, 1: 0.08, 2: 0.01})
     words = run(lane, 20, codes=dfe_codes(32))
-    bits = sources.prbs7(16 * 18)
+    bits = prbs.prbs7(16 * 18)
     expected = [0] * LATENCY_WORDS + [line_word(bits[16 * k:16 * k + 16]) for k in range(18)]
     # The first select is 0 while the line's last bit was a one, so only the very first bit errs
     assert words[LATENCY_WORDS] ^ expected[LATENCY_WORDS] == 1
@@ -65,7 +65,7 @@ def test_known_cursors_give_prbs7_after_two_words():
 def test_wrong_h1_sign_errs():
     lane = model({0: 0.1, 1: 0.08, 2: 0.01})
     words = run(lane, 20, codes=dfe_codes(-32))[LATENCY_WORDS:]
-    bits = sources.prbs7(16 * 18)
+    bits = prbs.prbs7(16 * 18)
     expected = [line_word(bits[16 * k:16 * k + 16]) for k in range(18)]
     assert sum(bin(got ^ want).count("1") for got, want in zip(words, expected)) > 20
 
@@ -74,7 +74,7 @@ def test_forced_select_ignores_dfe():
     # Slicer a alone at +h1 misses every one that follows a zero
     lane = model({0: 0.1, 1: 0.08})
     words = run(lane, 10, codes=dfe_codes(32), force_en=3, force_val=3)[LATENCY_WORDS:]
-    bits = np.array(sources.prbs7(16 * 8))
+    bits = np.array(prbs.prbs7(16 * 8))
     previous = np.roll(bits, 1)
     previous[0] = 0
     expected = bits & previous
@@ -85,7 +85,7 @@ def test_force_holds_one_phase_only():
     # Even bits forced onto slicer a (+80 mV), odd bits on the DFE select from the even decision
     lane = model({0: 0.1, 1: 0.08})
     words = run(lane, 10, codes=dfe_codes(32), force_en=1, force_val=1)[LATENCY_WORDS:]
-    bits = sources.prbs7(16 * 8)
+    bits = prbs.prbs7(16 * 8)
     decisions = []
     for n, bit in enumerate(bits):
         previous_bit = bits[n - 1] if n else 0

@@ -3,13 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from benches import sources
+from model import prbs
 from model import budget, pda
 from pulses import POSTCURSOR_STEEP, PRECURSOR_STEEP, synthetic_pulse
 
 UI = 1 / 1.65e9
 T_MAIN = 5 * UI
-PRBS7 = np.array(sources.prbs7(127))
+PRBS7 = np.array(prbs.prbs7(127))
 
 
 

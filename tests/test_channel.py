@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import sources
+from model import prbs
 from model import channel
 
 UI = 1 / 1.65e9
@@ -143,7 +144,7 @@ def test_bad_frequency_raises():
 
 # PRBS7
 def test_prbs7_period_and_weight():
-    bits = sources.prbs7(3 * 127)
+    bits = prbs.prbs7(3 * 127)
     assert bits[:127] == bits[127:254] == bits[254:]
     assert sum(bits[:127]) == 64
     assert all(bits[:127] != bits[shift:shift + 127] for shift in range(1, 127))
@@ -151,9 +152,9 @@ def test_prbs7_period_and_weight():
 
 def test_prbs7_first_bits():
     first = "0000001" "0000011" "0000101" "0001111"
-    assert "".join(map(str, sources.prbs7(len(first)))) == first
+    assert "".join(map(str, prbs.prbs7(len(first)))) == first
 
 
 def test_prbs7_zero_seed_raises():
     with pytest.raises(ValueError):
-        sources.prbs7(10, seed=0)
+        prbs.prbs7(10, seed=0)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import sources
+from model import prbs
 import pytest
 
 from model.measure import (
@@ -12,6 +12,7 @@ from model.measure import (
     eye_height,
     peaking_db,
     read_wrdata,
+    final_spread,
     settle_time,
     tone_amplitude,
 )
@@ -20,7 +21,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def prbs7(count):
-    return np.array(sources.prbs7(count))
+    return np.array(prbs.prbs7(count))
 
 
 def uneven_time(t_stop, points, seed=1):
@@ -324,3 +325,29 @@ def test_energy_bad_supplies_fail(supplies):
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(ValueError):
         energy_pj_per_bit(t, supplies, 0, 10e-9)
+
+
+# FINAL_SPREAD
+
+def test_final_spread_of_a_settled_tail():
+    t = np.linspace(0, 4e-6, 4001)
+    v = 1.0 + 0.02 * np.exp(-t / 0.2e-6)
+    final, spread = final_spread(t, v)
+    assert final == pytest.approx(1.0, abs=1e-5)
+    assert spread == pytest.approx(0.02 * np.exp(-3e-6 / 0.2e-6), abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_final_spread_takes_the_largest_departure_either_side(sign):
+    t = np.linspace(0, 2e-6, 2001)
+    v = np.full_like(t, 0.5)
+    v[(t > 1.2e-6) & (t < 1.3e-6)] += sign * 0.05
+    final, spread = final_spread(t, v)
+    assert spread == pytest.approx(0.05 * 0.9 / abs(final), rel=0.02)
+    assert final == pytest.approx(0.5 + sign * 0.05 * 0.1, rel=0.01)
+
+
+def test_final_spread_short_record_fails():
+    t = np.linspace(0, 0.5e-6, 11)
+    with pytest.raises(ValueError):
+        final_spread(t, np.ones_like(t))

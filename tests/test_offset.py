@@ -1,3 +1,4 @@
+import io
 import re
 import shutil
 
@@ -7,7 +8,9 @@ import pytest
 from benches import sources
 from benches.ngspice import SimulationError
 from benches.ngspice import Session
-from benches.offset import (ERROR_LINE, READ_DELAY, UI, Lane, code_bits, decided, decisions, flip_search, trim_search,
+from benches import offset_decisions
+from benches.offset import (ERROR_LINE, FIRST_EDGE, READ_DELAY, REFERENCE_DECISIONS, SHORT_DECISIONS, UI, Lane,
+                            arguments, code_bits, decided, decisions, deck, flip_search, record_end, trim_search,
                             wire_estimates, worst)
 
 STEP = 2.5e-3
@@ -318,6 +321,22 @@ def test_session_takes_a_list_of_commands(session):
         session.command("op")
 
 
+def test_iterations_are_counted_by_ngspice(session):
+    lane = Lane.__new__(Lane)
+    lane.session, lane.name = session, "divider"
+    before = lane.iterations()
+    session.command(["op"])
+    assert lane.iterations() > before
+
+
+def test_missing_iteration_count_fails():
+    lane = Lane.__new__(Lane)
+    lane.name = "fake"
+    lane.command = lambda text: "Total analysis time (seconds) = 0.1"
+    with pytest.raises(SimulationError):
+        lane.iterations()
+
+
 def test_transient_pauses_at_each_break_and_ends(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "* rc\nv1 a 0 pulse(0 1 0 0.1n 0.1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
@@ -330,3 +349,170 @@ def test_transient_pauses_at_each_break_and_ends(tmp_path):
     assert ends[0] == pytest.approx(0.5e-9, abs=50e-12)
     assert ends[1] == pytest.approx(1e-9, abs=50e-12)
     assert ends[2] == pytest.approx(2e-9, abs=1e-12)
+
+
+# DECISION SETTINGS
+
+def test_reference_keeps_the_longer_record_and_default_gmin_stepping():
+    assert REFERENCE_DECISIONS.record_tail == pytest.approx(0.2e-9)
+    assert REFERENCE_DECISIONS.gmin_factor == 10
+
+
+def test_record_ends_past_the_last_read_by_its_tail():
+    last_read = FIRST_EDGE + 3 * UI + READ_DELAY
+    assert record_end(2, SHORT_DECISIONS) == pytest.approx(last_read + 0.1e-9)
+    assert record_end(2, REFERENCE_DECISIONS) == pytest.approx(last_read + 0.2e-9)
+    assert record_end(2, SHORT_DECISIONS) == pytest.approx(2.826e-9, abs=1e-12)
+
+
+def test_short_record_still_holds_the_clock_buffers_delay():
+    assert SHORT_DECISIONS.record_tail > 74e-12 + 20e-12
+
+
+def test_deck_takes_the_gmin_factor_of_its_settings(tmp_path):
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    options = {settings.gmin_factor: [line for line in deck(env, 1.3, "", FIRST_EDGE, settings).splitlines()
+                                      if line.startswith(".options")]
+               for settings in (SHORT_DECISIONS, REFERENCE_DECISIONS)}
+    assert options == {15: [".options klu noinit noopiter gminfactor=15"],
+                        10: [".options klu noinit noopiter gminfactor=10"]}
+
+
+def test_short_decisions_are_the_default_and_reference_is_asked_for():
+    assert arguments([]).settings is SHORT_DECISIONS
+    assert arguments(["--reference-decisions"]).settings is REFERENCE_DECISIONS
+    with pytest.raises(SystemExit):
+        arguments(["--leak", "--reference-decisions"])
+
+
+def judging_lane(settings, bits_even, bits_odd):
+    """A Lane whose transient returns clocked records of the given decisions and keeps each stop."""
+    lane = Lane.__new__(Lane)
+    lane.vdd, lane.settings, lane.tests, lane.trace = 1.8, settings, 0, io.StringIO()
+    lane.codes, lane.cal, lane.group, lane.steer = dict.fromkeys(("ep", "en", "op", "on"), 0), False, "a", 0.0
+    lane.stops = []
+    t, ck0, dout_even = clocked_record(bits_even, first=FIRST_EDGE)
+    t_odd, ck180, dout_odd = clocked_record(bits_odd, first=FIRST_EDGE + UI)
+    ck180, dout_odd = np.interp(t, t_odd, ck180), np.interp(t, t_odd, dout_odd)
+
+    def transient(stop):
+        lane.stops.append(stop)
+        kept = t <= stop
+        yield {"time": t[kept], "v(ck0)": ck0[kept], "v(ck180)": ck180[kept], "v(dout_even)": dout_even[kept],
+               "v(dout_odd)": dout_odd[kept], "v(ctle_p)": np.full(kept.sum(), 0.9 + 3e-3),
+               "v(ctle_n)": np.full(kept.sum(), 0.9)}
+    lane.transient = transient
+    return lane
+
+
+@pytest.mark.parametrize("settings", [SHORT_DECISIONS, REFERENCE_DECISIONS])
+def test_judge_reads_the_second_decision_of_each_phase(settings):
+    lane = judging_lane(settings, [1, 0, 1], [0, 1, 0])
+    assert lane.judge()[:4] == (0, 1, 1, 1)
+    assert lane.judge()[4] == pytest.approx(3e-3)
+    assert lane.stops == [record_end(2, settings)] * 2
+
+
+def test_judge_fails_when_the_record_ends_before_the_read():
+    lane = judging_lane(SHORT_DECISIONS, [1, 0, 1], [0, 1, 0])
+    lane.settings = type(SHORT_DECISIONS)(record_tail=-0.2e-9, gmin_factor=15)
+    with pytest.raises(SimulationError):
+        lane.judge()
+
+
+# SHORT AGAINST REFERENCE DECISIONS
+
+def printout(codes=(-11, 13, 1, 11), residual=(2.94, 2.98, 2.26, 2.98), raw=(26.2, -25.1, -0.8, -21.2), live=6.93,
+             cpu=60.0):
+    lines = [f"code_{name} = {code}" for name, code in zip(offset_decisions.SLICERS, codes)]
+    lines += [f"residual_{name}_mv = {value}" for name, value in zip(offset_decisions.SLICERS, residual)]
+    lines += [f"raw_{name}_mv = {value}" for name, value in zip(offset_decisions.SLICERS, raw)]
+    lines += [f"slicer_live_mv = {live}", f"cpu_s = {cpu}", f"iterations = {int(cpu * 700)}", "ngspice note: not a figure"]
+    return "\n".join(lines) + "\n"
+
+
+def test_figures_are_read_by_name():
+    found = offset_decisions.figures(printout())
+    assert found["code_en"] == 13
+    assert found["raw_on_mv"] == pytest.approx(-21.2)
+    assert "ngspice" not in found
+
+
+@pytest.mark.parametrize("text", ["cpu_s = 1\ncpu_s = 2\n", "cpu_s = nan\n"])
+def test_repeated_or_unfinished_figures_fail(text):
+    with pytest.raises(ValueError):
+        offset_decisions.figures(text)
+
+
+def test_same_runs_agree():
+    found = offset_decisions.figures(printout())
+    result = offset_decisions.compare(found, found)
+    assert result["problems"] == []
+    assert result["codes"] == {"short": "-11/13/1/11", "reference": "-11/13/1/11"}
+
+
+def test_a_moved_code_is_caught():
+    result = offset_decisions.compare(offset_decisions.figures(printout(codes=(-11, 13, 2, 11))),
+                                      offset_decisions.figures(printout()))
+    assert result["problems"] == ["codes differ"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_flip_move_is_found_in_either_order(order):
+    moved = printout(residual=(2.94 + 0.1, 2.98, 2.26 - 0.3, 2.98), raw=(26.2, -25.1 + 0.2, -0.8, -21.2))
+    runs = [offset_decisions.figures(moved), offset_decisions.figures(printout())]
+    result = offset_decisions.compare(*runs[::1 - 2 * order])
+    assert result["trimmed"] == (pytest.approx(0.3), "op")
+    assert result["raw"] == (pytest.approx(0.2), "en")
+    assert result["problems"] == ["trimmed flip of op moved 0.300 mV"]
+
+
+def test_flips_include_the_live_level():
+    short = offset_decisions.figures(printout(live=7.23))
+    result = offset_decisions.compare(short, offset_decisions.figures(printout()))
+    assert result["trimmed"][0] == pytest.approx(0.3)
+    assert len(result["problems"]) == 2
+
+
+def sample_folder(root, bench, number, text, seed=None):
+    folder = root / "spec" / bench / f"tt_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* tt sample {number}\n.option seed={seed or number} \n")
+    if text is not None:
+        (folder / "command.log").write_text(text)
+
+
+def test_report_compares_each_sample_and_adds_up_cpu(tmp_path):
+    for number in (1, 2):
+        sample_folder(tmp_path, "offset", number, printout(cpu=50.0))
+        sample_folder(tmp_path, "offset_reference", number, printout(cpu=60.0))
+    lines, good = offset_decisions.report(tmp_path)
+    assert good
+    assert len(lines) == 6
+    assert lines[1].split()[:4] == ["1", "1", "-11/13/1/11", "-11/13/1/11"]
+    assert lines[1].endswith("same")
+    assert lines[3] == "CPU seconds in all: short 100, reference 120, -16.7 %"
+    assert lines[4] == "ngspice iterations in all: short 70000, reference 84000, -16.7 %"
+
+
+def test_report_lists_a_failed_run(tmp_path):
+    sample_folder(tmp_path, "offset", 1, "offset: flip search: no bracket within 40 tests\n")
+    sample_folder(tmp_path, "offset_reference", 1, printout())
+    sample_folder(tmp_path, "offset", 2, printout())
+    lines, good = offset_decisions.report(tmp_path)
+    assert not good
+    assert "short run failed: no cpu_s" in lines[1]
+    assert lines[1].endswith("ends with: offset: flip search: no bracket within 40 tests")
+    assert "reference run failed" in lines[2]
+
+
+def test_report_needs_matching_seeds(tmp_path):
+    sample_folder(tmp_path, "offset", 1, printout())
+    sample_folder(tmp_path, "offset_reference", 1, printout(), seed=7)
+    lines, good = offset_decisions.report(tmp_path)
+    assert not good
+    assert "no common seed" in lines[1]
+
+
+def test_report_of_an_empty_folder_fails(tmp_path):
+    assert offset_decisions.report(tmp_path)[1] is False

@@ -1,6 +1,6 @@
 import numpy as np
 
-from benches import sources
+from model import prbs
 import pytest
 
 import pulses
@@ -15,7 +15,7 @@ KNOWN = {-1: 0.02, 0: 0.3, 1: 0.1, 2: 0.01}
 
 
 def prbs7(count):
-    return np.array(sources.prbs7(count))
+    return np.array(prbs.prbs7(count))
 
 
 def synthetic_pulse(levels=KNOWN, t_main=T_MAIN, length=24 * UI):

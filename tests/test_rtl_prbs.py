@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from benches import reset
-from benches.sources import prbs7
+from model.prbs import prbs7
 
 WORD_LINES = re.compile(r"^word (\d+) (\d+)$", re.M)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import sources
+from model import prbs
 from benches.short import best_phase, eye_with_h1, h1_estimate, sample, scan_phase
 
 UI = 1 / 1.65e9
@@ -10,7 +10,7 @@ H1 = 0.06
 
 
 def prbs7(count):
-    return np.array(sources.prbs7(count))
+    return np.array(prbs.prbs7(count))
 
 
 def symbols(bits):

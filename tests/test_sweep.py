@@ -105,7 +105,7 @@ def test_lane_deck_defaults_to_the_long_cable():
 def test_lane_deck_takes_the_cable():
     text = deck(cable_db=4.0)
     assert channel.spice_subckt(4.0, name="cable_data") in text
-    assert channel.spice_subckt(4.0, name="cable_clock") in text
+    assert channel.fitted_subckt(4.0, name="cable_clock") in text
     assert channel.spice_subckt(16.0, name="cable_data") not in text
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.sources import prbs7
+from model.prbs import prbs7
 from benches.word_halves import UI, half_errors, line_order, read_words, sample_levels
 
 

@@ -10,7 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, ngspice, sources  # noqa: E402
+from benches import lane, ngspice  # noqa: E402
+from model import prbs  # noqa: E402
 
 # Makes doc/plots/eye_16db_tt.png from the PRBS record of a lane run on the 16 dB cable, for example
 # python3 doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs 16
@@ -23,7 +24,7 @@ raw = ngspice.read_raw(folder / "lane.raw")
 t = raw["time"]
 vdd = record["vdd"]
 differential = (raw["v(xdut.xdata.ctle_p)"] - raw["v(xdut.xdata.ctle_n)"]) * 1e3
-bits = np.asarray(sources.prbs7(record["n_bits"]))
+bits = np.asarray(prbs.prbs7(record["n_bits"]))
 
 # SAMPLING INSTANTS
 instants = np.sort(np.concatenate([lane.crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
