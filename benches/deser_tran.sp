@@ -107,11 +107,15 @@ c7 a7 0 5f
 xword_even qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7 word_load
 xword_odd qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7 word_load
 
+.options klu
+
 .control
 set num_threads=1
 
 * CLOCK BUFFER
-tran 5p 8n
+* The last edge measured is the fourth rise of ck180b, before 7 ns. A 10 ps step moves the
+* edge figures by less than 1.5 ps and the buffer delay by less than 0.5 ps.
+tran 5p 7.2n 0 10p
 let vs = v(vdd)[0]
 let v10 = 0.1*vs
 let v50 = 0.5*vs
@@ -153,7 +157,9 @@ alterparam tbuf=$&ck_delay
 reset
 
 * WORDS
-tran 20p 130n
+* The last check is 2 ns after the twelfth rise of word_ck, near 121 ns. The 20 ps step stays,
+* because 25 ps already moves the sync margin by 2 ps at ff.
+tran 20p 122n
 * PRBS7 from all ones, the same line bits as the PWL sources
 let line = vector(256)
 let state = vector(7)*0 + 1

@@ -128,7 +128,7 @@ cdo dout_odd 0 5f
 
 * Both outputs start low. Without this the operating point can leave dout near mid-rail.
 .nodeset v(dout_even)=0 v(dout_odd)=0
-.options noinit
+.options noinit klu
 
 .control
 set noaskquit
@@ -168,14 +168,15 @@ let step = 0
 
 * LOOP WITH H1 AND WITHOUT
 * Run 0 applies +h1 and -h1 (24 codes), run 1 sets every threshold to zero. Each bit is read
-* 0.8 ns after the edge that sampled it.
+* 0.8 ns after the edge that sampled it, from a 10 ps grid. A 20 ps maximum step gives the
+* same decisions at half the cost.
 while run lt 2
   if run eq 1
     alterparam code_a = 0
     alterparam code_b = 0
     reset
   end
-  tran 10p 40.5n
+  tran 10p 40.5n 0 20p
   if run eq 0
     meas tran i_slice avg i(vslice) from=5n to=40n
     meas tran i_dac avg i(vdac) from=5n to=40n
@@ -207,8 +208,13 @@ end
 
 * THRESHOLD SEARCHES
 * Bisection on a DC input with one slicer forced onto dout: code 0 and +40 on slicer a, -40 on slicer b.
+* Ten steps resolve 0.06 mV of the 60 mV range. The 10 ps step stays, because 20 ps moves a
+* threshold by up to 0.5 mV.
+* With pattern 0 the idle time before the first clock edge judges nothing, so t0 drops to
+* 200 ps here and in the delay runs. The decision still comes from the second ck0 edge.
 alterparam pattern = 0
 alterparam force = 1
+alterparam t0 = 200p
 while search lt 3
   if search eq 0
     alterparam pick = 1
@@ -228,12 +234,12 @@ while search lt 3
     let hi = -0.07
   end
   let k = 0
-  while k lt 12
+  while k lt 10
     let mid = (lo + hi) / 2
     alterparam vdc = $&mid
     reset
-    tran 10p 3.4n
-    meas tran dsample find v(dout_even) at=3.3n
+    tran 10p 2.6n
+    meas tran dsample find v(dout_even) at=2.5n
     if dsample gt rail / 2
       let hi = mid
     else
@@ -258,6 +264,7 @@ end
 * Slicer a alone at code 0 with the overdrive alternating in sign. A decision counts when the
 * mux NOR output (one_a or zero_a) crosses half the supply. The hold margin is the earliest dout
 * change after ck0 rises, at the largest input, less the 120 ps that the deserialiser needs.
+* A 5 ps step moves no delay by more than 0.4 ps against a 1 ps step.
 alterparam vdc = 0
 alterparam pick = 1
 alterparam code_a = 0
@@ -274,11 +281,11 @@ while step lt 3
     alterparam overdrive = 400m
   end
   reset
-  tran 1p 4.9n
-  meas tran dec_one trig v(ck0) val=$&half rise=2 targ v(xeven.one_a) val=$&half rise=1 td=2.5n
-  meas tran dec_zero trig v(ck0) val=$&half rise=3 targ v(xeven.zero_a) val=$&half rise=1 td=3.7n
-  meas tran out_rise trig v(ck0) val=$&half rise=2 targ v(dout_even) val=$&half rise=1 td=2.5n
-  meas tran out_fall trig v(ck0) val=$&half rise=3 targ v(dout_even) val=$&half fall=1 td=3.7n
+  tran 5p 4.1n
+  meas tran dec_one trig v(ck0) val=$&half rise=2 targ v(xeven.one_a) val=$&half rise=1 td=1.7n
+  meas tran dec_zero trig v(ck0) val=$&half rise=3 targ v(xeven.zero_a) val=$&half rise=1 td=2.9n
+  meas tran out_rise trig v(ck0) val=$&half rise=2 targ v(dout_even) val=$&half rise=1 td=1.7n
+  meas tran out_fall trig v(ck0) val=$&half rise=3 targ v(dout_even) val=$&half fall=1 td=2.9n
   let slowest = (out_rise gt out_fall) * out_rise + (out_rise le out_fall) * out_fall
   if step eq 0
     let slicer_5mv_ps = 1e12 * ((dec_one gt dec_zero) * dec_one + (dec_one le dec_zero) * dec_zero)
@@ -287,10 +294,10 @@ while step lt 3
   end
   if step eq 1
     let kick = abs(v(inp) - v(src_p))
-    meas tran kick_peak max kick from=2.45n to=2.9n
+    meas tran kick_peak max kick from=1.65n to=2.1n
     let kick_mv = 1000 * kick_peak
     let kick_diff = abs(v(inp) - v(inn) - v(src_p) + v(src_n))
-    meas tran kick_diff_peak max kick_diff from=2.45n to=2.9n
+    meas tran kick_diff_peak max kick_diff from=1.65n to=2.1n
     let kick_diff_mv = 1000 * kick_diff_peak
     let dout_200mv_ps = 1e12 * slowest
   end

@@ -12,14 +12,14 @@ from benches.ngspice import figure  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = lane.UI
-START_BITS = 16             # balanced source before the first bit
-RESET_BITS = 16             # divider held in reset after the clocks start
-PIPELINE_BITS = lane.PIPELINE_BITS
-N_BITS = 128                # six whole words after the pipeline
+START_BITS = 10             # balanced source before the first bit
+RESET_BITS = 10             # divider held in reset for five ck periods, one more than it needs
+SKIPPED_BITS = 16           # the first word after reset holds no line bits
+N_BITS = 104                # six whole words after it, and the 7 UI to the last one's word_clk edge
 AMPLITUDE = 8e-3            # about 80 mV at the slicers, far below the forced slicer's threshold
 VCTRL_MIN_BOOST = 0.4       # no cable, so the filter sits at minimum boost
 STEP = 10e-12
-MAX_STEP = 40e-12
+MAX_STEP = 80e-12
 FULL_SCALE = 127
 
 # One lane per case, both in one run. In case "even" the ck0 phase is forced onto its slicer a
@@ -181,10 +181,11 @@ def main():
     figure("sample_min_mv", np.min(np.abs(levels)) * 1e3)
 
     # WORDS
-    first_data = start + PIPELINE_BITS * UI
+    first_data = start + SKIPPED_BITS * UI
     words = {case: read_words(raw, case, first_data, stop, vdd) for case in CASES}
     for name, value in half_errors(words["even"], words["odd"], bits).items():
         figure(name, value)
+    figure("cpu_s", ngspice.cpu_s())
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ Clock buffer, deserialisers and divider
 - The deserialiser bench first reported no errors with word_ck stuck, because a failed measure keeps its old value. The bench now presets the edge time, counts a missing word_ck edge as an error and prints the count before any measure that can fail.
 - The oldest bit of each word landed in word[8] and not in word[0]. Both deserialisers sampled word_ck on the rising edge of their own clock, and ck180 rises half a period after the ck0 edge that launches word_ck, so the odd word loaded half a clock before the even one. Swapping the two halves would have moved the ck180 slicers into word[7:0], away from code_ep, code_en and force_en[0], so the load timing was changed instead. sync1 now samples word_ck on the falling edge of its clock through a local inverter, and two flops retime it on the rising edge. The ck0 instance samples half a period after the launch and the ck180 instance a whole period after it, so the odd word loads one UI after the even word, after its own next shift. word[7:0] keeps the ck0 slicers and word[0] holds the oldest bit.
 - The half-period crossing of word_ck has moved from the ck180 instance to the ck0 instance, and it gains the inverter delay. In ``deser_tran`` (schematic) sync1's input settles 303 ps before its clock edge at ss (377 ps at tt, 425 ps at ff). The load falls at least 786 ps after a shift and 322 ps before the next one, and the last load comes 2.41 ns before the rising edge of word_ck and the next 6.66 ns after it, over all three corners. The third flop and the inverter add about 35 uW at tt, so the deserialisers and divider draw 0.41 mW.
-- The ``word_halves`` bench (schematic) runs two data lanes without a cable on 128 bits of PRBS7, each with one phase forced onto its slicer a at code +127. The forced half must read zeros and the other half the line bits, at one alignment for both lanes. At tt with the earlier load timing, 23 of the 48 odd bits were wrong. With the halves swapped instead, 22 and 28 of the 48 bits of the forced halves read ones, which are the other phase's data.
+- The ``word_halves`` bench (schematic) runs two data lanes without a cable on PRBS7 (128 bits when these runs were made, 104 now), each with one phase forced onto its slicer a at code +127. The forced half must read zeros and the other half the line bits, at one alignment for both lanes. At tt with the earlier load timing, 23 of the 48 odd bits were wrong. With the halves swapped instead, 22 and 28 of the 48 bits of the forced halves read ones, which are the other phase's data.
 
 Loss detector
 -------------

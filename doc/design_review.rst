@@ -175,7 +175,7 @@ Review of the revised plan
      - Fixing L3 by swapping the deserialiser halves would trim each even slicer on the odd slicer's decisions.
      - serious
      - L3 is fixed by load timing, so code_ep, code_en, force_en[0] and word[7:0] all stay with the ck0 slicers.
-     - Bench ``word_halves``: two data lanes without a cable on 128 bits of PRBS7, each with one phase forced onto slicer a at code +127. Met on the schematic at tt, ss and ff: no one in the forced half and no error in the other half, of 48 bits each (rows word_even_forced, word_odd_follow, word_odd_forced, word_even_follow). With the halves swapped at tt the forced halves read 22 and 28 ones.
+     - Bench ``word_halves``: two data lanes without a cable on 104 bits of PRBS7, each with one phase forced onto slicer a at code +127. Met on the schematic at tt, ss and ff: no one in the forced half and no error in the other half, of 48 bits each (rows word_even_forced, word_odd_follow, word_odd_forced, word_even_follow). With the halves swapped at tt the forced halves read 22 and 28 ones.
    * - P3
      - A 230 mV offset trims inside the DAC's range, so the h1 sweep overflows first and the calibration that must be able to fail never does.
      - serious

@@ -58,7 +58,7 @@ The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst samp
 
 On the 4 dB cable the whole lane (`make lane-short`, outside CI) also made no error in 160 bits at tt, ss and ff, with eyes of 255, 311 and 228 mV, wake-up in 8.5 us and 16.9 pJ per bit at tt. `make sweep` runs the cable from 4 to 18 dB, and `doc/datasheet.rst` gives both cables at every corner, the supply split and the sweep.
 
-The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
+The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The data cable is the cable model's ladder. The clock cable is a vector fit of the same ladder (order 34, behind the same T line), which settles Vctrl within 0.8 mV and sets the peaking within 0.04 dB of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff at a fraction of its cost (`make clock-cable`, doc/runs/clock_cable.txt). Each settling run of the detector stops at the first check from 3 us past preset release on at which Vctrl has held within 1 % of its final value for 1 us. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
 At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.0 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
 
@@ -105,7 +105,7 @@ The run took 62 minutes: 8 for `signoff/dfe_slice.toml` (DRC, LVS, extraction an
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `openroad`, `magic` and `make`, Python 3.11 with its venv module, the SKY130 kit under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `openroad`, `magic`, `make` and GNU `time` (`/usr/bin/time`, which measures each sign-off run for the CPU table), Python 3.11 with its venv module, the SKY130 kit under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
 
 | Command | What it does |
 |---|---|
@@ -123,6 +123,7 @@ Other targets:
 | `make sweep` | the cable from 4 to 18 dB at tt, ss and ff (detector and model) and the whole lane at 4, 10, 16 and 18 dB at tt, recorded in `doc/runs/sweep_*.txt` with `doc/plots/sweep.png`, about 45 minutes on 4 cores |
 | `make datasheet-runs` | the lane on the 4 dB cable (`make lane-short`) and the supply split on both cables (`make power-split`) at tt, ss and ff, recorded in `doc/runs/` |
 | `make detector-swing`, `make crossed`, `make offset-leak` | the detector at 18 and 22 mA of clock source, the block benches at crossed corners and the offset bench's data-leak run, recorded in `doc/runs/` |
+| `make clock-cable`, `make offset-decisions` | the detector bench with the clock lane's fitted cable against its ladder on the 4, 10 and 16 dB cables at tt, ss and ff, and the offset bench's first five samples with its short and its reference decisions, recorded in `doc/runs/` |
 | `make layout`, `make layout-plot` | draws the pair into `build/layout/` (Magic) and redraws its picture |
 | `make plots` | redraws the plots from the runs of `make lane`, `make lane-short` and `make logic` |
 
