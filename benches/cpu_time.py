@@ -12,13 +12,14 @@ class RecordError(Exception):
 
 
 def run_cpu(log):
-    """CPU seconds that one command bench run printed as its last cpu_s, or None for a run without a command.log."""
+    """CPU seconds that one command bench run printed as its last cpu_s, or None for a run that printed none
+    (a deck, or a command that stopped before its figures)."""
     log = pathlib.Path(log)
     if not log.is_file():
         return None
     found = CPU_LINE.findall(log.read_text(errors="replace"))
     if not found:
-        raise RecordError(f"{log} prints no cpu_s")
+        return None
     try:
         value = float(found[-1])
     except ValueError:

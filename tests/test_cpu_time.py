@@ -48,8 +48,13 @@ def test_runs_printing_more_than_the_whole_fail(run, tmp_path):
         cpu_time.table(*run)
 
 
-@pytest.mark.parametrize("text", ["errors = 0\n", "cpu_s = many\n", "cpu_s = nan\n"])
-def test_command_log_without_a_cpu_time_fails(tmp_path, text):
+def test_command_log_without_a_cpu_time_is_listed(tmp_path):
+    out = make_run(tmp_path, "run/spec/model/ss", "model: the eye is closed\n").parents[2]
+    assert cpu_time.bench_runs(out) == {"model": [None]}
+
+
+@pytest.mark.parametrize("text", ["cpu_s = many\n", "cpu_s = nan\n", "cpu_s = -3\n"])
+def test_command_log_with_a_garbled_cpu_time_fails(tmp_path, text):
     out = tmp_path / "run"
     make_run(out, "spec/lane/tt", text)
     with pytest.raises(cpu_time.RecordError):
