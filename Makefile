@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector short model logic flow detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
+.PHONY: all env lane detector short model logic flow routed detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
 
 all: test
 
@@ -35,7 +35,18 @@ logic: env
 	signoff sim signoff/hutqal.toml logic
 
 # STOCK OPENROAD FLOW ON THE LOGIC
-flow: env
+# The route is a build product like the slicer pair's GDS. flow/run.py's route step holds the lock
+# while it runs, and the flow bench takes the lock before it reads the route.
+ROUTED := build/flow/routed
+ROUTED_SOURCES := $(wildcard rtl/*.sv) $(wildcard flow/*.tcl) flow/hutqal.sdc flow/run.py
+
+routed: $(ROUTED)/routed.json
+
+$(ROUTED)/routed.json: $(ROUTED_SOURCES)
+	mkdir -p $(dir $(ROUTED))
+	flock $(ROUTED).lock python3 flow/run.py route --routed $(ROUTED)
+
+flow: env routed
 	signoff sim signoff/hutqal.toml flow
 
 # DETECTOR AT 18 AND 22 MA OF CLOCK SOURCE, RECORDED IN doc/runs
@@ -206,21 +217,29 @@ test: pytest signoff
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, the drawn pair's on two cores beside the rest, and each run's
-# wall and CPU time are kept beside its log for the CPU table.
+# The route of the logic starts first, because it is the longest single run, and it holds its
+# lock until it ends. Every configuration runs at once beside it, the drawn pair's on two cores,
+# and each run's wall and CPU time are kept beside its log for the CPU table.
 CORES := $(shell nproc)
-DRAWN_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
+DRAWN_CORES := $(if $(filter 1 2 3,$(CORES)),1,$(if $(filter 4 5,$(CORES)),2,3))
 SIGNOFF_TIME := /usr/bin/time -f "%e s wall, %U s user, %S s system"
 
 signoff: env layout
-	@mkdir -p build/signoff
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff $(dir $(ROUTED))
+	@exec 9>$(ROUTED).lock; flock 9; \
+	( $(SIGNOFF_TIME) -o build/signoff/routed.time python3 flow/run.py route --routed $(ROUTED) \
+		> build/signoff/routed.log 2>&1; echo $$? > build/signoff/routed.status ) & \
+	exec 9>&-; \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		cores=$(CORES); [ $$name = dfe_slice ] && cores=$(DRAWN_CORES); \
 		( $(SIGNOFF_TIME) -o build/signoff/$$name.time signoff run $$config -j $$cores \
 			> build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status ) & \
 	done; wait; \
 	failed=0; \
+	echo "== python3 flow/run.py route --routed $(ROUTED)"; \
+	cat build/signoff/routed.log; \
+	[ "$$(cat build/signoff/routed.status)" = 0 ] || failed=1; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
@@ -228,7 +247,8 @@ signoff: env layout
 		[ "$$(cat build/signoff/$$name.status)" = 0 ] || failed=1; \
 	done; \
 	echo "== CPU time"; \
-	$(PYTHON) benches/cpu_time.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))) build/signoff/$(basename $(notdir $(config))).time) || failed=1; \
+	$(PYTHON) benches/cpu_time.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))) build/signoff/$(basename $(notdir $(config))).time) \
+		--build "route of the logic=build/signoff/routed.time" || failed=1; \
 	exit $$failed
 
 # PLOTS

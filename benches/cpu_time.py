@@ -87,6 +87,8 @@ def table(out, time_file):
 def main():
     parser = argparse.ArgumentParser(description="CPU time of each bench of signoff runs")
     parser.add_argument("runs", nargs="+", help="pairs of a signoff run folder and the /usr/bin/time file of that run")
+    parser.add_argument("--build", action="append", default=[], metavar="LABEL=TIME_FILE",
+                        help="a build that ran beside the sign-off runs, with its /usr/bin/time file")
     args = parser.parse_args()
     if len(args.runs) % 2:
         raise RecordError("give each run folder with its time file")
@@ -96,6 +98,13 @@ def main():
         whole += total
         print(f"== {out}")
         print("\n".join(lines))
+    for entry in args.build:
+        label, separator, time_file = entry.partition("=")
+        if not separator or not label:
+            raise RecordError(f"--build takes LABEL=TIME_FILE, not {entry!r}")
+        wall, total = total_cpu(time_file)
+        whole += total
+        print(f"== {label}: {total / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall time")
     print(f"all runs: {whole / 60:.1f} CPU minutes")
 
 

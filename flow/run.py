@@ -1,6 +1,9 @@
-"""The logic through the stock OpenROAD flow on sky130hd, then timing one corner at a time."""
+"""The logic through the stock OpenROAD flow on sky130hd, then timing of the routed design one corner at a time."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import resource
@@ -111,61 +114,111 @@ def run_logged(command, log, env=None, cwd=None):
         raise FlowError(f"{command[0]} failed with status {result.returncode}, see {log}\n{tail}")
 
 
-def run_flow(run, config, flow_home):
+def run_flow(run, config, flow_home, logs):
     # Make runs in the run folder, so that files which the flow's steps leave in their own folder land there.
+    # The target is the final report, which writes the routed database and its extraction. The GDS merge of
+    # make finish is left out, because nothing here reads the GDS.
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={run}",
-               f"NUM_CORES={THREADS}", "finish"]
+               f"NUM_CORES={THREADS}", str(logs / "6_report.log"), "elapsed"]
     run_logged(command, run / "make.log", cwd=run)
 
 
-def time_corner(run, corner, liberty, odb, spef):
+def time_corners(run, libs, odb, spef):
     # One Liberty in each session, so that no generated or propagated latency mixes the corners.
-    env = dict(os.environ, HUTQAL_SDC=str(FLOW_DIR / "hutqal.sdc"), HUTQAL_LIBERTY=str(liberty),
-               HUTQAL_ODB=str(odb), HUTQAL_SPEF=str(spef), HUTQAL_CORNER=corner,
-               HUTQAL_REPORT=str(run / f"timing_{corner}.rpt"))
-    log = run / f"timing_{corner}.log"
-    run_logged(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
-                str(FLOW_DIR / "slack.tcl")], log, env)
-    return log.read_text()
+    # The sessions run side by side on one thread each.
+    sessions = {}
+    for corner, liberty in libs.items():
+        env = dict(os.environ, HUTQAL_SDC=str(FLOW_DIR / "hutqal.sdc"), HUTQAL_LIBERTY=str(liberty),
+                   HUTQAL_ODB=str(odb), HUTQAL_SPEF=str(spef), HUTQAL_CORNER=corner,
+                   HUTQAL_REPORT=str(run / f"timing_{corner}.rpt"))
+        log = run / f"timing_{corner}.log"
+        handle = open(log, "w")
+        process = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                    str(FLOW_DIR / "slack.tcl")],
+                                   stdout=handle, stderr=subprocess.STDOUT, env=env)
+        sessions[corner] = (process, handle, log)
+    failed = []
+    for corner, (process, handle, log) in sessions.items():
+        process.wait()
+        handle.close()
+        if process.returncode:
+            tail = "".join(open(log).readlines()[-20:])
+            failed.append(f"openroad failed with status {process.returncode}, see {log}\n{tail}")
+    if failed:
+        raise FlowError("\n".join(failed))
+    return {corner: log.read_text() for corner, (_, _, log) in sessions.items()}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", help="run folder, by default $SIGNOFF_DIR/flow or build/flow/run")
-    args = parser.parse_args()
+ROUTED_RECORD = "routed.json"
 
+
+def sources_digest():
+    """SHA-256 over the names and contents of the files that the routed design is made from."""
+    files = sources() + sorted(FLOW_DIR.glob("*.tcl")) + [FLOW_DIR / "hutqal.sdc", FLOW_DIR / "run.py"]
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(f"{path.parent.name}/{path.name}".encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def routed_paths(routed):
+    results = routed / "results" / PLATFORM / DESIGN / "base"
+    logs = routed / "logs" / PLATFORM / DESIGN / "base"
+    return results / "6_final.odb", results / "6_final.spef", logs
+
+
+def route(routed, flow_home, pdk_root):
+    """The stock flow from RTL to the routed, extracted design in routed, with a record of its sources."""
     started = time.monotonic()
-    flow_home = environment("FLOW_HOME")
-    pdk_root = environment("PDK_ROOT")
-    for tool in ("make", "yosys", "openroad"):
-        if shutil.which(tool) is None:
-            raise FlowError(f"{tool} is not installed")
-
-    # A sign-off run hands the bench its own folder, and a run by hand goes to build/flow/run.
-    if args.out:
-        run = pathlib.Path(args.out).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        run = ROOT / "build" / "flow" / "run"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    config, libs = write_config(run, pdk_root)
-    run_flow(run, config, flow_home)
-
-    results = run / "results" / PLATFORM / DESIGN / "base"
-    logs = run / "logs" / PLATFORM / DESIGN / "base"
-    odb, spef = results / "6_final.odb", results / "6_final.spef"
+    if routed.exists():
+        shutil.rmtree(routed)
+    routed.mkdir(parents=True)
+    config, _ = write_config(routed, pdk_root)
+    odb, spef, logs = routed_paths(routed)
+    run_flow(routed, config, flow_home, logs)
     for path in (odb, spef):
         if not path.is_file():
             raise FlowError(f"the flow wrote no {path.name}")
+    record = {"sources": sources_digest(), "cpu_s": cpu_s(), "wall_s": time.monotonic() - started}
+    (routed / ROUTED_RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"Routed into {routed} in {record['wall_s']:.0f} s, {record['cpu_s']:.0f} CPU s")
 
-    slow = report.parse_timing(time_corner(run, "slow", libs["slow"], odb, spef))
-    fast = report.parse_timing(time_corner(run, "fast", libs["fast"], odb, spef))
-    route_violations = report.route_violations((logs / "5_2_route.log").read_text())
 
-    print(f"Flow at {run}, slow {LIBERTY['slow']}, fast {LIBERTY['fast']}, final extraction at both")
+def read_record(routed):
+    """The route's record, which must exist and name the present sources."""
+    path = routed / ROUTED_RECORD
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError(f"no finished route in {routed} ({error}); make routed builds it") from None
+    if not isinstance(record, dict) or record.get("sources") != sources_digest():
+        raise FlowError(f"the route in {routed} was made from other sources; make routed builds it again")
+    return record
+
+
+def time_routed(routed, run, pdk_root):
+    """Timing at the slow and fast corners and the route's violations, once no route is under way.
+
+    A route started by make holds routed's lock until it ends, so this waits for it.
+    """
+    started = time.monotonic()
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    with open(routed.parent / f"{routed.name}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        waited = time.monotonic() - started
+        record = read_record(routed)
+        _, libs = write_config(run, pdk_root)
+        odb, spef, logs = routed_paths(routed)
+        timing = time_corners(run, libs, odb, spef)
+        route_log = (logs / "5_2_route.log").read_text()
+    slow = report.parse_timing(timing["slow"])
+    fast = report.parse_timing(timing["fast"])
+    route_violations = report.route_violations(route_log)
+
+    print(f"Route in {routed}, timed in {run} with slow {LIBERTY['slow']} and fast {LIBERTY['fast']}, "
+          f"final extraction at both")
     print(f"{slow['cells']} cells, {slow['area']:.0f} um2 of cell area, worst paths in {run}/timing_*.rpt")
     report.figure("setup_slack_slow_ns", slow["setup"])
     report.figure("hold_slack_slow_ns", slow["hold"])
@@ -174,8 +227,39 @@ def main():
     report.figure("derate_pct", min(slow["derate_pct"], fast["derate_pct"]))
     report.figure("route_violations", route_violations)
     report.figure("antenna_violations", max(slow["antenna"], fast["antenna"]))
+    report.figure("route_cpu_s", record["cpu_s"])
+    report.figure("route_wall_s", record["wall_s"])
+    report.figure("waited_s", waited)
     report.figure("cpu_s", cpu_s())
     report.figure("wall_s", time.monotonic() - started)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("step", choices=("route", "time"),
+                        help="route: RTL to the routed design; time: its timing and violations, as the flow bench")
+    parser.add_argument("--routed", default=str(ROOT / "build" / "flow" / "routed"), help="the route's folder")
+    parser.add_argument("--out", help="timing folder, by default $SIGNOFF_DIR/flow or build/flow/time")
+    args = parser.parse_args()
+
+    flow_home = environment("FLOW_HOME")
+    pdk_root = environment("PDK_ROOT")
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not installed")
+    routed = pathlib.Path(args.routed).resolve()
+    if args.step == "route":
+        route(routed, flow_home, pdk_root)
+        return
+
+    # A sign-off run hands the bench its own folder, and a run by hand goes to build/flow/time.
+    if args.out:
+        run = pathlib.Path(args.out).resolve()
+    elif os.environ.get("SIGNOFF_DIR"):
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
+    else:
+        run = ROOT / "build" / "flow" / "time"
+    time_routed(routed, run, pdk_root)
 
 
 if __name__ == "__main__":

@@ -73,3 +73,18 @@ def test_missing_run_fails(tmp_path):
         cpu_time.bench_runs(tmp_path / "none")
     with pytest.raises(cpu_time.RecordError):
         cpu_time.total_cpu(tmp_path / "none.time")
+
+
+def test_main_adds_builds(run, tmp_path, capsys, monkeypatch):
+    (tmp_path / "route.time").write_text("300 s wall, 500 s user, 20 s system\n")
+    monkeypatch.setattr("sys.argv", ["cpu_time", str(run[0]), str(run[1]), "--build", f"route={tmp_path / 'route.time'}"])
+    cpu_time.main()
+    out = capsys.readouterr().out
+    assert "== route: 8.7 CPU minutes, 5.0 minutes of wall time" in out
+    assert "all runs: 39.7 CPU minutes" in out
+
+
+def test_main_refuses_a_build_without_a_label(run, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["cpu_time", str(run[0]), str(run[1]), "--build", "route.time"])
+    with pytest.raises(cpu_time.RecordError):
+        cpu_time.main()

@@ -105,7 +105,7 @@ The run took 62 minutes: 8 for `signoff/dfe_slice.toml` (DRC, LVS, extraction an
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `openroad`, `magic`, `make` and GNU `time` (`/usr/bin/time`, which measures each sign-off run for the CPU table), Python 3.11 with its venv module, the SKY130 kit under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), `ngspice`, `iverilog` (Icarus Verilog 13), `verilator`, `yosys`, `openroad`, `magic`, `make`, `flock` and GNU `time` (`/usr/bin/time`, which measures each sign-off run for the CPU table), Python 3.11 with its venv module, the SKY130 kit under `$PDK_ROOT` and the stock OpenROAD flow under `$FLOW_HOME`. The Makefile builds its own Python environment in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb) before any target that runs Python.
 
 | Command | What it does |
 |---|---|
