@@ -64,7 +64,7 @@ Loss detector
 - The detector bench first simulated the clock lane, the cable, both CTLE stages and their tones for 6 us at a 50 ps step, which took 232, 244 and 393 CPU seconds at tt on the 4, 10 and 16 dB cables in one run of that bench on the first cut. It now settles the clock lane alone for 6.05 us after preset release, then runs the CTLE with its tones for about 0.5 us from the settled hold. The saving is small, because the clock lane and the cable's ladder take most of the old run at the step the hold needs, and the CTLE with its tones only about a fifth. The cable and its source alone took 66 of the 309 CPU seconds of a settling record on the 16 dB cable. The same bench takes 173 and 332 s on the first cut's blocks (4 and 16 dB cables at tt), and on the present blocks 176, 206 and 350 s at tt, 226, 241 and 398 s at ss and 165, 158 and 240 s at ff.
 - A 500 ps step limit in the settling record saved only 8 % of the points and moved the settled Vctrl up by 10 mV on the 16 dB cable (0.926 V against 0.916 V), because the hold integrates the diode current over every clock bottom. A 100 ps limit gives 0.911 V, so the 200 ps limit of the old bench stays, with an error of about +7 mV (under 0.2 dB) on that cable.
 - The clock lane's ladder set the cost of every settling run. On the 16 dB cable at tt a settling record took 32 CPU seconds with a lossless T line in place of the cable and about 120 s with the ladder (40 sections of 14 branches a leg). The clock lane now takes a vector fit (scikit-rf) of the ladder's own S-matrix behind the same T line, order 34 with 2 real poles, fitted from DC to 4 GHz. A first fit of S21 with the ladder's delay taken out missed by 0.2 to 0.7 at every order tried, because a response advanced by its whole group delay is no longer causal and stable poles cannot follow it. The delay now stays in the fit, which then misses the ladder by at most 1.7e-4 at DC and at the clock's odd harmonics, and its largest singular value stays at 1 to 12 GHz.
-- scikit-rf's own SPICE synthesis writes each state on a 1 F capacitor with a resistor of 1/|p|. On the 10 dB cable a far real pole gave a resistor under 1e-12 ohm, which ngspice raised to 1e-12, and the cable's DC output read 1.33 V against the ladder's 0.87 V. The states also sat near 1e-10 V, far below the simulator's tolerances. The subcircuit is now written by the project (``channel.fitted_subckt``) with each state scaled by its pole's magnitude, so the states carry about the wave's amplitude on 1/|p| F and 1 to 100 ohm. In a .ac and .op check it matches the ladder to 1e-4 at DC, 165 and 825 MHz (tests/test_clock_cable.py).
+- scikit-rf's own SPICE synthesis writes each state on a 1 F capacitor with a resistor of minus one over the pole's real part. On the 10 dB cable a far real pole gave a resistor under 1e-12 ohm, which ngspice raised to 1e-12, and the cable's DC output read 1.33 V against the ladder's 0.87 V. The states also sat near 1e-10 V, far below the simulator's tolerances. The subcircuit is now written by the project (``channel.fitted_subckt``) with each state scaled by its pole's magnitude, so the states carry about the wave's amplitude on capacitors of one over the pole magnitude in farads and resistors of 1 to 100 ohm. In a .ac and .op check it matches the ladder to 1e-4 at DC, 165 and 825 MHz (tests/test_clock_cable.py).
 - With ngspice's HSPICE compatibility mode, as signoff sets it, the settled Vctrl on the 16 dB cable at tt read 0.93055 V at the old bench's 200 ps step limit over 6 us, 0.92488 V with the ladder at a 50 ps limit and 0.92506 and 0.92543 V with the fit at 50 and 100 ps (runs made while designing). The 200 ps limit was 5.7 mV high. The settling record now runs at a 100 ps limit. Taken at 3 us past release instead of 6 us, the same record reads 1.1 mV higher, because the hold still creeps.
 - The settling record ran 6.05 us past preset release although the slowest corner settles within 1.5 us. It now pauses at 3 us past release and every 0.5 us after that, and ends at the first pause at which Vctrl has stayed within 1 % of its final value (the mean over the last 1 us) for that whole microsecond. A record that has not settled by 12 us fails. In the record of the fit against the ladder (``make clock-cable``, doc/runs/clock_cable.txt) the runs ended at 3 us, and two at ss at 3.5 us.
 - ``make clock-cable`` runs the detector bench on the 4, 10 and 16 dB cables at tt, ss and ff, once with the ladder and once with the fit, at the same step and settling rule. The fit's settled Vctrl lies within 0.80 mV of the ladder's and its peaking within 0.040 dB, against 2 mV and 0.1 dB allowed. A detector run on the 16 dB cable took 0.38 to 0.63 of the ladder's CPU time, and on the 4 dB cable, whose ladder has only 16 sections, 0.83 to 1.15.
@@ -316,9 +316,22 @@ Logic
 - An offset near 165 mV cannot reach the overflow cause. Calibration accepts trims up to 68 codes and the h1 sweep ends at 60, so trim + h1 leaves the DAC range only for a trim of exactly +68 with h1 at +60 (or -60 on a slicer b). The overflow case therefore uses 171.25 mV (68.5 steps at 2.5 mV), halfway between two thresholds, so 3 mV rms of noise does not tip the search to 67 or 69.
 - On the long cable the error-free h1 window is wider than the sweep. In the lane runs at tt, ss and ff (schematic, codes from the logic on the corner's model) the model's own h1 lies at -34 to -43 mV, and the window reaches the sweep's end at -60 codes, so its centre and the trained h1 land at -6 to -9 codes (-13 to -21 mV). The lane stays error-free with those codes. The eye rows take off the h1 that the DFE applies, so they read about twice the h1 error less than the pulse alone would give. The sweep stays at plus or minus 60 codes, because a wider one would let trim plus h1 leave the DAC's range for trims that calibration accepts.
 
+CI time
+-------
+
+A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in the clock lane's ladder, the offset bench and a flow bench that signoff reached late. Each change below kept every row, corner, sample and planted fault.
+
+- The clock cable's fit and the settling rule are under Loss detector. A detector run now takes 1.0 to 1.7 CPU minutes in CI against 2.3 to 6.0 wall minutes before.
+- The offset bench's decisions were shortened as far as the first five samples keep the same codes and the same flips to the last digit (``make offset-decisions``, doc/runs/offset_decisions.txt). Each test's record now ends 0.1 ns after the clock buffer has passed its last read, where it ended 0.2 ns after it, and each DC point steps gmin by a factor of 15 instead of 10. ngspice's iterations fell by 11.6 % over the five samples. A DC point is about 30 % of a test and the two left-out first decisions about 28 %. A 60 ps time step moved flips by 0.07 to 0.11 mV, a first edge at 0.05 ns by 0.12 to 0.18 mV, an 80 ps step moved two trim codes by one, and a judged first decision lies up to 1.3 mV from the next, so none of those is used.
+- slicer_tran's loop runs at a 20 ps limit, its threshold searches take 10 bisection steps (within 0.03 mV of 12) and its delay runs a 5 ps step (within 0.4 ps of 1 ps). deser_tran runs shorter records. word_halves counts the same six words of 48 bits a half from the second word after reset, on 104 simulated bits instead of 128. No timing figure of these benches moved by more than 1.4 ps.
+- In the first clean-clone CI run with these changes (commit 9d478c6) both configurations ran side by side, the drawn pair's on 2 cores. It took 43 minutes and 211 CPU minutes. The flow bench was reached 16 minutes in and its route took another 25, and the drawn pair's 30 samples took 25.5 minutes on their 2 cores. The route is now a build product that starts first, and the drawn pair gets 3 cores.
+- In the second run (commit aa37fe1) CI took 33.7 minutes and 210.4 CPU minutes. The route ran on its 2 threads among 11 sign-off runs and took 26.4 minutes, against 12.6 in a run made while designing beside a few other runs, so the flow bench still waited 6.5 minutes for it. CPU times at full load are also higher than at light load. An offset sample took 50 to 60 CPU seconds alone and 66 to 114 in CI.
+- Still to try: more threads for the route, so that it holds its share of a full machine, and the offset sample's DC points and skipped decisions, which are the largest part of its cost.
+
 Logic implementation
 --------------------
 
 - In flow runs made while designing, the logic with the stock adder mapping missed setup at the slow corner (ss, 1.60 V, 100 C) by about 4.5 ns after the floorplan's repair, because the kit's full-adder cells are slow there. ABC now builds adders from gates, which left -0.94 ns at global routing.
 - Synthesis mapped against the platform's typical Liberty, which ranks the cells differently from the slow view where setup binds. Mapping against the slow Liberty at 50 % utilisation gave -0.20 ns after routing.
 - The worst path, from the PRBS checker's count of wrong bits into the sequencer, strung three wide OR or three-input XOR gates, each close to 1 ns at the slow corner. Those cells are now kept out of the mapping, and the routed design has +0.24 ns of setup slack at the slow corner (bench flow). A denser placement (-0.64 ns at global routing) and resizing across footprints (-0.49 ns) did not help. The margin is small, and registering the checker's count before the sequencer would add a cycle of latency but give real margin.
+- In the sign-off run the flow bench was reached only after the lanes, the detector, the offset samples and the model had been handed out, about 16 minutes into a clean-clone CI run, and its route then took another 12 to 15 minutes, so it set the end of the run. The route is now a build product like the slicer pair's GDS (``make routed``, ``flow/run.py route``). ``make test`` starts it first, beside the sign-off runs, and it holds a lock until it ends. The flow bench (``flow/run.py time``) takes that lock, refuses a route whose record names other sources than the present RTL, SDC and flow scripts, and times it at the slow and fast corners, both sessions side by side. The route stops at the flow's final report, which writes the routed database and its extraction, and leaves out the GDS merge, which no row reads.

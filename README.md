@@ -24,28 +24,28 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` of the committed design (the CI run of a clean clone), at the corner given. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit aa37fe1, which holds the design as committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic, extracted pair | lane |
 | PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic, extracted pair | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 246 mV | 281 mV | 231 mV | schematic, extracted pair | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 384 ps / +11 ps | 344 ps / +3 ps | 419 ps / +11 ps | schematic, extracted pair | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 242 mV | 281 mV | 231 mV | schematic, extracted pair | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 385 ps / +12 ps | 346 ps / +2 ps | 419 ps / +9 ps | schematic, extracted pair | lane |
 | Energy per bit | at most 25 pJ at tt | 16.5 pJ | 14.7 pJ | 19.2 pJ | schematic, extracted pair | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.4 % | 3.5 % | schematic, extracted pair | lane |
-| Wake-up to link ready at the corner | at most 20 us | 9.1 us | 8.9 us | 9.3 us | logic on the corner's model | lane |
-| h1 and trims trained (DAC codes, ep/en/op/on) | | -6 (-6/6/-6/6) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
-| Model eye at the lane's phase, h1 and bits | | 249 mV | 278 mV | 239 mV | model | lane |
-| Model against transistor eye | at most 20 % | 1.2 % | 0.9 % | 3.3 % | model and schematic, extracted pair | lane |
-| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 310 mV | 323 mV | 267 mV | model | model |
-| 18 dB cable, worst-case eye (stretch) | open at ss | 243 mV | 244 mV | 205 mV | model | model |
-| Margin at 1e-12, estimate (stretch) | at least 30 mV | 259 mV | 166 mV | 227 mV | model | model |
-| CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
-| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.38 / +0.60 / +0.42 dB | +0.60 / +0.43 / +0.09 dB | +0.68 / +0.50 / -0.31 dB | schematic | detector |
-| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.62 to +0.77 dB | | | schematic | detector |
-| CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | 280 mV | 329 mV | 259 mV | schematic, extracted pair | short |
-| Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.47 us | 0.63 us | schematic | detector |
+| Vctrl deviation while bits are compared | at most 5 % | 3.1 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
+| Wake-up to link ready at the corner | at most 20 us | 9.3 us | 8.9 us | 9.3 us | logic on the corner's model | lane |
+| h1 and trims trained (DAC codes, ep/en/op/on) | | -5 (-5/5/-5/5) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
+| Model eye at the lane's phase, h1 and bits | | 246 mV | 278 mV | 239 mV | model | lane |
+| Model against transistor eye | at most 20 % | 1.4 % | 0.9 % | 3.4 % | model and schematic, extracted pair | lane |
+| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 308 mV | 321 mV | 263 mV | model | model |
+| 18 dB cable, worst-case eye (stretch) | open at ss | 244 mV | 245 mV | 205 mV | model | model |
+| Margin at 1e-12, estimate (stretch) | at least 30 mV | 255 mV | 164 mV | 224 mV | model | model |
+| CTLE output noise to 5 GHz (in the margin) | | 0.94 mV rms | 1.06 mV rms | 0.86 mV rms | schematic .noise | model |
+| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.19 / +0.49 / +0.33 dB | +0.45 / +0.43 / +0.06 dB | +0.54 / +0.41 / -0.44 dB | schematic | detector |
+| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.81 to +0.60 dB | | | schematic | detector |
+| CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | not run | 324 mV | not run | schematic, extracted pair | short |
+| Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.43 us | 0.64 us | schematic | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
 | Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
@@ -64,9 +64,9 @@ At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA aver
 
 The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. One sample of 30 misses by 0.33 mV, because stage 1's live offset (mostly M3,4) lies outside what the trim can see with stage 1 in cal (doc/design-notes.rst, Offset in the lane). The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves two trims by one code at full boost.
 
-The logic goes through the stock OpenROAD flow for sky130hd (bench flow): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.32 ns of hold slack at the slow corner and +4.06 ns and +0.11 ns at the fast corner, under a 5 % derate. It holds 2802 standard cells (26140 um2).
+The logic goes through the stock OpenROAD flow for sky130hd (`make routed`, which `make test` starts beside the sign-off runs, and bench flow, which times the route): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.32 ns of hold slack at the slow corner and +4.06 ns and +0.11 ns at the fast corner, under a 5 % derate. It holds 2802 standard cells (26140 um2).
 
-Rows not met stand in `signoff/pending`: the trimmed offset, the drawn pair's clock-to-dout delay, the data-leak run's one-code move, the CI time and the model's agreement on the short cable.
+Rows not met stand in `signoff/pending`: the trimmed offset, the drawn pair's clock-to-dout delay, the data-leak run's one-code move, the CI time and the model's agreement on the short cable. The findings of the last design review that are not built yet stand there too (review_t1 to review_q5).
 
 ### Slicer pair layout
 
@@ -85,23 +85,24 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-Wall minutes of each run in the clean-clone CI run of this design, which had the machine's 8 cores to itself. Every run but the flow is one ngspice or one Python process on one core, so its wall time is close to its CPU time.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit aa37fe1 on 8 cores. A second OpenROAD route on 2 threads, made while designing, shared the machine for the first 8 of its 34 minutes.
 
-| Bench | Runs | Minutes a run | Minutes in all |
+| Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 2.1 to 3.3 | 82 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 2.3 to 6.0 | 60 |
-| lane | 3 corners | 17 to 19 | 54 |
-| flow | 1, OpenROAD on 2 threads | 23 (36 CPU minutes) | 23 |
-| model | 3 corners | 11 | 33 |
-| word_halves | 3 corners | 5 to 7 | 18 |
-| slicer_tran | 3 corners | 5 | 16 |
-| deser_tran | 3 corners | 3 | 9 |
-| short | ss | 5 | 5 |
-| ck_detect_tran, ctle_dc, thr_dac_dc, vctrl_amp_dc | 3 corners each | under 1 | 4 |
-| logic, reset | 1 each | under 1 | 1 |
+| offset | 30 samples | 1.1 to 1.9 | 45.8 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.0 to 1.4 | 35.2 |
+| lane | 3 corners | 10.1 to 11.2 | 32.2 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 26.8 | 26.8 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.0 to 1.7 | 22.0 |
+| model | 3 corners | 4.3 to 4.9 | 14.0 |
+| word_halves | 3 corners | 3.5 to 4.1 | 11.2 |
+| short | ss | 3.4 | 3.4 |
+| planted faults with a command bench (model at ss, logic) | 2 | 0.4 to 4.1 | 4.5 |
+| logic, reset, flow (timing of the route) | 1 each | under 0.3 | 0.5 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 14.9 |
+| all | | | 210.4 |
 
-The run took 62 minutes: 8 for `signoff/dfe_slice.toml` (DRC, LVS, extraction and 30 slicer_offset samples), 46 for the rows of `signoff/hutqal.toml`, 8 for its three planted faults (the model at ss, the logic and the DAC bench) and 1 for the Python environment and pytest. This is twice the 30 minutes that we aim at (pending ci_time). The 30 offset samples take a quarter of the CPU time, the clock lane and its cable dominate every detector settling run, and the lane and model benches each settle the detector again. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
+The CI run took 33.7 minutes, against the 30 minutes that we aim at (pending ci_time). The route of the logic, the drawn pair's configuration and the rows of `signoff/hutqal.toml` start together after the Python environment, pytest and the layout, which take about a minute. The rows took 32.5 minutes of wall time, with the three planted faults last. The route ran for 26.4 minutes at full load, so the flow bench, which times it, waited 6.5 minutes for it. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
 
 ## Running it
 
@@ -118,7 +119,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make model`, `make detector`, `make short`, `make logic`, `make flow` | one bench (`CORNER=ss` picks the corner of the transistor benches) |
+| `make model`, `make detector`, `make short`, `make logic`, `make flow` | one bench (`CORNER=ss` picks the corner of the transistor benches; `make flow` first routes the logic with `make routed` when its sources have changed) |
 | `make lint` | Verilator's lint on the RTL |
 | `make sweep` | the cable from 4 to 18 dB at tt, ss and ff (detector and model) and the whole lane at 4, 10, 16 and 18 dB at tt, recorded in `doc/runs/sweep_*.txt` with `doc/plots/sweep.png`, about 45 minutes on 4 cores |
 | `make datasheet-runs` | the lane on the 4 dB cable (`make lane-short`) and the supply split on both cables (`make power-split`) at tt, ss and ff, recorded in `doc/runs/` |
