@@ -193,31 +193,31 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - CTLE eye with h1 removed
      - at least 60 mV at ss
-     - 246 mV
+     - 242 mV
      - 281 mV
      - 231 mV
      - lane, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 384 ps
-     - 344 ps
+     - 385 ps
+     - 346 ps
      - 419 ps
      - lane, schematic, extracted pair
    * - Sampling phase less the eye's centre
      -
-     - +11 ps
-     - +3 ps
-     - +11 ps
+     - +12 ps
+     - +2 ps
+     - +9 ps
      - lane, schematic, extracted pair
    * - h1 trained (DAC code)
      -
-     - -13 mV (-6)
+     - -11 mV (-5)
      - -15 mV (-6)
      - -21 mV (-9)
      - lane, logic on the corner's model
    * - Wake-up to link ready
      - at most 20 us
-     - 9.1 us
+     - 9.3 us
      - 8.9 us
      - 9.3 us
      - lane, logic on the corner's model
@@ -229,63 +229,63 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - Settled Vctrl
      -
-     - 0.931 V
-     - 0.940 V
-     - 0.924 V
+     - 0.927 V
+     - 0.934 V
+     - 0.916 V
      - lane, schematic, extracted pair
    * - Vctrl deviation while bits are compared
      - at most 5 %
      - 3.0 %
-     - 2.4 %
-     - 3.5 %
+     - 2.5 %
+     - 3.7 %
      - lane, schematic, extracted pair
    * - Peaking less cable loss
      - within 3 dB
-     - +0.42 dB
-     - +0.09 dB
-     - -0.31 dB
+     - +0.33 dB
+     - +0.06 dB
+     - -0.44 dB
      - detector, schematic
    * - Vctrl settling to 5 % after preset
      - at most 2 us
      - 0.96 us
-     - 1.47 us
-     - 0.63 us
+     - 1.43 us
+     - 0.64 us
      - detector, schematic
    * - Model eye at the lane's phase, h1 and bits
      -
-     - 249 mV
+     - 245 mV
      - 278 mV
      - 239 mV
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 1.2 %
+     - 1.4 %
      - 0.9 %
-     - 3.3 %
+     - 3.4 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss
-     - 310 mV
-     - 323 mV
-     - 267 mV
+     - 308 mV
+     - 321 mV
+     - 263 mV
      - model
    * - Margin at 1e-12, estimate (stretch)
      - at least 30 mV
-     - 259 mV
-     - 166 mV
-     - 227 mV
+     - 255 mV
+     - 164 mV
+     - 224 mV
      - model
    * - 18 dB cable, worst-case eye (stretch)
      - open at ss
-     - 243 mV
      - 244 mV
+     - 245 mV
      - 205 mV
      - model
 
 Short cable (4 dB)
 ~~~~~~~~~~~~~~~~~~
 
-The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase. CI judges the row at ss. The tt and ff figures of the same bench come from ``signoff sim signoff/hutqal.toml short --corner tt,ff`` on the same design.
+The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase. CI judges the row at ss. The tt and ff figures of the same bench come from ``signoff sim signoff/hutqal.toml short --corner tt,ff``, run before the clock lane took the vector fit of its cable and not run again.
 
 .. list-table::
    :header-rows: 1
@@ -299,13 +299,13 @@ The row of the specification on this cable is the short bench's eye: PRBS7 throu
    * - CTLE eye with h1 removed, Vctrl from the detector
      - at least 150 mV at ss
      - 280 mV
-     - 329 mV
+     - 324 mV
      - 259 mV
      - short, schematic, extracted pair
    * - Eye width at 60 mV, same run
      -
      - 538 ps
-     - 528 ps
+     - 529 ps
      - 542 ps
      - short, schematic, extracted pair
    * - PRBS7 errors (bits compared)
@@ -358,14 +358,14 @@ The row of the specification on this cable is the short bench's eye: PRBS7 throu
      - make lane-short, schematic, extracted pair
    * - Peaking less cable loss
      - within 3 dB
-     - +0.38 dB
-     - +0.60 dB
-     - +0.68 dB
+     - +0.19 dB
+     - +0.45 dB
+     - +0.54 dB
      - detector, schematic
    * - Vctrl settling to 5 % after preset
      - at most 2 us
      - 0.92 us
-     - 1.45 us
+     - 1.42 us
      - 0.59 us
      - detector, schematic
    * - Model eye at the lane's phase, h1 and bits
@@ -423,7 +423,7 @@ Both cables
      - offset, schematic, extracted pair
    * - Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB
      - within 3 dB
-     - -1.62 to +0.77 dB
+     - -1.81 to +0.60 dB
      -
      -
      - detector, schematic
@@ -435,9 +435,9 @@ Both cables
      - detector, schematic
    * - CTLE output noise to 5 GHz
      -
-     - 0.95 mV rms
-     - 1.07 mV rms
-     - 0.87 mV rms
+     - 0.94 mV rms
+     - 1.06 mV rms
+     - 0.86 mV rms
      - model, schematic .noise
    * - Stage 1 compression at 0.5 V differential
      - at most 1 dB
@@ -449,7 +449,7 @@ Both cables
      - at most 500 ps
      - 559 ps
      - 720 ps
-     - 428 ps
+     - 429 ps
      - slicer_tran, extracted pair (row unmet)
    * - ck_present after a parked clock / a pulled cable
      - at most 1 us
@@ -589,7 +589,7 @@ Loss sweep
      - 227 / 121 / 201 mV
      - 0 (160), 239 mV
 
-The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB (model_short_cable). The sweep settles the detector with a shorter record than the detector bench, so its peaking figures differ from that bench's by up to 0.08 dB.
+The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB (model_short_cable). The sweep settled the detector before the clock lane took its vector-fit cable, and for longer at a coarser step than the detector bench now does, so its peaking figures differ from that bench's by up to 0.22 dB.
 
 Other runs
 ~~~~~~~~~~

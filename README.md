@@ -33,10 +33,10 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 242 mV | 281 mV | 231 mV | schematic, extracted pair | lane |
 | Eye width at 60 mV / phase offset from the eye's centre | | 385 ps / +12 ps | 346 ps / +2 ps | 419 ps / +9 ps | schematic, extracted pair | lane |
 | Energy per bit | at most 25 pJ at tt | 16.5 pJ | 14.7 pJ | 19.2 pJ | schematic, extracted pair | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 3.1 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
 | Wake-up to link ready at the corner | at most 20 us | 9.3 us | 8.9 us | 9.3 us | logic on the corner's model | lane |
 | h1 and trims trained (DAC codes, ep/en/op/on) | | -5 (-5/5/-5/5) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
-| Model eye at the lane's phase, h1 and bits | | 246 mV | 278 mV | 239 mV | model | lane |
+| Model eye at the lane's phase, h1 and bits | | 245 mV | 278 mV | 239 mV | model | lane |
 | Model against transistor eye | at most 20 % | 1.4 % | 0.9 % | 3.4 % | model and schematic, extracted pair | lane |
 | Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 308 mV | 321 mV | 263 mV | model | model |
 | 18 dB cable, worst-case eye (stretch) | open at ss | 244 mV | 245 mV | 205 mV | model | model |
