@@ -147,7 +147,7 @@ The landed lane was reviewed as a netlist and from the waveforms of one CI run a
      - On a fresh clone ``make lane`` stopped with "No module named 'scipy'", because only CI built the Python environment.
      - serious
      - The Makefile builds ``build/venv`` from ``requirements.txt`` as a prerequisite of every target that runs Python, puts it first on PATH for the benches, and CI calls ``make test``.
-     - ``make lane`` and ``make test`` on a fresh clone with an empty HOME. Met: on a fresh clone with an empty HOME, ``make lane`` built the environment and ran the tt lane in 16 minutes with every lane row met, and CI's ``make test`` passed in another fresh clone.
+     - ``make lane`` and ``make test`` on a fresh clone with an empty HOME. Met: on a fresh clone with an empty HOME, ``make lane`` built the environment and ran the tt lane with every lane row met (10.4 minutes for commit aa37fe1, 16 minutes for the first lane), and CI's ``make test`` passed in another fresh clone.
    * - L5
      - CI took 32 minutes, most of it in 17 detector runs that each simulated the CTLE and cable for 6 us.
      - moderate
