@@ -225,6 +225,7 @@ DRAWN_CORES := $(if $(filter 1 2 3,$(CORES)),1,$(if $(filter 4 5,$(CORES)),2,3))
 SIGNOFF_TIME := /usr/bin/time -f "%e s wall, %U s user, %S s system"
 
 signoff: env layout
+	@test -x /usr/bin/time || { echo "GNU time is needed at /usr/bin/time (Debian package time)"; exit 1; }
 	@mkdir -p build/signoff $(dir $(ROUTED))
 	@exec 9>$(ROUTED).lock; flock 9; \
 	( $(SIGNOFF_TIME) -o build/signoff/routed.time python3 flow/run.py route --routed $(ROUTED) \

@@ -1,20 +1,14 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.ngspice import cpu_s  # noqa: E402
 from verif import run_logic  # noqa: E402
-
-
-def cpu_s():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def describe(record):

@@ -3,7 +3,6 @@ import dataclasses
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -353,30 +352,13 @@ class Lane:
         """A transient from the DC point to stop, yielding the record at each time in breaks
         and at the end. The caller ends it early by leaving the loop.
 
-        A stop condition stays true once met, so each one is deleted before the next is set.
-        delete all would drop the save list too. ngspice warns that the first stop of a run
-        lies in the past of the run before it, and sets it all the same.
+        delete all would drop the save list too, so the session deletes each stop by number.
+        ngspice warns that the first stop of a run lies in the past of the run before it, and
+        sets it all the same.
         """
         self.command("destroy all")
-        self._clear_stops()
-        pending = list(breaks)
-        if pending:
-            self.command(f"stop when time > {pending[0]:.6e}")
-        output = self.command(f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}")
-        while pending:
-            if "simulation interrupted" not in output:
-                raise SimulationError(f"{self.name}: the transient did not pause at {pending[0]:.4g} s")
-            pending.pop(0)
-            yield self._record("tran")
-            self._clear_stops()
-            if pending:
-                self.command(f"stop when time > {pending[0]:.6e}")
-            output = self.command("resume")
-        yield self._record("tran")
-
-    def _clear_stops(self):
-        for number in re.findall(r"(?m)^\s*(\d+)\s+stop when", self.command("status")):
-            self.command(f"delete {number}")
+        tran = f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
+        yield from self.session.paused_transient(tran, breaks, f"{self.name}_tran.raw")
 
     def _record(self, kind):
         path = self.folder / f"{self.name}_{kind}.raw"
@@ -576,11 +558,6 @@ def leak(env, folder, vctrl):
 
 
 # MAIN
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="Slicer offset of the lane with stage 1's cal, under mismatch")
     parser.add_argument("--leak", action="store_true",
@@ -611,7 +588,7 @@ def main():
             figure(f"code_prbs_{name}", prbs[name])
         figure("trim_move_codes", worst(prbs[name] - balanced[name] for name in SLICERS))
         figure("leak_sampled_mv", excursion * 1e3)
-        figure("cpu_s", child_cpu_s())
+        figure("cpu_s", ngspice.cpu_s())
         return
 
     result = sample(env, folder, args.settings)
@@ -631,7 +608,7 @@ def main():
     figure("stage2_gain", front["gain_stage2"])
     figure("tests", result["tests"])
     figure("iterations", result["iterations"], digits=9)
-    figure("cpu_s", child_cpu_s())
+    figure("cpu_s", ngspice.cpu_s())
 
 
 if __name__ == "__main__":

@@ -2,12 +2,15 @@ import hashlib
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.ngspice import cpu_s  # noqa: E402
+
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "verif" / "reset" / "hutqal_reset_tb.sv"
 TOP = "hutqal_reset_tb"
@@ -102,8 +105,7 @@ def main():
             print(line)
     print(f"checked_cycles = {cycles}")
     print(f"unknown_outputs = {unknown}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(one.ru_utime + one.ru_stime for one in usage):.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
     return 0
 
 

@@ -93,12 +93,17 @@ def sources():
     return [RTL_PACKAGE] + others
 
 
-def write_config(run, pdk_root):
+def liberty_files(pdk_root):
     lib_dir = pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     libs = {corner: lib_dir / name for corner, name in LIBERTY.items()}
     for path in libs.values():
         if not path.is_file():
             raise FlowError(f"missing Liberty {path}")
+    return libs
+
+
+def write_config(run, pdk_root):
+    libs = liberty_files(pdk_root)
     config = run / "config.mk"
     config.write_text(CONFIG.format(
         design=DESIGN, platform=PLATFORM, verilog=" ".join(str(path) for path in sources()),
@@ -209,7 +214,7 @@ def time_routed(routed, run, pdk_root):
         fcntl.flock(lock, fcntl.LOCK_EX)
         waited = time.monotonic() - started
         record = read_record(routed)
-        _, libs = write_config(run, pdk_root)
+        libs = liberty_files(pdk_root)
         odb, spef, logs = routed_paths(routed)
         timing = time_corners(run, libs, odb, spef)
         route_log = (logs / "5_2_route.log").read_text()
