@@ -326,6 +326,7 @@ A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in 
 - slicer_tran's loop runs at a 20 ps limit, its threshold searches take 10 bisection steps (within 0.03 mV of 12) and its delay runs a 5 ps step (within 0.4 ps of 1 ps). deser_tran runs shorter records. word_halves counts the same six words of 48 bits a half from the second word after reset, on 104 simulated bits instead of 128. No timing figure of these benches moved by more than 1.4 ps.
 - In the first clean-clone CI run with these changes (commit 9d478c6) both configurations ran side by side, the drawn pair's on 2 cores. It took 43 minutes and 211 CPU minutes. The flow bench was reached 16 minutes in and its route took another 25, and the drawn pair's 30 samples took 25.5 minutes on their 2 cores. The route is now a build product that starts first, and the drawn pair gets 3 cores.
 - In the second run (commit aa37fe1) CI took 33.7 minutes and 210.4 CPU minutes. The route ran on its 2 threads among 11 sign-off runs and took 26.4 minutes, against 12.6 in a run made while designing beside a few other runs, so the flow bench still waited 6.5 minutes for it. CPU times at full load are also higher than at light load. An offset sample took 50 to 60 CPU seconds alone and 66 to 114 in CI.
+- A third run (commit 8373726), with the machine to itself, took 31.7 minutes and 207.3 CPU minutes. The route took 24.3 minutes and the flow bench waited 6.3 minutes for it.
 - Still to try: more threads for the route, so that it holds its share of a full machine, and the offset sample's DC points and skipped decisions, which are the largest part of its cost.
 
 Logic implementation

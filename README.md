@@ -85,24 +85,24 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit aa37fe1 on 8 cores. A second OpenROAD route on 2 threads, made while designing, shared the machine for the first 8 of its 34 minutes.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit 8373726 on 8 cores, which had the machine to itself. Its design figures are the same as those of the run of commit aa37fe1 quoted above.
 
 | Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 1.1 to 1.9 | 45.8 |
-| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.0 to 1.4 | 35.2 |
-| lane | 3 corners | 10.1 to 11.2 | 32.2 |
-| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 26.8 | 26.8 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.0 to 1.7 | 22.0 |
-| model | 3 corners | 4.3 to 4.9 | 14.0 |
-| word_halves | 3 corners | 3.5 to 4.1 | 11.2 |
-| short | ss | 3.4 | 3.4 |
-| planted faults with a command bench (model at ss, logic) | 2 | 0.4 to 4.1 | 4.5 |
-| logic, reset, flow (timing of the route) | 1 each | under 0.3 | 0.5 |
-| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 14.9 |
-| all | | | 210.4 |
+| offset | 30 samples | 1.1 to 2.1 | 46.2 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 0.9 to 1.4 | 34.0 |
+| lane | 3 corners | 9.9 to 11.0 | 31.6 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 27.0 | 27.0 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.0 to 1.6 | 19.4 |
+| model | 3 corners | 4.8 to 5.3 | 15.3 |
+| word_halves | 3 corners | 3.3 to 4.0 | 10.7 |
+| short | ss | 3.2 | 3.2 |
+| planted faults with a command bench (model at ss, logic) | 2 | 0.3 to 3.8 | 4.1 |
+| logic, reset, flow (timing of the route) | 1 each | under 0.3 | 0.4 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 15.2 |
+| all | | | 207.3 |
 
-The CI run took 33.7 minutes, against the 30 minutes that we aim at (pending ci_time). The route of the logic, the drawn pair's configuration and the rows of `signoff/hutqal.toml` start together after the Python environment, pytest and the layout, which take about a minute. The rows took 32.5 minutes of wall time, with the three planted faults last. The route ran for 26.4 minutes at full load, so the flow bench, which times it, waited 6.5 minutes for it. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
+The CI run took 31.7 minutes, against the 30 minutes that we aim at (pending ci_time). The route of the logic, the drawn pair's configuration and the rows of `signoff/hutqal.toml` start together after the Python environment, pytest and the layout, which take about a minute. The rows took 30.7 minutes of wall time, with the three planted faults last (about 4 minutes). The route ran for 24.3 minutes at full load, so the flow bench, which times it, waited 6.3 minutes for it. The earlier run of commit aa37fe1 took 33.7 minutes and 210.4 CPU minutes, with a second OpenROAD route sharing the machine for its first 8 minutes. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
 
 ## Running it
 
