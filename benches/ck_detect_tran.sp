@@ -31,7 +31,7 @@ xdetect ckp ckn ck_present ibias_ckd vdd_det vss ck_detect
 xload vctrl vdd_det vss vctrl_load
 cw_vctrl vctrl vss 150f
 cw_ck_present ck_present vss 10f
-xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias
+xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vdd vss bias
 
 .control
 set num_threads=1

@@ -14,14 +14,15 @@ rback_p vbench rxp 50
 rback_n vbench rxn 50
 isource_p rxp 0 10m
 isource_n rxn 0 10m
-isteer rxp rxn 0
+isteer rxp rxn dc 0 pulse(0 0 1n 0.1n 0.1n 1u 2u)
 
 * RECEIVER
 xbias ibias_ctle1 ibias_ctle2 ibias_bh ibias_ref ibias_amp ibias_ckd
-+ ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd 0 bias
++ ibias_dac ibias_dcoc vdd 0 bias
 xterm rxp rxn vdd term
 xstage1 rxp rxn stage1_p stage1_n vctrl cal ibias_ctle1 vdd_stage1 0 ctle_stage
 xstage2 stage1_p stage1_n ctle_p ctle_n vctrl 0 ibias_ctle2 vdd 0 ctle_stage
+xdcoc ctle_p ctle_n stage1_p stage1_n ibias_dcoc vdd 0 dcoc
 cw_stage1_p stage1_p 0 10f
 cw_stage1_n stage1_n 0 10f
 cload_p ctle_p 0 60f
@@ -32,24 +33,51 @@ xdiode_bh ibias_bh ibias_bh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 a
 xdiode_ref ibias_ref ibias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_amp ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_ckd ibias_ckd ibias_ckd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_dac0 ibias_dac0 ibias_dac0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_dac1 ibias_dac1 ibias_dac1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_dac2 ibias_dac2 ibias_dac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_dac3 ibias_dac3 ibias_dac3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_dac0 ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
 
 * TRANSFER AT FULL BOOST
-dc isteer -12m 12m 0.1m
-let vin = v(rxp) - v(rxn)
-let vout = v(stage1_p) - v(stage1_n)
-let slope = deriv(vout) / deriv(vin)
-meas dc gain_small find slope when vin=0
-meas dc out_high find vout when vin=0.5
-meas dc out_low find vout when vin=-0.5
-let compression = -20 * log10((out_high - out_low) / gain_small)
+* The dcoc loop would null a DC sweep, so each point is a step from the DC
+* point, read 11 ns after it. By then R1 C1 and the kick through the correction
+* pair's gate have settled, while the integrator has hardly moved. Without dcoc
+* this reads within 0.002 dB of a DC sweep at tt.
+alter isteer dc = 1m
+op
+let pin_ohm = (v(rxn) - v(rxp)) / 1m
+set pin_ohm = "$&pin_ohm"
+alter isteer dc = 0
+setplot const
+let steps = vector(4)
+let steps[0] = 0.01 / $pin_ohm
+let steps[1] = -0.01 / $pin_ohm
+let steps[2] = 0.5 / $pin_ohm
+let steps[3] = -0.5 / $pin_ohm
+let vin = vector(4)
+let vout = vector(4)
+let k = 0
+while k lt 4
+  let step = steps[k]
+  alter @isteer[pulse] = [ 0 $&step 1n 0.1n 0.1n 1u 2u ]
+  tran 10p 12n 0 10p
+  let vin_now = v(rxp) - v(rxn)
+  let vout_now = v(stage1_p) - v(stage1_n)
+  let const.vin[const.k] = vin_now[length(vin_now) - 1]
+  let const.vout[const.k] = vout_now[length(vout_now) - 1]
+  destroy
+  setplot const
+  let k = k + 1
+end
+alter @isteer[pulse] = [ 0 0 1n 0.1n 0.1n 1u 2u ]
+let gain_small = (vout[1] - vout[0]) / (vin[1] - vin[0])
+let out_high = vout[3]
+let out_low = vout[2]
+let compression = -20 * log10((out_high - out_low) / (gain_small * (vin[3] - vin[2])))
 let gain_db = 20 * log10(gain_small)
+echo "gain_small = $&gain_small"
+echo "out_high = $&out_high"
+echo "out_low = $&out_low"
 echo "compression_db = $&compression"
 echo "dc_gain_db = $&gain_db"
 

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice, sources  # noqa: E402
+from benches import hierarchy, ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import channel, measure  # noqa: E402
 
@@ -81,16 +81,20 @@ def tone_source():
     return "\n".join(lines) + "\n"
 
 
+def front_end():
+    """Termination, both CTLE stages and the dcoc loop, wired as in the data lane with stage 1 live."""
+    term, stage1, stage2, loop = hierarchy.instances(["xterm", "xctle1", "xctle2", "xdcoc"]).splitlines()
+    return "\n".join([term, hierarchy.replace_nets(stage1, {"cal": "vss"}), stage2, loop])
+
+
 def ctle_lines():
-    """Both CTLE stages on the tone source, with the slicer load."""
+    """Both CTLE stages and the dcoc loop on the tone source, with the slicer load."""
     return "\n".join([
         "* DATA LANE TONES",
         tone_source(),
         sources.pad("pad_rxp", "rxp"),
         sources.pad("pad_rxn", "rxn"),
-        "xterm rxp rxn vdd term",
-        "xctle1 rxp rxn stage1_p stage1_n vctrl vss ibias_ctle1 vdd vss ctle_stage",
-        "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
+        front_end(),
         "cw_stage1_p stage1_p vss 10f",
         "cw_stage1_n stage1_n vss 10f",
         f"cl_ctle_p ctle_p vss {SLICER_LOAD:g}",
@@ -107,7 +111,7 @@ def tone_peaking(raw, t_start, t_stop):
             - measure.peaking_db(t, pins, F_HI, F_LO, t_start, t_stop))
 
 
-def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss", cable_form="fit"):
+def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss", cable_form="fit", dcoc_bias="vss"):
     """Cable, clock source, clock lane and bias, in the same order in every deck of a run.
 
     A mismatch sample draws its devices in the order of the netlist, so the settling and
@@ -128,7 +132,7 @@ def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss", cabl
         "xclock ckp ckn preset vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
         "cw_vctrl vctrl vss 150f",
         "* BIAS",
-        f"xbias {ctle_bias} ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias",
+        f"xbias {ctle_bias} ibias_bh ibias_ref ibias_amp ibias_ckd vss {dcoc_bias} vdd vss bias",
     ])
 
 
@@ -156,7 +160,7 @@ def peaking_deck(env, cable_db, vbh, vctrl, amplitude=SOURCE_AMPLITUDE, cable_fo
     lines = [
         f"* Hutqal CTLE peaking from the settled hold, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
         clock_lane(env, cable_db, amplitude, end, "vpreset preset 0 0", ctle_bias="ibias_ctle1 ibias_ctle2",
-                   cable_form=cable_form),
+                   cable_form=cable_form, dcoc_bias="ibias_dcoc"),
         ctle_lines(),
         f".ic v(xclock.vbh)={vbh:.6f} v(vctrl)={vctrl:.6f}",
         ".control",
@@ -198,7 +202,7 @@ def hold_drift(env, folder, vbh):
         sources.pad("pad_ckn", "ckn"),
         "xclock ckp ckn vss vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
         "cw_vctrl vctrl vss 150f",
-        "xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vss vss vdd vss bias",
+        "xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vdd vss bias",
         f".ic v(xclock.vbh)={vbh:.6f}",
         ".control",
         "set num_threads=1",

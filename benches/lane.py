@@ -123,6 +123,7 @@ def main():
     figure("clock_delay_ps", corner["clock_delay"] * 1e12)
     figure("model_h1_mv", corner["h1"] * 1e3)
     figure("noise_rms_mv", corner["noise_rms"] * 1e3)
+    figure("fit_residual_mv", corner["fit_residual"] * 1e3)
 
     # CODES FROM THE LOGIC
     training = train(env, folder / "logic", corner)

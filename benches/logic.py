@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.ngspice import cpu_s  # noqa: E402
+from model.bitlevel import vote_allowance  # noqa: E402
 from verif import run_logic  # noqa: E402
 
 
@@ -19,7 +20,13 @@ def describe(record):
             f"ready after {ready or 'no wake-up'}, h1 {record['h1']}, trims {trims}, {len(record['checks'])} checks")
     if record.get("window"):
         line += f", model window {record['window'][0]}..{record['window'][1]}"
-    return [line] + [f"  failed: {check['check']} ({check['detail']})" for check in failed]
+    lines = [line]
+    if record.get("residuals_mv"):
+        lines.append("  trim residuals " + ", ".join(f"{name} {value:+.2f}" for name, value in record["residuals_mv"].items())
+                     + f" mV, limit {record['residual_limit_mv']:.2f} mV")
+    if record.get("sequence"):
+        lines.append("  steps " + ", ".join(f"{name} {cycles}" for name, cycles in record["sequence"]) + " word clocks")
+    return lines + [f"  failed: {check['check']} ({check['detail']})" for check in failed]
 
 
 def main():
@@ -32,7 +39,10 @@ def main():
 
     started = time.monotonic()
     records = run_logic.run_cases(pathlib.Path(folder))
-    print(f"Lane model noise {run_logic.NOISE_RMS * 1e3:g} mV rms at the slicer, DAC step {run_logic.LSB * 1e3:g} mV")
+    allowance = vote_allowance(run_logic.NOISE_RMS, run_logic.CAL_DECISIONS)
+    print(f"Lane model noise {run_logic.NOISE_RMS * 1e3:g} mV rms at the slicer unless a case states its own, "
+          f"DAC step {run_logic.LSB * 1e3:g} mV, trims held to half a step plus 3 sigma of a "
+          f"{run_logic.CAL_DECISIONS}-decision vote ({allowance * 1e3:.2f} mV at {run_logic.NOISE_RMS * 1e3:g} mV rms)")
     for record in records.values():
         print("\n".join(describe(record)))
 

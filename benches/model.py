@@ -34,7 +34,7 @@ NOISE_AGREEMENT = 0.02  # our integral against ngspice's own total
 # With one slicer of each phase evaluating and the other in reset, the load is that of a
 # sampling instant. The evaluating slicers get thresholds of 24 codes so that they sit
 # decided, because a latch balanced at its trip point makes a poor operating point.
-LOAD_CODES = {"ep": 24, "en": -24, "op": 24, "on": -24}
+LOAD_CODES = {"ep": 19, "en": -19, "op": 19, "on": -19}
 
 # SLICER
 SLICER_BUDGET = 350e-12  # slicer and SR latch from the sampling edge
@@ -72,8 +72,10 @@ def data_lane(codes):
     """The data lane with static controls, pins rxp and rxn, ck0_in and ck180_in as clocks."""
     words = " ".join(f"word{i}" for i in range(15, -1, -1))
     return (f"xdata rxp rxn vctrl vss ck0_in ck180_in rst vss vss vss vss\n+ {code_nodes(codes)}\n"
-            f"+ {words} word_clk\n+ ibias_ctle1 ibias_ctle2 ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss rx_data_lane\n"
-            "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias\n")
+            f"+ {words} word_clk\n+ ibias_ctle1 ibias_ctle2 dac_vcm ibias_dcoc\n"
+            "+ iref_dac0 iref_dac1 iref_dac2 iref_dac3 vdd vss rx_data_lane\n"
+            "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac ibias_dcoc vdd vss bias\n"
+            "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref\n")
 
 
 def balanced_pins(ac=False):
@@ -252,15 +254,17 @@ def slicer_deck(env, overdrives):
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "* DAC STEP AND TERMINATION",
-        "xbias_step vss vss vss vss vss vss ibias_high ibias_low vss vss vdd vss bias",
-        f"xhigh {high} thp_high thn_high ibias_high vdd vss thr_dac",
-        f"xlow {low} thp_low thn_low ibias_low vdd vss thr_dac",
+        "xbias_step vss vss vss vss vss vss ibias_step vss vdd vss bias",
+        "xiref_step iref_high iref_low vss vss vcm_step ibias_step vdd vss iref",
+        f"xhigh {high} vss thp_high thn_high iref_high vcm_step vdd vss thr_dac",
+        f"xlow {low} vss thp_low thn_low iref_low vcm_step vdd vss thr_dac",
         "xterm pin_p pin_n vdd term",
         "vpin pin_p 0 {vdd-0.5}",
         "vpin_n pin_n 0 {vdd}",
         "* SLICER THRESHOLDS",
-        "xbias vss vss vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias",
-        *(f"xdac_{name} {zero} thp_{name} thn_{name} ibias_dac{index} vdd vss thr_dac"
+        "xbias vss vss vss vss vss vss ibias_dac vss vdd vss bias",
+        "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref",
+        *(f"xdac_{name} {zero} vss thp_{name} thn_{name} iref_dac{index} dac_vcm vdd vss thr_dac"
           for index, name in enumerate(("ea", "eb", "oa", "ob"))),
         "* CLOCKS",
         sources.sampling_clocks(edge, UI),
@@ -324,6 +328,64 @@ def slicer_results(folder, text, expected, vdd):
     return dict(zip(OVERDRIVES, delays)), (values[0] - values[1]) / 128, values[2]
 
 
+# FRONT END ON PRBS7
+# The CTLE's high-pass pairs compress on the long cable's full swing, which its small-signal
+# .ac cannot show, so the long cable's pulse is fitted to a transient of the front end on
+# PRBS7 at full swing. The fit spans the pulse's record, and three PRBS7 periods are fitted.
+SEQUENCE_PERIODS = 3
+FIT_STEP = 5e-12
+FIT_CURSORS = link.RECORD_BEFORE + link.RECORD_AFTER + 1
+
+
+def sequence_deck(env, cable_db, vctrl, bits, start, stop):
+    """Both CTLE stages and the dcoc loop behind the data cable on a bit sequence, with Vctrl at
+    its settled level and the slicers as the detector bench's gate load, which is all that
+    they show while they hold still."""
+    lines = [
+        f"* Hutqal front end on PRBS7, {cable_db:g} dB cable",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        channel.spice_subckt(cable_db, name="cable_data"),
+        sources.supplies(),
+        f"vvctrl vctrl 0 {vctrl:.6f}",
+        sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench"),
+        "xcable_data tx_dp tx_dn rxp rxn cable_data",
+        sources.pad("pad_rxp", "rxp"),
+        sources.pad("pad_rxn", "rxn"),
+        detector.front_end(),
+        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss vss ibias_dcoc vdd vss bias",
+        "cw_stage1_p stage1_p vss 10f",
+        "cw_stage1_n stage1_n vss 10f",
+        f"cl_ctle_p ctle_p vss {detector.SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {detector.SLICER_LOAD:g}",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(ctle_p) v(ctle_n)",
+        f"tran 10p {stop:.6e} 0 20p",
+        "write sequence.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def large_signal_pulse(env, folder, cable_db, vctrl, small_signal):
+    """The pulse fitted to the front end's response to PRBS7 at full swing, over the same record
+    as small_signal, the (t, v) pulse from the .ac response. Returns (t, v, rms left by the fit)."""
+    folder = pathlib.Path(folder)
+    t_small, v_small = small_signal
+    first_cursor = int(np.floor(t_small[np.argmax(v_small)] / UI)) - link.RECORD_BEFORE
+    bits = prbs.prbs7(first_cursor + FIT_CURSORS - 1 + SEQUENCE_PERIODS * 127)
+    start = UI
+    stop = start + (len(bits) + 1) * UI
+    ngspice.run(sequence_deck(env, cable_db, vctrl, bits, start, stop), folder, "sequence")
+    raw = ngspice.read_raw(folder / "sequence.raw")
+    return link.fitted_pulse(raw["time"], raw["v(ctle_p)"] - raw["v(ctle_n)"], bits, start, UI,
+                             first_cursor, FIT_CURSORS, FIT_STEP)
+
+
 # THE MODEL AT THIS CORNER
 def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_cable=LONG_CABLE_DB):
     """Measure the blocks at this corner and run the model on the long cable (long_cable dB).
@@ -363,6 +425,16 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
                                                SLICER_BUDGET)
     result["cpu_s"]["slicer"] = ngspice.cpu_s() - start
     result["responses"] = responses
+
+    # LONG CABLE AT FULL SWING
+    start = ngspice.cpu_s()
+    freqs, ctle, z_leg = responses[long_cable]
+    small = link.pulse_response(freqs, ctle, z_leg, long_cable, ui=UI)
+    t, v, residual = large_signal_pulse(env, folder / "sequence", long_cable, result["vctrl"][long_cable], small)
+    result["large_signal"] = (t, v)
+    result["fit_residual"] = residual
+    result["small_signal_peak"] = float(np.max(small[1]))
+    result["cpu_s"]["sequence"] = ngspice.cpu_s() - start
     return run_model(result)
 
 
@@ -374,7 +446,10 @@ def run_model(result):
     pulses = {}
     for cable in cables:
         freqs, ctle, z_leg = responses[cable]
-        pulses[cable] = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
+        if cable == long_cable and "large_signal" in result:
+            pulses[cable] = result["large_signal"]
+        else:
+            pulses[cable] = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
         t, v = pulses[cable]
         result["eye_pda"][cable] = pda.choose_phase(t, v, UI)[2]
     result["t"], result["pulse"] = pulses[long_cable]
@@ -453,6 +528,9 @@ def main():
     figure("z_leg_dc_ohm", result["z_leg_dc"])
     figure("ctle_dc_db", result["ctle_dc_db"])
     figure("ctle_peak_db", result["ctle_peak_db"])
+    figure("pulse_peak_mv", float(np.max(result["pulse"])) * 1e3)
+    figure("small_signal_peak_mv", result["small_signal_peak"] * 1e3)
+    figure("fit_residual_mv", result["fit_residual"] * 1e3)
     figure("clock_delay_ps", result["clock_delay"] * 1e12)
     figure("clock_delay_180_ps", result["clock_delay_180"] * 1e12)
     figure("slicer_5mv_ps", result["slicer_delays"][TIMING_OVERDRIVE] * 1e12)

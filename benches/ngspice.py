@@ -177,8 +177,9 @@ def figure(name, value, digits=4):
 
 
 def signoff_environment(bench):
-    """The corner's header, netlist, run folder, name and supply that signoff hands a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    """The corner's header, netlist, run folder, name, supply and temperature that signoff hands a
+    command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"{bench}: {', '.join(missing)} not set")

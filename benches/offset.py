@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice, sources  # noqa: E402
+from benches import hierarchy, ngspice, sources  # noqa: E402
 from benches.lane import crossings  # noqa: E402
 from benches.model import code_bits  # noqa: E402
 from benches.ngspice import Session, SimulationError, figure, read_raw  # noqa: E402
@@ -35,6 +35,7 @@ SKIPPED = 1
 DECISIONS = 1               # judged in each phase at each step of the trim search
 FLIP_DECISIONS = 1          # judged in each phase at each test of the flip search
 READ_DELAY = 1.25 * UI
+LOOKAHEAD = 25e-12          # levels are read this long before each sampling edge, ahead of the kickback
 
 
 # DECISION SETTINGS
@@ -52,14 +53,23 @@ SHORT_DECISIONS = DecisionSettings(record_tail=0.1e-9, gmin_factor=15)
 REFERENCE_DECISIONS = DecisionSettings(record_tail=0.2e-9, gmin_factor=10)
 
 # FLIP SEARCH
-# Tests move current from rxp to rxn on top of the balanced 10 mA, so the pins see the
-# bench source's own impedance. Resolutions and margins are at the slicer input.
-PROBE_STEER = 0.2e-3        # for the front end's DC gains, about 10 mV at the pins
+# Tests step current from rxp to rxn on top of the balanced 10 mA just after the DC point,
+# so the pins see the bench source's own impedance and the dcoc loop, whose corner lies
+# below 1 MHz, moves the slicer input by under 2 % of the step before the judged decision.
+# The level of each phase is read at its own edges, because the high-pass branch of each
+# stage is still settling. Resolutions and margins are at the slicer input.
+PROBE_STEER = 0.2e-3        # for the front end's gains after a step, about 10 mV at the pins
 TRIM_RESOLUTION = 0.25e-3
 RAW_RESOLUTION = 1e-3
 BRACKET_MARGIN = 0.3e-3
 MAX_BAND = 1e-3             # widest band of mixed decisions accepted at a flip
 MAX_TESTS = 40              # a flip search with more tests than this has gone wrong
+
+# TRIM OVER TEMPERATURE
+# The ends of the range, and the room that a flip may have moved between them beyond the
+# half step, for the first brackets of the flip search.
+TEMPERATURE_MOVES = {"cold_to_hot": (0.0, 85.0), "hot_to_cold": (85.0, 0.0)}
+TEMPERATURE_SPREAD = 3e-3
 
 # DATA-LEAK RUN
 # Each step of the logic's trim search is restarted from the DC point. The PRBS runs
@@ -69,7 +79,6 @@ LEAD_BITS = 16
 JUDGED_WORDS = 16
 WORD_BITS = 16
 CHECK_BITS = 32             # decisions are counted every 32 UI while a step runs
-LEAK_LOOKAHEAD = 25e-12     # the leak is read this long before each sampling edge, ahead of the kickback
 
 SLICERS = ("ep", "en", "op", "on")
 THRESHOLDS = {"ep": "ea", "en": "eb", "op": "oa", "on": "ob"}
@@ -95,7 +104,8 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
     """The slicer-input level at which each phase's decisions turn to ones.
 
     test(x) returns ({phase: True for ones}, level) at the input x, where level is the slicer
-    input at the DC point, and ones rise with x. brackets gives each phase's expected
+    input that the decisions saw, one value for every phase or a {phase: value} of its own, and
+    ones rise with x. brackets gives each phase's expected
     (low, high). Overlapping brackets are first tested at the ends of their union, others at
     their own ends. Each further test serves the phase with the widest bracket, and its
     decision narrows every phase's bracket that it falls in.
@@ -120,7 +130,13 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
         outcome, level = test(x)
         if tuple(sorted(outcome)) != phases:
             raise ValueError("a test returned other phases")
-        seen[x] = (dict(outcome), float(level))
+        if isinstance(level, dict):
+            if tuple(sorted(level)) != phases:
+                raise ValueError("a test returned levels of other phases")
+            levels = {phase: float(level[phase]) for phase in phases}
+        else:
+            levels = dict.fromkeys(phases, float(level))
+        seen[x] = (dict(outcome), levels)
 
     def bracket(phase):
         """Highest zero and lowest one, and whether they are crossed."""
@@ -128,9 +144,9 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
         zeros = [x for x, (outcome, _) in seen.items() if not outcome[phase]]
         x_low, x_high = (max(zeros) if zeros else None), (min(ones) if ones else None)
         crossed = x_low is not None and x_high is not None and x_low > x_high
-        if crossed and abs(seen[x_low][1] - seen[x_high][1]) > max_band:
-            raise SimulationError(f"flip search: phase {phase} gives ones at {seen[x_high][1] * 1e3:.3f} mV "
-                                  f"and zeros at {seen[x_low][1] * 1e3:.3f} mV above it")
+        if crossed and abs(seen[x_low][1][phase] - seen[x_high][1][phase]) > max_band:
+            raise SimulationError(f"flip search: phase {phase} gives ones at {seen[x_high][1][phase] * 1e3:.3f} mV "
+                                  f"and zeros at {seen[x_low][1][phase] * 1e3:.3f} mV above it")
         return x_low, x_high, crossed
 
     lows = [low for low, _ in brackets.values()]
@@ -153,7 +169,7 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
             if x_low is None or x_high is None:
                 width = np.inf
             else:
-                width = seen[x_high][1] - seen[x_low][1]
+                width = seen[x_high][1][phase] - seen[x_low][1][phase]
                 if width <= resolution:
                     continue
             # A flip outside its bracket is approached in doubling steps from the bracket,
@@ -179,7 +195,7 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
     flips = {}
     for phase in phases:
         x_low, x_high, _ = bracket(phase)
-        low, high = seen[x_low][1], seen[x_high][1]
+        low, high = seen[x_low][1][phase], seen[x_high][1][phase]
         flips[phase] = ((low + high) / 2, abs(high - low) / 2)
     return flips
 
@@ -206,10 +222,21 @@ def decisions(t, clock, dout, vdd, after=0.0, count=None):
     return (np.interp(reads, t, dout) > vdd / 2).astype(int)
 
 
+def sampled_level(t, clock, level, vdd, skipped, count):
+    """Mean of level LOOKAHEAD before the rising edges of clock that the judged decisions
+    follow, the skipped ones left out. A record with too few edges fails."""
+    edges = crossings(t, clock, vdd / 2)
+    if len(edges) < skipped + count:
+        raise SimulationError(f"{len(edges)} clock edges in the record, {skipped + count} wanted")
+    reads = edges[skipped:skipped + count] - LOOKAHEAD
+    return float(np.mean(np.interp(reads, t, level)))
+
+
 # DECK
 def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
     """The data lane without its deserialisers and divider, every control on its own source
-    so that the search can alter it. Their clock and data inputs stay as estimated loads."""
+    so that the search can alter it. Their clock and data inputs stay as estimated loads. The
+    blocks are wired by the data lane's own instance lines."""
     lines = [
         "* Hutqal slicer offset with the front end",
         f".include {env['SIGNOFF_HEADER']}",
@@ -220,6 +247,11 @@ def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
         source_lines,
         sources.pad("pad_rxp", "rxp"),
         sources.pad("pad_rxn", "rxn"),
+        "* STEERING STEP",
+        # Zero at the DC point, so the dcoc loop settles with the pins balanced, and stepped
+        # before the first sampling edge by step_source.
+        "istep_p rxp 0 pulse(0 0 0 50p 50p 1 2)",
+        "istep_n rxn 0 pulse(0 0 0 50p 50p 1 2)",
         "* SAMPLING CLOCKS",
         sources.sampling_clocks(phase_s, UI),
         "* CONTROLS",
@@ -229,19 +261,14 @@ def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
         "vforce_val0 force_val0 0 {vdd}",
         "vforce_val1 force_val1 0 {vdd}",
         *(f"vcode_{name}{bit} code_{name}{bit} 0 0" for name in SLICERS for bit in range(7, -1, -1)),
-        "* FRONT END",
-        "xterm rxp rxn vdd term",
-        "xctle1 rxp rxn stage1_p stage1_n vctrl cal ibias_ctle1 vdd vss ctle_stage",
-        "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
-        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias",
-        "* THRESHOLD DACS",
-        *(f"xdac_{name} {' '.join(f'code_{name}{bit}' for bit in range(7, -1, -1))} "
-          f"thp_{THRESHOLDS[name]} thn_{THRESHOLDS[name]} ibias_dac{index} vdd vss thr_dac"
-          for index, name in enumerate(SLICERS)),
-        "* SLICERS AND CLOCKS",
-        "xslice_even ctle_p ctle_n thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even force_en0 force_val0 vdd vss dfe_slice",
-        "xslice_odd ctle_p ctle_n thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd force_en1 force_val1 vdd vss dfe_slice",
-        "xclk ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss clk_buf",
+        "* LOOP BIAS",
+        # A bench short that takes the dcoc loop's bias away, for stage 1's own terms.
+        "rloop_off ibias_dcoc 0 1e12",
+        "* DATA LANE",
+        hierarchy.instances(["xterm", "xctle1", "xctle2", "xdcoc", "xdac_ep", "xdac_en", "xdac_op", "xdac_on",
+                             "xslice_even", "xslice_odd", "xclk"]),
+        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss ibias_dac ibias_dcoc vdd vss bias",
+        "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref",
         "* WIRE ESTIMATES",
         wire_estimates(),
         "* DESERIALISER AND DIVIDER INPUTS",
@@ -259,15 +286,15 @@ def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
     return "\n".join(lines) + "\n"
 
 
-def wire_estimates(hierarchy=ROOT / "blocks" / "rx_data_lane.sp"):
+def wire_estimates(netlist=hierarchy.DATA_LANE):
     """The data lane's own wire capacitors, those on nets that this deck has."""
-    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd",
+    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd", "dac_vcm",
             *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
-    lines = [line.split("$")[0].strip() for line in pathlib.Path(hierarchy).read_text().splitlines()
+    lines = [line.split("$")[0].strip() for line in pathlib.Path(netlist).read_text().splitlines()
              if line.lower().startswith("cw_")]
     kept = [line for line in lines if line.split()[1] in nets]
     if not kept:
-        raise ValueError(f"no wire estimates found in {hierarchy}")
+        raise ValueError(f"no wire estimates found in {netlist}")
     return "\n".join(kept) + "\n"
 
 
@@ -306,9 +333,13 @@ class Lane:
         self.leak = 0.0
         self.cal = False
         self.group = "a"
-        self.steer = 0.0
+        self.step = 0.0
+        self.loop = True
+        self.temperature = float(env["SIGNOFF_TEMP"])
+        self.levels = {}
         self.trace = open(self.folder / f"{name}_tests.csv", "w")
-        self.trace.write("test,cal,group,code_ep,code_en,code_op,code_on,steer_ma,level_mv,ones_even,count_even,ones_odd,count_odd\n")
+        self.trace.write("test,temp_c,loop,cal,group,code_ep,code_en,code_op,code_on,step_ma,level_mv,"
+                         "ones_even,count_even,ones_odd,count_odd\n")
 
     def command(self, text):
         return "\n".join(self.session.command([text]))
@@ -330,16 +361,30 @@ class Lane:
             self.command(f"alter vforce_val{phase} dc = {level}")
         self.group = group
 
-    def set_steer(self, current):
-        """Move current from rxp to rxn, so a positive current raises rxp over rxn."""
-        self.command(f"alter isrc_p dc = {BALANCED - current:.9e}")
-        self.command(f"alter isrc_n dc = {BALANCED + current:.9e}")
-        self.steer = current
+    def set_step(self, current, at_dc=False):
+        """Step current from rxp to rxn just after the DC point, so a positive current raises rxp
+        over rxn for the decisions that follow, while the dcoc loop still holds its DC level.
+        With at_dc the current flows from the start, for a DC point with the loop unbiased."""
+        for pin, sign in (("p", -1), ("n", 1)):
+            start = sign * current if at_dc else 0.0
+            self.command(f"alter @istep_{pin}[pulse] = [ {start:.9e} {sign * current:.9e} 0 50p 50p 1 2 ]")
+        self.step = current
+
+    def set_loop(self, on):
+        """The dcoc loop biased, or its bias shorted to ground by the bench so that stage 1's own
+        output offset shows."""
+        self.command(f"alter rloop_off = {1e12 if on else 1.0:g}")
+        self.loop = on
+
+    def set_temperature(self, celsius):
+        self.command(f"option temp = {celsius:g}")
+        self.temperature = celsius
 
     def log(self, level, counts):
         self.tests += 1
         codes = ",".join(str(self.codes[name]) for name in SLICERS)
-        self.trace.write(f"{self.tests},{int(self.cal)},{self.group},{codes},{self.steer * 1e3:.6f},{level * 1e3:.4f},"
+        self.trace.write(f"{self.tests},{self.temperature:g},{int(self.loop)},{int(self.cal)},{self.group},{codes},"
+                         f"{self.step * 1e3:.6f},{level * 1e3:.4f},"
                          f"{','.join(str(value) for value in counts)}\n")
         self.trace.flush()
 
@@ -366,16 +411,21 @@ class Lane:
         return read_raw(path)
 
     def judge(self, count=DECISIONS, skipped=SKIPPED):
-        """Ones and decisions of each phase in one short run from the DC point, with the level
-        at the slicer input (ctle_p - ctle_n) at that point."""
+        """Ones and decisions of each phase in one short run from the DC point, with the slicer
+        input (ctle_p - ctle_n) that the judged decisions of each phase saw. The levels of both
+        stages at those edges stay in self.levels."""
         record = list(self.transient(record_end(skipped + count, self.settings)))[-1]
         t = record["time"]
         even = decisions(t, record["v(ck0)"], record["v(dout_even)"], self.vdd, count=skipped + count)[skipped:]
         odd = decisions(t, record["v(ck180)"], record["v(dout_odd)"], self.vdd, count=skipped + count)[skipped:]
-        level = float(record["v(ctle_p)"][0] - record["v(ctle_n)"][0])
+        self.levels = {
+            stage: {phase: sampled_level(t, record[f"v({clock})"], record[f"v({stage}_p)"] - record[f"v({stage}_n)"],
+                                         self.vdd, skipped, count)
+                    for phase, clock in (("even", "ck0"), ("odd", "ck180"))}
+            for stage in ("ctle", "stage1")}
         counts = (int(even.sum()), count, int(odd.sum()), count)
-        self.log(level, counts)
-        return (*counts, level)
+        self.log(float(np.mean(list(self.levels["ctle"].values()))), counts)
+        return (*counts, dict(self.levels["ctle"]))
 
     def iterations(self):
         """Newton iterations of every analysis in the session so far, a cost that the machine's load can't move."""
@@ -413,25 +463,42 @@ def trim_search(lane, judge=None):
 
 
 def front_end(lane):
-    """DC levels with the pins balanced, live and in cal, and the live gains of the front end
-    (slicer input per steering current, stage 2 output per stage 1 output)."""
-    lane.set_steer(0.0)
+    """DC levels of both stages with the pins balanced, live and in cal, with the dcoc loop
+    and without it, the slicer input per steering current for the decisions just after a step
+    in each phase, and stage 2's DC gain with the loop unbiased."""
+    lane.set_step(0.0)
+
+    # STAGE 1'S OWN TERMS AND STAGE 2'S DC GAIN
+    lane.set_loop(False)
+    lane.set_cal(False)
+    own_live = lane.operating_point()
+    lane.set_step(PROBE_STEER, at_dc=True)
+    own_probe = lane.operating_point()
+    lane.set_step(0.0)
+    lane.set_cal(True)
+    own_cal = lane.operating_point()
+    lane.set_loop(True)
+
+    # LEVELS HELD BY THE LOOP
+    cal = lane.operating_point()
     lane.set_cal(False)
     live = lane.operating_point()
-    lane.set_steer(PROBE_STEER)
-    probe = lane.operating_point()
-    lane.set_steer(0.0)
-    lane.set_cal(True)
-    cal = lane.operating_point()
+
+    # GAINS AFTER A STEP
+    lane.set_step(PROBE_STEER)
+    lane.judge(count=FLIP_DECISIONS)
+    lane.set_step(0.0)
+    sampled = lane.levels
 
     def diff(point, node):
         return point[f"v({node}_p)"] - point[f"v({node}_n)"]
 
-    gain_steer = (diff(probe, "ctle") - diff(live, "ctle")) / PROBE_STEER
-    gain_stage2 = (diff(probe, "ctle") - diff(live, "ctle")) / (diff(probe, "stage1") - diff(live, "stage1"))
+    gain_steer = {phase: (sampled["ctle"][phase] - diff(live, "ctle")) / PROBE_STEER for phase in ("even", "odd")}
+    gain_stage2 = ((diff(own_probe, "ctle") - diff(own_live, "ctle"))
+                   / (diff(own_probe, "stage1") - diff(own_live, "stage1")))
     return {
         "slicer_live": diff(live, "ctle"), "slicer_cal": diff(cal, "ctle"),
-        "stage1_live": diff(live, "stage1"), "stage1_cal": diff(cal, "stage1"),
+        "stage1_live": diff(own_live, "stage1"), "stage1_cal": diff(own_cal, "stage1"),
         "gain_steer": gain_steer, "gain_stage2": gain_stage2, "point": live,
     }
 
@@ -442,20 +509,47 @@ def threshold_levels(point):
 
 def flips(lane, front, brackets, resolution):
     """Slicer-input level at which each slicer flips with stage 1 live, and its half width,
-    both groups in turn, each searched from its own (low, high) bracket of slicer-input levels."""
+    both groups in turn, each searched from its own (low, high) bracket of slicer-input levels.
+    Each test steps the pins from balance just after the DC point, so the dcoc loop, which
+    takes out any DC steer, has no time to move."""
     lane.set_cal(False)
+    gain = float(np.mean(list(front["gain_steer"].values())))
     found = {}
     for group, (even, odd) in GROUPS.items():
         lane.set_group(group)
 
         def test(level):
-            lane.set_steer((level - front["slicer_live"]) / front["gain_steer"])
-            ones_even, count_even, ones_odd, count_odd, measured = lane.judge(count=FLIP_DECISIONS)
-            return {even: majority(ones_even, count_even), odd: majority(ones_odd, count_odd)}, measured
+            lane.set_step((level - front["slicer_live"]) / gain)
+            ones_even, count_even, ones_odd, count_odd, levels = lane.judge(count=FLIP_DECISIONS)
+            return ({even: majority(ones_even, count_even), odd: majority(ones_odd, count_odd)},
+                    {even: levels["even"], odd: levels["odd"]})
 
         found.update(flip_search(test, {name: brackets[name] for name in (even, odd)}, resolution))
-    lane.set_steer(0.0)
+    lane.set_step(0.0)
     return found
+
+
+def dac_steps(lane, codes):
+    """Each DAC's threshold at its code and its step to the next code, at DC with cal released."""
+    lane.set_cal(False)
+    lane.set_codes(**codes)
+    levels = threshold_levels(lane.operating_point())
+    lane.set_codes(**{name: min(code + 1, 127) for name, code in codes.items()})
+    above = threshold_levels(lane.operating_point())
+    lane.set_codes(**codes)
+    return levels, {name: above[name] - levels[name] if codes[name] < 127 else LSB for name in SLICERS}
+
+
+def trimmed_flips(lane, front, codes, cal_level, steps, spread=0.0):
+    """Flips at the trimmed codes with cal released. With cal the DAC's threshold sits half a
+    step lower, so the search leaves each flip within half a step of the cal level; spread
+    widens that bracket where the trim was made elsewhere."""
+    lane.set_codes(**codes)
+    brackets = {}
+    for name in SLICERS:
+        half = max(steps[name], 0.0) / 2 + BRACKET_MARGIN + spread
+        brackets[name] = (cal_level - half, cal_level + half)
+    return flips(lane, front, brackets, TRIM_RESOLUTION)
 
 
 def sample(env, folder, settings=SHORT_DECISIONS):
@@ -465,27 +559,14 @@ def sample(env, folder, settings=SHORT_DECISIONS):
     # TRIM SEARCH WITH STAGE 1 IN CAL
     codes = trim_search(lane)
 
-    # DAC LEVELS AT THE TRIM, ONE STEP ABOVE IT AND AT CODE 0
-    lane.set_cal(False)
-    trimmed_levels = threshold_levels(lane.operating_point())
-    lane.set_codes(**{name: min(code + 1, 127) for name, code in codes.items()})
-    above_levels = threshold_levels(lane.operating_point())
-    lane.set_codes(**dict.fromkeys(SLICERS, 0))
-    zero_levels = threshold_levels(lane.operating_point())
-
-    # RESIDUAL WITH CAL RELEASED
-    # The search left each threshold below the cal level and the next code's at or above it,
-    # so each flip is looked for within one DAC step (as measured at DC) under that level.
-    lane.set_codes(**codes)
-    brackets = {}
-    for name in SLICERS:
-        step = above_levels[name] - trimmed_levels[name] if codes[name] < 127 else LSB
-        brackets[name] = (front["slicer_cal"] - max(step, 0.0) - BRACKET_MARGIN, front["slicer_cal"] + BRACKET_MARGIN)
-    trimmed = flips(lane, front, brackets, TRIM_RESOLUTION)
+    # RESIDUAL WITH CAL RELEASED AND THE LOOP SETTLED
+    trimmed_levels, steps = dac_steps(lane, codes)
+    trimmed = trimmed_flips(lane, front, codes, front["slicer_cal"], steps)
 
     # RAW OFFSET AT CODE 0
     # Expected at the trimmed flip less the threshold that the trim adds at the DAC output.
     lane.set_codes(**dict.fromkeys(SLICERS, 0))
+    zero_levels = threshold_levels(lane.operating_point())
     brackets = {}
     for name in SLICERS:
         added = trimmed_levels[name] - zero_levels[name]
@@ -499,9 +580,24 @@ def sample(env, folder, settings=SHORT_DECISIONS):
         "codes": codes, "front": front, "tests": lane.tests, "iterations": iterations,
         "residual": {name: trimmed[name][0] - front["slicer_live"] for name in SLICERS},
         "raw": {name: raw[name][0] - front["slicer_live"] for name in SLICERS},
-        "steps": {name: above_levels[name] - trimmed_levels[name] for name in SLICERS},
+        "steps": steps,
         "uncertainty": max(half for _, half in trimmed.values()),
     }
+
+
+# TRIM OVER TEMPERATURE
+def moved_trim(env, folder, trim_c, use_c, settings=SHORT_DECISIONS):
+    """The trim made at trim_c and used at use_c, with stage 1 live and the loop settled there.
+    Returns each slicer's residual."""
+    lane = Lane(env, folder, f"trim_{trim_c:g}c_use_{use_c:g}c", FULL_BOOST_VCTRL, settings=settings)
+    lane.set_temperature(trim_c)
+    codes = trim_search(lane)
+    lane.set_temperature(use_c)
+    front = front_end(lane)
+    _, steps = dac_steps(lane, codes)
+    trimmed = trimmed_flips(lane, front, codes, front["slicer_live"], steps, spread=TEMPERATURE_SPREAD)
+    lane.close()
+    return {name: trimmed[name][0] - front["slicer_live"] for name in SLICERS}
 
 
 # DATA-LEAK RUN
@@ -530,7 +626,7 @@ def leak_judge(lane, vdd):
 
     level = record["v(ctle_p)"] - record["v(ctle_n)"]
     edges = np.concatenate([crossings(t, record[f"v({clock})"], vdd / 2) for clock in ("ck0", "ck180")])
-    edges = edges[edges > first - UI / 2] - LEAK_LOOKAHEAD
+    edges = edges[edges > first - UI / 2] - LOOKAHEAD
     lane.leak = max(lane.leak, float(np.max(np.abs(np.interp(edges, t, level) - level[0]))))
     lane.log(level[0], [value for pair in counts for value in pair])
     return tuple(value for outcome in outcomes for value in ((total, total) if outcome else (0, total)))
@@ -552,9 +648,9 @@ def leak(env, folder, vctrl):
     data = sources.data_source("data", "rxp", "rxn", bits, UI, start, "bench")
     phase = start + UI / 2      # the clock buffer's delay about matches the filter's, so the slicers sample mid-bit
     lane = Lane(env, folder, "prbs", vctrl, source_lines=data, phase_s=phase, settings=REFERENCE_DECISIONS)
-    prbs = trim_search(lane, judge=lambda: leak_judge(lane, vdd))
+    on_data = trim_search(lane, judge=lambda: leak_judge(lane, vdd))
     lane.close()
-    return balanced, prbs, lane.leak
+    return balanced, on_data, lane.leak
 
 
 # MAIN
@@ -563,12 +659,16 @@ def arguments(argv=None):
     parser.add_argument("--leak", action="store_true",
                         help="the logic's full 16-word trim search on PRBS7 against the balanced search, at "
                              "Vctrl = $SIGNOFF_LEAK_VCTRL")
+    parser.add_argument("--temperature", action="store_true",
+                        help="the trim made at one end of 0 to 85 C and used at the other, both ways")
     parser.add_argument("--reference-decisions", action="store_true",
                         help="the longer record and default gmin stepping that the short decisions are compared "
                              "with (make offset-decisions)")
     args = parser.parse_args(argv)
     if args.leak and args.reference_decisions:
         parser.error("the data-leak run always takes the reference decisions")
+    if args.leak and args.temperature:
+        parser.error("choose the data-leak run or the temperature run")
     args.settings = REFERENCE_DECISIONS if args.reference_decisions else SHORT_DECISIONS
     return args
 
@@ -582,12 +682,24 @@ def main():
         if not os.environ.get("SIGNOFF_LEAK_VCTRL"):
             raise SystemExit("offset: SIGNOFF_LEAK_VCTRL not set")
         vctrl = float(os.environ["SIGNOFF_LEAK_VCTRL"])
-        balanced, prbs, excursion = leak(env, folder, vctrl)
+        balanced, on_data, excursion = leak(env, folder, vctrl)
         for name in SLICERS:
             figure(f"code_balanced_{name}", balanced[name])
-            figure(f"code_prbs_{name}", prbs[name])
-        figure("trim_move_codes", worst(prbs[name] - balanced[name] for name in SLICERS))
+            figure(f"code_prbs_{name}", on_data[name])
+        figure("trim_move_codes", worst(on_data[name] - balanced[name] for name in SLICERS))
         figure("leak_sampled_mv", excursion * 1e3)
+        figure("cpu_s", ngspice.cpu_s())
+        return
+
+    if args.temperature:
+        moved = []
+        for name, (trim_c, use_c) in TEMPERATURE_MOVES.items():
+            residual = moved_trim(env, folder, trim_c, use_c, args.settings)
+            for slicer in SLICERS:
+                figure(f"{name}_{slicer}_mv", residual[slicer] * 1e3)
+            figure(f"{name}_mv", worst(residual.values()) * 1e3)
+            moved += residual.values()
+        figure("moved_trim_mv", worst(moved) * 1e3)
         figure("cpu_s", ngspice.cpu_s())
         return
 
@@ -603,6 +715,7 @@ def main():
     figure("raw_mv", worst(result["raw"].values()) * 1e3)
     figure("stage1_live_mv", front["stage1_live"] * front["gain_stage2"] * 1e3)
     figure("stage1_cal_mv", front["stage1_cal"] * front["gain_stage2"] * 1e3)
+    figure("loop_residual_mv", (front["slicer_live"] - front["slicer_cal"]) * 1e3)
     figure("slicer_live_mv", front["slicer_live"] * 1e3)
     figure("slicer_cal_mv", front["slicer_cal"] * 1e3)
     figure("stage2_gain", front["gain_stage2"])

@@ -28,6 +28,7 @@ CODES = {"ep": 6, "en": -6, "op": 6, "on": -6}
 GROUPS = {
     "term": "vdd",
     "ctle_stage": "vdd_ctle",
+    "dcoc": "vdd_ctle",
     "thr_dac": "vdd_dac",
     "dfe_slice": "vdd_slicers",
     "clk_buf": "vdd_clocks",
@@ -107,11 +108,13 @@ def power_deck(env, cable_db, vctrl_state, stop):
         f"vrst rst 0 pwl(0 {vdd} {reset_off:.6e} {vdd} {reset_off + 100e-12:.6e} 0)",
         "* RECEIVER",
         f"xdata rxp rxn vctrl vss ck0_in ck180_in rst vss vss vss vss\n+ {corner_model.code_nodes(CODES)}\n"
-        f"+ {words} word_clk\n+ ibias_ctle1 ibias_ctle2 ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss\n"
+        f"+ {words} word_clk\n+ ibias_ctle1 ibias_ctle2 dac_vcm ibias_dcoc\n"
+        "+ iref_dac0 iref_dac1 iref_dac2 iref_dac3 vdd vss\n"
         f"+ {' '.join(SPLIT_NETS)} {SPLIT_NAME}",
         "xclock ckp ckn vss vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
         "xbias ibias_ctle1 ibias_ctle2 ibias_bh ibias_ref ibias_amp ibias_ckd",
-        "+ ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd_bias vss bias",
+        "+ ibias_dac ibias_dcoc vdd_bias vss bias",
+        "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd_bias vss iref",
         "cw_vctrl vctrl vss 150f",
         "* START-UP",
         ".nodeset v(xdata.dout_even)=0 v(xdata.dout_odd)=0",

@@ -6,7 +6,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, ngspice, offset, sources  # noqa: E402
+from benches import detector, hierarchy, ngspice, offset, sources  # noqa: E402
 from benches import model as corner_model  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import budget, channel, measure, prbs  # noqa: E402
@@ -107,17 +107,15 @@ def data_lane():
     lane, and the rest of the deserialisers and the divider are left off the clocks."""
     codes = corner_model.code_nodes(MID_CODES).split()
     dacs = []
-    for index, (name, threshold) in enumerate((("ep", "ea"), ("en", "eb"), ("op", "oa"), ("on", "ob"))):
-        bits = " ".join(codes[8 * index:8 * index + 8])
-        dacs.append(f"xdac_{name} {bits} thp_{threshold} thn_{threshold} ibias_dac{index} vdd vss thr_dac")
+    for index, line in enumerate(hierarchy.instances(["xdac_ep", "xdac_en", "xdac_op", "xdac_on"]).splitlines()):
+        pins = line.split()[1:9]
+        dacs.append(hierarchy.replace_nets(line, {"cal": "vss", **dict(zip(pins, codes[8 * index:8 * index + 8]))}))
     return "\n".join([
         "* DATA LANE",
         "xcable_data tx_dp tx_dn rxp rxn cable_data",
         sources.pad("pad_rxp", "rxp"),
         sources.pad("pad_rxn", "rxn"),
-        "xterm rxp rxn vdd term",
-        "xctle1 rxp rxn stage1_p stage1_n vctrl vss ibias_ctle1 vdd vss ctle_stage",
-        "xctle2 stage1_p stage1_n ctle_p ctle_n vctrl vss ibias_ctle2 vdd vss ctle_stage",
+        detector.front_end(),
         *dacs,
         "xslice_even ctle_p ctle_n thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even vss vss vdd vss dfe_slice",
         "xslice_odd ctle_p ctle_n thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd vss vss vdd vss dfe_slice",
@@ -125,7 +123,8 @@ def data_lane():
         "xshift_even dout_even ck0 shift_even shift_even_b vdd vss deser_dff",
         "xshift_odd dout_odd ck180 shift_odd shift_odd_b vdd vss deser_dff",
         # The clock lane's bias leaves its DAC outputs on vss, so the DACs get a bias core of their own.
-        "xbias_dac vss vss vss vss vss vss ibias_dac0 ibias_dac1 ibias_dac2 ibias_dac3 vdd vss bias",
+        "xbias_dac vss vss vss vss vss vss ibias_dac vss vdd vss bias",
+        "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref",
         "* WIRE ESTIMATES",
         offset.wire_estimates(),
         "cw_ibias_ctle1 ibias_ctle1 vss 20f",
@@ -138,7 +137,7 @@ def prbs_deck(env, bits, start, stop, slicer_phase, vbh, vctrl):
     lines = [
         f"* Hutqal short-cable eye, {CABLE_DB:g} dB cable, PRBS7 into the CTLE and slicers",
         detector.clock_lane(env, CABLE_DB, detector.SOURCE_AMPLITUDE, stop + 10 * UI, "vpreset preset 0 0",
-                            ctle_bias="ibias_ctle1 ibias_ctle2"),
+                            ctle_bias="ibias_ctle1 ibias_ctle2", dcoc_bias="ibias_dcoc"),
         channel.spice_subckt(CABLE_DB, name="cable_data"),
         sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench"),
         sources.sampling_clock("ck0", "ck0_in", slicer_phase, UI, start_s=clocks_on),

@@ -22,12 +22,13 @@ FIRM_DECISIONS = 1           # judged in the fine search, where every other slic
 STEP = 10e-12
 MAX_STEP = 50e-12
 
-LSB = 2.5e-3
+LSB = 3.2e-3
+CAL_SHIFT = -0.5             # threshold of the DAC in cal, in steps, so the search ends within half a step
 CODE_BITS = 8
 CTLE_DROP = 0.44             # CTLE output common mode below vdd at tt
 DAC_DROP = 0.45              # threshold DAC output common mode below vdd
 RESOLUTION = 0.25e-3          # a tenth of a step, above the bench's own spread of about 0.15 mV
-BRACKET = 4.8e-3             # half width of the first fine search, around the middle of the trim's step
+BRACKET = 4.8e-3             # half width of the first fine search, around the trim's threshold
 NEIGHBOUR_BRACKET = 3.2e-3   # half width of the second, around the first result
 BRACKET_TRIES = 4
 FIRM = 40 * LSB              # a threshold this far from zero gives the same decision every time
@@ -245,11 +246,12 @@ class PairBench:
             history.write(f"force_val {force_val}  {levels} mV  ones of {count}: {counts}\n")
         return ones
 
-    def judge(self, slicer, scale=1.0, count=DECISIONS):
-        """Judge of one slicer in the phases it is given, with thresholds in units of SCALE volts."""
+    def judge(self, slicer, scale=1.0, count=DECISIONS, shift=0.0):
+        """Judge of one slicer in the phases it is given, with thresholds of (value + shift) times
+        SCALE volts."""
         def run(values):
             for phase, value in values.items():
-                self.thresholds[(phase, slicer)] = value * scale
+                self.thresholds[(phase, slicer)] = (value + shift) * scale
             ones = self.step(SELECT[slicer], count, tuple(values))
             return {phase: majority(ones[phase], count) for phase in values}
         return run
@@ -274,7 +276,7 @@ def main():
         # TRIM SEARCH, SLICERS A THEN B
         codes = {}
         for slicer in SLICERS:
-            found = search_codes(bench.judge(slicer, LSB), PHASES)
+            found = search_codes(bench.judge(slicer, LSB, shift=CAL_SHIFT), PHASES)
             for phase, code in found.items():
                 codes[(phase, slicer)] = code
                 bench.thresholds[(phase, slicer)] = code * LSB
@@ -285,7 +287,7 @@ def main():
         # the sign of h1, so each slicer is measured with its neighbour firm at one and at zero.
         offsets = {key: {} for key in codes}
         for phase, slicer in codes:
-            centre, half_width = (codes[(phase, slicer)] + 0.5) * LSB, BRACKET
+            centre, half_width = codes[(phase, slicer)] * LSB, BRACKET
             for beside in (1, 0):
                 bench.hold_others(phase, slicer, beside)
                 found = find_offsets(bench.judge(slicer, count=FIRM_DECISIONS), {phase: centre}, half_width)

@@ -4,7 +4,7 @@ Loop-unrolled one-tap DFE, even and odd dfe_slice with four thr_dac
 .param cursor=40m h1=60m pattern=1
 .param half_sum={pattern*(cursor+h1)/2} half_diff={pattern*(cursor-h1)/2}
 .param vdc=0 overdrive=0
-.param code_a=24 code_b=-24 force=0 pick=1
+.param code_a=19 code_b=-19 force=0 pick=1
 .func bit(c, i) {floor(((c < 0) ? c + 256 : c) / 2**i) - 2 * floor(((c < 0) ? c + 256 : c) / 2**(i + 1))}
 
 * SUPPLIES
@@ -107,14 +107,13 @@ vb1 cb1 0 {vdd*bit(code_b, 1)}
 vb0 cb0 0 {vdd*bit(code_b, 0)}
 
 * THRESHOLD DACS
-ibea vdd_dac bias_ea 20u
-ibeb vdd_dac bias_eb 20u
-iboa vdd_dac bias_oa 20u
-ibob vdd_dac bias_ob 20u
-xdac_ea ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 thp_ea thn_ea bias_ea vdd_dac 0 thr_dac
-xdac_eb cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 thp_eb thn_eb bias_eb vdd_dac 0 thr_dac
-xdac_oa ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 thp_oa thn_oa bias_oa vdd_dac 0 thr_dac
-xdac_ob cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 thp_ob thn_ob bias_ob vdd_dac 0 thr_dac
+xbias 0 0 0 0 0 0 ibias_dac 0 vdd_dac 0 bias
+xiref iref_ea iref_eb iref_oa iref_ob dac_vcm ibias_dac vdd_dac 0 iref
+xdac_ea ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 0 thp_ea thn_ea iref_ea dac_vcm vdd_dac 0 thr_dac
+xdac_eb cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 0 thp_eb thn_eb iref_eb dac_vcm vdd_dac 0 thr_dac
+xdac_oa ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 0 thp_oa thn_oa iref_oa dac_vcm vdd_dac 0 thr_dac
+xdac_ob cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 0 thp_ob thn_ob iref_ob dac_vcm vdd_dac 0 thr_dac
+cw_dac_vcm dac_vcm 0 20f
 
 * SLICE PAIR
 vfen fen 0 {vdd*force}
@@ -167,7 +166,7 @@ let search = 0
 let step = 0
 
 * LOOP WITH H1 AND WITHOUT
-* Run 0 applies +h1 and -h1 (24 codes), run 1 sets every threshold to zero. Each bit is read
+* Run 0 applies +h1 and -h1 (19 codes, about 61 mV), run 1 sets every threshold to zero. Each bit is read
 * 0.8 ns after the edge that sampled it, from a 10 ps grid. A 20 ps maximum step gives the
 * same decisions at half the cost.
 while run lt 2

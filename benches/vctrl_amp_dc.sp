@@ -17,7 +17,7 @@ vdiff vbh vref 0
 * AMPLIFIER AND LOAD
 xamp vbh vref vctrl ibias_amp vdd_det vss vctrl_amp
 xload vctrl vdd_det vss vctrl_load
-xbias vss vss vss ibias_ref ibias_amp vss vss vss vss vss vdd vss bias
+xbias vss vss vss ibias_ref ibias_amp vss vss vss vdd vss bias
 
 .control
 set num_threads=1

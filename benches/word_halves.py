@@ -89,11 +89,13 @@ def lane_instance(case, settings):
     codes = " ".join(level[bit] for name in ("ep", "en", "op", "on") for bit in code_bits(settings["codes"][name]))
     controls = " ".join(level[bit] for bit in settings["force_en"] + settings["force_val"])
     words = " ".join(f"word{i}_{case}" for i in range(15, -1, -1))
-    bias = " ".join(f"ibias_{name}_{case}" for name in ("ctle1", "ctle2", "dac0", "dac1", "dac2", "dac3"))
+    bias = f"ibias_ctle1_{case} ibias_ctle2_{case} dac_vcm_{case} ibias_dcoc_{case}"
+    refs = " ".join(f"iref_dac{index}_{case}" for index in range(4))
     return (f"x{case} rxp_{case} rxn_{case} vctrl vss ck0_in_{case} ck180_in_{case} rst {controls}\n"
-            f"+ {codes}\n+ {words} word_clk_{case}\n+ {bias} vdd vss rx_data_lane\n"
+            f"+ {codes}\n+ {words} word_clk_{case}\n+ {bias} {refs} vdd vss rx_data_lane\n"
             f"xbias_{case} ibias_ctle1_{case} ibias_ctle2_{case} vss vss vss vss\n"
-            f"+ ibias_dac0_{case} ibias_dac1_{case} ibias_dac2_{case} ibias_dac3_{case} vdd vss bias\n")
+            f"+ ibias_dac_{case} ibias_dcoc_{case} vdd vss bias\n"
+            f"xiref_{case} {refs} dac_vcm_{case} ibias_dac_{case} vdd vss iref\n")
 
 
 def deck(env, bits, start, stop, phase):

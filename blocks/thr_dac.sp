@@ -1,17 +1,15 @@
-.subckt thr_dac code7 code6 code5 code4 code3 code2 code1 code0 thp thn ibias vdd vss
+.subckt thr_dac code7 code6 code5 code4 code3 code2 code1 code0 cal thp thn iref vcm vdd vss
 
-* BIAS
+* UNIT BIAS
 * Groups of unit devices carry mult equal to m, so a mismatch run draws one
 * threshold shift for the whole group area and not for a single unit.
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=190 mult=190 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 190 units share the 20 uA (about 0.105 uA each)
+* The step is 2 R_L iref/150, and iref is a bandgap voltage over a resistor of
+* the loads' own type, so the step is flat in temperature and supply.
+xmd iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=150 mult=150 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15 uA from iref, 0.1 uA a unit
 
 * LOADS
-xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=22.8 $ 11.3 kohm, 0.45 V below vdd at 40 uA
-xrn vdd thn vss sky130_fd_pr__res_high_po w=0.69 l=22.8
-
-* COMMON-MODE SINKS
-xcmp thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 mult=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcmn thn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=234 mult=234 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=31.9 $ 15.6 kohm, 1.6 mV a unit
+xrn vdd thn vss sky130_fd_pr__res_high_po w=0.69 l=31.9
 
 * CODE INVERTERS
 xip7 code7_n code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -30,20 +28,26 @@ xip1 code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xin1 code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip0 code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin0 code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipc cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinc cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BINARY SOURCES
-* The DC step is held near 2.4 mV because the kickback that the slicer takes through the 400 ohm CTLE
-* output raises the step seen at the slicer by about 8 percent.
-xms7 source7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
-xms6 source6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms5 source5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms4 source4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms3 source3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms2 source2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms1 source1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms0 source0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms7 source7 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
+xms6 source6 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms5 source5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms4 source4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms3 source3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms2 source2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms1 source1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms0 source0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * One fixed unit into thp removes the half step that the offset-binary steering leaves at code 0.
-xmsh thp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsh thp iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* In cal a second unit into thp lowers the threshold by half a step, so the trim
+* search, which keeps the last code below the offset, ends within half a step.
+* Out of cal the unit is dumped into vdd and stays saturated.
+xmsc source_cal iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwpc thp cal source_cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwdc vdd cal_n source_cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STEERING SWITCHES
 * A set bit pulls its current from thn and raises thp-thn, except the sign bit, which steers the other way.
@@ -65,8 +69,14 @@ xwn1 thn code1 source1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 xwp0 thp code0_n source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwn0 thn code0 source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* COMMON-MODE SINKS
+* The gate vcm comes from the common-mode loop in iref, which serves all four
+* DACs. The sinks mirror its diode xcmd and must keep its w and l.
+xcmp thp vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmn thn vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * DECOUPLING
-* About 0.5 pF on each output, because the 11 kohm loads alone would let the slicer kickback through.
+* About 0.5 pF on each output, because the 15.6 kohm loads alone would let the slicer kickback through.
 xcp thp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcn thn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends thr_dac

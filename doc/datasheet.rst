@@ -55,7 +55,7 @@ Ports
      - detector preset, high during wake-up
    * - cal
      - in
-     - stage 1 steers its signal current into its dummy pair, so stage 2 and the slicers see equal inputs
+     - stage 1 steers its signal current into its dummy pair, so stage 2 and the slicers see equal inputs, and each threshold DAC sits half a step low. The dcoc loop holds the slicer input at the same DC level with cal high or low, and settles within 3 us of a change
    * - rst
      - in
      - holds the word-clock divider, high for at least four ck0 periods
@@ -64,7 +64,7 @@ Ports
      - per phase (0 even, 1 odd), force the DFE select so one slicer is observed
    * - code_ep, code_en, code_op, code_on [7:0]
      - in
-     - threshold codes, two's complement, one per slicer (trim plus h1 into the a slicers, trim minus h1 into the b slicers)
+     - threshold codes, two's complement, one per slicer (trim plus h1 into the a slicers, trim minus h1 into the b slicers), about 3.2 mV a step and 405 mV of reach each way, flat within 0.4 % from 0 to 85 C
    * - word[15:0], word_clk
      - out
      - bits of the ck0 slicers in word[7:0] and of the ck180 slicers in word[15:8], 16 consecutive line bits per word; oldest first they read word[0], word[8], word[1], word[9] and so on
@@ -91,13 +91,16 @@ The logic (rtl/, SystemVerilog) runs on word_clk at 103.125 MHz. It wakes the sl
      - detector preset high, codes cleared
    * - SETTLE
      - 240
-     - Vctrl settles on the forwarded clock
+     - Vctrl settles on the forwarded clock. cal is asserted from the first cycle, so the dcoc loop settles in the state that the trim search sees
    * - CAL
      - 321
-     - stage 1 in cal and both selects forced. The a slicers of both phases, then the b slicers, are searched by an 8-bit successive approximation, 16 words a step, each step keeping its trial bit when more than 64 of 128 decisions are ones
+     - stage 1 stays in cal and both selects are forced. The a slicers of both phases, then the b slicers, are searched by an 8-bit successive approximation, 16 words a step, each step keeping its trial bit when more than 64 of 128 decisions are ones. In cal each DAC sits half a step low, so every trim ends within half a step of its slicer's offset
+   * - DCOC
+     - 310
+     - cal released, the dcoc loop settles on live data (3 us)
    * - H1
-     - about 390 to 450, at most 1058
-     - PRBS7 at the pins. h1 is swept from -60 to +60 codes in steps of 4 over 2 words each, each edge of the error-free window is confirmed over 16 words, and the centre is confirmed over 16 words
+     - about 390 to 500, at most about 1338
+     - PRBS7 at the pins. h1 is swept from -80 to +80 codes in steps of 4 over 2 words each, each edge of the error-free window is confirmed over 16 words, and the centre is confirmed over 16 words
    * - READY
      -
      - link_ready high, codes held, the PRBS7 checker counts errors
@@ -115,7 +118,7 @@ A failed step parks the sequencer in FAIL with link_ready low and a cause in STA
      - no failure since reset
    * - TRIM_RANGE
      - 1
-     - a trim beyond plus or minus 68 codes, the DAC range less the room that h1 needs
+     - a trim beyond plus or minus 34 codes (108.8 mV), the DAC range less the room that h1 needs
    * - TRIM_RAIL
      - 2
      - a trim search ended at -128 or +127, so the offset lies beyond the DAC
@@ -124,7 +127,7 @@ A failed step parks the sequencer in FAIL with link_ready low and a cause in STA
      - no h1 code was error-free, or the chosen centre failed its confirmation
    * - OVERFLOW
      - 4
-     - the error-free window reached an h1 code for which some trim plus or minus h1 leaves -128 to 127. Such a code is never written
+     - some trim plus or minus h1 leaves -128 to 127. Such a code is never written. With trims within 34 codes and h1 within 80, only manual overrides reach it
    * - CLOCK_LOST
      - 5
      - ck_present fell during wake-up or in READY
@@ -142,10 +145,10 @@ The registers sit on a simple synchronous bus (bus_addr[2:0], bus_write, bus_wda
      - Contents
    * - 0
      - CTRL
-     - [0] start: writing 1 restarts wake-up (reads 0). [1] manual: skip both searches and use the H1 and TRIM values written. [3:2] force_en and [5:4] force_val, applied in READY of a manual wake-up
+     - [0] start: writing 1 restarts wake-up (reads 0). [1] manual: skip both searches and use the H1 and TRIM values written. SETTLE with cal asserted and the DCOC wait are kept. [3:2] force_en and [5:4] force_val, applied in READY of a manual wake-up
    * - 1
      - STATUS (read only)
-     - [3:0] state (WAIT 0, PRESET 1, SETTLE 2, CAL 3, H1 4, READY 5, FAIL 6), [4] link_ready, [5] ck_present after the synchroniser, [11:8] cause
+     - [3:0] state (WAIT 0, PRESET 1, SETTLE 2, CAL 3, H1 4, READY 5, FAIL 6, DCOC 7), [4] link_ready, [5] ck_present after the synchroniser, [11:8] cause
    * - 2
      - H1
      - h1 in use, signed 8 bits (read). The manual value (write)
@@ -158,7 +161,7 @@ The registers sit on a simple synchronous bus (bus_addr[2:0], bus_write, bus_wda
 
 The PRBS7 checker seeds its own generator (x^7 + x^6 + 1) from the received line bits and locks when a whole word matches. It counts mismatched bits and drops the lock after a word with more than 4 errors.
 
-The trim search keeps the highest code whose threshold lies below the slicer's offset, so the residual offset after trim lies between 0 and 1 LSB.
+The trim search keeps the highest code whose threshold lies below the slicer's offset. Each DAC sits half a step low while cal is asserted, so the residual offset after trim lies within half an LSB once cal is released. The dcoc loop holds the slicer input at the same DC level in cal and in operation, so the trim covers both CTLE stages.
 
 The trace below is one case of the logic bench (``make logic``, the RTL on Icarus against the bit-level model on a stored 16 dB pulse with slicer offsets of 60 to 100 mV): the state, the four trims and h1 as read from the registers.
 

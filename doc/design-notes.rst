@@ -281,8 +281,36 @@ The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1
        - left
 
   At 2.4 sigma, about the worst of 30 samples, the stage 1 terms alone take 10.3 mV, so the row cannot hold with every sample inside it while stage 1 stays outside the trim.
-- The logic's search leaves a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). A half-LSB shift of the thresholds during cal only would centre it, which is worth up to 1.25 mV. This needs a cal input on thr_dac and is not built.
+- The logic's search left a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). thr_dac now takes cal and steers one more unit into thp while it is asserted, so its threshold sits half a step low during the search and the trim ends within half a step once cal is released.
+- The three stage 1 sizings above could not close the row, so the trim now covers stage 1 through the dcoc loop (Offset-cancellation loop). With the loop, the 3.2 mV DAC on iref and the half step in cal, two samples at tt (``signoff sim signoff/hutqal.toml offset --corner tt --samples 2``, seeds 1 and 2) gave 0.90 and 0.49 mV after trim, with stage 1's live and cal-only terms of 2.18 and 5.59 mV in the first, and the loop moved the slicer input by 2 uV between cal and release.
 - In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved.
+
+Offset-cancellation loop
+------------------------
+
+The dcoc block integrates the slicer input (ctle_p, ctle_n) through a 94 kohm and 0.2 pF filter into a two-stage Miller integrator of 1.17 pF, whose output steers a degenerated pair of 12 tail units into stage 1's loads. Its figures below are from ``signoff sim signoff/hutqal.toml dcoc_tran`` at each corner (schematic).
+
+- The first integrator had a pfet_01v8 mirror, which needs about 1.15 V of Vsg at 1 uA. The mirror node sat at 0.65 V, the input pair went into triode, the correction tail collapsed and the block drew 35 uA. The mirror is now pfet_01v8_lvt, 0.64 V at 1 uA.
+- A single-stage integrator took out too little. Its DC suppression was 15 with 2 um devices (residual 0.99 mV, corner 196 kHz at tt) and 26 with 4 and 8 um devices (0.56 mV, 159 kHz). A second stage brings the suppression to about 1250 and the residual to 0.011 mV.
+- Nine tail units reached 37.6 mV of correction at the slicer and eleven 43.2 mV, short of three times the CTLE's 3 sigma output offset (44 mV). Stage 1's own output resistance makes its load about 385 ohm instead of the 480 ohm of RD, and the reference side loses a little tail current to the tail's output resistance. Twelve units with 1 um tails give 49.0, 54.4 and 50.3 mV at tt, ss and ff, and the block draws 244, 229 and 295 uA instead of the 200 uA of the plan.
+- The tail's common-mode share lowers stage 1's output common mode by 53 to 58 mV, the same in cal and in operation, so the common-mode row (spread 9.7, 17.6 and 10.1 mV) does not move. A shorter RD would have kept the level for about 0.9 dB of gain, and a PMOS source would add its mismatch and noise to stage 1's outputs, so neither was taken.
+- ctle_dc's DC sweep of stage 1 cannot be read with the loop attached, because the loop takes the sweep out (the compression read 3.7 dB). The deck now steps the input from the DC point and reads each step 11 ns later. A read after 4 ns was low, because the correction pair's gate capacitance kicks the integrator and depresses stage 1's gain by 0.8 % for a few ns. Without dcoc the step method reads 0.4376 dB against the sweep's 0.4388 dB at tt.
+- In .ac runs from the pins to the slicer at Vctrl 1.3 V, the loop moves the gain at 25 MHz by -0.18, -0.13 and -0.20 dB at tt, ss and ff and at 825 MHz by -0.14 to -0.16 dB. The CTLE noise integrated from 100 kHz to 5 GHz rises from 1.214 to 1.220 mV rms at tt.
+- The model's pulse comes from the .ac response on an FFT grid whose first bin lies near 3 MHz, above the loop's corner. With the loop's gain near zero in the DC bin, every cursor of the periodic record fell by the pulse's area over the record, and the model's long-cable eye read 303.7 mV against the lane's 239.4 mV at tt (26.8 %). The DC bin now takes the first bin's value.
+- The offset bench cannot find a slicer's flip by a DC steer at the pins once the loop is in place, because the loop takes the steer out. Each flip test now steps the pins just after the DC point and judges the decision 1.2 ns later, while the loop has moved by under 2 % of the step, and the level is read at that phase's own sampling edges, because each stage's high-pass branch is still settling. Stage 1's own terms are read with the loop's bias shorted by the bench.
+
+Threshold DAC reference
+-----------------------
+
+iref is a current-mode bandgap on the kit's vertical PNP (one device against eight, R1 about 9.9 times R0, all res_high_po of the DAC loads' width), whose output current times a load of the same type gives a step that is a resistor ratio times a bandgap voltage. Figures are from ``signoff sim signoff/hutqal.toml thr_dac_dc`` at each corner (schematic).
+
+- The first amplifier had a PMOS input pair and 4/4 um PMOS mirrors. The mirror gate sat at 0.28 to 0.55 V, which left 1.2 to 2 mV between the two diode nodes and moved the current by about 0.4 % with the supply, and the pair's tail would have needed to sit above vdd at 0 C. A low-threshold NMOS pair loaded by PMOS at the mirrors' density, with 16/2 um mirrors, leaves 0.08 to 0.18 mV.
+- With the real blocks, one DC point per code took 4 min 52 s at tt, because every point needed gmin stepping: the code inverters cannot flip within one Newton step. The deck now holds each code for a 100 ns slot of one transient and reads it at the slot's end, with settling slots after each large jump (at ss the outputs settle with about 11 ns) and a reltol of 1e-4, without which the half-step read scattered by 0.05 LSB.
+- Under signoff's ngbehavior=hsa the bias block gives 18.5 uA at tt against 20.1 uA in plain ngspice, which moved the common-mode difference by about 6 mV. The replica's length was tuned under signoff's settings.
+- Each DAC first carried its own common-mode loop, a replica of stage 2's RD I against a replica of the DAC's own level in four series loads. In the offset bench, which restarts every search step from the DC point, the four loops doubled the cost of gmin stepping (695 Newton iterations for the first DC point of a sample at tt against 310 without them), and an offset sample took 333 to 419 CPU seconds against 82 to 99 before. The four DACs sit at the same common mode, so one loop in iref now sets the gate of every DAC's sinks (dac_vcm), with one replica load of a single resistor whose length matches the four loads within 0.1 % from 25 to 85 C. The first DC point takes 344 iterations under signoff's settings, and an offset sample 147 to 170 CPU seconds with other runs beside it.
+- The shared gate carries the sinks of four DACs, 3.3 times the load of one, and a small step overshot by 18 to 20 % with one compensation capacitor. Three units bring it to 0.3 to 2 %, and one DAC's code change moves the others by under 1e-6 LSB.
+- The step is 3.199, 3.181 and 3.221 mV at tt, ss and ff, within 0.19, 0.35 and 0.12 % from 0 to 85 C and within 1.35 % over the supply range. The output common mode lies 2.4 mV above, 4.6 mV below and 3.0 mV above the slicer input's, the reach is at least 403.5 mV each way and the half step in cal reads -0.49 to -0.51 steps.
+- Three of the bias block's DAC outputs were left on vss once the DACs shared one reference, 55 uA for nothing, so they were removed and the block has one DAC output.
 
 Lane bench
 ----------
@@ -297,6 +325,7 @@ Lane bench
 Model
 -----
 
+- With the wider h1 sweep that the 3.2 mV DAC allows, the logic trained h1 to the model's -36 to -41 mV, and the model's eye then read 20 to 27 % above the lane's at the same phase and h1 (lane runs at tt and ss while designing, schematic). A least-squares fit of cursors to the lane's own record at ss gave 227, -4, -37 and -15 mV for the main cursor and the next three, where the small-signal pulse of the .ac response gives 277, -36, -69 and -27 mV. The high-pass pairs of both stages compress on the long cable's full swing, so the lane is less over-equalised than the linear response says. The long cable's pulse is now fitted in the same way to a transient of both stages and the dcoc loop behind the data cable on three PRBS7 periods at full swing, at the settled Vctrl, which gives 232, -7, -40 and -17 mV at ss with 12.7 mV rms left unexplained by a linear pulse. The 18 dB stretch row keeps the .ac pulse.
 - The first model run stopped with a pulse record too short for the cable. The FFT spanned the cable's delay and 40 UI, while the pattern sums keep 60 UI after the pulse peak. The FFT now spans 80 UI past the delay.
 - The CTLE noise was first integrated only to 4.79 GHz, because ngspice's grid of 50 points a decade started at 1 MHz and never landed on 5 GHz. The grid now starts at 5 GHz less 185 whole steps (0.998 MHz), the integral refuses a table that ends short of 5 GHz, and it must agree with ngspice's own onoise_total within 2 %.
 - Each operating point of the whole data lane took about 11 s at ss, because the slicers' latches defeat the first Newton attempt and the dynamic gmin ramp before plain gmin steps succeed. The front-end deck goes straight to 10 gmin steps and reaches the same CTLE operating point in about 1 s. Its evaluating slicers get thresholds of 24 codes, because a latch resting on its trip point is a poor operating point for .ac and .noise.

@@ -34,7 +34,7 @@ First review
      - A switch across the slicer inputs leaves about a fifth of the PRBS7 on them, so each step of the trim search is decided by data.
      - serious
      - No switch at the slicers. In cal the signal current is steered into a dummy pair that keeps the load current (moved to stage 1 by S2).
-     - Data-leak run of the offset bench (``make offset-leak``, recorded in doc/runs), nominal at tt on the extracted slicer pair with the schematic front end. The logic's full search, 16 words a step, runs with stage 1 in cal and PRBS7 at the pins and again on a balanced input, at Vctrl 0.4 and 1.3 V. Missed by one code at full boost (row offset_leak_move, at most 0 codes). The data leaves 4.5 and 11.8 mV at the slicer input at the sampling edges. At 0.4 V every trim agrees. At 1.3 V the balanced search ends both group b slicers at code 0, while on PRBS7 they keep code 1 with 71 and 67 ones of 128 decisions, because code 1 lies within the leak of their flip. Each run took about 26 CPU minutes.
+     - Data-leak run of the offset bench (``make offset-leak``, recorded in doc/runs), nominal at tt on the extracted slicer pair with the schematic front end. The logic's full search, 16 words a step, runs with stage 1 in cal and PRBS7 at the pins and again on a balanced input, at Vctrl 0.4 and 1.3 V. Met with the dcoc loop, the 3.2 mV DAC on iref and its half step in cal: no trim moves at either boost (row offset_leak_move, 0 codes, doc/runs/offset_leak.txt), and every slicer ends at code 1 on both inputs. The data leave 4.6 and 12.1 mV at the slicer input at the sampling edges. Each run took about 28 CPU minutes. Before these, the search missed by one code at full boost, where the balanced search ended both group b slicers at code 0 and the search on PRBS7 kept code 1 with 71 and 67 ones of 128 decisions.
    * - R5
      - Stage 1 without degeneration clips long PRBS7 runs, so the lane no longer matches the linear pulse response.
      - serious
@@ -205,12 +205,12 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - The trim is made with stage 1 in cal and cannot see stage 1's live offset (4.86 mV sigma at the slicer), so one sample of 30 ends at 10.33 mV against the 10 mV row.
      - serious
      - A DC offset-cancellation loop (dcoc) holds the slicers' common input at the same DC level in cal and in operation, so the trim covers both stages.
-     - Open, not built yet (pending review_t1 and hutqal:spec:offset_trimmed).
+     - Built. dcoc integrates the slicer input and corrects it at stage 1's loads, the sequencer asserts cal from the start of SETTLE and waits 310 word clocks after releasing it, and the offset bench judges each slicer after cal is released at full boost with the loop settled, printing stage 1's live and cal-only terms with the loop's bias shorted. Row dcoc_residual reads 0.011 mV at every corner and dcoc_settle 0.69 to 1.43 us (``signoff sim signoff/hutqal.toml dcoc_tran``, schematic). offset_trimmed: see README, Results, for the 30 samples of the CI run.
    * - T2
      - The DAC step follows the constant-gm bias over temperature (2.02, 2.22 and 2.73 mV at 0, 25 and 85 C at tt), so a trim made cold is about 13 mV wrong hot, and thr_dac_dc's ideal source hides it.
      - serious
      - A temperature-flat reference (iref) for the DACs' unit current, over a resistor of the loads' own type.
-     - Open, not built yet (pending review_t2).
+     - Built. iref is a bandgap on the kit's vertical PNP over a res_high_po of the loads' type, and thr_dac_dc drives the DAC from it. Row dac_step_temperature reads 0.19, 0.35 and 0.12 % from 0 to 85 C at tt, ss and ff (``signoff sim signoff/hutqal.toml thr_dac_dc``, schematic). Row offset_trim_temperature, the trim made at 0 C and used at 85 C and the reverse on 3 fixed-seed samples at tt: see README, Results.
    * - T3
      - On the drawn pair at ss a -1.25 mV decision after a +1.25 mV one is lost, because a decision that completes after ck falls is dropped and the keeper holds the last bit.
      - serious
@@ -240,7 +240,7 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - The DACs' output common mode sits 46 mV (tt) to 70 mV (ss) below the slicers' input common mode.
      - moderate
      - DAC output common mode from a replica of the CTLE's RD I.
-     - Open, not built yet (pending review_t8).
+     - Built. A shared loop in iref holds the DACs' sinks so that a replica of their level meets a replica of stage 2's RD I. Row dac_common_mode reads +2.4, -4.6 and +3.0 mV at tt, ss and ff (``signoff sim signoff/hutqal.toml thr_dac_dc``, schematic).
    * - T9
      - The ck0b and ck180b drivers (13/5 um) drive only the keepers' gates and about 10 fF.
      - moderate
@@ -268,7 +268,7 @@ Review of the revised plan after the trained lane
      - A dcoc of one pair on 40 uA has a loop gain near 0.16, so it removes 14 % of the offset, and its range is 11 mV at the slicer against a 3 sigma of about 15 mV.
      - serious
      - An integrator (OTA of at least 40 dB with a MIM capacitor) drives a correction pair of about 160 uA tail, with the closed-loop corner between 150 kHz and 1 MHz.
-     - Open, not built yet (pending review_q2).
+     - Built. A two-stage Miller integrator of 1.17 pF drives a degenerated pair of 12 tail units (about 220 uA). Rows dcoc_corner and dcoc_range read 338, 268 and 460 kHz and 49.0, 54.4 and 50.3 mV at tt, ss and ff, with a DC suppression of about 1250 (``signoff sim signoff/hutqal.toml dcoc_tran``, schematic). The block draws 229 to 295 uA against the 200 uA of the plan, because stage 1's own output resistance brings its load to about 385 ohm.
    * - Q3
      - A code jump of the sampling delay line can cut a runt and drop the divider into its illegal loop, which the logic cannot reset.
      - serious
@@ -283,7 +283,7 @@ Review of the revised plan after the trained lane
      - The model's short-cable window edge lies near 101 codes of 2.5 mV, beyond the sweep, so the trained h1 is clipped.
      - serious
      - DAC reach of at least 365 mV each way beyond a 108 mV trim range, and the model's short-cable eye within 20 % of the transistors.
-     - Open, not built yet (pending review_q5 and model_short_cable).
+     - Partly built. The DAC steps 3.2 mV with a reach of 403.5 to 408.4 mV each way (row dac_reach, ``signoff sim signoff/hutqal.toml thr_dac_dc``, schematic), and the logic's trim range is 34 codes (108.8 mV) with an h1 sweep of 80 codes. The cocotb cases of h1 within 2 codes of the model's on both cables at the ss model come with T6 (pending review_q5), and the model's short-cable agreement is pending as model_short_cable.
 
 Planted faults
 --------------

@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from model.prbs import prbs7
-from model.measure import check_number, check_signal, check_time
+from model.measure import check_count, check_number, check_signal, check_time
 from model.pda import DAC_CODE_MAX, DAC_CODE_MIN
 
 SLICERS = ("ep", "en", "op", "on")  # even a, even b, odd a, odd b
 WORD_BITS = 16
 LATENCY_WORDS = 2  # deserialiser pipeline
 PERIOD = 127  # PRBS7
+CAL_SHIFT = 0.5  # threshold shift in cal, DAC steps
 
 
 def seed_from_name(name):
@@ -64,6 +65,26 @@ def _offsets(offsets):
     return {name: check_number(f"offset {name}", offsets[name]) for name in SLICERS}
 
 
+def vote_allowance(noise_rms, decisions, sigmas=3.0):
+    """Offset from a threshold, in volts, inside which a majority of DECISIONS can still go the wrong way.
+
+    Near the threshold the ones count moves by decisions * phi(0) / noise_rms a volt
+    and spreads by sqrt(decisions) / 2, so a vote is sure only SIGMAS spreads away.
+    """
+    noise_rms = check_number("noise_rms", noise_rms, nonnegative=True)
+    sigmas = check_number("sigmas", sigmas, positive=True)
+    decisions = check_count("decisions", decisions, minimum=1)
+    return sigmas * noise_rms * math.sqrt(math.pi / 2 / decisions)
+
+
+def trim_residuals(trims, offsets, lsb):
+    """Each slicer's threshold at its trim less its offset, in volts (operation, cal low)."""
+    trims = check_codes(trims)
+    offsets = _offsets(offsets)
+    lsb = check_number("lsb", lsb, positive=True)
+    return {name: trims[name] * lsb - offsets[name] for name in SLICERS}
+
+
 def read_pulse(path):
     """Time and pulse columns of a pulse file; lines starting with # are comments."""
     path = Path(path)
@@ -91,10 +112,12 @@ class LaneModel:
 
     Line bit n is sampled as v[n] = sum over k of p_k * s[n - k] plus noise, with
     s = +1/-1 and p_k the pulse at t0 + k * ui. A slicer decides 1 when
-    v[n] + offset > code * lsb. Even line bits go to the ck0 slicers (ep, en),
-    odd ones to ck180 (op, on), and the select of bit n is the decision of
-    bit n - 1 (1 picks slicer a). In cal, or with the clock absent, v[n] is
-    noise alone. The pulse is scaled to a full symbol, as for model.pda.
+    v[n] + offset > code * lsb, and in cal when v[n] + offset > (code - 1/2) * lsb,
+    as thr_dac shifts its threshold by half a step while cal is high. Even line
+    bits go to the ck0 slicers (ep, en), odd ones to ck180 (op, on), and the
+    select of bit n is the decision of bit n - 1 (1 picks slicer a). In cal, or
+    with the clock absent, v[n] is noise alone. The pulse is scaled to a full
+    symbol, as for model.pda.
     """
 
     def __init__(self, t, pulse, t0, ui, lsb, offsets, noise_rms, seed_name):
@@ -142,13 +165,14 @@ class LaneModel:
         v = signal + self.noise_rms * self.rng.standard_normal(WORD_BITS)
 
         # Loop-unrolled DFE
+        shift = CAL_SHIFT if cal else 0.0
         word = 0
         previous = self.previous
         for index in range(WORD_BITS):
             phase = index % 2
             select = (force_val >> phase) & 1 if (force_en >> phase) & 1 else previous
             slicer = slicer_name(phase, select)
-            decision = int(v[index] + self.offsets[slicer] > codes[slicer] * self.lsb)
+            decision = int(v[index] + self.offsets[slicer] > (codes[slicer] - shift) * self.lsb)
             word |= decision << word_position(index)
             previous = decision
 

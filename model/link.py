@@ -106,6 +106,22 @@ def fft_grid(cable_db, ui=UI, dt=5e-12, span_ui=RECORD_AFTER + 20):
     return n, dt
 
 
+def dc_from_first_bin(response):
+    """A response on an FFT grid with its DC bin set to the first bin's value.
+
+    The dcoc loop takes the CTLE's gain to zero below its corner, which lies under 1 MHz
+    while the grid's first bin lies near 3 MHz. In the record's periodic sum a DC bin of zero
+    would pull every cursor down by the pulse's whole area spread over the record, where the
+    real tail spreads it over microseconds. The DC bin therefore follows the first bin, and
+    the loop's slow wander on PRBS7 is left to the margin budget.
+    """
+    response = np.array(response, dtype=complex)
+    if response.size < 2:
+        raise ValueError("a response needs a DC bin and at least one more")
+    response[0] = response[1]
+    return response
+
+
 def pulse_response(ac_freqs, ctle, z_leg, cable_db, ui=UI, dt=5e-12, edge=EDGE, pad=PAD_CAPACITANCE):
     """Differential CTLE output for one full symbol, from the launch of its leading edge.
 
@@ -130,7 +146,7 @@ def pulse_response(ac_freqs, ctle, z_leg, cable_db, ui=UI, dt=5e-12, edge=EDGE, 
 
     # Link and CTLE
     z_grid = resample(ac_freqs, z_leg, freqs, "receiver impedance")
-    ctle_grid = resample(ac_freqs, ctle, freqs, "CTLE response", above=0.0)
+    ctle_grid = dc_from_first_bin(resample(ac_freqs, ctle, freqs, "CTLE response", above=0.0))
     spectrum = symbol * pin_transfer(freqs, cable_db, z_grid, pad) * ctle_grid
 
     t = np.arange(n) * dt
@@ -140,3 +156,46 @@ def pulse_response(ac_freqs, ctle, z_leg, cable_db, ui=UI, dt=5e-12, edge=EDGE, 
     if t[keep][-1] >= t[-1]:
         raise ValueError("pulse record is too short for the cable's delay")
     return t[keep], v[keep]
+
+
+# PULSE FROM A SEQUENCE
+def fitted_pulse(t, v, bits, t_start, ui, first_cursor, cursors, step):
+    """The linear pulse that best explains a record of a sequence, by least squares.
+
+    The record v(t) holds the response to bits sent from t_start, one each ui, with bit n's
+    leading edge at t_start + n * ui. At each offset in steps of `step` over one ui, the record
+    sampled at t_start + n * ui + offset is fitted by sum over k of p(k * ui + offset) times
+    the symbol of bit n - k, plus a constant, for k from first_cursor on for `cursors` terms.
+    Only samples whose whole history lies inside the sequence are fitted. Returns the pulse
+    on a grid from first_cursor * ui, for a symbol of +1 against the balanced line, and the
+    rms of what the fit leaves.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = np.asarray(bits)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("the record needs rising times and one value each")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise ValueError("bits must be 0 or 1")
+    ui = check_number("ui", ui, positive=True)
+    step = check_number("step", step, positive=True)
+    if cursors < 2 or first_cursor < 0:
+        raise ValueError("at least two cursors from a cursor at or after the launch")
+    symbols = 2.0 * bits - 1.0
+    rows = np.arange(first_cursor + cursors - 1, len(bits))
+    if rows.size < 2 * (cursors + 1):
+        raise ValueError(f"{rows.size} samples for {cursors + 1} unknowns")
+    design = np.ones((rows.size, cursors + 1))
+    for column in range(cursors):
+        design[:, column] = symbols[rows - first_cursor - column]
+    offsets = np.arange(0.0, ui - step / 2, step)
+    times = t_start + rows[:, None] * ui + offsets[None, :]
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("the record does not cover every fitted sample")
+    samples = np.interp(times, t, v)
+    solution, _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
+    if rank < cursors + 1:
+        raise ValueError("the sequence does not tell the cursors apart")
+    residual = float(np.sqrt(np.mean((design @ solution - samples) ** 2)))
+    grid = (first_cursor + np.arange(cursors))[:, None] * ui + offsets[None, :]
+    return grid.reshape(-1), solution[:cursors].reshape(-1), residual

@@ -3,7 +3,8 @@ package hutqal_pkg;
 
   // WAKE-UP COUNTS (word clocks of 9.70 ns)
   localparam int PRESET_CYCLES  = 32;
-  localparam int SETTLE_CYCLES  = 240;
+  localparam int SETTLE_CYCLES  = 240;   // cal asserted, so dcoc settles as the trim sees it
+  localparam int DCOC_CYCLES    = 310;   // dcoc settling after cal release, 3 us
   localparam int TIMEOUT_CYCLES = 2062;  // 20 us from leaving WAIT
   localparam int WAIT_WORDS     = 4;     // after codes, cal or force change
   localparam int CAL_WORDS      = 16;
@@ -12,8 +13,8 @@ package hutqal_pkg;
 
   // TRIM AND H1 SEARCH
   localparam int CAL_ONES_LIMIT = 64;    // of 128 decisions a phase
-  localparam int TRIM_LIMIT     = 68;    // DAC range less the room for h1
-  localparam int H1_LIMIT       = 60;    // a multiple of COARSE_STEP
+  localparam int TRIM_LIMIT     = 34;    // 108 mV at 3.2 mV a step
+  localparam int H1_LIMIT       = 80;    // a multiple of COARSE_STEP
   localparam int COARSE_STEP    = 4;
   localparam int EDGE_STEPS     = 4;     // fine steps outward from each edge
 
@@ -28,7 +29,8 @@ package hutqal_pkg;
     ST_CAL    = 4'd3,
     ST_H1     = 4'd4,
     ST_READY  = 4'd5,
-    ST_FAIL   = 4'd6
+    ST_FAIL   = 4'd6,
+    ST_DCOC   = 4'd7
   } state_t;
 
   typedef enum logic [3:0] {
@@ -91,7 +93,8 @@ package hutqal_pkg;
 
   // THRESHOLD CODES
   // A code trim + h1 or trim - h1 is formed in 9 bits. It fits the DAC when bits 8
-  // and 7 agree, and it is never written otherwise.
+  // and 7 agree, and it is never written otherwise. The search limits keep every sum
+  // within 114 codes, so only manual overrides can fail this check.
   function automatic logic [8:0] code_sum(logic [7:0] trim, logic [7:0] h1, logic subtract);
     logic [8:0] wide_trim;
     logic [8:0] wide_h1;

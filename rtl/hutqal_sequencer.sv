@@ -44,8 +44,9 @@ module hutqal_sequencer
     H1_CENTRE
   } h1_phase_t;
 
-  localparam int COUNT_BITS = $clog2(SETTLE_CYCLES);
-  localparam int WAKE_BITS  = $clog2(TIMEOUT_CYCLES);
+  localparam int LONGEST_WAIT = (DCOC_CYCLES > SETTLE_CYCLES) ? DCOC_CYCLES : SETTLE_CYCLES;
+  localparam int COUNT_BITS   = $clog2(LONGEST_WAIT);
+  localparam int WAKE_BITS    = $clog2(TIMEOUT_CYCLES);
 
   localparam logic signed [7:0] TRIM_MAX    = 8'(TRIM_LIMIT);
   localparam logic signed [7:0] H1_MAX      = 8'(H1_LIMIT);
@@ -124,29 +125,31 @@ module hutqal_sequencer
   logic              run_is_best;
 
   // CODE SUMS
-  // One set of adders serves the manual load in PRESET and the h1 search.
-  logic [7:0] sum_h1;
-  logic [7:0] sum_trim_ep;
-  logic [7:0] sum_trim_en;
-  logic [7:0] sum_trim_op;
-  logic [7:0] sum_trim_on;
+  // The manual load in PRESET and the h1 search each have their own adders, so no select
+  // sits between the search's candidate and the codes that it writes.
   logic [8:0] sum_ep;
   logic [8:0] sum_en;
   logic [8:0] sum_op;
   logic [8:0] sum_on;
   logic       sums_fit;
+  logic [8:0] manual_ep;
+  logic [8:0] manual_en;
+  logic [8:0] manual_op;
+  logic [8:0] manual_on;
+  logic       manual_fit;
 
-  assign sum_h1      = (state == ST_PRESET) ? h1_override      : code_candidate;
-  assign sum_trim_ep = (state == ST_PRESET) ? trim_ep_override : trim_ep;
-  assign sum_trim_en = (state == ST_PRESET) ? trim_en_override : trim_en;
-  assign sum_trim_op = (state == ST_PRESET) ? trim_op_override : trim_op;
-  assign sum_trim_on = (state == ST_PRESET) ? trim_on_override : trim_on;
-
-  assign sum_ep   = code_sum(sum_trim_ep, sum_h1, 1'b0);
-  assign sum_en   = code_sum(sum_trim_en, sum_h1, 1'b1);
-  assign sum_op   = code_sum(sum_trim_op, sum_h1, 1'b0);
-  assign sum_on   = code_sum(sum_trim_on, sum_h1, 1'b1);
+  assign sum_ep   = code_sum(trim_ep, code_candidate, 1'b0);
+  assign sum_en   = code_sum(trim_en, code_candidate, 1'b1);
+  assign sum_op   = code_sum(trim_op, code_candidate, 1'b0);
+  assign sum_on   = code_sum(trim_on, code_candidate, 1'b1);
   assign sums_fit = sum_ep[8] == sum_ep[7] && sum_en[8] == sum_en[7] && sum_op[8] == sum_op[7] && sum_on[8] == sum_on[7];
+
+  assign manual_ep  = code_sum(trim_ep_override, h1_override, 1'b0);
+  assign manual_en  = code_sum(trim_en_override, h1_override, 1'b1);
+  assign manual_op  = code_sum(trim_op_override, h1_override, 1'b0);
+  assign manual_on  = code_sum(trim_on_override, h1_override, 1'b1);
+  assign manual_fit = manual_ep[8] == manual_ep[7] && manual_en[8] == manual_en[7]
+                   && manual_op[8] == manual_op[7] && manual_on[8] == manual_on[7];
 
   // WORD JUDGEMENT
   assign judge_words = (state == ST_CAL) ? 5'(CAL_WORDS)
@@ -204,6 +207,8 @@ module hutqal_sequencer
   assign run_is_best  = !best_valid || 9'(candidate) - 9'(start_of_run) > 9'(best_end) - 9'(best_start);
 
   // STATE
+  // Manual mode skips CAL and H1 but keeps SETTLE and DCOC, so the loop has
+  // settled after cal release before link ready rises on the override codes.
   always_comb begin
     state_next = state;
     cause_next = cause;
@@ -214,7 +219,7 @@ module hutqal_sequencer
 
       ST_PRESET:
         if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
-          if (manual_run && !sums_fit) begin
+          if (manual_run && !manual_fit) begin
             state_next = ST_FAIL;
             cause_next = CAUSE_OVERFLOW;
           end else begin
@@ -224,7 +229,7 @@ module hutqal_sequencer
 
       ST_SETTLE:
         if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
-          if (manual_run) state_next = ST_READY;
+          if (manual_run) state_next = ST_DCOC;
           else            state_next = ST_CAL;
         end
 
@@ -237,8 +242,14 @@ module hutqal_sequencer
             state_next = ST_FAIL;
             cause_next = CAUSE_TRIM_RANGE;
           end else begin
-            state_next = ST_H1;
+            state_next = ST_DCOC;
           end
+        end
+
+      ST_DCOC:
+        if (count == COUNT_BITS'(DCOC_CYCLES - 1)) begin
+          if (manual_run) state_next = ST_READY;
+          else            state_next = ST_H1;
         end
 
       ST_H1:
@@ -289,12 +300,17 @@ module hutqal_sequencer
       if (state == ST_WAIT) wake_cycles <= '0;
       else if (state != ST_READY && state != ST_FAIL) wake_cycles <= wake_cycles + WAKE_BITS'(1);
 
-      if (state_next != state || cal_step_done || pick_write) count <= '0;
+      // In H1 the count rests at zero while a code is picked rather than on the write
+      // itself, which keeps the code adders off the counter's path. No trial is judged then.
+      if (state_next != state || cal_step_done || (state == ST_H1 && !h1_trial)) count <= '0;
       else count <= count + COUNT_BITS'(1);
     end
   end
 
   // OUTPUTS
+  // cal is held from the first cycle of SETTLE to the end of CAL, so the dcoc loop
+  // settles in the state that the trim search sees. DCOC then waits with cal low
+  // while the loop settles again on live data.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       preset     <= 1'b0;
@@ -304,7 +320,7 @@ module hutqal_sequencer
       link_ready <= 1'b0;
     end else begin
       preset     <= state_next == ST_PRESET;
-      cal        <= state_next == ST_CAL;
+      cal        <= state_next == ST_SETTLE || state_next == ST_CAL;
       link_ready <= state_next == ST_READY;
 
       if (state_next == ST_CAL) begin
@@ -356,10 +372,10 @@ module hutqal_sequencer
       trim_op <= trim_op_override;
       trim_on <= trim_on_override;
       h1      <= h1_override;
-      code_ep <= sum_ep[7:0];
-      code_en <= sum_en[7:0];
-      code_op <= sum_op[7:0];
-      code_on <= sum_on[7:0];
+      code_ep <= manual_ep[7:0];
+      code_en <= manual_en[7:0];
+      code_op <= manual_op[7:0];
+      code_on <= manual_on[7:0];
     end else if (state == ST_PRESET) begin
       trim_ep <= '0;
       trim_en <= '0;

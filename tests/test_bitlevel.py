@@ -5,7 +5,8 @@ import pytest
 
 from model import prbs
 import pulses
-from model.bitlevel import LATENCY_WORDS, LaneModel, read_pulse, seed_from_name, word_position
+from model.bitlevel import (LATENCY_WORDS, LaneModel, read_pulse, seed_from_name, trim_residuals, vote_allowance,
+                            word_position)
 
 UI = 1 / 1.65e9
 STEP = UI / 32
@@ -97,8 +98,9 @@ def test_force_holds_one_phase_only():
 @pytest.mark.parametrize("force_val, low, high", [(3, "ep", "op"), (0, "en", "on"), (1, "ep", "on"), (2, "en", "op")])
 def test_offsets_reach_their_own_slicer(force_val, low, high):
     offsets = {"ep": 11e-3, "en": -6e-3, "op": 4e-3, "on": -16e-3}
-    # Largest code that each offset still exceeds: 11 > 10, -6 > -7.5, 4 > 2.5, -16 > -17.5 mV
-    below = {"ep": 4, "en": -3, "op": 1, "on": -7}
+    # Largest code whose cal threshold (code - 1/2) * LSB each offset still exceeds:
+    # 11 > 8.75, -6 > -6.25, 4 > 3.75, -16 > -16.25 mV
+    below = {"ep": 4, "en": -2, "op": 2, "on": -6}
     lane = model({0: 0.1, 1: 0.02}, offsets=offsets)
     # The slicers not observed sit at the far end of the range, so they would give the other answer
     for shift, byte, unused in [(0, 0xFF, 127), (1, 0x00, -128)]:
@@ -110,16 +112,69 @@ def test_offsets_reach_their_own_slicer(force_val, low, high):
 
 def test_offset_sign_moves_the_threshold():
     lane = model({0: 0.1, 1: 0.02}, offsets={"ep": -11e-3, "en": 0.0, "op": 0.0, "on": 0.0})
-    codes = {"ep": -4, "en": 0, "op": 0, "on": 0}
+    codes = {"ep": -3, "en": 0, "op": 0, "on": 0}
     assert run(lane, 3, codes=codes, cal=1, force_en=3, force_val=3)[-1] & 0xFF == 0x00
-    codes["ep"] = -5
+    codes["ep"] = -4
     assert run(lane, 3, codes=codes, cal=1, force_en=3, force_val=3)[-1] & 0xFF == 0xFF
+
+
+def test_cal_lowers_the_threshold_by_half_a_step():
+    # Offsets of -0.4, -0.6, +0.4 and +0.6 steps against code 0 and 1, with no signal and no noise
+    lsb = 3.2e-3
+    offsets = {"ep": -0.4 * lsb, "en": -0.6 * lsb, "op": 0.4 * lsb, "on": 0.6 * lsb}
+    lane = model({0: 0.1, 1: 0.02}, offsets=offsets, lsb=lsb)
+    zero = {"ep": 0, "en": 0, "op": 0, "on": 0}
+    one = {"ep": 1, "en": 1, "op": 1, "on": 1}
+
+    def decided(codes, cal, force_val):
+        word = run(lane, 3, codes=codes, cal=cal, clock_on=0, force_en=3, force_val=force_val)[-1]
+        return word & 0xFF, word >> 8
+
+    # In cal the threshold of code 0 is -0.5 steps and of code 1 +0.5 steps
+    assert decided(zero, 1, 3) == (0xFF, 0xFF)
+    assert decided(zero, 1, 0) == (0x00, 0xFF)
+    assert decided(one, 1, 3) == (0x00, 0x00)
+    assert decided(one, 1, 0) == (0x00, 0xFF)
+    # Out of cal code 0 sits at 0
+    assert decided(zero, 0, 3) == (0x00, 0xFF)
+    assert decided(zero, 0, 0) == (0x00, 0xFF)
+
+
+def search_in_cal(lane):
+    """The logic's trim search on slicers ep and op: eight steps from code 0, 16 words each, ones above 64."""
+    trial = {"ep": 0, "op": 0}
+    for bit in range(7, -1, -1):
+        codes = {"ep": trial["ep"], "en": 0, "op": trial["op"], "on": 0}
+        words = run(lane, 16 + LATENCY_WORDS, codes=codes, cal=1, force_en=3, force_val=3)[LATENCY_WORDS:]
+        ones = {"ep": sum(bin(word & 0xFF).count("1") for word in words),
+                "op": sum(bin(word >> 8).count("1") for word in words)}
+        for name in trial:
+            if ones[name] <= 64:
+                trial[name] -= 1 << bit
+            if bit:
+                trial[name] += 1 << (bit - 1)
+    return trial
+
+
+@pytest.mark.parametrize("steps", [-127.4, -40.3, -5.75, -0.45, 0.3, 0.55, 9.9, 33.25, 126.4])
+def test_search_in_cal_ends_within_half_a_step(steps):
+    lsb = 3.2e-3
+    lane = model({0: 0.1, 1: 0.02}, offsets=dict(ZERO, ep=steps * lsb, op=-steps * lsb), lsb=lsb)
+    trims = search_in_cal(lane)
+    assert trims == {"ep": round(steps), "op": -round(steps)}
+
+
+@pytest.mark.parametrize("steps, ep, op", [(130.0, 127, -128), (-140.0, -128, 127)])
+def test_search_in_cal_rails_beyond_the_reach(steps, ep, op):
+    lsb = 3.2e-3
+    lane = model({0: 0.1, 1: 0.02}, offsets=dict(ZERO, ep=steps * lsb, op=-steps * lsb), lsb=lsb)
+    assert search_in_cal(lane) == {"ep": ep, "op": op}
 
 
 def test_codes_take_effect_two_words_later():
     lane = model({0: 0.1, 1: 0.02})
     ones = {"ep": -1, "en": -1, "op": -1, "on": -1}
-    zeros = {"ep": 0, "en": 0, "op": 0, "on": 0}
+    zeros = {"ep": 1, "en": 1, "op": 1, "on": 1}
     words = run(lane, 5, codes=ones, cal=1) + run(lane, 4, codes=zeros, cal=1)
     assert words == [0, 0, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0, 0]
 
@@ -136,7 +191,7 @@ def test_clock_absent_leaves_noise_only():
 def test_noise_rms_sets_the_ones_fraction():
     # 3 mV offset against 3 mV rms gives Phi(1) = 0.841 ones; half or twice the noise gives 0.977 or 0.691
     lane = model({0: 0.1, 1: 0.02}, offsets={"ep": 3e-3, "en": 0.0, "op": 0.0, "on": 0.0}, noise=3e-3)
-    words = run(lane, 502, codes={"ep": 0, "en": 0, "op": 0, "on": 0}, cal=1, force_en=3, force_val=3)[LATENCY_WORDS:]
+    words = run(lane, 502, codes={"ep": 0, "en": 0, "op": 0, "on": 0}, clock_on=0, force_en=3, force_val=3)[LATENCY_WORDS:]
     low_ones = sum(bin(word & 0xFF).count("1") for word in words) / (8 * len(words))
     high_ones = sum(bin(word >> 8).count("1") for word in words) / (8 * len(words))
     assert low_ones == pytest.approx(0.841, abs=0.02)
@@ -186,6 +241,43 @@ def test_seven_ones_pulse_errs_only_after_the_run():
         assert {index % 127 for index in lane.decision_errors(trims, h1)} == {(SEVEN_ONES_RUN + 7) % 127}
     for h1 in range(window[-1] + 1, window[-1] + 7):
         assert {index % 127 for index in lane.decision_errors(trims, h1)} == {(SEVEN_ONES_RUN + 8) % 127}
+
+
+# TRIM JUDGEMENT
+
+def test_vote_allowance_of_a_known_vote():
+    # 3 sigma of 128 decisions under 3 mV rms: 3 * 3 mV * sqrt(pi / 256) = 0.997 mV
+    assert vote_allowance(3e-3, 128) == pytest.approx(0.997e-3, rel=0.005)
+    assert vote_allowance(3e-3, 512) == pytest.approx(0.4985e-3, rel=0.005)
+    assert vote_allowance(0.5e-3, 128, sigmas=1.0) == pytest.approx(0.0554e-3, rel=0.01)
+    assert vote_allowance(0.0, 128) == 0.0
+
+
+@pytest.mark.parametrize("noise, decisions, sigmas", [(-1e-3, 128, 3.0), (float("nan"), 128, 3.0), (3e-3, 0, 3.0),
+                                                      (3e-3, 12.5, 3.0), (3e-3, True, 3.0), (3e-3, 128, 0.0)])
+def test_vote_allowance_garbled(noise, decisions, sigmas):
+    with pytest.raises(ValueError):
+        vote_allowance(noise, decisions, sigmas)
+
+
+def test_trim_residuals_are_threshold_less_offset():
+    trims = {"ep": 11, "en": -10, "op": 5, "on": -21}
+    offsets = {"ep": 34.4e-3, "en": -32.8e-3, "op": 16.8e-3, "on": -66.4e-3}
+    residuals = trim_residuals(trims, offsets, 3.2e-3)
+    expected = {"ep": 0.8e-3, "en": 0.8e-3, "op": -0.8e-3, "on": -0.8e-3}
+    assert residuals == pytest.approx(expected, abs=1e-9)
+
+
+def test_trim_residuals_garbled():
+    trims = {"ep": 0, "en": 0, "op": 0, "on": 0}
+    with pytest.raises(ValueError):
+        trim_residuals(dict(trims, ep=128), ZERO, 3.2e-3)
+    with pytest.raises(ValueError):
+        trim_residuals({"ep": 0, "en": 0, "op": 0}, ZERO, 3.2e-3)
+    with pytest.raises(ValueError):
+        trim_residuals(trims, dict(ZERO, on=None), 3.2e-3)
+    with pytest.raises(ValueError):
+        trim_residuals(trims, ZERO, 0.0)
 
 
 # INPUT FILES AND CHECKS

@@ -112,3 +112,70 @@ def test_pulse_follows_the_ctle_gain_and_delay(flat_pulse):
     t_ctle, v_ctle = link.pulse_response(AC_FREQS, delayed, np.full(AC_FREQS.size, 50.0 + 0j), 16.0, pad=0.0)
     assert np.max(v_ctle) == pytest.approx(2 * np.max(v), rel=1e-3)
     assert t_ctle[np.argmax(v_ctle)] - t[np.argmax(v)] == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_dc_bin_follows_the_first_bin():
+    response = np.array([0.0, 0.5 + 0.1j, 0.7, 0.9])
+    fixed = link.dc_from_first_bin(response)
+    assert fixed[0] == 0.5 + 0.1j
+    assert np.array_equal(fixed[1:], response[1:])
+    assert response[0] == 0.0
+    with pytest.raises(ValueError):
+        link.dc_from_first_bin([1.0])
+
+
+def test_a_loop_corner_below_the_first_bin_leaves_the_pulse():
+    freqs = np.logspace(5, 10.5, 400)
+    flat = np.full(freqs.size, 1.0 + 0j)
+    high_pass = flat * (1j * freqs / 3e5) / (1 + 1j * freqs / 3e5)
+    z_leg = np.full(freqs.size, 50.0 + 0j)
+    t, plain = link.pulse_response(freqs, flat, z_leg, 4)
+    _, looped = link.pulse_response(freqs, high_pass, z_leg, 4)
+    # Summed over every cursor, as peak distortion sums them. A zero DC bin gives about 0.6.
+    step = int(round(link.UI / (t[1] - t[0])))
+    assert np.sum(np.abs(looped - plain)[::step]) < 0.05 * np.max(plain)
+
+
+# PULSE FROM A SEQUENCE
+
+def record_of(bits, pulse, t_start=1e-9, ui=link.UI, dt=2e-12, offset=0.0):
+    """The superposed response to bits with a known pulse(t) from each bit's launch, plus an offset."""
+    t = np.arange(0.0, t_start + (len(bits) + 40) * ui, dt)
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    v = offset + sum(s * pulse(t - t_start - n * ui) for n, s in enumerate(symbols))
+    return t, v
+
+
+def known_pulse(t):
+    return np.where(t > 0, 0.3 * np.exp(-((t - 3 * link.UI) / link.UI) ** 2) - 0.05 * np.exp(-((t - 5 * link.UI) / (2 * link.UI)) ** 2), 0.0)
+
+
+def test_a_linear_record_gives_back_its_pulse():
+    from model import prbs
+    bits = prbs.prbs7(300)
+    t, v = record_of(bits, known_pulse, offset=0.02)
+    grid, pulse, residual = link.fitted_pulse(t, v, bits, 1e-9, link.UI, 0, 12, 20e-12)
+    assert residual < 1e-4
+    assert np.max(np.abs(pulse - known_pulse(grid))) < 2e-3
+    assert grid[np.argmax(pulse)] == pytest.approx(3 * link.UI, abs=45e-12)
+
+
+def test_an_inverted_record_gives_an_inverted_pulse():
+    from model import prbs
+    bits = prbs.prbs7(300)
+    t, v = record_of(bits, lambda x: -known_pulse(x))
+    grid, pulse, _ = link.fitted_pulse(t, v, bits, 1e-9, link.UI, 0, 12, 20e-12)
+    assert np.max(np.abs(pulse + known_pulse(grid))) < 2e-3
+    assert np.min(pulse) < -0.25
+
+
+def test_a_short_or_garbled_sequence_fails():
+    from model import prbs
+    bits = prbs.prbs7(300)
+    t, v = record_of(bits, known_pulse)
+    with pytest.raises(ValueError):
+        link.fitted_pulse(t, v, bits[:20], 1e-9, link.UI, 0, 12, 20e-12)
+    with pytest.raises(ValueError):
+        link.fitted_pulse(t, v, [2] * 300, 1e-9, link.UI, 0, 12, 20e-12)
+    with pytest.raises(ValueError):
+        link.fitted_pulse(t[:1000], v[:1000], bits, 1e-9, link.UI, 0, 12, 20e-12)

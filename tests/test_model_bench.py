@@ -71,3 +71,38 @@ def test_slicer_deck_expects_alternating_decisions():
     assert text.count("\ntran ") == len(model.OVERDRIVES)
     # the first half of the period holds -overdrive on the p side, so the first decision is a zero
     assert f"vodp src_p cm pulse({-model.OVERDRIVES[0] / 2:g} {model.OVERDRIVES[0] / 2:g}" in text
+
+
+def test_sequence_deck_runs_the_live_front_end_behind_the_cable(tmp_path):
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    deck = model.sequence_deck(env, 16.0, 0.93, [1, 0, 1, 1, 0], 1e-9, 5e-9)
+    lines = deck.splitlines()
+    assert "vvctrl vctrl 0 0.930000" in lines
+    assert any(line.startswith("xctle1 rxp rxn stage1_p stage1_n vctrl vss ") for line in lines)
+    assert any(line.split()[-1:] == ["dcoc"] for line in lines)
+    assert any(line.startswith("tran ") and line.split()[2] == "5.000000e-09" for line in lines)
+
+
+def test_large_signal_pulse_window_follows_the_small_signal_peak(monkeypatch, tmp_path):
+    # The deck is not run: the fit sees a record whose pulse is known, so only the window's
+    # placement around the small-signal peak is checked.
+    seen = {}
+
+    def fake_run(text, folder, name):
+        seen["deck"] = text
+
+    def fake_fit(t, v, bits, start, ui, first_cursor, cursors, step):
+        seen["first"], seen["cursors"], seen["bits"] = first_cursor, cursors, len(bits)
+        return np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.0
+
+    monkeypatch.setattr(model.ngspice, "run", fake_run)
+    monkeypatch.setattr(model.ngspice, "read_raw", lambda path: {"time": np.array([0.0]), "v(ctle_p)": np.zeros(1),
+                                                                 "v(ctle_n)": np.zeros(1)})
+    monkeypatch.setattr(model.link, "fitted_pulse", fake_fit)
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    t = np.arange(0, 200) * model.UI
+    v = np.exp(-((t - 150.3 * model.UI) / model.UI) ** 2)
+    model.large_signal_pulse(env, tmp_path, 16.0, 0.9, (t, v))
+    assert seen["first"] == 150 - model.link.RECORD_BEFORE
+    assert seen["cursors"] == model.FIT_CURSORS
+    assert seen["bits"] == seen["first"] + model.FIT_CURSORS - 1 + model.SEQUENCE_PERIODS * 127

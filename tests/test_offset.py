@@ -9,9 +9,9 @@ from benches import sources
 from benches.ngspice import SimulationError
 from benches.ngspice import Session
 from benches import offset_decisions
-from benches.offset import (ERROR_LINE, FIRST_EDGE, READ_DELAY, REFERENCE_DECISIONS, SHORT_DECISIONS, UI, Lane,
+from benches.offset import (ERROR_LINE, FIRST_EDGE, LOOKAHEAD, READ_DELAY, REFERENCE_DECISIONS, SHORT_DECISIONS, UI, Lane,
                             arguments, code_bits, decided, decisions, deck, flip_search, record_end, trim_search,
-                            wire_estimates, worst)
+                            sampled_level, wire_estimates, worst)
 
 STEP = 2.5e-3
 
@@ -381,15 +381,37 @@ def test_deck_takes_the_gmin_factor_of_its_settings(tmp_path):
 def test_short_decisions_are_the_default_and_reference_is_asked_for():
     assert arguments([]).settings is SHORT_DECISIONS
     assert arguments(["--reference-decisions"]).settings is REFERENCE_DECISIONS
+    assert arguments(["--temperature"]).temperature
     with pytest.raises(SystemExit):
         arguments(["--leak", "--reference-decisions"])
+    with pytest.raises(SystemExit):
+        arguments(["--leak", "--temperature"])
+
+
+def test_level_is_read_ahead_of_the_judged_edges_only():
+    t = np.linspace(0, 4e-9, 4001)
+    clock = (np.sin(2 * np.pi * t / 1e-9 - np.pi / 2) > 0) * 1.8    # rising at 0.25, 1.25, 2.25 and 3.25 ns
+    level = 1e6 * t
+    assert sampled_level(t, clock, level, 1.8, 1, 2) == pytest.approx(1e6 * (1.75e-9 - LOOKAHEAD), abs=2e-6)
+    assert sampled_level(t, clock, level, 1.8, 0, 1) == pytest.approx(1e6 * (0.25e-9 - LOOKAHEAD), abs=2e-6)
+
+
+def test_level_needs_its_edges():
+    t = np.linspace(0, 2e-9, 2001)
+    clock = (np.sin(2 * np.pi * t / 1e-9 - np.pi / 2) > 0) * 1.8
+    with pytest.raises(SimulationError):
+        sampled_level(t, clock, t, 1.8, 1, 2)
+
+
+SLOPE = 1e6     # V/s on ctle_p, 1 mV a ns, so each phase's edges read their own level
 
 
 def judging_lane(settings, bits_even, bits_odd):
     """A Lane whose transient returns clocked records of the given decisions and keeps each stop."""
     lane = Lane.__new__(Lane)
     lane.vdd, lane.settings, lane.tests, lane.trace = 1.8, settings, 0, io.StringIO()
-    lane.codes, lane.cal, lane.group, lane.steer = dict.fromkeys(("ep", "en", "op", "on"), 0), False, "a", 0.0
+    lane.codes, lane.cal, lane.group, lane.step = dict.fromkeys(("ep", "en", "op", "on"), 0), False, "a", 0.0
+    lane.loop, lane.temperature, lane.levels = True, 25.0, {}
     lane.stops = []
     t, ck0, dout_even = clocked_record(bits_even, first=FIRST_EDGE)
     t_odd, ck180, dout_odd = clocked_record(bits_odd, first=FIRST_EDGE + UI)
@@ -399,8 +421,9 @@ def judging_lane(settings, bits_even, bits_odd):
         lane.stops.append(stop)
         kept = t <= stop
         yield {"time": t[kept], "v(ck0)": ck0[kept], "v(ck180)": ck180[kept], "v(dout_even)": dout_even[kept],
-               "v(dout_odd)": dout_odd[kept], "v(ctle_p)": np.full(kept.sum(), 0.9 + 3e-3),
-               "v(ctle_n)": np.full(kept.sum(), 0.9)}
+               "v(dout_odd)": dout_odd[kept], "v(ctle_p)": 0.9 + 3e-3 + SLOPE * t[kept],
+               "v(ctle_n)": np.full(kept.sum(), 0.9), "v(stage1_p)": np.full(kept.sum(), 1.2 + 5e-3),
+               "v(stage1_n)": np.full(kept.sum(), 1.2)}
     lane.transient = transient
     return lane
 
@@ -409,7 +432,11 @@ def judging_lane(settings, bits_even, bits_odd):
 def test_judge_reads_the_second_decision_of_each_phase(settings):
     lane = judging_lane(settings, [1, 0, 1], [0, 1, 0])
     assert lane.judge()[:4] == (0, 1, 1, 1)
-    assert lane.judge()[4] == pytest.approx(3e-3)
+    levels = lane.judge()[4]
+    second_even = FIRST_EDGE + 2 * UI - LOOKAHEAD
+    assert levels["even"] == pytest.approx(3e-3 + SLOPE * second_even, abs=2e-5)
+    assert levels["odd"] == pytest.approx(3e-3 + SLOPE * (second_even + UI), abs=2e-5)
+    assert lane.levels["stage1"]["odd"] == pytest.approx(5e-3)
     assert lane.stops == [record_end(2, settings)] * 2
 
 
@@ -516,3 +543,38 @@ def test_report_needs_matching_seeds(tmp_path):
 
 def test_report_of_an_empty_folder_fails(tmp_path):
     assert offset_decisions.report(tmp_path)[1] is False
+
+
+def test_levels_of_each_phase_set_their_own_brackets():
+    # Even decisions see the level x, odd ones x + 1 mV, so the odd flip reads 1 mV higher.
+    def test(x):
+        return {"ep": x > 1e-3, "op": x > 1e-3}, {"ep": x, "op": x + 1e-3}
+    found = flip_search(test, both(-3e-3, 3e-3), 0.1e-3)
+    assert found["ep"][0] == pytest.approx(1e-3, abs=0.05e-3)
+    assert found["op"][0] == pytest.approx(2e-3, abs=0.05e-3)
+
+
+def test_levels_of_other_phases_fail():
+    with pytest.raises(ValueError):
+        flip_search(lambda x: ({"ep": x > 0, "op": x > 0}, {"ep": x, "en": x}), both(-3e-3, 3e-3), 0.1e-3)
+
+
+def test_leak_run_returns_both_searches(monkeypatch, tmp_path):
+    # With fake lanes, so only the bench's own flow runs: two searches, balanced first.
+    from benches import offset
+    made = []
+
+    class FakeRun:
+        def __init__(self, env, folder, name, vctrl, source_lines=None, phase_s=None, settings=None):
+            made.append((name, source_lines is not None))
+            self.leak = 1.5e-3
+
+        def close(self):
+            pass
+
+    codes = iter([{"ep": 1, "en": 0, "op": 0, "on": 0}, {"ep": 2, "en": 0, "op": 0, "on": 0}])
+    monkeypatch.setattr(offset, "Lane", FakeRun)
+    monkeypatch.setattr(offset, "trim_search", lambda lane, judge=None: next(codes))
+    balanced, on_data, excursion = offset.leak({"SIGNOFF_VDD": "1.8"}, tmp_path, 1.3)
+    assert made == [("balanced", False), ("prbs", True)]
+    assert (balanced["ep"], on_data["ep"], excursion) == (1, 2, 1.5e-3)

@@ -10,7 +10,7 @@ from benches import slicer_offset as bench
 from benches.ngspice import SimulationError
 
 VDD = 1.8
-LSB = bench.LSB
+LSB = 2.5e-3    # the tests' own step, so the known codes stay whole numbers
 PERIOD = bench.PERIOD
 
 
@@ -135,14 +135,14 @@ def test_no_turn_fails():
     ({"b": {0: 2e-3, 1: 6e-3}, "a": {0: -7e-3, 1: -9e-3}}, {"b": 0, "a": -3}),
 ])
 def test_summary_takes_the_worst_of_each_figure(offsets, codes):
-    raw, trimmed, shift = bench.summary(offsets, codes)
+    raw, trimmed, shift = bench.summary(offsets, codes, LSB)
     assert raw == pytest.approx(9e-3)
     assert trimmed == pytest.approx(6e-3)
     assert shift == pytest.approx(4e-3)
 
 
 def test_summary_keeps_the_sign_of_the_residual():
-    raw, trimmed, shift = bench.summary({"a": {1: 1e-3}, "b": {1: 2e-3}}, {"a": 2, "b": 1})
+    raw, trimmed, shift = bench.summary({"a": {1: 1e-3}, "b": {1: 2e-3}}, {"a": 2, "b": 1}, LSB)
     assert trimmed == pytest.approx(4e-3)
     assert shift == 0
 
@@ -274,3 +274,15 @@ def test_step_without_a_readable_output_fails(tmp_path, write):
     pair = bench.PairBench(FakeSession(tmp_path, write), VDD)
     with pytest.raises(SimulationError):
         pair.step(1)
+
+
+def test_judge_sets_thresholds_half_a_step_low_in_the_search():
+    pair = bench.PairBench.__new__(bench.PairBench)
+    pair.thresholds = {}
+    pair.step = lambda force_val, count, phases: {phase: count for phase in phases}
+    judge = pair.judge("a", bench.LSB, shift=bench.CAL_SHIFT)
+    assert judge({"even": 3, "odd": -2}) == {"even": True, "odd": True}
+    assert pair.thresholds[("even", "a")] == pytest.approx(2.5 * bench.LSB)
+    assert pair.thresholds[("odd", "a")] == pytest.approx(-2.5 * bench.LSB)
+    pair.judge("b", bench.LSB)({"even": 3})
+    assert pair.thresholds[("even", "b")] == pytest.approx(3 * bench.LSB)

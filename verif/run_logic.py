@@ -12,12 +12,13 @@ for path in (str(ROOT), str(TESTBENCH)):
 from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 
 from model import pda  # noqa: E402
-from model.bitlevel import SLICERS, read_pulse  # noqa: E402
+from model.bitlevel import SLICERS, read_pulse, vote_allowance  # noqa: E402
 
 TOP = "hutqal_logic"
 UI = 1 / 1.65e9
-LSB = 2.5e-3
+LSB = 3.2e-3
 NOISE_RMS = 3e-3  # CTLE noise at the slicer at full boost, the plan's figure for standalone cases
+CAL_DECISIONS = 128  # of each slicer in one trim step, 16 words of 8 bits
 READY_LIMIT_US = 20.0
 WAIT_LIMIT_US = 25.0  # a slow wake-up is still measured before the case gives up
 CASE_FILES = ROOT / "tests" / "cases"
@@ -33,10 +34,19 @@ def offsets_mv(**values):
     return {name: values.get(name, 0.0) * 1e-3 for name in SLICERS}
 
 
+def offsets_steps(**values):
+    return {name: values.get(name, 0.0) * LSB for name in SLICERS}
+
+
 # CASES
-# Each seed is named after its case. A trim is expected within one step of round(offset / LSB).
-# The overflow case needs a trim of exactly +68 codes, the largest that calibration accepts,
-# because the h1 sweep stops at 60 codes. 171.25 mV is 68.5 steps, halfway between two thresholds.
+# Each seed is named after its case. A checked trim must end within half a step of its offset,
+# plus the width inside which a 128-decision vote can still err under the model's noise.
+# Under 3 mV rms that width is 1 mV, too wide to tell a search that ends within half a step from
+# one that ends 0 to 1 step low, so the half-step case runs at 0.5 mV rms. Two of its offsets sit
+# 0.75 steps above a code, which a search without the half-step shift ends 0.75 steps low, and two
+# 0.25 steps above, which a doubled shift ends 0.75 steps high. The largest trim that calibration
+# accepts is 34 codes, so with the h1 sweep at 80 no search can overflow the DAC, and the overflow
+# cause is reached through manual overrides.
 # The pulled cable takes ck_detect's delays on the schematic (ck_present falls about 240 ns after
 # the clock stops and rises about 20 ns after it starts), with the data gone for that time.
 CASES = [
@@ -49,8 +59,12 @@ CASES = [
     {"name": "trim_range_en", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(en=-230), "cause": "TRIM_RANGE"},
     {"name": "trim_range_op", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(op=-230), "cause": "TRIM_RANGE"},
     {"name": "trim_range_on", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(on=230), "cause": "TRIM_RANGE"},
-    {"name": "trim_rail_ep", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(ep=340), "cause": "TRIM_RAIL"},
-    {"name": "trim_rail_on", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(on=-340), "cause": "TRIM_RAIL"},
+    {"name": "trim_rail_ep", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(ep=450), "cause": "TRIM_RAIL"},
+    {"name": "trim_rail_on", "kind": "fail", "pulse": "pulse_16db.txt", "offsets": offsets_mv(on=-450), "cause": "TRIM_RAIL"},
+    {"name": "half_step", "kind": "ready", "pulse": "pulse_16db.txt", "trims_checked": True,
+     "offsets": offsets_steps(ep=10.75, en=-10.25, op=5.25, on=-20.75), "noise_rms": 0.5e-3},
+    {"name": "cal_sequence", "kind": "ready", "pulse": "pulse_16db.txt", "offsets": offsets_mv(ep=60, on=-75),
+     "sequence": "automatic"},
     {"name": "no_clock", "kind": "no_clock", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET, "run_us": 45.0},
     {"name": "drop_in_preset", "kind": "clock_drop", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET,
      "drop_in": "PRESET", "drop_after": 4, "gap_us": 3.0},
@@ -58,13 +72,19 @@ CASES = [
      "drop_in": "SETTLE", "drop_after": 100, "gap_us": 3.0},
     {"name": "drop_in_cal", "kind": "clock_drop", "pulse": "pulse_16db.txt", "offsets": offsets_mv(ep=60, on=-75),
      "drop_in": "CAL", "drop_after": 100, "gap_us": 3.0, "trims_checked": True},
+    {"name": "drop_in_dcoc", "kind": "clock_drop", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET,
+     "drop_in": "DCOC", "drop_after": 100, "gap_us": 3.0},
     {"name": "drop_in_h1", "kind": "clock_drop", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET,
      "drop_in": "H1", "drop_after": 100, "gap_us": 3.0},
     {"name": "cable_pulled", "kind": "pulled", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET, "gap_us": 5.0,
      "detect_fall_ns": 240.0, "detect_rise_ns": 20.0},
     {"name": "seven_ones", "kind": "ready", "pulse": "pulse_seven_ones.txt", "offsets": NO_OFFSET, "window_check": True},
-    {"name": "overflow", "kind": "fail", "pulse": "pulse_large_h1.txt", "offsets": offsets_mv(ep=171.25),
-     "cause": "OVERFLOW", "code_monitor": True},
+    {"name": "largest_trim", "kind": "ready", "pulse": "pulse_large_h1.txt", "offsets": offsets_steps(ep=34),
+     "trims_checked": True, "code_monitor": True},
+    {"name": "manual", "kind": "manual", "pulse": "pulse_16db.txt", "offsets": offsets_steps(ep=10, on=-6),
+     "overrides": {"trims": {"ep": 10, "en": 0, "op": 0, "on": -6}, "h1": "centre"}, "sequence": "manual"},
+    {"name": "overflow_manual", "kind": "manual", "pulse": "pulse_16db.txt", "offsets": NO_OFFSET,
+     "overrides": {"trims": {"ep": 100, "en": 0, "op": 0, "on": 0}, "h1": 40}, "cause": "OVERFLOW"},
 ]
 
 
@@ -81,9 +101,9 @@ def plan_case(case_name, kind, t, v, t0, offsets, seed, lsb=LSB, noise_rms=NOISE
 def standalone_case(case):
     t, v = read_pulse(CASE_FILES / case["pulse"])
     t0, _, _ = pda.choose_phase(t, v, UI)
-    options = {key: value for key, value in case.items() if key not in ("name", "kind", "pulse", "offsets", "trims_checked")}
+    options = {key: value for key, value in case.items() if key not in ("name", "kind", "pulse", "offsets")}
     if case.get("trims_checked"):
-        options["trim_expected"] = {name: round(case["offsets"][name] / LSB) for name in SLICERS}
+        options["trim_allowance"] = vote_allowance(case.get("noise_rms", NOISE_RMS), CAL_DECISIONS)
     return plan_case(case["name"], case["kind"], t, v, t0, case["offsets"], f"logic-{case['name']}", **options)
 
 

@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.bitlevel import LaneModel  # noqa: E402
+from model.bitlevel import LaneModel, trim_residuals  # noqa: E402
 
 PLAN = json.loads(Path(os.environ["HUTQAL_LOGIC_PLAN"]).read_text())
 FOLDER = Path(PLAN["folder"])
@@ -26,9 +26,18 @@ WAIT_LIMIT_US = PLAN["wait_limit_us"]
 CHECK_WORDS = 64  # error count after link ready, four PRBS7 cycles of both phases
 SYNC_CYCLES = 8  # ck_present through the synchroniser to the state and link_ready
 SETTLED_CYCLES = 4  # distance from a state change before the codes are judged
-H1_LIMIT = 60  # end of the h1 sweep
+H1_LIMIT = 80  # end of the h1 sweep
+MANUAL = 0x2  # CTRL bit
 
-STATES = {"WAIT": 0, "PRESET": 1, "SETTLE": 2, "CAL": 3, "H1": 4, "READY": 5, "FAIL": 6}
+# WAKE-UP STEPS IN WORD CLOCKS, WITH cal IN EACH
+# CAL and H1 last as long as their searches, and the automatic run alone has them.
+SEQUENCES = {
+    "automatic": [("PRESET", 32, 0), ("SETTLE", 240, 1), ("CAL", None, 1), ("DCOC", 310, 0), ("H1", None, 0),
+                  ("READY", None, 0)],
+    "manual": [("PRESET", 32, 0), ("SETTLE", 240, 1), ("DCOC", 310, 0), ("READY", None, 0)],
+}
+
+STATES = {"WAIT": 0, "PRESET": 1, "SETTLE": 2, "CAL": 3, "H1": 4, "READY": 5, "FAIL": 6, "DCOC": 7}
 CAUSES = {"NONE": 0, "TRIM_RANGE": 1, "TRIM_RAIL": 2, "NO_H1": 3, "OVERFLOW": 4, "CLOCK_LOST": 5, "TIMEOUT": 6}
 STATE_NAMES = {number: name for name, number in STATES.items()}
 CAUSE_NAMES = {number: name for name, number in CAUSES.items()}
@@ -67,6 +76,7 @@ class Bench:
         self.codes = {name: 0 for name in SLICERS}
         self.link_ready = 0
         self.cal = 0
+        self.sequencer_state = None
         self.rise_us = None
         self.checks = []
         self.wake_ups = []  # ready_us of each wake-up, None where link ready never rose
@@ -115,6 +125,8 @@ class Bench:
         self.cal = cal
         self.link_ready = link_ready
         self.ready_seen |= bool(link_ready)
+        internal = self.dut.sequencer.state.value
+        self.sequencer_state = int(internal) if internal.is_resolvable else None
 
         dut.word.value = self.model.step(self.codes, cal, force_en, force_val, preset, self.clock_on)
 
@@ -146,6 +158,7 @@ class Bench:
             "cause": (status >> 8) & 0xF if status is not None else "",
             "link_ready": self.link_ready,
             "cal": self.cal,
+            "sequencer_state": "" if self.sequencer_state is None else self.sequencer_state,
             "h1": self.signed("H1", ""),
         }
         for index, name in enumerate(TRIMS):
@@ -290,7 +303,8 @@ class Bench:
             "kind": self.case["kind"],
             "checks": self.checks,
             "ready_us": self.wake_ups,
-            "must_ready": self.case["kind"] in ("ready", "clock_drop", "pulled"),
+            "must_ready": self.case["kind"] in ("ready", "clock_drop", "pulled") or (
+                self.case["kind"] == "manual" and "cause" not in self.case),
             "state": STATE_NAMES.get(self.state(), self.state()),
             "cause": CAUSE_NAMES.get(self.cause(), self.cause()),
             "h1": self.signed("H1"),
@@ -312,28 +326,75 @@ async def judge_training(bench):
     for register in ("H1", *TRIMS):
         await bench.fresh(register)
     trims = {slicer: bench.signed(register) for slicer, register in zip(SLICERS, TRIMS)}
-    for slicer, expected in case.get("trim_expected", {}).items():
-        bench.check(f"trim {slicer} within one step of {expected}", abs(trims[slicer] - expected) <= 1,
-                    f"trim {trims[slicer]}")
+    extra = {}
+    if case.get("trims_checked"):
+        residuals = trim_residuals(trims, case["offsets"], case["lsb"])
+        limit = case["lsb"] / 2 + case["trim_allowance"]
+        for slicer in SLICERS:
+            bench.check(f"trim {slicer} within {limit * 1e3:.2f} mV of its offset", abs(residuals[slicer]) <= limit,
+                        f"trim {trims[slicer]}, residual {residuals[slicer] * 1e3:+.2f} mV")
+        extra["residuals_mv"] = {slicer: round(residuals[slicer] * 1e3, 3) for slicer in SLICERS}
+        extra["residual_limit_mv"] = round(limit * 1e3, 3)
     window = bench.model.error_free_codes(trims, range(-128, 128))
     if not window:
         if case.get("window_check"):
             bench.check("h1 within one code of the model's window centre", False, "the model has no window")
-        return {"window": None}
+        return {**extra, "window": None}
     contiguous = window == list(range(window[0], window[-1] + 1))
     centre = (window[0] + window[-1]) / 2
     h1 = bench.signed("H1")
     if case.get("window_check"):
         bench.check("h1 within one code of the model's window centre", contiguous and abs(h1 - centre) <= 1,
                     f"h1 {h1}, window {window[0]}..{window[-1]} (centre {centre:g})")
-    return {"window": [window[0], window[-1]], "window_centre": centre}
+    return {**extra, "window": [window[0], window[-1]], "window_centre": centre}
 
 
 async def ready_case(bench):
     await bench.clock_appears()
     if await bench.wake_up("wake-up") is None:
         return {}
-    return await judge_training(bench)
+    extra = await judge_training(bench)
+    if bench.case.get("code_monitor"):
+        await judge_overflow(bench)
+    return extra
+
+
+async def manual_case(bench):
+    """Overrides written while the clock is absent, then a wake-up in manual mode."""
+    case = bench.case
+    trims = case["overrides"]["trims"]
+    h1 = case["overrides"]["h1"]
+    if h1 == "centre":
+        window = bench.model.error_free_codes(trims, range(-128, 128))
+        if not window:
+            bench.check("the model has a window for the override trims", False, f"trims {trims}")
+            return {}
+        h1 = round((window[0] + window[-1]) / 2)
+    for register, slicer in zip(TRIMS, SLICERS):
+        await bench.write_register(register, trims[slicer] & 0xFF)
+    await bench.write_register("H1", h1 & 0xFF)
+    await bench.write_register("CTRL", MANUAL)
+    await bench.clock_appears()
+
+    if "cause" in case:
+        await bench.settle_in_fail(case["cause"])
+        bench.check("link ready never high", not bench.ready_seen)
+        written = [row for row in bench.rows if any(row[f"code_{slicer}"] != 0 for slicer in SLICERS)]
+        bench.check("no code written", not written,
+                    f"{len(written)} clocks" + (", first at {time_us} us".format(**written[0]) if written else ""))
+        return {"h1_override": h1}
+
+    if await bench.wake_up("manual wake-up") is None:
+        return {"h1_override": h1}
+    expected = {"ep": trims["ep"] + h1, "en": trims["en"] - h1, "op": trims["op"] + h1, "on": trims["on"] - h1}
+    bench.check("codes are the override trims +/- the override h1", bench.codes == expected,
+                f"codes {bench.codes}, expected {expected}")
+    for register in ("H1", *TRIMS):
+        await bench.fresh(register)
+    read = {slicer: bench.signed(register) for slicer, register in zip(SLICERS, TRIMS)}
+    bench.check("H1 and TRIM registers read the overrides", read == trims and bench.signed("H1") == h1,
+                f"H1 {bench.signed('H1')}, trims {read}")
+    return {"h1_override": h1}
 
 
 async def fail_case(bench):
@@ -429,8 +490,38 @@ async def pulled_case(bench):
     return await judge_training(bench)
 
 
+def judge_sequence(bench, mode):
+    """Steps of the last wake-up from the sequencer's own state, each with its length and cal."""
+    states = [row["sequencer_state"] for row in bench.rows]
+    starts = [index for index in range(1, len(states))
+              if states[index] == STATES["PRESET"] and states[index - 1] != STATES["PRESET"]]
+    if not starts:
+        bench.check("a wake-up starts with PRESET", False, "PRESET never seen")
+        return {"sequence": []}
+    runs = []
+    for index in range(starts[-1], len(states)):
+        if runs and runs[-1]["state"] == states[index]:
+            runs[-1]["cycles"] += 1
+            runs[-1]["cal"].add(bench.rows[index]["cal"])
+        else:
+            runs.append({"state": states[index], "cycles": 1, "cal": {bench.rows[index]["cal"]}})
+    names = [STATE_NAMES.get(run["state"], run["state"]) for run in runs]
+
+    expected = SEQUENCES[mode]
+    bench.check(f"{mode} wake-up steps " + ", ".join(name for name, _, _ in expected),
+                names == [name for name, _, _ in expected], ", ".join(str(name) for name in names))
+    for (name, cycles, cal), run, seen in zip(expected, runs, names):
+        last = run is runs[-1]
+        length_ok = cycles is None or last or run["cycles"] == cycles
+        bench.check(f"{name}" + (f" {cycles} word clocks" if cycles else "") + f" with cal {cal} throughout",
+                    seen == name and length_ok and run["cal"] == {cal},
+                    f"{seen} for {run['cycles']} word clocks, cal {sorted(run['cal'])}")
+    return {"sequence": [[name, run["cycles"]] for name, run in zip(names, runs)]}
+
+
 SCENARIOS = {
     "ready": ready_case,
+    "manual": manual_case,
     "fail": fail_case,
     "no_clock": no_clock_case,
     "clock_drop": clock_drop_case,
@@ -443,6 +534,8 @@ def make_test(case):
         bench = Bench(dut, case)
         await bench.start()
         extra = await SCENARIOS[case["kind"]](bench)
+        if case.get("sequence"):
+            extra.update(judge_sequence(bench, case["sequence"]))
         if not case.get("code_monitor"):
             judged, bad = bench.codes_follow_trims()
             if judged:

@@ -8,17 +8,21 @@ The filter follows the clock-loss tracking equaliser of Kim, Kim, Shon and Kim, 
 
 ```
  rxp/rxn --pad-- term --+-- ctle_stage(cal) -- ctle_stage --+-- dfe_slice even (ck0)   -- deser -- word[7:0]
-                        |        ^              ^           +-- dfe_slice odd  (ck180) -- deser -- word[15:8]
-                        |        +---- vctrl ---+                  ^ thr_dac x4 (codes from the logic)
+                        |     ^   ^ dcoc         ^          +-- dfe_slice odd  (ck180) -- deser -- word[15:8]
+                        |     |   +--<-- dcoc <--|---------(ctle_p/n, low-passed)
+                        |     +---- vctrl -------+                 ^ thr_dac x4 (codes from the logic, step from iref)
  ckp/ckn --pad-- term --+-- bottom_hold --+-- vctrl_amp -- vctrl -- vctrl_load (two more lanes)
                         +-- ref_gen ------+
                         +-- ck_detect -- ck_present
- ck0/ck180 -- clk_buf -- slicers, deser, clk_div -- word_clk          bias -- every analog block
+ ck0/ck180 -- clk_buf -- slicers, deser, clk_div -- word_clk
+ bias (constant gm) -- CTLE, detector, dcoc      iref (bandgap over res_high_po) -- thr_dac x4
 ```
+
+A DC offset-cancellation loop (dcoc) integrates the slicer input and corrects it at stage 1's loads, so the slicers see the same DC level with stage 1 in cal and in operation and the trims cover both CTLE stages. The threshold DACs take their step from iref, a bandgap over a resistor of the DACs' own load type, so a step is a resistor ratio times a temperature-flat voltage, and iref's common-mode loop holds the DACs' outputs at the slicer input's common mode.
 
 Each leaf block is one SPICE subcircuit in `blocks/`. The hierarchy files `rx_data_lane.sp`, `clk_lane.sp` and `hutqal_rx.sp` only instantiate leaf blocks and carry estimated wire capacitors.
 
-The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the slice up when ck_present rises: detector preset, a fixed settling wait, an 8-bit trim search of the four slicers with stage 1 in cal, an h1 search on PRBS7, then link ready, with a cause in its status register for each way that wake-up can fail. `doc/datasheet.rst` gives the pins, registers and wake-up sequence.
+The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the slice up when ck_present rises: detector preset, a fixed settling wait, an 8-bit trim search of the four slicers with stage 1 in cal, a wait for the offset-cancellation loop after cal is released, an h1 search on PRBS7, then link ready, with a cause in its status register for each way that wake-up can fail. `doc/datasheet.rst` gives the pins, registers and wake-up sequence.
 
 ![Wake-up of the logic against the model, one case of the logic bench](doc/plots/training_trace.png)
 
