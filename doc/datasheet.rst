@@ -412,18 +412,24 @@ Both cables
      - ss
      - ff
      - Bench and source
-   * - Worst slicer offset after trim, released at full boost (30 samples)
+   * - Worst slicer offset after trim, released at full boost with the dcoc loop settled (30 samples)
      - at most 10 mV
-     - 0.12 to 10.33 mV (1 sample over)
+     - 0.17 to 3.61 mV
      -
      -
      - offset, schematic, extracted pair
    * - Worst slicer offset before trim, same samples (stretch)
      -
-     - 9.0 to 40.2 mV
+     - 8.2 to 52.4 mV
      -
      -
      - offset, schematic, extracted pair
+   * - Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse (3 samples)
+     - at most 10 mV
+     - 1.36 to 3.74 mV
+     -
+     -
+     - offset_temperature, schematic, extracted pair
    * - Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB
      - within 3 dB
      - -1.81 to +0.60 dB
@@ -599,7 +605,7 @@ Other runs
 
 The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
 
-The trimmed offset misses its row in one sample of 30, by 0.33 mV, and the drawn slicer pair misses its clock-to-dout row at tt and ss. Both stand in ``signoff/pending``, with their attempts in doc/design-notes.rst.
+The drawn slicer pair misses its clock-to-dout row at tt and ss. It stands in ``signoff/pending``, with its attempts in doc/design-notes.rst. The offset figures above come from the clean-clone CI run of commit a3b36c4.
 
 Logic implementation
 --------------------

@@ -357,6 +357,7 @@ A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in 
 - In the second run (commit aa37fe1) CI took 33.7 minutes and 210.4 CPU minutes. The route ran on its 2 threads among 11 sign-off runs and took 26.4 minutes, against 12.6 in a run made while designing beside a few other runs, so the flow bench still waited 6.5 minutes for it. CPU times at full load are also higher than at light load. An offset sample took 50 to 60 CPU seconds alone and 66 to 114 in CI.
 - A third run (commit 8373726), with the machine to itself, took 31.7 minutes and 207.3 CPU minutes. The route took 24.3 minutes and the flow bench waited 6.3 minutes for it.
 - Still to try: more threads for the route, so that it holds its share of a full machine, and the offset sample's DC points and skipped decisions, which are the largest part of its cost.
+- With the dcoc loop, iref and its common-mode loop, the model's full-swing transient and the temperature check, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The offset bench rose from 46.2 to 113.6 CPU minutes. With one common-mode loop in each DAC its samples took 333 to 419 CPU seconds in runs made while designing, and with the shared loop 147 to 170, but 168 to 283 at CI's load. The unchanged route (27.0 to 41.3) and the drawn pair's configuration (34.0 to 58.1) rose as well, so the machine's load accounts for part of it. Not tried yet: DC points that start from the last solution, which cost about a third of an offset test, fewer corners' slicer runs in the model bench (4.5 CPU minutes each), and a shorter data lane in word_halves.
 
 Logic implementation
 --------------------

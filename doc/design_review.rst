@@ -102,7 +102,7 @@ Second review
      - With stage 2's signal steered into its dummy pair in cal, the trim cancels the dummy pair's offset, which is absent in operation.
      - serious
      - Stage 1 steers its signal current into its dummy pair in cal. Stage 2's live pairs keep conducting with equal inputs, so the trim covers the offsets that exist in operation.
-     - Offset bench (``benches/offset.py``), 30 fixed-seed samples at tt on the extracted slicer pair with the schematic front end (``signoff sim`` run offset_30). Each sample trims with stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. The residual is 0.12 to 10.33 mV, with 29 of 30 samples within 10 mV (row offset_trimmed, missed in sample 17, see P1). The raw offset at code 0 is 9.0 to 40.2 mV (row offset_raw).
+     - Offset bench (``benches/offset.py``), 30 fixed-seed samples at tt on the extracted slicer pair with the schematic front end (``signoff sim`` run offset_30). Each sample trims with stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. That run gave 0.12 to 10.33 mV, with 29 of 30 samples within 10 mV (see P1). With the dcoc loop of T1, the bench releases cal at full boost, lets the loop settle and steps the pins just after the DC point to find each flip: in the clean-clone CI run of commit a3b36c4 the residual is 0.17 to 3.61 mV in 30 samples (row offset_trimmed, met) and the raw offset 8.2 to 52.4 mV (row offset_raw).
    * - S3
      - A clock dropout during wake-up parks the sequencer in FAIL after the clock returns.
      - serious
@@ -170,7 +170,7 @@ Review of the revised plan
      - With stage 1 in cal the trim search never sees stage 1's live M1,2 and M3,4 offset, and trims in the dummy pair's offset, which is gone after release.
      - serious
      - Bring stage 1's live offset inside the trim, or size its M3,4 and dummy pair so both terms stay small, and budget both. The dummy pair's length is doubled to 0.7 um and its degeneration resistors have 16 times the area at the same value. M3,4 keep their size, because a larger M3,4 moves the peaking.
-     - The offset bench prints stage 1's live term (``stage1_live_mv``) and its cal-only term (``stage1_cal_mv``) apart, both at the slicer input. In run offset_30 (tt, 30 samples, extracted slicer pair, schematic front end) they span -10.67 to +9.78 mV (sigma 4.86) and -6.16 to +5.63 mV (sigma 2.47), and their difference has a sigma of 4.29 mV. A run of the same seeds before the dummy pair was resized, made while designing, gave a cal-only sigma of 3.56 mV and a difference sigma of 4.55 mV. After the change a .ac of both stages with the slicer load moved by at most 0.09 dB and 1.2 % in peak frequency at Vctrl 0.4, 0.9 and 1.3 V, and the detector's peaking at tt moved by 0.02 dB. The live term is mostly M3,4. Trials with M3,4 of 48/0.24 um (C1 and R1 rescaled) and 56/0.28 um moved the peak at full boost from 1.15 to 1.03 and 0.95 GHz, and 44/0.22 um moved it to 1.09 GHz for a 6 % smaller M3,4 term. Unmet: the worst residual, 10.33 mV in sample 17, is that sample's live term of -10.67 mV, which the trim cannot see (pending hutqal:spec:offset_trimmed).
+     - The offset bench prints stage 1's live term (``stage1_live_mv``) and its cal-only term (``stage1_cal_mv``) apart, both at the slicer input. In run offset_30 (tt, 30 samples, extracted slicer pair, schematic front end) they span -10.67 to +9.78 mV (sigma 4.86) and -6.16 to +5.63 mV (sigma 2.47), and their difference has a sigma of 4.29 mV. A run of the same seeds before the dummy pair was resized, made while designing, gave a cal-only sigma of 3.56 mV and a difference sigma of 4.55 mV. After the change a .ac of both stages with the slicer load moved by at most 0.09 dB and 1.2 % in peak frequency at Vctrl 0.4, 0.9 and 1.3 V, and the detector's peaking at tt moved by 0.02 dB. The live term is mostly M3,4. Trials with M3,4 of 48/0.24 um (C1 and R1 rescaled) and 56/0.28 um moved the peak at full boost from 1.15 to 1.03 and 0.95 GHz, and 44/0.22 um moved it to 1.09 GHz for a 6 % smaller M3,4 term. That left 10.33 mV in sample 17, whose live term was -10.67 mV. The dcoc loop of T1 now takes both terms out: in the clean-clone CI run of commit a3b36c4 the live and cal-only terms, read with the loop's bias shorted by the bench, have sigmas of 4.91 and 2.47 mV, the loop moves the slicer input by at most 6.9 uV between cal and release, and every sample ends within 3.61 mV (row offset_trimmed, met).
    * - P2
      - Fixing L3 by swapping the deserialiser halves would trim each even slicer on the odd slicer's decisions.
      - serious
@@ -205,12 +205,12 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - The trim is made with stage 1 in cal and cannot see stage 1's live offset (4.86 mV sigma at the slicer), so one sample of 30 ends at 10.33 mV against the 10 mV row.
      - serious
      - A DC offset-cancellation loop (dcoc) holds the slicers' common input at the same DC level in cal and in operation, so the trim covers both stages.
-     - Built. dcoc integrates the slicer input and corrects it at stage 1's loads, the sequencer asserts cal from the start of SETTLE and waits 310 word clocks after releasing it, and the offset bench judges each slicer after cal is released at full boost with the loop settled, printing stage 1's live and cal-only terms with the loop's bias shorted. Row dcoc_residual reads 0.011 mV at every corner and dcoc_settle 0.69 to 1.43 us (``signoff sim signoff/hutqal.toml dcoc_tran``, schematic). offset_trimmed: see README, Results, for the 30 samples of the CI run.
+     - Built. dcoc integrates the slicer input and corrects it at stage 1's loads, the sequencer asserts cal from the start of SETTLE and waits 310 word clocks after releasing it, and the offset bench judges each slicer after cal is released at full boost with the loop settled, printing stage 1's live and cal-only terms with the loop's bias shorted. Row dcoc_residual reads 0.011 mV at every corner and dcoc_settle 0.69 to 1.43 us (``signoff sim signoff/hutqal.toml dcoc_tran``, schematic). In the clean-clone CI run of commit a3b36c4, offset_trimmed is met on 30 samples with 0.17 to 3.61 mV, and the loop moves the slicer input by at most 6.9 uV between cal and release.
    * - T2
      - The DAC step follows the constant-gm bias over temperature (2.02, 2.22 and 2.73 mV at 0, 25 and 85 C at tt), so a trim made cold is about 13 mV wrong hot, and thr_dac_dc's ideal source hides it.
      - serious
      - A temperature-flat reference (iref) for the DACs' unit current, over a resistor of the loads' own type.
-     - Built. iref is a bandgap on the kit's vertical PNP over a res_high_po of the loads' type, and thr_dac_dc drives the DAC from it. Row dac_step_temperature reads 0.19, 0.35 and 0.12 % from 0 to 85 C at tt, ss and ff (``signoff sim signoff/hutqal.toml thr_dac_dc``, schematic). Row offset_trim_temperature, the trim made at 0 C and used at 85 C and the reverse on 3 fixed-seed samples at tt: see README, Results.
+     - Built. iref is a bandgap on the kit's vertical PNP over a res_high_po of the loads' type, and thr_dac_dc drives the DAC from it. Row dac_step_temperature reads 0.19, 0.35 and 0.12 % from 0 to 85 C at tt, ss and ff (``signoff sim signoff/hutqal.toml thr_dac_dc``, schematic). Row offset_trim_temperature, the trim made at 0 C and used at 85 C and the reverse on 3 fixed-seed samples at tt, reads 1.36 to 3.74 mV in the clean-clone CI run of commit a3b36c4.
    * - T3
      - On the drawn pair at ss a -1.25 mV decision after a +1.25 mV one is lost, because a decision that completes after ck falls is dropped and the keeper holds the last bit.
      - serious
@@ -235,7 +235,7 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - CI took 62 minutes on 8 cores and about 350 CPU minutes, so on a 2-core machine it would pass the 120-minute limit.
      - serious
      - The clock lane's cable is a vector fit of the ladder's S-matrix behind the same T line, checked against the ladder (``make clock-cable``). Settling runs stop at the first check after 3 us past preset release where Vctrl has held within 1 % for 1 us. The offset bench's decisions are shorter, checked on its first five samples (``make offset-decisions``). The block benches run shorter records. The route of the logic is built by make beside the sign-off runs and stops at the flow's final report, the flow bench times it, and both configurations run side by side, with the lane chains first among the rows.
-     - Built, CI time unmet. In the clean-clone CI run of commit 8373726 on 8 cores, ``.ci/run`` took 31.7 minutes and 207.3 CPU minutes in all (README, CPU time), and 33.7 minutes for commit aa37fe1, against 62 minutes and about 350 wall minutes of one-core runs before. No row, corner, sample or fault was dropped: 44 of 46 rows of ``signoff/hutqal.toml`` are met as before, ``signoff/dfe_slice.toml`` passes and all four planted faults are caught. The clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt). A detector run takes 1.0 to 1.7 CPU minutes in CI, and the route of the logic starts first (``make routed``), though at full load it ran 24.3 minutes and the flow bench waited 6.3 minutes for it. The 30-minute aim is missed by 1.7 minutes (pending ci_time). The 180 CPU minutes of this finding became about 220 with Q1.
+     - Built, CI time unmet. In the clean-clone CI run of commit 8373726 on 8 cores, ``.ci/run`` took 31.7 minutes and 207.3 CPU minutes in all (README, CPU time), and 33.7 minutes for commit aa37fe1, against 62 minutes and about 350 wall minutes of one-core runs before. No row, corner, sample or fault was dropped: 44 of 46 rows of ``signoff/hutqal.toml`` are met as before, ``signoff/dfe_slice.toml`` passes and all four planted faults are caught. The clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt). A detector run takes 1.0 to 1.7 CPU minutes in CI, and the route of the logic starts first (``make routed``), though at full load it ran 24.3 minutes and the flow bench waited 6.3 minutes for it. The 30-minute aim is missed by 1.7 minutes (pending ci_time). With the trims of T1, T2 and T8 built, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The 180 CPU minutes of this finding became about 220 with Q1.
    * - T8
      - The DACs' output common mode sits 46 mV (tt) to 70 mV (ss) below the slicers' input common mode.
      - moderate
@@ -263,7 +263,7 @@ Review of the revised plan after the trained lane
      - The offset bench already restarts each step from the DC point in one session a sample, so its 82 CPU minutes cannot fall to 25, and trims at 0 and 85 C on every sample would double it.
      - serious
      - CI aims at 30 minutes on 8 cores and about 220 CPU minutes. The temperature check will be a short run of a few samples of its own.
-     - Met for CPU. The CPU table of the clean-clone CI run of commit 8373726 sums to 207.3 CPU minutes, with the offset bench's 30 samples at 46.2. Its shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt). The wall-time aim of 30 minutes is missed (T7). The temperature check of T2 is not built yet.
+     - Met for CPU. The CPU table of the clean-clone CI run of commit 8373726 sums to 207.3 CPU minutes, with the offset bench's 30 samples at 46.2. Its shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt). The wall-time aim of 30 minutes is missed (T7). The temperature check of T2 is built as a bench of its own on 3 samples (offset_temperature, 17.4 CPU minutes in the CI run of commit a3b36c4), but that run took 435.7 CPU minutes in all, so the CPU aim is missed again (pending ci_time).
    * - Q2
      - A dcoc of one pair on 40 uA has a loop gain near 0.16, so it removes 14 % of the offset, and its range is 11 mV at the slicer against a 3 sigma of about 15 mV.
      - serious

@@ -28,37 +28,40 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit aa37fe1, which holds the design as committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit a3b36c4, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic, extracted pair | lane |
 | PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic, extracted pair | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 242 mV | 281 mV | 231 mV | schematic, extracted pair | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 385 ps / +12 ps | 346 ps / +2 ps | 419 ps / +9 ps | schematic, extracted pair | lane |
-| Energy per bit | at most 25 pJ at tt | 16.5 pJ | 14.7 pJ | 19.2 pJ | schematic, extracted pair | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 3.0 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
-| Wake-up to link ready at the corner | at most 20 us | 9.3 us | 8.9 us | 9.3 us | logic on the corner's model | lane |
-| h1 and trims trained (DAC codes, ep/en/op/on) | | -5 (-5/5/-5/5) | -6 (-7/5/-6/5) | -9 (-10/8/-10/8) | logic on the corner's model | lane |
-| Model eye at the lane's phase, h1 and bits | | 245 mV | 278 mV | 239 mV | model | lane |
-| Model against transistor eye | at most 20 % | 1.4 % | 0.9 % | 3.4 % | model and schematic, extracted pair | lane |
-| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 308 mV | 321 mV | 263 mV | model | model |
-| 18 dB cable, worst-case eye (stretch) | open at ss | 244 mV | 245 mV | 205 mV | model | model |
-| Margin at 1e-12, estimate (stretch) | at least 30 mV | 255 mV | 164 mV | 224 mV | model | model |
-| CTLE output noise to 5 GHz (in the margin) | | 0.94 mV rms | 1.06 mV rms | 0.86 mV rms | schematic .noise | model |
-| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.19 / +0.49 / +0.33 dB | +0.45 / +0.43 / +0.06 dB | +0.54 / +0.41 / -0.44 dB | schematic | detector |
-| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.81 to +0.60 dB | | | schematic | detector |
-| CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | not run | 324 mV | not run | schematic, extracted pair | short |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 262 mV | 284 mV | 223 mV | schematic, extracted pair | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 383 ps / -10 ps | 342 ps / -11 ps | 415 ps / -4 ps | schematic, extracted pair | lane |
+| Energy per bit | at most 25 pJ at tt | 16.8 pJ | 14.9 pJ | 19.5 pJ | schematic, extracted pair | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 3.1 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
+| Wake-up to link ready at the corner | at most 20 us | 12.6 us | 13.6 us | 13.0 us | logic on the corner's model | lane |
+| h1 trained (DAC codes of 3.2 mV) against the model's h1 | | -8 against -19.8 mV | -5 against -6.3 mV | -8 against -21.9 mV | logic on the corner's model | lane |
+| Model eye at the lane's phase, h1 and bits | | 284 mV | 309 mV | 238 mV | model | lane |
+| Model against transistor eye | at most 20 % | 8.5 % | 8.8 % | 6.8 % | model and schematic, extracted pair | lane |
+| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 280 mV | 300 mV | 241 mV | model | model |
+| 18 dB cable, worst-case eye (stretch) | open at ss | 214 mV | 219 mV | 169 mV | model | model |
+| Margin at 1e-12, estimate (stretch) | at least 30 mV | 229 mV | 145 mV | 203 mV | model | model |
+| CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
+| Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.21 / +0.54 / +0.38 dB | +0.44 / +0.41 / +0.03 dB | +0.56 / +0.50 / -0.35 dB | schematic | detector |
+| Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.66 to +1.08 dB | | | schematic | detector |
+| CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | not run | 319 mV | not run | schematic, extracted pair | short |
 | Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.43 us | 0.64 us | schematic | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
-| Logic bench | 0 failures | 0 failures in 22 cases, slowest ready 10.1 us | | | logic on stored pulses | logic |
+| Logic bench | 0 failures | 0 failures in 27 cases, slowest ready 14.4 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
-| Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.24 / +0.32 ns, fast +4.06 / +0.11 ns | | | routed netlist, sky130hd | flow |
+| Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.17 / +0.29 ns, fast +4.48 / +0.11 ns | | | routed netlist, sky130hd | flow |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | | stock OpenROAD flow | flow |
-| Worst slicer offset after the trim search, released at full boost, 30 samples | at most 10 mV | 0.12 to 10.33 mV (1 sample over) | | | schematic, extracted pair | offset |
-| Worst slicer offset before trim, same samples (stretch) | | 9.0 to 40.2 mV | | | schematic, extracted pair | offset |
+| Worst slicer offset after the trim search, released at full boost with the dcoc loop settled, 30 samples | at most 10 mV | 0.17 to 3.61 mV | | | schematic, extracted pair | offset |
+| Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse, 3 samples | at most 10 mV | 1.36 to 3.74 mV | | | schematic, extracted pair | offset_temperature |
+| Worst slicer offset before trim, same samples (stretch) | | 8.2 to 52.4 mV | | | schematic, extracted pair | offset |
+| dcoc residual after cal release with a 3 sigma stage 1 offset / settling to 1 mV / closed-loop corner | at most 1 mV / 3 us / 150 to 1000 kHz | 0.011 mV / 1.04 us / 338 kHz | 0.011 mV / 1.43 us / 268 kHz | 0.011 mV / 0.69 us / 460 kHz | schematic | dcoc_tran |
+| DAC step / its change from 0 to 85 C / reach / common mode against the slicer input | 3.0 to 3.5 mV / 3 % / 365 mV / 15 mV | 3.20 mV / 0.19 % / 406 mV / +2.4 mV | 3.18 mV / 0.35 % / 404 mV / -4.6 mV | 3.22 mV / 0.12 % / 408 mV / +3.0 mV | schematic | thr_dac_dc |
 
-The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 10.33 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (8.0, 60.0 and 3.3 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
+The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 3.61 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (7.9, 59.1 and 3.2 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
 On the 4 dB cable the whole lane (`make lane-short`, outside CI) also made no error in 160 bits at tt, ss and ff, with eyes of 255, 311 and 228 mV, wake-up in 8.5 us and 16.9 pJ per bit at tt. `make sweep` runs the cable from 4 to 18 dB, and `doc/datasheet.rst` gives both cables at every corner, the supply split and the sweep.
 
@@ -66,11 +69,11 @@ The lane bench settles the detector on the 16 dB cable, measures the front end, 
 
 At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.0 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
 
-The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost and finds each slicer's flip with a balanced input. One sample of 30 misses by 0.33 mV, because stage 1's live offset (mostly M3,4) lies outside what the trim can see with stage 1 in cal (doc/design-notes.rst, Offset in the lane). The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves two trims by one code at full boost.
+The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost, lets the dcoc loop settle and finds each slicer's flip by a step at the pins taken just after the DC point, before the loop can move. It prints stage 1's live and cal-only terms, which the loop now takes out, with the loop's bias shorted by the bench. A second bench (offset_temperature) makes the trim at 0 C and uses it at 85 C, and the reverse, on three samples of its own. The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves no trim at either boost.
 
 The logic goes through the stock OpenROAD flow for sky130hd (`make routed`, which `make test` starts beside the sign-off runs, and bench flow, which times the route): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.32 ns of hold slack at the slow corner and +4.06 ns and +0.11 ns at the fast corner, under a 5 % derate. It holds 2802 standard cells (26140 um2).
 
-Rows not met stand in `signoff/pending`: the trimmed offset, the drawn pair's clock-to-dout delay, the data-leak run's one-code move, the CI time and the model's agreement on the short cable. The findings of the last design review that are not built yet stand there too (review_t1 to review_q5).
+Rows not met stand in `signoff/pending`: the drawn pair's clock-to-dout delay, the CI time and the model's agreement on the short cable. The findings of the last design review that are not built yet stand there too (review_t3 to review_q5).
 
 ### Slicer pair layout
 
@@ -80,33 +83,34 @@ The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's 
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| Worst offset after the trim search, 30 samples | at most 10 mV | 2.2 to 5.3 mV | | | extracted | slicer_offset |
-| Worst offset before trim, same samples | | 5.5 to 43.4 mV | | | extracted | slicer_offset |
+| Worst offset after the trim search, 30 samples | at most 10 mV | 1.6 to 5.0 mV | | | extracted | slicer_offset |
+| Worst offset before trim, same samples | | 5.7 to 43.5 mV | | | extracted | slicer_offset |
 | Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran |
 | DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran |
 
-The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss after three drawings aimed at it (row slicer_timing, in `signoff/pending`). The lane carries its data all the same, since the data reach the slicers with far more than 5 mV of overdrive. The slicer_offset figures come from `signoff sim signoff/dfe_slice.toml slicer_offset --corner tt --samples 30` on the committed layout; CI's run of that configuration gives them again.
+The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss after three drawings aimed at it (row slicer_timing, in `signoff/pending`). The lane carries its data all the same, since the data reach the slicers with far more than 5 mV of overdrive. The slicer_offset figures come from the same CI run. Its trim search steps 3.2 mV, as the DAC does, with the thresholds half a step low during the search, as the DAC sits in cal.
 
 ### CPU time
 
-`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit 8373726 on 8 cores, which had the machine to itself. Its design figures are the same as those of the run of commit aa37fe1 quoted above.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit a3b36c4 on 8 cores.
 
 | Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 1.1 to 2.1 | 46.2 |
-| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 0.9 to 1.4 | 34.0 |
-| lane | 3 corners | 9.9 to 11.0 | 31.6 |
-| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 27.0 | 27.0 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.0 to 1.6 | 19.4 |
-| model | 3 corners | 4.8 to 5.3 | 15.3 |
-| word_halves | 3 corners | 3.3 to 4.0 | 10.7 |
-| short | ss | 3.2 | 3.2 |
-| planted faults with a command bench (model at ss, logic) | 2 | 0.3 to 3.8 | 4.1 |
-| logic, reset, flow (timing of the route) | 1 each | under 0.3 | 0.4 |
-| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 15.2 |
-| all | | | 207.3 |
+| offset | 30 samples | 2.8 to 4.7 | 113.6 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.8 to 2.1 | 58.1 |
+| lane | 3 corners | 18.2 to 19.1 | 56.0 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 41.3 | 41.3 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.6 to 3.4 | 38.8 |
+| model | 3 corners | 12.5 to 13.4 | 38.7 |
+| word_halves | 3 corners | 5.8 to 6.6 | 18.6 |
+| offset_temperature | 3 samples | 5.6 to 6.2 | 17.4 |
+| short | ss | 5.9 | 5.9 |
+| planted faults with a command bench (model at ss, logic) | 2 | 0.7 to 9.9 | 10.6 |
+| logic, reset, flow (timing of the route) | 1 each | under 0.7 | 1.1 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 35.5 |
+| all | | | 435.7 |
 
-The CI run took 31.7 minutes, against the 30 minutes that we aim at (pending ci_time). The route of the logic, the drawn pair's configuration and the rows of `signoff/hutqal.toml` start together after the Python environment, pytest and the layout, which take about a minute. The rows took 30.7 minutes of wall time, with the three planted faults last (about 4 minutes). The route ran for 24.3 minutes at full load, so the flow bench, which times it, waited 6.3 minutes for it. The earlier run of commit aa37fe1 took 33.7 minutes and 210.4 CPU minutes, with a second OpenROAD route sharing the machine for its first 8 minutes. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
+The CI run took 70.6 minutes and 435.7 CPU minutes, against the 30 minutes that we aim at (pending ci_time). The previous design took 31.7 minutes and 207.3 CPU minutes (commit 8373726). The offset bench's deck now holds the dcoc loop, the bandgap reference and its common-mode loop, which cost about as many Newton iterations as before a sample but 2.8 to 4.7 CPU minutes at full load, the model and lane benches each add a full-swing transient of the front end, and the temperature check is new. Every other run also took 1.5 to 2 times its CPU time of the previous CI run, including the unchanged route and the drawn pair's configuration, so part of the rise is the load of the machine. The rows of `signoff/hutqal.toml` took 68.8 minutes. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
 
 ## Running it
 
