@@ -170,9 +170,9 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from five kinds of run of the committed design. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone. The short cable's whole lane and the supply split come from ``make lane-short`` and ``make power-split`` (records in ``doc/runs/lane_short.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone. The short cable's whole lane and the supply split come from ``make lane-short`` and ``make power-split`` (records in ``doc/runs/lane_short.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
 
-The records of ``make lane-short``, ``make power-split`` and ``make sweep`` were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They have not been run again.
+The records of ``make lane-short``, ``make power-split`` and ``make sweep`` were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's long-cable pulse was fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
 
 Schematic figures are transistor simulations in ngspice, with the slicer pair's extraction in place of its schematic where marked "extracted pair". Model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. Each lane run compares 160 bits and each short-cable run 142 bits. These are short runs and prove no low error rate.
 
