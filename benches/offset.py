@@ -20,7 +20,7 @@ from model import prbs  # noqa: E402
 UI = 1 / 1.65e9
 FULL_BOOST_VCTRL = 1.3      # M3,4 current saturated, peaking within 0.03 dB of its ceiling at tt
 BALANCED = 10e-3            # bench source current in each pin
-LSB = 2.5e-3                # nominal DAC step, where the step above the trim can't be measured
+LSB = 3.2e-3                # nominal DAC step, where the step above the trim can't be measured
 STEP = 10e-12
 MAX_STEP = 40e-12
 
