@@ -50,7 +50,11 @@ set num_threads=1
 * applied offset at the open-loop gain. Extended back to zero offset, the line
 * through each end of the sweep lies one full correction away from the balanced
 * level.
+* Under the HSPICE mode every point of a DC sweep is solved from scratch, and plain Newton fails
+* at nearly every one, so the sweep starts each point at gmin stepping.
+option noopiter
 dc isteer -6m 6m 0.1m
+option noopiter=0
 let slicer = v(ctle_p) - v(ctle_n)
 let steer = vector(length(slicer)) * 0.1m - 6m
 let last = length(steer) - 1

@@ -109,8 +109,33 @@ xword_odd qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7 word_load
 
 .options klu
 
+* SAVED NODES
+* Only what the measures read, which keeps the control loops over the transient fast.
+.save v(ck0_in) v(ck0) v(ck0b) v(ck180) v(ck180b) v(vdd) v(word_ck) i(vbuf) i(vdig)
+.save v(qe0) v(qe1) v(qe2) v(qe3) v(qe4) v(qe5) v(qe6) v(qe7)
+.save v(qo0) v(qo1) v(qo2) v(qo3) v(qo4) v(qo5) v(qo6) v(qo7)
+.save v(xeven.load_t) v(xeven.ck_n) v(xeven.xsync1.x) v(xodd.load_t) v(xodd.ck_n) v(xodd.xsync1.x)
+
 .control
 set num_threads=1
+
+* LINE BITS
+* PRBS7 from all ones, the same line bits as the PWL sources. The loop runs before the first
+* transient, because over a transient plot it takes about 13 s.
+let line = vector(256)
+let state = vector(7)*0 + 1
+let k = 0
+while k < 256
+  let bit = state[6] + state[5] - 2*state[6]*state[5]
+  let line[k] = bit
+  let m = 6
+  while m > 0
+    let state[m] = state[m-1]
+    let m = m - 1
+  end
+  let state[0] = bit
+  let k = k + 1
+end
 
 * CLOCK BUFFER
 * The last edge measured is the fourth rise of ck180b, before 7 ns. A 10 ps step moves the
@@ -160,21 +185,6 @@ reset
 * The last check is 2 ns after the twelfth rise of word_ck, near 121 ns. The 20 ps step stays,
 * because 25 ps already moves the sync margin by 2 ps at ff.
 tran 20p 122n
-* PRBS7 from all ones, the same line bits as the PWL sources
-let line = vector(256)
-let state = vector(7)*0 + 1
-let k = 0
-while k < 256
-  let bit = state[6] + state[5] - 2*state[6]*state[5]
-  let line[k] = bit
-  let m = 6
-  while m > 0
-    let state[m] = state[m-1]
-    let m = m - 1
-  end
-  let state[0] = bit
-  let k = k + 1
-end
 let vs = v(vdd)[0]
 let v50 = 0.5*vs
 meas tran t0 when v(ck0_in)=$&v50 rise=1

@@ -14,8 +14,14 @@ from model import channel, measure  # noqa: E402
 
 UI = 1 / 1.65e9
 CLOCK_START = 20e-9
-PRESET_AFTER_ARRIVAL = 0.5e-6
 FINAL_WINDOW = 1e-6
+
+# PRESET
+# Preset pins the hold at vdd and Vctrl at its ceiling, and ck_present is up within 50 ns of the
+# clock's arrival. From then on the lane repeats one clock period until release, so a longer
+# preset gives the same record after release. 0.1 us lies 66 clock periods short of 0.5 us, so
+# release also meets the clock at the same phase as a 0.5 us preset.
+PRESET_AFTER_ARRIVAL = 0.1e-6
 
 # SETTLING RUN
 # The run lasts at least SETTLE_MIN_RUN past preset release and then goes on in steps of
@@ -58,7 +64,7 @@ LANE_HOLD_NODE = "xdut.xclock.vbh"
 
 
 def timing(cable_db):
-    """Preset release and the latest stop: preset holds 0.5 us past the clock's arrival."""
+    """Preset release, PRESET_AFTER_ARRIVAL past the clock's arrival, and the latest stop."""
     release = arrival(cable_db) + PRESET_AFTER_ARRIVAL
     return release, release + SETTLE_MAX_RUN
 

@@ -113,7 +113,9 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # MODEL AT THIS CORNER
-    corner = corner_model.measure_corner(env, folder / "model", cables=(cable_db,), long_cable=cable_db)
+    # The slicer's timing feeds no lane figure, so its transients are left out.
+    corner = corner_model.measure_corner(env, folder / "model", cables=(cable_db,), long_cable=cable_db,
+                                         slicer_timing=False)
     vctrl_settled, initial = corner["vctrl"][cable_db], corner["state"]
     lsb = corner["dac_lsb"]
     figure("vctrl_settled_v", vctrl_settled)

@@ -32,7 +32,7 @@ NOISE_POINTS = 50  # per decade
 NOISE_START = NOISE_STOP / 10 ** (185 / NOISE_POINTS)
 NOISE_AGREEMENT = 0.02  # our integral against ngspice's own total
 # With one slicer of each phase evaluating and the other in reset, the load is that of a
-# sampling instant. The evaluating slicers get thresholds of 24 codes so that they sit
+# sampling instant. The evaluating slicers get thresholds of 19 codes so that they sit
 # decided, because a latch balanced at its trip point makes a poor operating point.
 LOAD_CODES = {"ep": 19, "en": -19, "op": 19, "on": -19}
 
@@ -175,6 +175,10 @@ def front_end(env, folder, vctrls, noise_cable):
         ".nodeset v(xdata.dout_even)=0 v(xdata.dout_odd)=0",
         # KLU breaks .noise. The slicers' latches defeat the first Newton attempt and the
         # dynamic gmin ramp (about 10 s each), so the operating point goes to plain gmin steps.
+        # Those and the source steps fail as well, and every analysis ends in ngspice's transient
+        # op. The latches of the slicers and the deserializer settle there in states that follow
+        # the analyses run before, so reordering the analyses or changing these options moves the
+        # results (the 18 dB peaking by 0.2 dB, the noise by 0.5 %).
         ".options sparse noopiter gminsteps=10",
         ".control",
         *control,
@@ -232,9 +236,50 @@ def front_end_results(folder, cables, text, vdd):
 
 
 # SLICER, THRESHOLD DAC AND TERMINATION
+STEP_PRINTS = ["v(thp_high)-v(thn_high)", "v(thp_low)-v(thn_low)", "0.5/i(vpin)"]
+
+
+def step_deck(env):
+    """Two thr_dac at codes +64 and -64 on their own iref and bias, and the termination with
+    0.5 V across one leg, for an operating point alone."""
+    high, low = (" ".join("vdd" if bit else "vss" for bit in code_bits(code)) for code in (64, -64))
+    lines = [
+        "* Hutqal threshold DAC step and termination",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "xbias_step vss vss vss vss vss vss ibias_step vss vdd vss bias",
+        "xiref_step iref_high iref_low vss vss vcm_step ibias_step vdd vss iref",
+        f"xhigh {high} vss thp_high thn_high iref_high vcm_step vdd vss thr_dac",
+        f"xlow {low} vss thp_low thn_low iref_low vcm_step vdd vss thr_dac",
+        "xterm pin_p pin_n vdd term",
+        "vpin pin_p 0 {vdd-0.5}",
+        "vpin_n pin_n 0 {vdd}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *(f"print {name}" for name in STEP_PRINTS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dac_and_term(env, folder):
+    """The threshold DAC's step and the termination's resistance."""
+    text = ngspice.run(step_deck(env), folder, "dac_step")
+    return step_results(text)
+
+
+def step_results(text):
+    """DAC step and termination from the log of a step-deck run."""
+    high, low, term = printed(text, STEP_PRINTS, "dac_step")
+    return (high - low) / 128, term
+
+
 def slicer_deck(env, overdrives):
-    """One dfe_slice per phase with four thr_dac at code 0 and clocks through clk_buf, beside
-    two thr_dac at codes +64 and -64 and the termination with 0.5 V across one leg.
+    """One dfe_slice per phase with four thr_dac at code 0 and clocks through clk_buf.
 
     The slicers' input alternates between +overdrive and -overdrive from one ck0 period to
     the next, changing while ck0 is low, through the CTLE's output resistance and the wire.
@@ -243,24 +288,15 @@ def slicer_deck(env, overdrives):
     edge = SLICER_FIRST
     stop = edge + 2 * UI * SLICER_PERIODS
     zero = " ".join(["vss"] * 8)
-    high, low = (" ".join("vdd" if bit else "vss" for bit in code_bits(code)) for code in (64, -64))
 
     swing = sources.SAMPLING_EDGE
     timing = f"{edge + 1.5 * UI:.6e} {swing:.6e} {swing:.6e} {2 * UI - swing:.6e} {4 * UI:.6e}"
     lines = [
-        "* Hutqal slicer, threshold DAC and termination",
+        "* Hutqal slicer",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
-        "* DAC STEP AND TERMINATION",
-        "xbias_step vss vss vss vss vss vss ibias_step vss vdd vss bias",
-        "xiref_step iref_high iref_low vss vss vcm_step ibias_step vdd vss iref",
-        f"xhigh {high} vss thp_high thn_high iref_high vcm_step vdd vss thr_dac",
-        f"xlow {low} vss thp_low thn_low iref_low vcm_step vdd vss thr_dac",
-        "xterm pin_p pin_n vdd term",
-        "vpin pin_p 0 {vdd-0.5}",
-        "vpin_n pin_n 0 {vdd}",
         "* SLICER THRESHOLDS",
         "xbias vss vss vss vss vss vss ibias_dac vss vdd vss bias",
         "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref",
@@ -286,9 +322,6 @@ def slicer_deck(env, overdrives):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "op",
-        "print v(thp_high)-v(thn_high) v(thp_low)-v(thn_low)",
-        "print 0.5/i(vpin)",
         "save v(ck0) v(xeven.one_a) v(xeven.zero_a)",
     ]
     for index, overdrive in enumerate(overdrives):
@@ -304,20 +337,25 @@ def slicer_deck(env, overdrives):
     return "\n".join(lines) + "\n", expected
 
 
-def slicer_and_dac(env, folder):
-    """Slowest clock-to-decision delay of slicer a at each overdrive, from clk_buf's output,
-    the threshold DAC's step and the termination's resistance."""
+def slicer_delays(env, folder):
+    """Slowest clock-to-decision delay of slicer a at each overdrive, from clk_buf's output."""
     folder = pathlib.Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     text, expected = slicer_deck(env, OVERDRIVES)
-    text = ngspice.run(text, folder, "slicer")
-    return slicer_results(folder, text, expected, vdd)
+    ngspice.run(text, folder, "slicer")
+    return slicer_results(folder, expected, vdd)
 
 
-def slicer_results(folder, text, expected, vdd):
-    """Slicer delays, DAC step and termination from the files and the log of a slicer run."""
+def slicer_and_dac(env, folder):
+    """Slicer delays as slicer_delays gives them, the threshold DAC's step and the termination's
+    resistance."""
+    lsb, term = dac_and_term(env, folder)
+    return slicer_delays(env, folder), lsb, term
+
+
+def slicer_results(folder, expected, vdd):
+    """Slicer delays from the records of a slicer run, by overdrive."""
     folder = pathlib.Path(folder)
-    values = printed(text, ["v(thp_high)-v(thn_high)", "v(thp_low)-v(thn_low)", "0.5/i(vpin)"], "slicer")
     delays = []
     for index in range(len(OVERDRIVES)):
         raw = ngspice.read_raw(folder / f"slicer_{index}.raw")
@@ -325,7 +363,7 @@ def slicer_results(folder, text, expected, vdd):
                                       expected, vdd / 2)
         # The first evaluation follows the start-up, so it is left out.
         delays.append(float(np.max(each[1:])))
-    return dict(zip(OVERDRIVES, delays)), (values[0] - values[1]) / 128, values[2]
+    return dict(zip(OVERDRIVES, delays))
 
 
 # FRONT END ON PRBS7
@@ -387,13 +425,16 @@ def large_signal_pulse(env, folder, cable_db, vctrl, small_signal):
 
 
 # THE MODEL AT THIS CORNER
-def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_cable=LONG_CABLE_DB):
+def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_cable=LONG_CABLE_DB,
+                   slicer_timing=True):
     """Measure the blocks at this corner and run the model on the long cable (long_cable dB).
 
     Returns a dict with the CTLE-output pulse on the long cable (t from the launch of the
     bit, v for a full symbol), the chosen phase t0 on that time base, h1 and its DAC code,
     the DAC step, the CTLE noise, the clock delays, the settled Vctrl of every cable and
     the hold state on the long cable, the slicer figures, the eyes and the margin budget.
+    Without slicer_timing the slicer's transients are not run, so the result holds no slicer
+    delays, sensitivity or margin.
     """
     folder = pathlib.Path(folder)
     if long_cable not in cables:
@@ -420,9 +461,11 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
                                       f"ngspice's {noise_total:.4g} V")
     result["cpu_s"]["front_end"] = ngspice.cpu_s() - start
     start = ngspice.cpu_s()
-    result["slicer_delays"], result["dac_lsb"], result["term_ohm"] = slicer_and_dac(env, folder / "slicer")
-    result["sensitivity"] = budget.sensitivity(list(result["slicer_delays"]), list(result["slicer_delays"].values()),
-                                               SLICER_BUDGET)
+    result["dac_lsb"], result["term_ohm"] = dac_and_term(env, folder / "slicer")
+    if slicer_timing:
+        delays = slicer_delays(env, folder / "slicer")
+        result["slicer_delays"] = delays
+        result["sensitivity"] = budget.sensitivity(list(delays), list(delays.values()), SLICER_BUDGET)
     result["cpu_s"]["slicer"] = ngspice.cpu_s() - start
     result["responses"] = responses
 
@@ -439,7 +482,8 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
 
 
 def run_model(result):
-    """The model on the blocks that measure_corner found: pulses, phase, eyes and margin."""
+    """The model on the blocks that measure_corner found: pulses, phase, eyes and, given the
+    slicer's sensitivity, the margin."""
     cables, responses, long_cable = result["cables"], result["responses"], result["long_cable"]
 
     # PULSES
@@ -459,8 +503,11 @@ def run_model(result):
     result["ctle_peak_db"] = 20 * np.log10(np.max(np.abs(ctle)))
 
     # PHASE, H1 AND EYE ON THE LONG CABLE
+    # The bathtub takes the sensitivity off every phase alike. Without it the phase and h1 are
+    # found at zero sensitivity and come out the same.
     t, v = result["t"], result["pulse"]
-    t0, h1, _ = budget.choose_phase(t, v, UI, PRBS7, result["noise_rms"], JITTER_RMS, OFFSET, result["sensitivity"])
+    sensitivity = result.get("sensitivity", 0.0)
+    t0, h1, _ = budget.choose_phase(t, v, UI, PRBS7, result["noise_rms"], JITTER_RMS, OFFSET, sensitivity)
     result["t0"], result["h1"] = t0, h1
     result["h1_code"] = pda.h1_code(h1, result["dac_lsb"])
     result["eye"] = pda.pattern_eye(t, v, UI, t0, PRBS7, h1)[1]
@@ -475,9 +522,10 @@ def run_model(result):
     result["phase_offset"] = t0 - result["eye_centre"] if opening > 0 else None
 
     # MARGIN AT 1E-12 WITH THE DAC'S H1
-    h1_dac = result["h1_code"] * result["dac_lsb"]
-    result["margin"], result["eye_dac"], result["costs"] = budget.margin(
-        t, v, UI, t0, PRBS7, h1_dac, result["noise_rms"], JITTER_RMS, OFFSET, result["sensitivity"])
+    if "sensitivity" in result:
+        h1_dac = result["h1_code"] * result["dac_lsb"]
+        result["margin"], result["eye_dac"], result["costs"] = budget.margin(
+            t, v, UI, t0, PRBS7, h1_dac, result["noise_rms"], JITTER_RMS, OFFSET, sensitivity)
     return result
 
 

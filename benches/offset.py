@@ -105,15 +105,15 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
 
     test(x) returns ({phase: True for ones}, level) at the input x, where level is the slicer
     input that the decisions saw, one value for every phase or a {phase: value} of its own, and
-    ones rise with x. brackets gives each phase's expected
-    (low, high). Overlapping brackets are first tested at the ends of their union, others at
-    their own ends. Each further test serves the phase with the widest bracket, and its
+    ones rise with x. brackets gives each phase's expected (low, high), taken as a zero and a
+    one until a test says otherwise. Each test serves the phase with the widest bracket, and its
     decision narrows every phase's bracket that it falls in.
 
-    A phase ends when its highest zero and lowest one lie within resolution of each other.
-    Near its flip a slicer can also give a one below a zero. Such a band ends the phase
-    too, and one wider than max_band fails. Returns {phase: (level, half width)}, the level
-    midway between the highest zero and the lowest one.
+    A phase ends when its highest zero and lowest one, both tested, lie within resolution of each
+    other. An expected end is tested only once the bracket has closed on it, and a flip found
+    beyond it is approached in doubling steps. Near its flip a slicer can also give a one below a
+    zero. Such a band ends the phase too, and one wider than max_band fails. Returns
+    {phase: (level, half width)}, the level midway between the highest zero and the lowest one.
     """
     if not brackets:
         raise ValueError("no phase to search")
@@ -149,15 +149,6 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
                                   f"and zeros at {seen[x_low][1][phase] * 1e3:.3f} mV above it")
         return x_low, x_high, crossed
 
-    lows = [low for low, _ in brackets.values()]
-    highs = [high for _, high in brackets.values()]
-    if max(lows) < min(highs):
-        starts = [min(lows), max(highs)]
-    else:
-        starts = sorted({x for pair in brackets.values() for x in pair})
-    for x in starts:
-        run(x)
-
     steps = {phase: high - low for phase, (low, high) in brackets.items()}
     while True:
         wanted = []
@@ -166,25 +157,37 @@ def flip_search(test, brackets, resolution, max_band=MAX_BAND, max_tests=MAX_TES
             expected_low, expected_high = brackets[phase]
             if crossed:
                 continue
-            if x_low is None or x_high is None:
-                width = np.inf
-            else:
+            if x_low is not None and x_high is not None:
                 width = seen[x_high][1][phase] - seen[x_low][1][phase]
                 if width <= resolution:
                     continue
-            # A flip outside its bracket is approached in doubling steps from the bracket,
-            # and not by halving the gap to another phase's tests.
+
+            # BEYOND THE BRACKET
             if x_high is not None and x_high <= expected_low:
                 x, widening = x_high - steps[phase], True
                 if x_low is not None and x <= x_low:
                     x, widening = (x_low + x_high) / 2, False
-            elif x_low is not None and x_low >= expected_high:
+                wanted.append((np.inf if x_low is None else width, phase, x, widening))
+                continue
+            if x_low is not None and x_low >= expected_high:
                 x, widening = x_low + steps[phase], True
                 if x_high is not None and x >= x_high:
                     x, widening = (x_low + x_high) / 2, False
-            else:
-                x, widening = (x_low + x_high) / 2, False
-            wanted.append((width, phase, x, widening))
+                wanted.append((np.inf if x_high is None else width, phase, x, widening))
+                continue
+
+            # INSIDE IT
+            # A test beyond an expected end, made for another phase, tells this one nothing new.
+            low_expected = x_low is None or x_low < expected_low
+            high_expected = x_high is None or x_high > expected_high
+            low = expected_low if low_expected else x_low
+            high = expected_high if high_expected else x_high
+            if low_expected or high_expected:
+                width = high - low
+                if width <= resolution:
+                    wanted.append((width, phase, low if low_expected else high, False))
+                    continue
+            wanted.append((width, phase, (low + high) / 2, False))
         if not wanted:
             break
         _, phase, x, widening = max(wanted)

@@ -29,7 +29,10 @@ CTLE_DROP = 0.44             # CTLE output common mode below vdd at tt
 DAC_DROP = 0.45              # threshold DAC output common mode below vdd
 RESOLUTION = 0.25e-3          # a tenth of a step, above the bench's own spread of about 0.15 mV
 BRACKET = 4.8e-3             # half width of the first fine search, around the trim's threshold
-NEIGHBOUR_BRACKET = 3.2e-3   # half width of the second, around the first result
+# With its neighbour firm at zero a slicer turns 0.69 to 1.10 mV higher than beside a one (120
+# slicers at tt), so the second fine search is centred that much above the first result.
+NEIGHBOUR_SHIFT = 0.9e-3
+NEIGHBOUR_BRACKET = 0.8e-3   # half width of the second search
 BRACKET_TRIES = 4
 FIRM = 40 * LSB              # a threshold this far from zero gives the same decision every time
 
@@ -292,7 +295,7 @@ def main():
                 bench.hold_others(phase, slicer, beside)
                 found = find_offsets(bench.judge(slicer, count=FIRM_DECISIONS), {phase: centre}, half_width)
                 offsets[(phase, slicer)][beside] = found[phase]
-                centre, half_width = found[phase], NEIGHBOUR_BRACKET
+                centre, half_width = found[phase] + NEIGHBOUR_SHIFT, NEIGHBOUR_BRACKET
                 bench.thresholds.update({key: code * LSB for key, code in codes.items()})
 
     raw_offset, trimmed, shift = summary(offsets, codes)

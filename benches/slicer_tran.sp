@@ -129,6 +129,9 @@ cdo dout_odd 0 5f
 .nodeset v(dout_even)=0 v(dout_odd)=0
 .options noinit klu
 
+* Plain Newton fails at every operating point of this bench, so each one starts at gmin stepping.
+.options noopiter
+
 .control
 set noaskquit
 set num_threads=1
@@ -168,14 +171,17 @@ let step = 0
 * LOOP WITH H1 AND WITHOUT
 * Run 0 applies +h1 and -h1 (19 codes, about 61 mV), run 1 sets every threshold to zero. Each bit is read
 * 0.8 ns after the edge that sampled it, from a 10 ps grid. A 20 ps maximum step gives the
-* same decisions at half the cost.
+* same decisions at half the cost. Run 1 only counts errors and takes a 50 ps maximum step,
+* which leaves every decision as it was.
+set max_step = 20p
 while run lt 2
   if run eq 1
     alterparam code_a = 0
     alterparam code_b = 0
     reset
+    set max_step = 50p
   end
-  tran 10p 40.5n 0 20p
+  tran 10p 40.5n 0 $max_step
   if run eq 0
     meas tran i_slice avg i(vslice) from=5n to=40n
     meas tran i_dac avg i(vdac) from=5n to=40n
@@ -207,8 +213,11 @@ end
 
 * THRESHOLD SEARCHES
 * Bisection on a DC input with one slicer forced onto dout: code 0 and +40 on slicer a, -40 on slicer b.
-* Ten steps resolve 0.06 mV of the 60 mV range. The 10 ps step stays, because 20 ps moves a
-* threshold by up to 0.5 mV.
+* Each range is 60 mV wide about the nominal threshold of 0 or 40 steps of 3.2 mV, and ten steps
+* resolve 0.06 mV of it. The 10 ps step stays, because 20 ps moves a
+* threshold by up to 0.5 mV. Within a search only the DC level moves, so after the first step
+* it is set on the two step sources with alter, which saves reloading the circuit. The level
+* goes through the same six-digit text as alterparam, so the applied values do not change.
 * With pattern 0 the idle time before the first clock edge judges nothing, so t0 drops to
 * 200 ps here and in the delay runs. The decision still comes from the second ck0 edge.
 alterparam pattern = 0
@@ -223,20 +232,32 @@ while search lt 3
   end
   if search eq 1
     alterparam code_a = 40
-    let lo = 0.07
-    let hi = 0.13
+    let lo = 0.098
+    let hi = 0.158
   end
   if search eq 2
     alterparam pick = 0
     alterparam code_b = -40
-    let lo = -0.13
-    let hi = -0.07
+    let lo = -0.158
+    let hi = -0.098
   end
   let k = 0
   while k lt 10
     let mid = (lo + hi) / 2
-    alterparam vdc = $&mid
-    reset
+    if k eq 0
+      alterparam vdc = $&mid
+      reset
+    else
+      let dc_level = $&mid
+      let pulse_p = @vtstp[pulse]
+      let pulse_n = @vtstn[pulse]
+      let pulse_p[0] = dc_level / 2
+      let pulse_p[1] = dc_level / 2
+      let pulse_n[0] = -dc_level / 2
+      let pulse_n[1] = -dc_level / 2
+      alter @vtstp[pulse] = pulse_p
+      alter @vtstn[pulse] = pulse_n
+    end
     tran 10p 2.6n
     meas tran dsample find v(dout_even) at=2.5n
     if dsample gt rail / 2

@@ -79,6 +79,7 @@ let cm_high = (v(thp) + v(thn)) / 2 - (v(ctle_p) + v(ctle_n)) / 2
 let iref_supply = i(viref)
 let rail = v(vdd)
 set rail = "$&rail"
+let corner_temp = @rsrc_p[temp]
 set high_plot = $curplot
 alter vvctrl 0.4
 op
@@ -130,27 +131,44 @@ end
 * Only slots 0 to 18 are run. The supply runs come first, at the corner's
 * temperature. Each temperature run also keeps the reference's vbe at code 0,
 * and its fall of about 150 mV from 0 to 85 C shows that the option took effect.
+* At ss and ff one supply run is also a temperature run (1.71 V at 85 C, 1.89 V at 0 C), and
+* its plot is used for both.
 foreach level 1.71 1.89
   alter vsup $level
   alter vbench $level
   tran 100n 1.8u 0 12.5n
-  linearize v(thp) v(thn)
+  linearize v(thp) v(thn) v(xiref.va)
   set plot_$level = $curplot
   let x = {$slots_plot}.x
   let part = v(thp)[2,18] - v(thn)[2,18]
   let lsb = mean((x - mean(x)) * (part - mean(part))) / mean((x - mean(x)) * (x - mean(x)))
+  let vbe = v(xiref.va)[0]
 end
 alter vsup $rail
 alter vbench $rail
 foreach t 0 25 85
-  option temp=$t
-  tran 100n 1.8u 0 12.5n
-  linearize v(thp) v(thn) v(xiref.va)
-  set plot_$t = $curplot
-  let x = {$slots_plot}.x
-  let part = v(thp)[2,18] - v(thn)[2,18]
-  let lsb = mean((x - mean(x)) * (part - mean(part))) / mean((x - mean(x)) * (x - mean(x)))
-  let vbe = v(xiref.va)[0]
+  let done = 0
+  let temp_gap = abs($t - {$high_plot}.corner_temp)
+  if temp_gap lt 0.5
+    if abs($rail - 1.71) lt 1e-6
+      set plot_$t = $plot_1.71
+      let done = 1
+    end
+    if abs($rail - 1.89) lt 1e-6
+      set plot_$t = $plot_1.89
+      let done = 1
+    end
+  end
+  if done eq 0
+    option temp=$t
+    tran 100n 1.8u 0 12.5n
+    linearize v(thp) v(thn) v(xiref.va)
+    set plot_$t = $curplot
+    let x = {$slots_plot}.x
+    let part = v(thp)[2,18] - v(thn)[2,18]
+    let lsb = mean((x - mean(x)) * (part - mean(part))) / mean((x - mean(x)) * (x - mean(x)))
+    let vbe = v(xiref.va)[0]
+  end
 end
 
 * FIGURES

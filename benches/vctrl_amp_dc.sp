@@ -19,6 +19,10 @@ xamp vbh vref vctrl ibias_amp vdd_det vss vctrl_amp
 xload vctrl vdd_det vss vctrl_load
 xbias vss vss vss ibias_ref ibias_amp vss vss vss vdd vss bias
 
+* Under the HSPICE mode every point of a DC sweep is solved from scratch. Started from the level
+* of ref_gen's output stage, plain Newton converges at most points without gmin stepping.
+.nodeset v(xref.ref_pin)={vdd-0.455}
+
 .control
 set num_threads=1
 dc vdiff -0.2 0.2 0.002

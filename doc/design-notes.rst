@@ -311,6 +311,7 @@ iref is a current-mode bandgap on the kit's vertical PNP (one device against eig
 - The shared gate carries the sinks of four DACs, 3.3 times the load of one, and a small step overshot by 18 to 20 % with one compensation capacitor. Three units bring it to 0.3 to 2 %, and one DAC's code change moves the others by under 1e-6 LSB.
 - The step is 3.199, 3.181 and 3.221 mV at tt, ss and ff, within 0.19, 0.35 and 0.12 % from 0 to 85 C and within 1.35 % over the supply range. The output common mode lies 2.4 mV above, 4.6 mV below and 3.0 mV above the slicer input's, the reach is at least 403.5 mV each way and the half step in cal reads -0.49 to -0.51 steps.
 - Three of the bias block's DAC outputs were left on vss once the DACs shared one reference, 55 uA for nothing, so they were removed and the block has one DAC output.
+- slicer_tran's threshold searches at +40 and -40 codes kept their 70 to 130 mV ranges, set for the 2.5 mV step. At 3.2 mV a step the thresholds lie near 128 mV, so both figures read the end of the range (129.97 mV) at tt and ff and measured nothing. Each range now spans 60 mV about 40 steps of 3.2 mV. No row reads these figures. With the ranges widened the thresholds read 143.4 and -147.6 mV at tt on the extracted pair (``signoff sim signoff/hutqal.toml slicer_tran --corner tt``), 1.12 and 1.15 times 40 steps, where the earlier 2.5 mV DAC read 0.99 times its 100 mV. The cause is not found yet. The trim and the offset rows measure the residual at the slicer and do not rest on this ratio, but the model takes h1 as the code times the DAC's own step.
 
 Lane bench
 ----------
@@ -358,6 +359,12 @@ A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in 
 - A third run (commit 8373726), with the machine to itself, took 31.7 minutes and 207.3 CPU minutes. The route took 24.3 minutes and the flow bench waited 6.3 minutes for it.
 - Still to try: more threads for the route, so that it holds its share of a full machine, and the offset sample's DC points and skipped decisions, which are the largest part of its cost.
 - With the dcoc loop, iref and its common-mode loop, the model's full-swing transient and the temperature check, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The offset bench rose from 46.2 to 113.6 CPU minutes. With one common-mode loop in each DAC its samples took 333 to 419 CPU seconds in runs made while designing, and with the shared loop 147 to 170, but 168 to 283 at CI's load. The unchanged route (27.0 to 41.3) and the drawn pair's configuration (34.0 to 58.1) rose as well, so the machine's load accounts for part of it. Not tried yet: DC points that start from the last solution, which cost about a third of an offset test, fewer corners' slicer runs in the model bench (4.5 CPU minutes each), and a shorter data lane in word_halves.
+- The offset bench's flip search now takes each slicer's expected bracket as a zero and a one until the search closes on an end, and only then tests that end. The first two samples at tt kept every trim code and residual to the last digit, the raw flips moved by at most 0.3 mV against their 1 mV resolution, and the tests fell from 43 and 42 to 37 and 36.
+- The drawn pair's second fine search, with the neighbour firm at zero, is centred 0.9 mV above the first result with a half width of 0.8 mV, because the neighbour moved the turn by 0.69 to 1.10 mV in all 120 slicers of the last CI run. Its steps fell from 60 to 52 a sample. The offsets beside a zero moved by up to 0.5 mV in the first two samples, inside the band where decisions near a turn mix, and the worst trimmed and raw offsets stayed within 0.1 mV.
+- The planted fault of R1 returned to vss was caught by the model bench at ss, which ran alone for about 10 minutes after every row. A short AC deck (``benches/ctle_boost.sp``) now measures the boost at full Vctrl, 825 MHz over 25.8 MHz, as row ctle_boost (at least 18 dB, which leaves room for the 18 dB cable). It reads 20.9 / 20.5 / 20.5 dB at tt / ss / ff and -3.0 / -3.6 / -2.3 dB with the fault, in about 2 CPU seconds a corner.
+- The lane bench needs the model's phase and h1, whose choice does not depend on the slicer's sensitivity, so it runs only the DAC step and termination deck and not the ten slicer transients. The model bench runs that operating point as its own small deck too. The lane saves about 200 CPU seconds a corner and the model 70 to 90, and no figure of either moved.
+- The detector's preset is released 0.1 us after the clock arrives instead of 0.5 us. Nothing moves during the preset past the first 50 ns, and every detector, short and model figure stayed the same, with one peaking figure at ss moving by 0.0001 dB. Each settle takes about 10 % fewer time points. A shorter minimum run after release moved the settled Vctrl at tt by 0.29 % and was not kept.
+- The front end's operating points come from ngspice's transient op, where the slicer and deserialiser latches settle in states that depend on the analyses run before. Nodesets that pin them would take about 108 CPU seconds off each model corner and move the noise by 0.5 % and the 18 dB cable's peaking by 0.05 dB once. Not done yet.
 
 Logic implementation
 --------------------

@@ -299,7 +299,7 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project befo
      - Caught by
    * - ``tests/faults/ctle_r1_return.patch``
      - R1 of the CTLE stage returned to vss, so M3,4 are off and the long cable is left unequalised
-     - row model_eye_long at every corner (model bench)
+     - row ctle_boost (``ctle_boost``, -3.0 / -3.6 / -2.3 dB at tt / ss / ff against at least 18), a short AC deck rather than the model bench
    * - ``tests/faults/logic_h1_unconfirmed.patch``
      - the h1 search confirms each edge code over one word instead of 16
      - row logic_failures (logic bench)

@@ -106,3 +106,77 @@ def test_large_signal_pulse_window_follows_the_small_signal_peak(monkeypatch, tm
     assert seen["first"] == 150 - model.link.RECORD_BEFORE
     assert seen["cursors"] == model.FIT_CURSORS
     assert seen["bits"] == seen["first"] + model.FIT_CURSORS - 1 + model.SEQUENCE_PERIODS * 127
+
+
+# DAC STEP AND TERMINATION
+
+def test_step_deck_runs_an_operating_point_alone():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    lines = model.step_deck(env).splitlines()
+    assert "op" in lines
+    assert not any(line.startswith(("tran", "ac ", "noise")) for line in lines)
+    assert any(line.startswith("xterm ") for line in lines)
+    # code +64 is 01000000 and -64 is 11000000, MSB first
+    assert any(line.startswith("xhigh vss vdd vss vss vss vss vss vss vss thp_high ") for line in lines)
+    assert any(line.startswith("xlow vdd vdd vss vss vss vss vss vss vss thp_low ") for line in lines)
+
+
+def test_slicer_deck_leaves_the_step_out():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    lines = model.slicer_deck(env, model.OVERDRIVES)[0].splitlines()
+    assert "op" not in lines
+    assert not any(line.startswith(("xhigh", "xlow", "xterm", "print")) for line in lines)
+
+
+def test_step_results_known():
+    lsb, term = model.step_results(LOG)
+    assert lsb == pytest.approx((0.156 + 0.1556) / 128)
+    assert term == pytest.approx(50.02251)
+
+
+def test_step_results_need_the_termination():
+    with pytest.raises(SimulationError, match="0 times"):
+        model.step_results(LOG.replace("0.5/i(vpin) = 5.002251e+01\n", ""))
+
+
+# MODEL WITHOUT THE SLICER'S TIMING
+
+def corner_result(sensitivity=None):
+    """A measured corner on one cable, with a pulse of a main cursor and one postcursor."""
+    t = np.arange(0, 40 * model.UI, model.UI / 64)
+    v = (0.25 * np.exp(-((t - 12 * model.UI) / (0.7 * model.UI)) ** 2)
+         + 0.06 * np.exp(-((t - 13 * model.UI) / (0.9 * model.UI)) ** 2))
+    result = {"cables": (16.0,), "long_cable": 16.0, "eye_pda": {}, "noise_rms": 1e-3, "dac_lsb": 3.2e-3,
+              "large_signal": (t, v),
+              "responses": {16.0: (np.array([1e5, 1e9]), np.array([0.1, 2.0]), np.array([50.0, 50.0]))}}
+    if sensitivity is not None:
+        result["sensitivity"] = sensitivity
+    return result
+
+
+def test_phase_and_h1_do_not_need_the_sensitivity():
+    full = model.run_model(corner_result(7.9e-3))
+    bare = model.run_model(corner_result())
+    assert bare["t0"] == full["t0"]
+    assert bare["h1"] == full["h1"]
+    assert bare["h1_code"] == full["h1_code"]
+    assert "margin" in full and "margin" not in bare
+
+
+def test_measure_corner_without_timing_runs_no_slicer_transient(monkeypatch, tmp_path):
+    calls = []
+    t, v = corner_result()["large_signal"]
+    response = (np.array([1e5, 1e9]), np.array([0.1, 2.0]), np.array([50.0, 50.0]))
+    noise = (np.array([1e6, 5e9]), np.array([1e-8, 1e-8]), 1e-3)
+    monkeypatch.setattr(model, "settle_detector", lambda env, cable, folder: (0.9, {"v(x)": 1.0}))
+    monkeypatch.setattr(model, "front_end",
+                        lambda env, folder, vctrls, cable: ({16.0: response}, noise, (70e-12, 69e-12)))
+    monkeypatch.setattr(model.budget, "integrated_noise", lambda freqs, density, stop: 1e-3)
+    monkeypatch.setattr(model, "dac_and_term", lambda env, folder: calls.append("step") or (3.2e-3, 50.0))
+    monkeypatch.setattr(model, "slicer_delays", lambda env, folder: calls.append("slicer") or {})
+    monkeypatch.setattr(model.link, "pulse_response", lambda *args, **kwargs: (t, v))
+    monkeypatch.setattr(model, "large_signal_pulse", lambda env, folder, cable, vctrl, small: (t, v, 1e-3))
+    result = model.measure_corner({}, tmp_path, cables=(16.0,), long_cable=16.0, slicer_timing=False)
+    assert calls == ["step"]
+    assert (result["dac_lsb"], result["term_ohm"]) == (3.2e-3, 50.0)
+    assert "sensitivity" not in result and "margin" not in result

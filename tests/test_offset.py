@@ -578,3 +578,19 @@ def test_leak_run_returns_both_searches(monkeypatch, tmp_path):
     balanced, on_data, excursion = offset.leak({"SIGNOFF_VDD": "1.8"}, tmp_path, 1.3)
     assert made == [("balanced", False), ("prbs", True)]
     assert (balanced["ep"], on_data["ep"], excursion) == (1, 2, 1.5e-3)
+
+
+def test_expected_ends_are_tested_only_when_reached():
+    tests = []
+    found = flip_search(comparators({"ep": 0.4e-3, "op": -0.7e-3}, tests=tests), both(-1.9e-3, 1.9e-3), 0.25e-3)
+    assert found["ep"][0] == pytest.approx(0.4e-3, abs=0.125e-3)
+    assert found["op"][0] == pytest.approx(-0.7e-3, abs=0.125e-3)
+    assert -1.9e-3 not in tests and 1.9e-3 not in tests
+    assert len(tests) <= 7
+
+
+def test_a_flip_next_to_an_expected_end_has_that_end_tested():
+    tests = []
+    found = flip_search(comparators({"ep": -1.85e-3}, tests=tests), {"ep": (-1.9e-3, 1.9e-3)}, 0.25e-3)
+    assert -1.9e-3 in tests
+    assert found["ep"][0] == pytest.approx(-1.85e-3, abs=0.125e-3)
