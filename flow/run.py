@@ -1,6 +1,7 @@
 """The logic through the stock OpenROAD flow on sky130hd, then timing of the routed design one corner at a time."""
 
 import argparse
+import ctypes.util
 import fcntl
 import hashlib
 import json
@@ -52,8 +53,14 @@ override export LIB_FILES = {slow}
 export DONT_USE_CELLS = sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* sky130_fd_sc_hd__or4_* \
     sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* sky130_fd_sc_hd__xor3_* sky130_fd_sc_hd__xnor3_*
 
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.70
+# At 50 % and a placement density of 0.70 the detailed router's first pass left about 1800 shorts, mostly
+# met1 wires across the pin jogs of small cells, and clearing them took five passes. The block is small, so
+# it is spread to 35 % and 0.45, and the detailed placement leaves a free site beside every cell. Denser
+# settings left less setup slack at the slow corner (+0.03 ns at 40 % and 0.55, -0.55 ns at 45 % and 0.60,
+# against +0.24 ns here), and padding the global placement as well cost about 0.1 ns.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = {slow}
@@ -67,7 +74,16 @@ export HUTQAL_FLOW_DIR = {flow_dir}
 export PRE_DETAIL_PLACE_TCL = {flow_dir}/tie_padding.tcl
 export PRE_CTS_TCL = {flow_dir}/tie_padding.tcl
 export POST_CTS_TCL = {flow_dir}/post_cts.tcl
-export PRE_GLOBAL_ROUTE_TCL = {flow_dir}/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = {flow_dir}/pre_global_route.tcl
+
+# The stock arguments of the detailed route, except that two access points are asked of each pin instead
+# of three. Pin access then takes a third less time, and the first pass leaves fewer shorts.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 2
+
+# Nothing reads the flow's metric reports or the IR-drop analysis of its final report.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 """
 
 
@@ -119,13 +135,26 @@ def run_logged(command, log, env=None, cwd=None):
         raise FlowError(f"{command[0]} failed with status {result.returncode}, see {log}\n{tail}")
 
 
+def flow_environment():
+    """The environment of the flow's tools, with jemalloc preloaded where the system has it.
+
+    Pin access and the detailed route spend much of their time in the C library's malloc and free. With
+    jemalloc the route took a fifth less CPU time and wrote the same routed database.
+    """
+    env = dict(os.environ)
+    allocator = ctypes.util.find_library("jemalloc")
+    if allocator:
+        env["LD_PRELOAD"] = " ".join(filter(None, [allocator, env.get("LD_PRELOAD")]))
+    return env
+
+
 def run_flow(run, config, flow_home, logs):
     # Make runs in the run folder, so that files which the flow's steps leave in their own folder land there.
     # The target is the final report, which writes the routed database and its extraction. The GDS merge of
     # make finish is left out, because nothing here reads the GDS.
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={run}",
                f"NUM_CORES={THREADS}", str(logs / "6_report.log"), "elapsed"]
-    run_logged(command, run / "make.log", cwd=run)
+    run_logged(command, run / "make.log", env=flow_environment(), cwd=run)
 
 
 def time_corners(run, libs, odb, spef):

@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -43,3 +44,23 @@ def test_missing_or_garbled_record_is_refused(tmp_path):
     (tmp_path / "routed" / run.ROUTED_RECORD).write_text("{not json")
     with pytest.raises(run.FlowError):
         run.read_record(tmp_path / "routed")
+
+
+# CONFIG AND TOOLS
+def test_hooks_named_in_the_config_exist():
+    hooks = re.findall(r"\{flow_dir\}/(\S+)", run.CONFIG)
+    assert "pre_global_route.tcl" in hooks
+    for name in hooks:
+        assert (run.FLOW_DIR / name).is_file(), name
+
+
+def test_jemalloc_goes_ahead_of_an_earlier_preload(monkeypatch):
+    monkeypatch.setattr(run.ctypes.util, "find_library", lambda name: "libjemalloc.so.2")
+    monkeypatch.setenv("LD_PRELOAD", "libearlier.so")
+    assert run.flow_environment()["LD_PRELOAD"].split() == ["libjemalloc.so.2", "libearlier.so"]
+
+
+def test_no_preload_without_jemalloc(monkeypatch):
+    monkeypatch.setattr(run.ctypes.util, "find_library", lambda name: None)
+    monkeypatch.delenv("LD_PRELOAD", raising=False)
+    assert "LD_PRELOAD" not in run.flow_environment()
