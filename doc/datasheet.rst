@@ -448,6 +448,12 @@ Both cables
      - 1.06 mV rms
      - 0.86 mV rms
      - model, schematic .noise
+   * - CTLE boost at full Vctrl, 825 MHz over 25.8 MHz
+     - at least 18 dB
+     - 20.9 dB
+     - 20.5 dB
+     - 20.5 dB
+     - ctle_boost, schematic
    * - Stage 1 compression at 0.5 V differential
      - at most 1 dB
      - 0.44 dB
@@ -605,12 +611,12 @@ Other runs
 
 The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
 
-The drawn slicer pair misses its clock-to-dout row at tt and ss. It stands in ``signoff/pending``, with its attempts in doc/design-notes.rst. The offset figures above come from the clean-clone CI run of commit a3b36c4.
+The drawn slicer pair misses its clock-to-dout row at tt and ss. It stands in ``signoff/pending``, with its attempts in doc/design-notes.rst. The offset figures above come from the clean-clone CI runs of commits a3b36c4 and 6146e89, which gave the same values.
 
 Logic implementation
 --------------------
 
-The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, bench flow, ``make flow``) at 103.125 MHz. Synthesis maps against the slow Liberty, and the flow repairs timing at the slow and fast corners together. The bench then times the routed design with one corner loaded at a time, from the final extraction, with a derate of 5 % on every cell and net (early 0.95, late 1.05). The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and 0 C, so the slow corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
+The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, bench flow, ``make flow``) at 103.125 MHz. Synthesis maps against the slow Liberty, and the flow repairs timing at the slow and fast corners together. The figures below are from the clean-clone CI run of commit 6146e89. The bench then times the routed design with one corner loaded at a time, from the final extraction, with a derate of 5 % on every cell and net (early 0.95, late 1.05). The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and 0 C, so the slow corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -623,13 +629,13 @@ The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, be
      - +0.24 ns
    * - Worst hold slack, slow corner
      - at least 0
-     - +0.32 ns
+     - +0.55 ns
    * - Worst setup slack, fast corner
      - at least 0
-     - +4.06 ns
+     - +4.41 ns
    * - Worst hold slack, fast corner
      - at least 0
-     - +0.11 ns
+     - +0.16 ns
    * - Derate applied
      - at least 5 %
      - 5 %
@@ -641,10 +647,10 @@ The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, be
      - 0
    * - Standard cells (no fill, tap or decap) and their area
      -
-     - 2802 cells, 26140 um2
+     - 3064 cells, 27700 um2
    * - Die
      -
-     - 209 x 209 um, 50 % core utilisation
+     - 256 x 256 um, 35 % core utilisation
 
 ck_present enters through a two-flop synchroniser and rst_n only clears the reset synchroniser, so both are false paths from their ports, with the reason beside each in ``flow/hutqal.sdc``. The released reset is timed as a clocked path (recovery and removal). The word input counts its delay from the clock port, because the deserialiser's word register is clocked by word_clk ahead of this block's clock tree. There is no multicycle path.
 

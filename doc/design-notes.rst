@@ -364,7 +364,11 @@ A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in 
 - The planted fault of R1 returned to vss was caught by the model bench at ss, which ran alone for about 10 minutes after every row. A short AC deck (``benches/ctle_boost.sp``) now measures the boost at full Vctrl, 825 MHz over 25.8 MHz, as row ctle_boost (at least 18 dB, which leaves room for the 18 dB cable). It reads 20.9 / 20.5 / 20.5 dB at tt / ss / ff and -3.0 / -3.6 / -2.3 dB with the fault, in about 2 CPU seconds a corner.
 - The lane bench needs the model's phase and h1, whose choice does not depend on the slicer's sensitivity, so it runs only the DAC step and termination deck and not the ten slicer transients. The model bench runs that operating point as its own small deck too. The lane saves about 200 CPU seconds a corner and the model 70 to 90, and no figure of either moved.
 - The detector's preset is released 0.1 us after the clock arrives instead of 0.5 us. Nothing moves during the preset past the first 50 ns, and every detector, short and model figure stayed the same, with one peaking figure at ss moving by 0.0001 dB. Each settle takes about 10 % fewer time points. A shorter minimum run after release moved the settled Vctrl at tt by 0.29 % and was not kept.
+- The route of the logic took 41.3 CPU minutes in the last CI run. Its detailed route started from about 1800 shorts, mostly long met1 wires across the pin jogs of small cells, and needed five passes, and the router's pin access ran three times at about 5 CPU minutes each. The block is now placed at 35 % utilisation and a density of 0.45 with a free site beside each cell, the global route derates met1 by 60 % so long runs go to met3, the global-route step no longer runs its own pin access, each pin gets two access points, and jemalloc is preloaded where the system has it (the same routed database, a fifth less CPU). A route made while designing took 8.5 CPU minutes and 5.3 minutes of wall time, and met setup and hold at +0.240 / +0.550 ns slow and +4.406 / +0.159 ns fast with no DRC or antenna faults. At 45 % and 0.60 the slow corner missed setup by 0.55 ns.
+- slicer_tran reloaded its circuit at every step of its threshold searches. Only the DC level changes within a search, so it is now set on the step sources with alter, and the run without h1, which only counts errors, takes a 50 ps step limit. deser_tran saves only the nodes that its measures read. The DC sweeps of dcoc_tran and vctrl_amp_dc fell back to gmin stepping at nearly every point, because signoff's ngbehavior=hsa solves each point from scratch, so the first skips the plain Newton attempt and the second has a nodeset. thr_dac_dc uses one run for the supply and temperature cases that are the same analysis at ss and ff. These save about 80 CPU seconds a corner, and every printed figure stayed the same at tt, ss and ff.
+- The clean-clone CI run of commit 6146e89, with all of the above, took 49.1 minutes and 316.7 CPU minutes, against 70.6 and 435.7 before. The lane, model, detector, short and offset figures that the README quotes stayed as they were. The drawn pair's worst trimmed offset read 4.9 against 5.0 mV, and the flow's slacks follow the new placement. The route took 9.3 CPU minutes and 10.4 of wall time, so it no longer sets the end. The rows of the hutqal configuration took 47.3 minutes, and the offset bench is still the largest part, at 101.3 CPU minutes for 36 to 64 tests a sample (2.5 to 4.5 CPU minutes at full load against about 3 alone). Its samples keep the model bench waiting, because signoff hands out the runs in the order of the rows that use them, as the run's folders show.
 - The front end's operating points come from ngspice's transient op, where the slicer and deserialiser latches settle in states that depend on the analyses run before. Nodesets that pin them would take about 108 CPU seconds off each model corner and move the noise by 0.5 % and the 18 dB cable's peaking by 0.05 dB once. Not done yet.
+- Next to try: the nodesets above, a cheaper raw flip search in the offset bench (it costs a third of each sample for a row with no limit), and a shorter idle span before the lane's sampling clocks start, which holds a quarter of its PRBS run's time points.
 
 Logic implementation
 --------------------

@@ -28,7 +28,7 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit a3b36c4, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 6146e89, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -47,13 +47,14 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Margin at 1e-12, estimate (stretch) | at least 30 mV | 229 mV | 145 mV | 203 mV | model | model |
 | CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
 | Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.21 / +0.54 / +0.38 dB | +0.44 / +0.41 / +0.03 dB | +0.56 / +0.50 / -0.35 dB | schematic | detector |
+| CTLE boost at full Vctrl, 825 MHz over 25.8 MHz | at least 18 dB | 20.9 dB | 20.5 dB | 20.5 dB | schematic | ctle_boost |
 | Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB | within 3 dB | -1.66 to +1.08 dB | | | schematic | detector |
 | CTLE eye with h1 removed, 4 dB cable, Vctrl from the detector | at least 150 mV at ss | not run | 319 mV | not run | schematic, extracted pair | short |
 | Vctrl settling after preset, worst cable | at most 2 us | 0.96 us | 1.43 us | 0.64 us | schematic | detector |
 | Hold node below vdd, worst cable | at least 0.3 V | 0.52 V | 0.57 V | 0.48 V | schematic | detector |
 | Logic bench | 0 failures | 0 failures in 27 cases, slowest ready 14.4 us | | | logic on stored pulses | logic |
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
-| Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.17 / +0.29 ns, fast +4.48 / +0.11 ns | | | routed netlist, sky130hd | flow |
+| Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.24 / +0.55 ns, fast +4.41 / +0.16 ns | | | routed netlist, sky130hd | flow |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | | stock OpenROAD flow | flow |
 | Worst slicer offset after the trim search, released at full boost with the dcoc loop settled, 30 samples | at most 10 mV | 0.17 to 3.61 mV | | | schematic, extracted pair | offset |
 | Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse, 3 samples | at most 10 mV | 1.36 to 3.74 mV | | | schematic, extracted pair | offset_temperature |
@@ -71,7 +72,7 @@ At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA aver
 
 The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost, lets the dcoc loop settle and finds each slicer's flip by a step at the pins taken just after the DC point, before the loop can move. It prints stage 1's live and cal-only terms, which the loop now takes out, with the loop's bias shorted by the bench. A second bench (offset_temperature) makes the trim at 0 C and uses it at 85 C, and the reverse, on three samples of its own. The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves no trim at either boost.
 
-The logic goes through the stock OpenROAD flow for sky130hd (`make routed`, which `make test` starts beside the sign-off runs, and bench flow, which times the route): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.32 ns of hold slack at the slow corner and +4.06 ns and +0.11 ns at the fast corner, under a 5 % derate. It holds 2802 standard cells (26140 um2).
+The logic goes through the stock OpenROAD flow for sky130hd (`make routed`, which `make test` starts beside the sign-off runs, and bench flow, which times the route): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.55 ns of hold slack at the slow corner and +4.41 ns and +0.16 ns at the fast corner, under a 5 % derate. It holds 3064 standard cells (27700 um2) at 35 % utilisation.
 
 Rows not met stand in `signoff/pending`: the drawn pair's clock-to-dout delay, the CI time and the model's agreement on the short cable. The findings of the last design review that are not built yet stand there too (review_t3 to review_q5).
 
@@ -83,8 +84,8 @@ The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's 
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| Worst offset after the trim search, 30 samples | at most 10 mV | 1.6 to 5.0 mV | | | extracted | slicer_offset |
-| Worst offset before trim, same samples | | 5.7 to 43.5 mV | | | extracted | slicer_offset |
+| Worst offset after the trim search, 30 samples | at most 10 mV | 1.6 to 4.9 mV | | | extracted | slicer_offset |
+| Worst offset before trim, same samples | | 5.6 to 43.6 mV | | | extracted | slicer_offset |
 | Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran |
 | DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran |
 
@@ -92,25 +93,24 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit a3b36c4 on 8 cores.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit 6146e89 on 8 cores.
 
 | Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 2.8 to 4.7 | 113.6 |
-| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.8 to 2.1 | 58.1 |
-| lane | 3 corners | 18.2 to 19.1 | 56.0 |
-| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 41.3 | 41.3 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.6 to 3.4 | 38.8 |
-| model | 3 corners | 12.5 to 13.4 | 38.7 |
-| word_halves | 3 corners | 5.8 to 6.6 | 18.6 |
-| offset_temperature | 3 samples | 5.6 to 6.2 | 17.4 |
-| short | ss | 5.9 | 5.9 |
-| planted faults with a command bench (model at ss, logic) | 2 | 0.7 to 9.9 | 10.6 |
-| logic, reset, flow (timing of the route) | 1 each | under 0.7 | 1.1 |
-| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the DAC fault's thr_dac_dc, DRC, LVS, extraction and signoff itself | | | 35.5 |
-| all | | | 435.7 |
+| offset | 30 samples | 2.5 to 4.5 | 101.3 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.2 to 2.0 | 46.1 |
+| lane | 3 corners | 13.3 to 14.3 | 41.0 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.1 to 3.3 | 31.1 |
+| model | 3 corners | 9.0 to 9.8 | 27.9 |
+| word_halves | 3 corners | 4.9 to 5.6 | 15.6 |
+| offset_temperature | 3 samples | 3.5 to 4.3 | 11.3 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 9.3 | 9.3 |
+| short | ss | 5.3 | 5.3 |
+| logic, reset, flow (timing of the route), and the logic fault | 1 each | under 0.7 | 1.8 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, ctle_boost, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the CTLE and DAC faults (3 corners each), DRC, LVS, extraction and signoff itself | | | 26.0 |
+| all | | | 316.7 |
 
-The CI run took 70.6 minutes and 435.7 CPU minutes, against the 30 minutes that we aim at (pending ci_time). The previous design took 31.7 minutes and 207.3 CPU minutes (commit 8373726). The offset bench's deck now holds the dcoc loop, the bandgap reference and its common-mode loop, which cost about as many Newton iterations as before a sample but 2.8 to 4.7 CPU minutes at full load, the model and lane benches each add a full-swing transient of the front end, and the temperature check is new. Every other run also took 1.5 to 2 times its CPU time of the previous CI run, including the unchanged route and the drawn pair's configuration, so part of the rise is the load of the machine. The rows of `signoff/hutqal.toml` took 68.8 minutes. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
+The CI run took 49.1 minutes and 316.7 CPU minutes, against the 30 minutes and about 220 CPU minutes that we aim at (pending ci_time). The run before (commit a3b36c4) took 70.6 minutes and 435.7 CPU minutes. The route now takes a fifth of its time, the lane no longer runs the slicer's ten transients, the detector's preset is shorter, the flip searches test an expected end only when they reach it, and the CTLE fault is caught by a short AC deck instead of a model run at ss, which ran alone after every row. The rows of `signoff/hutqal.toml` took 47.3 minutes of wall time, and the offset bench's 30 samples are still a third of all CPU time. The last 22 minutes of the run shared the machine with a release run of `signoff/dfe_slice.toml` on 2 cores. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
 
 ## Running it
 
