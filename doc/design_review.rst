@@ -235,7 +235,7 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - CI took 62 minutes on 8 cores and about 350 CPU minutes, so on a 2-core machine it would pass the 120-minute limit.
      - serious
      - The clock lane's cable is a vector fit of the ladder's S-matrix behind the same T line, checked against the ladder (``make clock-cable``). Settling runs stop at the first check after 3 us past preset release where Vctrl has held within 1 % for 1 us. The offset bench's decisions are shorter, checked on its first five samples (``make offset-decisions``). The block benches run shorter records. The route of the logic is built by make beside the sign-off runs and stops at the flow's final report, the flow bench times it, and both configurations run side by side, with the lane chains first among the rows.
-     - Built, CI time unmet. In the clean-clone CI run of commit 8373726 on 8 cores, ``.ci/run`` took 31.7 minutes and 207.3 CPU minutes in all (README, CPU time), and 33.7 minutes for commit aa37fe1, against 62 minutes and about 350 wall minutes of one-core runs before. No row, corner, sample or fault was dropped: 44 of 46 rows of ``signoff/hutqal.toml`` are met as before, ``signoff/dfe_slice.toml`` passes and all four planted faults are caught. The clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt). A detector run takes 1.0 to 1.7 CPU minutes in CI, and the route of the logic starts first (``make routed``), though at full load it ran 24.3 minutes and the flow bench waited 6.3 minutes for it. The 30-minute aim is missed by 1.7 minutes (pending ci_time). With the trims of T1, T2 and T8 built, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The 180 CPU minutes of this finding became about 220 with Q1.
+     - Built, CI time unmet. In the clean-clone CI run of commit 8373726 on 8 cores, ``.ci/run`` took 31.7 minutes and 207.3 CPU minutes in all (README, CPU time), and 33.7 minutes for commit aa37fe1, against 62 minutes and about 350 wall minutes of one-core runs before. No row, corner, sample or fault was dropped: 44 of 46 rows of ``signoff/hutqal.toml`` are met as before, ``signoff/dfe_slice.toml`` passes and all four planted faults are caught. The clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt). A detector run takes 1.0 to 1.7 CPU minutes in CI, and the route of the logic starts first (``make routed``), though at full load it ran 24.3 minutes and the flow bench waited 6.3 minutes for it. The 30-minute aim is missed by 1.7 minutes (pending ci_time). With the trims of T1, T2 and T8 built, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The 180 CPU minutes of this finding became about 220 with Q1. With a cheaper route, lane, model, detector, flip searches and block decks, and the CTLE fault on a short AC deck, the clean-clone CI run of commit 6146e89 took 49.1 minutes and 316.7 CPU minutes (README, CPU time), with every row met as before but slicer_timing.
    * - T8
      - The DACs' output common mode sits 46 mV (tt) to 70 mV (ss) below the slicers' input common mode.
      - moderate
@@ -263,7 +263,7 @@ Review of the revised plan after the trained lane
      - The offset bench already restarts each step from the DC point in one session a sample, so its 82 CPU minutes cannot fall to 25, and trims at 0 and 85 C on every sample would double it.
      - serious
      - CI aims at 30 minutes on 8 cores and about 220 CPU minutes. The temperature check will be a short run of a few samples of its own.
-     - Met for CPU. The CPU table of the clean-clone CI run of commit 8373726 sums to 207.3 CPU minutes, with the offset bench's 30 samples at 46.2. Its shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt). The wall-time aim of 30 minutes is missed (T7). The temperature check of T2 is built as a bench of its own on 3 samples (offset_temperature, 17.4 CPU minutes in the CI run of commit a3b36c4), but that run took 435.7 CPU minutes in all, so the CPU aim is missed again (pending ci_time).
+     - Met for CPU. The CPU table of the clean-clone CI run of commit 8373726 sums to 207.3 CPU minutes, with the offset bench's 30 samples at 46.2. Its shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt). The wall-time aim of 30 minutes is missed (T7). The temperature check of T2 is built as a bench of its own on 3 samples (offset_temperature, 17.4 CPU minutes in the CI run of commit a3b36c4), but that run took 435.7 CPU minutes in all, so the CPU aim is missed again (pending ci_time). The clean-clone CI run of commit 6146e89 took 316.7 CPU minutes, with 101.3 in the offset bench and 11.3 in the temperature check.
    * - Q2
      - A dcoc of one pair on 40 uA has a loop gain near 0.16, so it removes 14 % of the offset, and its range is 11 mV at the slicer against a 3 sigma of about 15 mV.
      - serious
