@@ -8,7 +8,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, ngspice, sources  # noqa: E402
+from benches import hierarchy, ngspice, sources  # noqa: E402
+from benches import model as corner_model  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import channel  # noqa: E402
 
@@ -17,8 +18,8 @@ OFFSET = 1e-3  # gate offset applied to one device at a time
 RESISTOR_STEP = 1e-3  # relative body change applied to one resistor at a time
 CM_DROP = 0.25  # 10 mA of balanced clock current in the two 50 ohm legs of each pin
 VCTRL_SWEEP = np.arange(0.45, 1.251, 0.05)
-TONE_RUN = 6 / detector.F_LO
-TONE_WINDOW = 4 / detector.F_LO
+TONE_RUN = 6 / hierarchy.F_LO
+TONE_WINDOW = 4 / hierarchy.F_LO
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -229,7 +230,7 @@ def peaking_curve(env, folder):
     runs = []
     for index, vctrl in enumerate(VCTRL_SWEEP):
         runs += [f"alter vvctrl dc={vctrl:.4f}",
-                 f"tran {detector.STEP:.3e} {TONE_RUN:.6e} 0 {detector.MAX_STEP:.3e}",
+                 f"tran {corner_model.STEP:.3e} {TONE_RUN:.6e} 0 {corner_model.MAX_STEP:.3e}",
                  f"write tone{index}.raw v(ctle_p) v(ctle_n) v(rxp) v(rxn)",
                  "destroy all"]
     deck = "\n".join([
@@ -239,7 +240,7 @@ def peaking_curve(env, folder):
         sources.supplies(),
         "vvctrl vctrl 0 0.8",
         "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss vss ibias_dcoc vdd vss bias",
-        detector.ctle_lines(),
+        hierarchy.ctle_lines(),
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -253,7 +254,7 @@ def peaking_curve(env, folder):
         raw = ngspice.read_raw(pathlib.Path(folder) / f"tone{index}.raw")
         t = raw["time"]
         stop = t[-1]
-        peaking.append(detector.tone_peaking(raw, stop - TONE_WINDOW, stop))
+        peaking.append(corner_model.tone_peaking(raw, stop - TONE_WINDOW, stop))
     return np.array(peaking)
 
 
@@ -319,7 +320,7 @@ def main():
         raise ValueError("CTLE peaking does not rise with Vctrl over the sweep")
     lines = [f"CTLE peaking against Vctrl at {env['SIGNOFF_CORNER']}: "
              + ", ".join(f"{v:.2f} V {p:.2f} dB" for v, p in zip(VCTRL_SWEEP, peaking))]
-    losses = [float(channel.loss_db(detector.F_HI, cable)) for cable in CABLES_DB]
+    losses = [float(channel.loss_db(hierarchy.F_HI, cable)) for cable in CABLES_DB]
     targets = [float(np.interp(loss, peaking, VCTRL_SWEEP)) for loss in losses]
     middles = (VCTRL_SWEEP[1:] + VCTRL_SWEEP[:-1]) / 2
     slopes = [float(np.interp(target, middles, np.diff(peaking) / np.diff(VCTRL_SWEEP)))

@@ -1,8 +1,29 @@
 import pathlib
 import re
 
+from benches import sources
+from model import channel
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DATA_LANE = ROOT / "blocks" / "rx_data_lane.sp"
+UI = 1 / 1.65e9
+
+# CLOCK LANE SOURCE
+CLOCK_START = 20e-9
+SOURCE_AMPLITUDE = 20e-3
+
+# CTLE TONES
+F_HI = 825e6
+F_LO = 825e6 / 32
+TONE_CURRENT = 0.2e-3  # 10 mV differential across the 25 ohm of each pin
+SLICER_LOAD = 60e-15
+
+# The clock lane takes the cable's fitted form. The ladder stays for the comparison that
+# checks the fit (make clock-cable).
+CABLE_FORMS = {"fit": channel.fitted_subckt, "ladder": channel.spice_subckt}
+
+# Threshold nets of each slicer's DAC, by their suffix
+THRESHOLDS = {"ep": "ea", "en": "eb", "op": "oa", "on": "ob"}
 
 
 def _statements(text):
@@ -47,3 +68,81 @@ def replace_nets(line, nets):
     if unknown:
         raise ValueError(f"{name} has no net {', '.join(unknown)}")
     return " ".join([name, *(nets.get(pin, pin) for pin in pins), cell, *values])
+
+
+# DATA LANE FRONT END
+def tone_source():
+    """Balanced data-lane source with two small differential tones and no cable."""
+    lines = [
+        "rtone_p bench rxp 50",
+        "rtone_n bench rxn 50",
+        "itone_p rxp 0 dc 10m",
+        "itone_n rxn 0 dc 10m",
+    ]
+    for name, freq in (("hi", F_HI), ("lo", F_LO)):
+        lines.append(f"itone_{name}_p rxp 0 sin(0 {TONE_CURRENT:g} {freq:.6e})")
+        lines.append(f"itone_{name}_n rxn 0 sin(0 {-TONE_CURRENT:g} {freq:.6e})")
+    return "\n".join(lines) + "\n"
+
+
+def front_end():
+    """Termination, both CTLE stages and the dcoc loop, wired as in the data lane with stage 1 live."""
+    term, stage1, stage2, loop = instances(["xterm", "xctle1", "xctle2", "xdcoc"]).splitlines()
+    return "\n".join([term, replace_nets(stage1, {"cal": "vss"}), stage2, loop])
+
+
+def ctle_lines():
+    """Both CTLE stages and the dcoc loop on the tone source, with the slicer load."""
+    return "\n".join([
+        "* DATA LANE TONES",
+        tone_source(),
+        sources.pad("pad_rxp", "rxp"),
+        sources.pad("pad_rxn", "rxn"),
+        front_end(),
+        "cw_stage1_p stage1_p vss 10f",
+        "cw_stage1_n stage1_n vss 10f",
+        f"cl_ctle_p ctle_p vss {SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {SLICER_LOAD:g}",
+    ]) + "\n"
+
+
+def wire_estimates(netlist=DATA_LANE):
+    """The data lane's own wire capacitors, those on nets that this deck has."""
+    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd", "dac_vcm",
+            *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
+    lines = [line.split("$")[0].strip() for line in pathlib.Path(netlist).read_text().splitlines()
+             if line.lower().startswith("cw_")]
+    kept = [line for line in lines if line.split()[1] in nets]
+    if not kept:
+        raise ValueError(f"no wire estimates found in {netlist}")
+    return "\n".join(kept) + "\n"
+
+
+# CLOCK LANE
+def arrival(cable_db):
+    return CLOCK_START + channel.delay_s(cable_db)
+
+
+def clock_lane(env, cable_db, amplitude, stop, preset, ctle_bias="vss vss", cable_form="fit", dcoc_bias="vss"):
+    """Cable, clock source, clock lane and bias, in the same order in every deck of a run.
+
+    A mismatch sample draws its devices in the order of the netlist, so the settling and
+    peaking decks keep the clock lane and bias first to give them the same draws.
+    """
+    return "\n".join([
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
+        CABLE_FORMS[cable_form](cable_db, name="cable_clock"),
+        sources.supplies(),
+        "* CLOCK LANE",
+        sources.clock_source("clock", "tx_cp", "tx_cn", UI, CLOCK_START, stop, "bench", amplitude=amplitude),
+        "xcable tx_cp tx_cn ckp ckn cable_clock",
+        sources.pad("pad_ckp", "ckp"),
+        sources.pad("pad_ckn", "ckn"),
+        preset,
+        "xclock ckp ckn preset vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
+        "cw_vctrl vctrl vss 150f",
+        "* BIAS",
+        f"xbias {ctle_bias} ibias_bh ibias_ref ibias_amp ibias_ckd vss {dcoc_bias} vdd vss bias",
+    ])

@@ -85,14 +85,6 @@ def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initi
     return "\n".join(lines) + "\n"
 
 
-def crossings(t, v, level, rising=True):
-    """Times where V crosses LEVEL in one direction, by linear interpolation."""
-    above = v > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
 def train(env, folder, corner):
     """The logic on Icarus against the model at this corner, from the clock's arrival to link ready."""
     training = run_logic.train(corner["t"], corner["pulse"], corner["t0"], UI, corner["dac_lsb"], corner["noise_rms"],
@@ -185,7 +177,7 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     # Only words latched after the first data bit has passed the whole pipeline hold data.
     # Earlier ones hold the balanced idle line.
     first_data = start + cursor + PIPELINE_BITS * UI
-    word_edges = crossings(t, raw["v(word_clk)"], vdd / 2)
+    word_edges = measure.crossings(t, raw["v(word_clk)"], vdd / 2)
     word_edges = word_edges[(word_edges > first_data) & (word_edges < stop)]
     words = np.array([[np.interp(edge, t, raw[f"v(word{i})"]) > vdd / 2 for i in range(16)] for edge in word_edges], dtype=int)
     # Oldest first, a word reads word0, word8, word1, word9 and so on.
@@ -196,8 +188,8 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
 
     # EYE AT THE SAMPLING INSTANTS
     differential = raw["v(xdut.xdata.ctle_p)"] - raw["v(xdut.xdata.ctle_n)"]
-    instants = np.sort(np.concatenate([crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
-                                       crossings(t, raw["v(xdut.xdata.ck180)"], vdd / 2)]))
+    instants = np.sort(np.concatenate([measure.crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
+                                       measure.crossings(t, raw["v(xdut.xdata.ck180)"], vdd / 2)]))
     index = np.rint((instants - start - cursor) / UI).astype(int)
     keep = (index >= offset) & (index < offset + compared)
     samples = np.interp(instants[keep], t, differential)

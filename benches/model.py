@@ -7,7 +7,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, ngspice, sources  # noqa: E402
+from benches import hierarchy as wiring  # noqa: E402
+from benches import ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import budget, channel, link, measure, pda, prbs  # noqa: E402
 
@@ -94,13 +95,196 @@ def balanced_pins(ac=False):
 
 
 # DETECTOR
+FINAL_WINDOW = 1e-6
+
+# PRESET
+# Preset pins the hold at vdd and Vctrl at its ceiling, and ck_present is up within 50 ns of the
+# clock's arrival. From then on the lane repeats one clock period until release, so a longer
+# preset gives the same record after release. 0.1 us lies 66 clock periods short of 0.5 us, so
+# release also meets the clock at the same phase as a 0.5 us preset.
+PRESET_AFTER_ARRIVAL = 0.1e-6
+
+# SETTLING RUN
+# The run lasts at least SETTLE_MIN_RUN past preset release and then goes on in steps of
+# SETTLE_CHECK until Vctrl has held within SETTLE_BAND of its final value (the mean over the
+# last FINAL_WINDOW) for that whole window. A run that has not settled by SETTLE_MAX_RUN fails.
+SETTLE_MIN_RUN = 3e-6
+SETTLE_CHECK = 0.5e-6
+SETTLE_BAND = 0.01
+SETTLE_MAX_RUN = 12e-6
+
+# PEAKING RUN
+# The window opens once the clock has reached the pins and the hold has taken up its first
+# bottoms, and it holds whole periods of the low tone.
+PEAKING_WAIT = 200e-9
+PEAKING_PERIODS = 4
+
+# The tones lose under 0.1 dB of amplitude at a 200 ps step, and the clock edges
+# hold the average step near 60 ps anyway. The settling record takes a finer limit,
+# because the hold integrates the diode current at every clock bottom. On the 16 dB
+# cable at tt the settled Vctrl lies 5 mV below its converged level at a 200 ps limit
+# and 1.4 mV above it at 100 ps.
+STEP = 50e-12
+MAX_STEP = 200e-12
+SETTLE_MAX_STEP = 100e-12
+
+# The hold capacitor node as the lane deck names it, for its initial condition.
+LANE_HOLD_NODE = "xdut.xclock.vbh"
+
+
+def timing(cable_db):
+    """Preset release, PRESET_AFTER_ARRIVAL past the clock's arrival, and the latest stop."""
+    release = wiring.arrival(cable_db) + PRESET_AFTER_ARRIVAL
+    return release, release + SETTLE_MAX_RUN
+
+
+def tone_peaking(raw, t_start, t_stop):
+    """CTLE peaking over the window, less the small tilt that the pins themselves show."""
+    t = raw["time"]
+    out = raw["v(ctle_p)"] - raw["v(ctle_n)"]
+    pins = raw["v(rxp)"] - raw["v(rxn)"]
+    return (measure.peaking_db(t, out, wiring.F_HI, wiring.F_LO, t_start, t_stop)
+            - measure.peaking_db(t, pins, wiring.F_HI, wiring.F_LO, t_start, t_stop))
+
+
+def settle_deck(env, cable_db, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
+    """The settling deck for a pipe session, with its release and latest stop."""
+    release, stop = timing(cable_db)
+    preset = f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 1e-9:.6e} 0)"
+    lines = [
+        f"* Hutqal detector settling, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
+        wiring.clock_lane(env, cable_db, amplitude, stop, preset, cable_form=cable_form),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", release, stop
+
+
+def peaking_deck(env, cable_db, vbh, vctrl, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
+    """Clock lane from the settled hold, with both CTLE stages on the tones.
+
+    The window closes PEAKING_PERIODS low-tone periods after it opens, and the run goes on for
+    a nanosecond so that the window lies inside the record.
+    """
+    start = wiring.arrival(cable_db) + PEAKING_WAIT
+    stop = start + PEAKING_PERIODS / wiring.F_LO
+    end = stop + 1e-9
+    lines = [
+        f"* Hutqal CTLE peaking from the settled hold, {cable_db:g} dB cable, {amplitude * 1e3:g} mA clock source",
+        wiring.clock_lane(env, cable_db, amplitude, end, "vpreset preset 0 0", ctle_bias="ibias_ctle1 ibias_ctle2",
+                          cable_form=cable_form, dcoc_bias="ibias_dcoc"),
+        wiring.ctle_lines(),
+        f".ic v(xclock.vbh)={vbh:.6f} v(vctrl)={vctrl:.6f}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(vctrl) v(xclock.vbh) v(rxp) v(rxn) v(ctle_p) v(ctle_n)",
+        f"tran {STEP:.3e} {end:.6e} 0 {MAX_STEP:.3e}",
+        "write peaking.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", start, stop
+
+
+def final_value(t, v):
+    """Mean over the last microsecond of the record."""
+    window = t >= t[-1] - FINAL_WINDOW
+    return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
+
+
+def hold_drift(env, folder, vbh):
+    """Slope of the hold while the clock pins sit balanced, starting from vbh.
+
+    Before the clock has crossed the cable the diodes are off and only the bleed
+    moves the hold, so a deck that starts from the settled level must
+    start lower by this slope times the clock's arrival time.
+    """
+    text = "\n".join([
+        "* Hutqal hold drift with balanced clock pins",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'blocks' / 'clk_lane.sp'}",
+        sources.supplies(),
+        "rclock_p bench ckp 50",
+        "rclock_n bench ckn 50",
+        "iclock_p ckp 0 10m",
+        "iclock_n ckn 0 10m",
+        sources.pad("pad_ckp", "ckp"),
+        sources.pad("pad_ckn", "ckn"),
+        "xclock ckp ckn vss vctrl ck_present ibias_bh ibias_ref ibias_amp ibias_ckd vdd_det vdd_ckterm vss clk_lane",
+        "cw_vctrl vctrl vss 150f",
+        "xbias vss vss ibias_bh ibias_ref ibias_amp ibias_ckd vss vss vdd vss bias",
+        f".ic v(xclock.vbh)={vbh:.6f}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(xclock.vbh)",
+        "tran 1n 200n",
+        "write drift.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    ngspice.run(text, folder, "drift")
+    raw = ngspice.read_raw(pathlib.Path(folder) / "drift.raw")
+    t, v = raw["time"], raw["v(xclock.vbh)"]
+    fit = t >= 50e-9
+    return float(np.polyfit(t[fit], v[fit], 1)[0])
+
+
+def settled_record(env, cable_db, folder, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
+    """The settling record, from the start to the first pause at which Vctrl has held, and the release.
+
+    The run pauses at SETTLE_MIN_RUN past release and every SETTLE_CHECK after that, and ends at
+    SETTLE_MAX_RUN.
+    """
+    text, release, stop = settle_deck(env, cable_db, amplitude, cable_form)
+    pauses = np.arange(release + SETTLE_MIN_RUN, stop - SETTLE_CHECK / 2, SETTLE_CHECK)
+    with ngspice.Session(text, folder, "settle") as session:
+        session.command(["save v(vctrl) v(xclock.vbh) v(xclock.vref) v(ck_present)"])
+        tran = f"tran {STEP:.3e} {stop:.6e} 0 {SETTLE_MAX_STEP:.3e}"
+        for raw in session.paused_transient(tran, pauses, "settle.raw"):
+            _, spread = measure.final_spread(raw["time"], raw["v(vctrl)"], FINAL_WINDOW)
+            if spread <= SETTLE_BAND:
+                return raw, release
+    raise ngspice.SimulationError(f"settle: Vctrl still moves by {spread:.1%} in the last "
+                                  f"{FINAL_WINDOW * 1e6:g} us at {SETTLE_MAX_RUN * 1e6:g} us past release")
+
+
+def settle(env, cable_db, folder, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
+    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives."""
+    raw, release = settled_record(env, cable_db, folder, amplitude, cable_form)
+    t = raw["time"]
+    vbh = final_value(t, raw["v(xclock.vbh)"])
+    return {
+        "vctrl": final_value(t, raw["v(vctrl)"]),
+        "state": {LANE_HOLD_NODE: vbh},
+        "hold_drift_v_per_s": hold_drift(env, folder, vbh),
+        "vbh": vbh,
+        "vref": final_value(t, raw["v(xclock.vref)"]),
+        "release": release,
+        "record": raw,
+    }
+
+
+def peaking(env, cable_db, folder, settled, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
+    """Peaking, and Vctrl's largest relative excursion in the window, in a short run from the settled hold."""
+    vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * wiring.arrival(cable_db)
+    text, start, stop = peaking_deck(env, cable_db, vbh, settled["vctrl"], amplitude, cable_form)
+    ngspice.run(text, folder, "peaking")
+    raw = ngspice.read_raw(pathlib.Path(folder) / "peaking.raw")
+    t = raw["time"]
+    inside = t >= start
+    deviation = float(np.max(np.abs(raw["v(vctrl)"][inside] - settled["vctrl"])) / settled["vctrl"])
+    return tone_peaking(raw, start, stop), deviation
+
+
 def settle_detector(env, cable_db, folder):
     """Settled Vctrl and the hold's starting state for a lane deck on this cable.
 
     Until the clock has crossed the cable the pins sit balanced and only the bleed moves the
     hold, so the hold starts lower by that drift and meets the clock at its settled level.
     """
-    result = detector.settle(env, cable_db, folder)
+    result = settle(env, cable_db, folder)
     arrival = UI + channel.delay_s(cable_db)
     state = {node: level - result["hold_drift_v_per_s"] * arrival for node, level in result["state"].items()}
     return result["vctrl"], state
@@ -211,8 +395,8 @@ def clock_delays(raw, vdd, minimum=CLOCK_PERIODS - 1):
     rising edges at vdd/2, leaving out the first edge."""
     delays = []
     for phase in ("ck0", "ck180"):
-        edges_in = budget.crossings(raw["time"], raw[f"v({phase}_in)"], vdd / 2)
-        edges_out = budget.crossings(raw["time"], raw[f"v(xdata.{phase})"], vdd / 2)
+        edges_in = measure.crossings(raw["time"], raw[f"v({phase}_in)"], vdd / 2)
+        edges_out = measure.crossings(raw["time"], raw[f"v(xdata.{phase})"], vdd / 2)
         pairs = [edges_out[edges_out > edge][0] - edge for edge in edges_in[1:] if np.any(edges_out > edge)]
         if len(pairs) < minimum:
             raise ngspice.SimulationError(f"front_end: {phase} gave {len(pairs)} rising edges through clk_buf")
@@ -390,12 +574,12 @@ def sequence_deck(env, cable_db, vctrl, bits, start, stop):
         "xcable_data tx_dp tx_dn rxp rxn cable_data",
         sources.pad("pad_rxp", "rxp"),
         sources.pad("pad_rxn", "rxn"),
-        detector.front_end(),
+        wiring.front_end(),
         "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss vss ibias_dcoc vdd vss bias",
         "cw_stage1_p stage1_p vss 10f",
         "cw_stage1_n stage1_n vss 10f",
-        f"cl_ctle_p ctle_p vss {detector.SLICER_LOAD:g}",
-        f"cl_ctle_n ctle_n vss {detector.SLICER_LOAD:g}",
+        f"cl_ctle_p ctle_p vss {wiring.SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {wiring.SLICER_LOAD:g}",
         ".options klu",
         ".control",
         "set num_threads=1",

@@ -11,11 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import hierarchy, ngspice, sources  # noqa: E402
-from benches.lane import crossings  # noqa: E402
+from benches.hierarchy import THRESHOLDS, wire_estimates  # noqa: E402
 from benches.model import code_bits  # noqa: E402
 from benches.ngspice import Session, SimulationError, figure, read_raw  # noqa: E402
-from benches.slicer_offset import majority, search_codes  # noqa: E402
 from model import prbs  # noqa: E402
+from model.bitlevel import search_codes  # noqa: E402
+from model.measure import crossings, majority  # noqa: E402
 
 UI = 1 / 1.65e9
 FULL_BOOST_VCTRL = 1.3      # M3,4 current saturated, peaking within 0.03 dB of its ceiling at tt
@@ -81,7 +82,6 @@ WORD_BITS = 16
 CHECK_BITS = 32             # decisions are counted every 32 UI while a step runs
 
 SLICERS = ("ep", "en", "op", "on")
-THRESHOLDS = {"ep": "ea", "en": "eb", "op": "oa", "on": "ob"}
 GROUPS = {"a": ("ep", "op"), "b": ("en", "on")}
 ERROR_LINE = re.compile(r"no such command|simulation\(s\) aborted|simulation not started|interrupted due to error|"
                         r"unable to open|undefined parameter|is not available", re.I)
@@ -287,18 +287,6 @@ def deck(env, vctrl, source_lines, phase_s, settings=SHORT_DECISIONS):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def wire_estimates(netlist=hierarchy.DATA_LANE):
-    """The data lane's own wire capacitors, those on nets that this deck has."""
-    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd", "dac_vcm",
-            *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
-    lines = [line.split("$")[0].strip() for line in pathlib.Path(netlist).read_text().splitlines()
-             if line.lower().startswith("cw_")]
-    kept = [line for line in lines if line.split()[1] in nets]
-    if not kept:
-        raise ValueError(f"no wire estimates found in {netlist}")
-    return "\n".join(kept) + "\n"
 
 
 def balanced_source():

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as corner_model  # noqa: E402
 from benches import ngspice, sources  # noqa: E402
-from benches.lane import crossings  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import channel, measure, prbs  # noqa: E402
 
@@ -178,7 +177,7 @@ def main():
     raw = ngspice.read_raw(folder / "split" / "power.raw")
 
     # WHOLE WORDS AFTER THE CLOCK HAS ARRIVED
-    edges = crossings(raw["time"], raw["v(word_clk)"], vdd / 2)
+    edges = measure.crossings(raw["time"], raw["v(word_clk)"], vdd / 2)
     edges = edges[edges > arrival + 16 * UI]
     if len(edges) < MEASURED_WORDS:
         raise ngspice.SimulationError(f"power: {len(edges)} word clocks after the clock arrived, "

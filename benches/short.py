@@ -6,7 +6,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, hierarchy, ngspice, offset, sources  # noqa: E402
+from benches import hierarchy, ngspice, sources  # noqa: E402
 from benches import model as corner_model  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import budget, channel, measure, prbs  # noqa: E402
@@ -115,7 +115,7 @@ def data_lane():
         "xcable_data tx_dp tx_dn rxp rxn cable_data",
         sources.pad("pad_rxp", "rxp"),
         sources.pad("pad_rxn", "rxn"),
-        detector.front_end(),
+        hierarchy.front_end(),
         *dacs,
         "xslice_even ctle_p ctle_n thp_ea thn_ea thp_eb thn_eb ck0 ck0b dout_odd dout_even vss vss vdd vss dfe_slice",
         "xslice_odd ctle_p ctle_n thp_oa thn_oa thp_ob thn_ob ck180 ck180b dout_even dout_odd vss vss vdd vss dfe_slice",
@@ -126,7 +126,7 @@ def data_lane():
         "xbias_dac vss vss vss vss vss vss ibias_dac vss vdd vss bias",
         "xiref iref_dac0 iref_dac1 iref_dac2 iref_dac3 dac_vcm ibias_dac vdd vss iref",
         "* WIRE ESTIMATES",
-        offset.wire_estimates(),
+        hierarchy.wire_estimates(),
         "cw_ibias_ctle1 ibias_ctle1 vss 20f",
         "cw_ibias_ctle2 ibias_ctle2 vss 20f",
     ]) + "\n"
@@ -136,8 +136,8 @@ def prbs_deck(env, bits, start, stop, slicer_phase, vbh, vctrl):
     clocks_on = start + channel.delay_s(CABLE_DB) - WAKE_BITS * UI
     lines = [
         f"* Hutqal short-cable eye, {CABLE_DB:g} dB cable, PRBS7 into the CTLE and slicers",
-        detector.clock_lane(env, CABLE_DB, detector.SOURCE_AMPLITUDE, stop + 10 * UI, "vpreset preset 0 0",
-                            ctle_bias="ibias_ctle1 ibias_ctle2", dcoc_bias="ibias_dcoc"),
+        hierarchy.clock_lane(env, CABLE_DB, hierarchy.SOURCE_AMPLITUDE, stop + 10 * UI, "vpreset preset 0 0",
+                             ctle_bias="ibias_ctle1 ibias_ctle2", dcoc_bias="ibias_dcoc"),
         channel.spice_subckt(CABLE_DB, name="cable_data"),
         sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench"),
         sources.sampling_clock("ck0", "ck0_in", slicer_phase, UI, start_s=clocks_on),
@@ -168,16 +168,16 @@ def main():
     # SETTLED DETECTOR
     # The deck's clock starts where the detector's own does, so the hold starts lower by its
     # drift over that clock's arrival.
-    settled = detector.settle(env, CABLE_DB, folder / "settle")
+    settled = corner_model.settle(env, CABLE_DB, folder / "settle")
     vctrl_settled = settled["vctrl"]
-    vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * detector.arrival(CABLE_DB)
+    vbh = settled["vbh"] - settled["hold_drift_v_per_s"] * hierarchy.arrival(CABLE_DB)
     settle_cpu = ngspice.cpu_s() - started
 
     # PRBS RUN
     delay = channel.delay_s(CABLE_DB)
     n_bits = measure.bits_to_simulate(delay, UI, FRONT_END_BITS, guard_bits=GUARD_BITS)
     bits = np.array(prbs.prbs7(n_bits))
-    start = detector.CLOCK_START
+    start = hierarchy.CLOCK_START
     stop = start + n_bits * UI
     slicer_phase = start + delay + SLICER_PHASE
     deck = prbs_deck(env, bits, start, stop, slicer_phase, vbh, vctrl_settled)
@@ -204,8 +204,8 @@ def main():
     width = budget.eye_width(phases, heights, phase, WIDTH_LEVEL)[0]
 
     # SLICERS' OWN PHASE
-    instants = np.sort(np.concatenate([budget.crossings(t, raw["v(ck0)"], vdd / 2),
-                                       budget.crossings(t, raw["v(ck180)"], vdd / 2)]))
+    instants = np.sort(np.concatenate([measure.crossings(t, raw["v(ck0)"], vdd / 2),
+                                       measure.crossings(t, raw["v(ck180)"], vdd / 2)]))
     instants = instants[(instants >= launches[0] + phase - UI / 2) & (instants <= launches[-1] + phase + UI / 2)]
     if len(instants) < MIN_BITS:
         raise ngspice.SimulationError(f"short: {len(instants)} slicer clock edges while bits were compared")

@@ -7,10 +7,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, ngspice  # noqa: E402
+from benches import ngspice  # noqa: E402
 from benches.ngspice import Session, SimulationError, figure  # noqa: E402
+from model.bitlevel import search_codes  # noqa: E402
+from model.measure import crossings, majority  # noqa: E402
 
-UI = lane.UI
+UI = 1 / 1.65e9
 PERIOD = 2 * UI
 CLOCK_EDGE = 50e-12
 FIRST_EDGE = 0.3e-9          # first rising edge of ck0, ck180 follows one UI later
@@ -24,7 +26,6 @@ MAX_STEP = 50e-12
 
 LSB = 3.2e-3
 CAL_SHIFT = -0.5             # threshold of the DAC in cal, in steps, so the search ends within half a step
-CODE_BITS = 8
 CTLE_DROP = 0.44             # CTLE output common mode below vdd at tt
 DAC_DROP = 0.45              # threshold DAC output common mode below vdd
 RESOLUTION = 0.25e-3          # a tenth of a step, above the bench's own spread of about 0.15 mV
@@ -48,20 +49,13 @@ FAILED = re.compile(r"aborted|no such|unknown|cannot|can't", re.I)
 
 # DECISIONS
 
-def majority(ones, count):
-    """True when more than half the decisions are ones, the sequencer's rule for keeping a trial bit."""
-    if count <= 0 or not 0 <= ones <= count:
-        raise ValueError(f"{ones} ones of {count} decisions")
-    return 2 * ones > count
-
-
 def decisions(raw, phase, vdd, count=DECISIONS, skip=WARM_UP):
     """dout of one phase after COUNT rising clock edges that follow the first SKIP, 1 above half the supply."""
     for name in ("time", f"v({CLOCKS[phase]})", f"v(dout_{phase})"):
         if name not in raw:
             raise SimulationError(f"vector {name} is missing")
     t = raw["time"]
-    edges = lane.crossings(t, raw[f"v({CLOCKS[phase]})"], vdd / 2)[skip:skip + count]
+    edges = crossings(t, raw[f"v({CLOCKS[phase]})"], vdd / 2)[skip:skip + count]
     instants = edges + PERIOD - READ_AHEAD
     if len(edges) < count:
         raise SimulationError(f"{phase}: {len(edges)} sampling edges after the first {skip}, {count} needed")
@@ -71,24 +65,6 @@ def decisions(raw, phase, vdd, count=DECISIONS, skip=WARM_UP):
 
 
 # SEARCHES
-
-def search_codes(judge, keys, bits=CODE_BITS):
-    """Trim codes as the sequencer finds them, every key side by side.
-
-    The trial word is offset binary (code + 128) and starts at code 0. judge(codes) tells for each key
-    whether more than half the decisions were ones. The threshold then lies below the offset, so the
-    bit is kept. The next lower bit is set for the next step.
-    """
-    half = 1 << (bits - 1)
-    trial = {key: half for key in keys}
-    for bit in range(bits - 1, -1, -1):
-        mask = 1 << bit
-        ones = judge({key: trial[key] - half for key in keys})
-        for key in keys:
-            decided = trial[key] if ones[key] else trial[key] & ~mask
-            trial[key] = decided | (mask >> 1)
-    return {key: trial[key] - half for key in keys}
-
 
 def find_offsets(judge, centres, half_width=BRACKET, resolution=RESOLUTION, tries=BRACKET_TRIES):
     """Threshold of each key where its decisions turn from mostly ones to mostly zeros, side by side.

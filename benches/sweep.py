@@ -4,7 +4,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import detector, model, ngspice  # noqa: E402
+from benches import hierarchy, model, ngspice  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import budget, channel, link, pda  # noqa: E402
 
@@ -53,13 +53,13 @@ def model_on_cable(env, folder, cable_db, vctrl, blocks):
 def loss_point(env, folder, cable_db, blocks):
     """Detector settled on this cable, peaking from its hold, and the model at its Vctrl."""
     folder = pathlib.Path(folder)
-    settled = detector.settle(env, cable_db, folder / "settle")
-    peaking, deviation = detector.peaking(env, cable_db, folder / "peaking", settled)
+    settled = model.settle(env, cable_db, folder / "settle")
+    peaking, deviation = model.peaking(env, cable_db, folder / "peaking", settled)
     found = model_on_cable(env, folder / "front_end", cable_db, settled["vctrl"], blocks)
     return {
         "vctrl_v": settled["vctrl"],
         "peaking_db": peaking,
-        "peaking_error_db": peaking - float(channel.loss_db(detector.F_HI, cable_db)),
+        "peaking_error_db": peaking - float(channel.loss_db(hierarchy.F_HI, cable_db)),
         "vctrl_peaking_dev_pct": deviation * 100,
         "eye_mv": found["eye"] * 1e3,
         "margin_mv": found["margin"] * 1e3,

@@ -6,12 +6,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, ngspice, sources  # noqa: E402
+from benches import ngspice, sources  # noqa: E402
 from benches.model import code_bits  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
+from model.measure import crossings  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
-UI = lane.UI
+UI = 1 / 1.65e9
 START_BITS = 10             # balanced source before the first bit
 RESET_BITS = 10             # divider held in reset for five ck periods, one more than it needs
 SKIPPED_BITS = 16           # the first word after reset holds no line bits
@@ -142,7 +143,7 @@ def deck(env, bits, start, stop, phase):
 def read_words(raw, case, first_data, stop, vdd):
     """Words of one case at the rising edges of its word_clk between first_data and stop."""
     t = raw["time"]
-    edges = lane.crossings(t, raw[f"v(word_clk_{case})"], vdd / 2)
+    edges = crossings(t, raw[f"v(word_clk_{case})"], vdd / 2)
     edges = edges[(edges > first_data) & (edges < stop)]
     if len(edges) == 0:
         raise ValueError(f"case {case}: word_clk never rose while data was in the words")
@@ -153,7 +154,7 @@ def read_words(raw, case, first_data, stop, vdd):
 def sample_levels(raw, case, start, stop, vdd):
     """Slicer input at every sampling edge of both phases while bits are on the line."""
     t = raw["time"]
-    instants = np.concatenate([lane.crossings(t, raw[f"v(x{case}.{clock})"], vdd / 2) for clock in ("ck0", "ck180")])
+    instants = np.concatenate([crossings(t, raw[f"v(x{case}.{clock})"], vdd / 2) for clock in ("ck0", "ck180")])
     instants = instants[(instants > start + 2 * UI) & (instants < stop)]
     return np.interp(instants, t, raw[f"v(x{case}.ctle_p)"] - raw[f"v(x{case}.ctle_n)"])
 

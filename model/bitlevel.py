@@ -14,6 +14,7 @@ WORD_BITS = 16
 LATENCY_WORDS = 2  # deserialiser pipeline
 PERIOD = 127  # PRBS7
 CAL_SHIFT = 0.5  # threshold shift in cal, DAC steps
+CODE_BITS = 8  # trim word, offset binary
 
 
 def seed_from_name(name):
@@ -83,6 +84,24 @@ def trim_residuals(trims, offsets, lsb):
     offsets = _offsets(offsets)
     lsb = check_number("lsb", lsb, positive=True)
     return {name: trims[name] * lsb - offsets[name] for name in SLICERS}
+
+
+def search_codes(judge, keys, bits=CODE_BITS):
+    """Trim codes as the sequencer finds them, every key side by side.
+
+    The trial word is offset binary (code + 128) and starts at code 0. judge(codes) tells for each key
+    whether more than half the decisions were ones. The threshold then lies below the offset, so the
+    bit is kept. The next lower bit is set for the next step.
+    """
+    half = 1 << (bits - 1)
+    trial = {key: half for key in keys}
+    for bit in range(bits - 1, -1, -1):
+        mask = 1 << bit
+        ones = judge({key: trial[key] - half for key in keys})
+        for key in keys:
+            decided = trial[key] if ones[key] else trial[key] & ~mask
+            trial[key] = decided | (mask >> 1)
+    return {key: trial[key] - half for key in keys}
 
 
 def read_pulse(path):

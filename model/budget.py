@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.stats import norm
 
-from model.measure import check_bits, check_number, check_signal, check_time
+from model.measure import check_bits, check_number, check_signal, check_time, crossings
 
 BER = 1e-12
 Q_BER = float(norm.isf(BER))  # 7.03 sigma on one side for 1e-12
@@ -196,16 +196,6 @@ def margin(t, pulse, ui, t0, bits, h1, noise_rms, jitter_rms, offset, sensitivit
 
 
 # SLICER
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level in one direction, by linear interpolation."""
-    t = check_time(t)
-    v = check_signal("v", v, length=len(t))
-    above = v > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
 def decision_delays(t, clock, one, zero, expected, level):
     """Clock-to-decision delay of each evaluation, math.inf where it fails.
 

@@ -215,6 +215,25 @@ def compare_bits(sent, received, max_shift, min_bits=32):
     return best
 
 
+# EDGES AND DECISIONS
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, by linear interpolation."""
+    t = check_time(t)
+    v = check_signal("v", v, length=len(t))
+    above = v > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def majority(ones, count):
+    """True when more than half the decisions are ones, the sequencer's rule for keeping a trial bit."""
+    if count <= 0 or not 0 <= ones <= count:
+        raise ValueError(f"{ones} ones of {count} decisions")
+    return 2 * ones > count
+
+
 # EYE AND SETTLING
 
 def eye_height(samples, bits, h1):

@@ -5,8 +5,8 @@ import pytest
 
 from model import prbs
 import pulses
-from model.bitlevel import (LATENCY_WORDS, LaneModel, read_pulse, seed_from_name, trim_residuals, vote_allowance,
-                            word_position)
+from model.bitlevel import (LATENCY_WORDS, LaneModel, read_pulse, search_codes, seed_from_name, trim_residuals,
+                            vote_allowance, word_position)
 
 UI = 1 / 1.65e9
 STEP = UI / 32
@@ -278,6 +278,39 @@ def test_trim_residuals_garbled():
         trim_residuals(trims, dict(ZERO, on=None), 3.2e-3)
     with pytest.raises(ValueError):
         trim_residuals(trims, ZERO, 0.0)
+
+
+# TRIM SEARCH
+
+def slicer(offsets, scale=1.0):
+    """Judge of ideal slicers: mostly ones while the threshold lies below the offset."""
+    calls = []
+
+    def judge(values):
+        calls.append(dict(values))
+        return {key: value * scale < offsets[key] for key, value in values.items()}
+    judge.calls = calls
+    return judge
+
+
+def test_search_finds_the_sequencer_code_of_known_offsets():
+    judge = slicer({"even": 12.3e-3, "odd": -7.6e-3}, LSB)
+    codes = search_codes(judge, ("even", "odd"))
+    assert codes == {"even": 4, "odd": -4}
+    assert len(judge.calls) == 8
+    assert judge.calls[0] == {"even": 0, "odd": 0}
+    assert judge.calls[1] == {"even": 64, "odd": -64}
+
+
+def test_search_reaches_both_rails():
+    codes = search_codes(slicer({"even": -0.4, "odd": 0.4}, LSB), ("even", "odd"))
+    assert codes == {"even": -128, "odd": 127}
+
+
+def test_search_code_lies_one_step_below_the_offset():
+    for offset in np.linspace(-0.311, 0.309, 41):
+        code = search_codes(slicer({"x": offset}, LSB), ("x",))["x"]
+        assert code * LSB < offset <= (code + 1) * LSB
 
 
 # INPUT FILES AND CHECKS

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.hierarchy import DATA_LANE, instances, replace_nets
+from benches.hierarchy import DATA_LANE, instances, replace_nets, wire_estimates
 
 
 def test_instances_come_in_the_order_asked(tmp_path):
@@ -37,3 +37,19 @@ def test_nets_are_renamed_and_parameters_kept():
 def test_renaming_a_net_the_line_lacks_fails():
     with pytest.raises(ValueError, match="nowhere"):
         replace_nets("xone a b cell", {"nowhere": "a"})
+
+
+# WIRE ESTIMATES
+
+def test_wire_estimates_keep_the_deck_nets(tmp_path):
+    hierarchy = tmp_path / "lane.sp"
+    hierarchy.write_text(".subckt lane\ncw_ctle_p ctle_p vss 10f $ stage 2 out\ncw_word_clk word_clk vss 20f\n"
+                         "xdac a b c thr_dac\n.ends\n")
+    assert wire_estimates(hierarchy) == "cw_ctle_p ctle_p vss 10f\n"
+
+
+def test_missing_wire_estimates_fail(tmp_path):
+    hierarchy = tmp_path / "lane.sp"
+    hierarchy.write_text(".subckt lane\n.ends\n")
+    with pytest.raises(ValueError):
+        wire_estimates(hierarchy)

@@ -8,8 +8,10 @@ import pytest
 
 from model.measure import (
     compare_bits,
+    crossings,
     energy_pj_per_bit,
     eye_height,
+    majority,
     peaking_db,
     read_wrdata,
     final_spread,
@@ -125,6 +127,57 @@ def test_compare_inverted_stream_is_not_clean():
 def test_compare_bad_input_fails(sent, received, max_shift):
     with pytest.raises(ValueError):
         compare_bits(sent, received, max_shift)
+
+
+# CROSSINGS
+
+def triangle(t, period=2e-9):
+    """0 V up to 1 V over the first half of each period and back down over the second."""
+    phase = (t % period) / period
+    return np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+
+
+@pytest.mark.parametrize("level", [0.3, 0.6])
+def test_crossings_land_on_the_edges_of_a_triangle(level):
+    t = uneven_time(10e-9, 4000)
+    starts = np.arange(5) * 2e-9
+    assert crossings(t, triangle(t), level) == pytest.approx(starts + level * 1e-9, abs=1e-15)
+    assert crossings(t, triangle(t), level, rising=False) == pytest.approx(starts + 2e-9 - level * 1e-9, abs=1e-15)
+
+
+def test_crossings_without_an_edge_are_empty():
+    t = uneven_time(10e-9, 100)
+    assert crossings(t, np.full_like(t, 0.2), 0.5).size == 0
+    assert crossings(t, np.full_like(t, 0.8), 0.5, rising=False).size == 0
+
+
+@pytest.mark.parametrize(
+    "t, v",
+    [
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+        ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+        ([0.0, 1.0, 2.0], ["low", "high", "low"]),
+        ([0.0], [0.0]),
+    ],
+)
+def test_crossings_bad_input_fails(t, v):
+    with pytest.raises(ValueError):
+        crossings(t, v, 0.5)
+
+
+# MAJORITY
+
+def test_majority_needs_more_than_half():
+    assert majority(2, 3)
+    assert not majority(1, 3)
+    assert not majority(2, 4)
+
+
+@pytest.mark.parametrize("ones, count", [(4, 3), (-1, 3), (0, 0)])
+def test_majority_refuses_impossible_counts(ones, count):
+    with pytest.raises(ValueError):
+        majority(ones, count)
 
 
 # EYE_HEIGHT

@@ -11,7 +11,7 @@ from benches.ngspice import Session
 from benches import offset_decisions
 from benches.offset import (ERROR_LINE, FIRST_EDGE, LOOKAHEAD, READ_DELAY, REFERENCE_DECISIONS, SHORT_DECISIONS, UI, Lane,
                             arguments, code_bits, decided, decisions, deck, flip_search, record_end, trim_search,
-                            sampled_level, wire_estimates, worst)
+                            sampled_level, worst)
 
 STEP = 2.5e-3
 
@@ -253,22 +253,6 @@ def test_too_few_decisions_fail():
     t, clock, dout = clocked_record([1, 0])
     with pytest.raises(SimulationError):
         decisions(t, clock, dout, 1.8, count=4)
-
-
-# WIRE ESTIMATES
-
-def test_wire_estimates_keep_the_deck_nets(tmp_path):
-    hierarchy = tmp_path / "lane.sp"
-    hierarchy.write_text(".subckt lane\ncw_ctle_p ctle_p vss 10f $ stage 2 out\ncw_word_clk word_clk vss 20f\n"
-                         "xdac a b c thr_dac\n.ends\n")
-    assert wire_estimates(hierarchy) == "cw_ctle_p ctle_p vss 10f\n"
-
-
-def test_missing_wire_estimates_fail(tmp_path):
-    hierarchy = tmp_path / "lane.sp"
-    hierarchy.write_text(".subckt lane\n.ends\n")
-    with pytest.raises(ValueError):
-        wire_estimates(hierarchy)
 
 
 # SAMPLING CLOCKS

@@ -27,18 +27,6 @@ def slicer(offsets, scale=1.0):
 
 # DECISIONS
 
-def test_majority_needs_more_than_half():
-    assert bench.majority(2, 3)
-    assert not bench.majority(1, 3)
-    assert not bench.majority(2, 4)
-
-
-@pytest.mark.parametrize("ones, count", [(4, 3), (-1, 3), (0, 0)])
-def test_majority_refuses_impossible_counts(ones, count):
-    with pytest.raises(ValueError):
-        bench.majority(ones, count)
-
-
 def clock(t, first):
     """Rail-to-rail clock, high for one UI from each rising edge at FIRST + k PERIOD."""
     return np.where(((t - first) % PERIOD < bench.UI) & (t >= first), VDD, 0.0)
@@ -82,28 +70,6 @@ def test_decisions_fail_on_a_missing_vector():
     del raw["v(dout_odd)"]
     with pytest.raises(SimulationError):
         bench.decisions(raw, "odd", VDD)
-
-
-# TRIM SEARCH
-
-def test_search_finds_the_sequencer_code_of_known_offsets():
-    judge = slicer({"even": 12.3e-3, "odd": -7.6e-3}, LSB)
-    codes = bench.search_codes(judge, ("even", "odd"))
-    assert codes == {"even": 4, "odd": -4}
-    assert len(judge.calls) == 8
-    assert judge.calls[0] == {"even": 0, "odd": 0}
-    assert judge.calls[1] == {"even": 64, "odd": -64}
-
-
-def test_search_reaches_both_rails():
-    codes = bench.search_codes(slicer({"even": -0.4, "odd": 0.4}, LSB), ("even", "odd"))
-    assert codes == {"even": -128, "odd": 127}
-
-
-def test_search_code_lies_one_step_below_the_offset():
-    for offset in np.linspace(-0.311, 0.309, 41):
-        code = bench.search_codes(slicer({"x": offset}, LSB), ("x",))["x"]
-        assert code * LSB < offset <= (code + 1) * LSB
 
 
 # FINE OFFSET

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice  # noqa: E402
-from model import prbs  # noqa: E402
+from model import measure, prbs  # noqa: E402
 
 # Makes doc/plots/eye_16db_tt.png from the PRBS record of a lane run on the 16 dB cable, for example
 # python3 doc/plots/plot_eye.py build/signoff/hutqal.sim.lane/spec/lane/tt/prbs 16
@@ -27,8 +27,8 @@ differential = (raw["v(xdut.xdata.ctle_p)"] - raw["v(xdut.xdata.ctle_n)"]) * 1e3
 bits = np.asarray(prbs.prbs7(record["n_bits"]))
 
 # SAMPLING INSTANTS
-instants = np.sort(np.concatenate([lane.crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
-                                   lane.crossings(t, raw["v(xdut.xdata.ck180)"], vdd / 2)]))
+instants = np.sort(np.concatenate([measure.crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
+                                   measure.crossings(t, raw["v(xdut.xdata.ck180)"], vdd / 2)]))
 index = np.rint((instants - record["start"] - record["cursor"]) / lane.UI).astype(int)
 keep = (index >= 8) & (index < record["n_bits"]) & (instants + lane.UI < t[-1])
 instants, index = instants[keep], index[keep]
