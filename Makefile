@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector short model logic flow routed detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short lint test pytest signoff plots clean
+.PHONY: all env lane detector short model logic flow routed detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short blanking lint test pytest signoff plots clean
 
 all: test
 
@@ -186,6 +186,22 @@ lane-short: env layout
 		echo "exit status $$?"; \
 	  done ) > doc/runs/lane_short.txt
 	cat doc/runs/lane_short.txt
+
+# LANE THROUGH A BLANKING PERIOD, RECORDED IN doc/runs
+BLANKING_SIM := signoff sim benches/datasheet.toml --corner tt,ss -j 4
+
+blanking: env layout
+	mkdir -p doc/runs
+	( echo "Written by make blanking: the whole lane after control tokens of 6 ones in 10 on the 16 and 4 dB cables, extracted slicer pair"; \
+	  echo "== $(BLANKING_SIM) lane_blanking lane_blanking_short --out build/signoff/blanking"; \
+	  $(BLANKING_SIM) lane_blanking lane_blanking_short --out build/signoff/blanking 2>&1; \
+	  echo "exit status $$?"; \
+	  for bench in lane_blanking lane_blanking_short; do for corner in tt ss; do \
+		echo "== cat build/signoff/blanking/spec/$$bench/$$corner/command.log"; \
+		cat build/signoff/blanking/spec/$$bench/$$corner/command.log 2>&1; \
+		echo "exit status $$?"; \
+	  done; done ) > doc/runs/blanking.txt
+	cat doc/runs/blanking.txt
 
 # RTL LINT
 RTL_PACKAGE := rtl/hutqal_pkg.sv

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from benches import model as corner_model  # noqa: E402
 from benches import ngspice, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
-from model import budget, channel, measure, prbs  # noqa: E402
+from model import budget, channel, link, measure, prbs  # noqa: E402
 from verif import run_logic  # noqa: E402
 
 UI = 1 / 1.65e9
@@ -25,6 +25,12 @@ WIDTH_LEVEL = 60e-3
 SHIFT_STEP = 2e-12
 STEP = 10e-12
 MAX_STEP = 40e-12
+
+# BLANKING
+# Control tokens for C1 = 1 as q_out[9:0], sent from bit 0. A run of them ahead of PRBS7 leaves
+# the dcoc loop settled on their mean when the data start.
+CONTROL_TOKENS = {4: 0b0101010100, 6: 0b1010101011}
+TOKENS_SENT = 6
 
 # The lane deck has no mismatch, so the logic trains against a model whose slicers have none.
 NO_OFFSET = {"ep": 0.0, "en": 0.0, "op": 0.0, "on": 0.0}
@@ -95,10 +101,22 @@ def train(env, folder, corner):
     return training
 
 
+def token_bits(ones, count=TOKENS_SENT):
+    """count control tokens of `ones` ones in ten, each sent from its bit 0."""
+    if ones not in CONTROL_TOKENS:
+        raise ValueError(f"no control token carries {ones} ones in ten")
+    token = [(CONTROL_TOKENS[ones] >> bit) & 1 for bit in range(10)]
+    return token * count
+
+
 def main():
     parser = argparse.ArgumentParser(description="The whole lane on transistors behind one cable")
     parser.add_argument("--cable-db", type=float, default=LONG_CABLE_DB, help="loss of both cables at 825 MHz, dB")
-    cable_db = parser.parse_args().cable_db
+    parser.add_argument("--token-ones", type=int, choices=sorted(CONTROL_TOKENS),
+                        help="pins at rest at the mean of control tokens of this many ones in ten, tokens first, "
+                             "then PRBS7, whose bits alone are compared")
+    args = parser.parse_args()
+    cable_db = args.cable_db
 
     env = ngspice.signoff_environment("lane")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -135,23 +153,29 @@ def main():
     # flight at its end are sent but never compared.
     delay = channel.delay_s(cable_db)
     n_bits = measure.bits_to_simulate(delay, UI, PIPELINE_BITS)
-    figure("bits_simulated", n_bits)
-    bits = prbs.prbs7(n_bits)
+    lead = token_bits(args.token_ones) if args.token_ones else []
+    rest_ones = args.token_ones / 10 if args.token_ones else 0.5
+    bits = np.concatenate([np.array(lead, dtype=int), prbs.prbs7(n_bits)])
+    figure("bits_simulated", len(bits))
     start = START_BITS * UI
-    stop = start + n_bits * UI
+    stop = start + len(bits) * UI
     phase = start + corner["t0"] - corner["clock_delay"]
-    data = sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench")
+    data = sources.data_source("data", "tx_dp", "tx_dn", bits, UI, start, "bench", rest_ones=rest_ones)
     saves = ["v(xdut.xdata.ctle_p)", "v(xdut.xdata.ctle_n)", "v(xdut.xdata.ck0)", "v(xdut.xdata.ck180)", "v(vctrl)",
              "v(word_clk)", *(f"v(word{i})" for i in range(16)), "v(rxp)", "v(rxn)",
              "i(vvdd)", "i(vvdd_det)", "i(vvdd_ckterm)", "i(vbench)"]
     deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves, cable_db)
     ngspice.run(deck, folder / "prbs", "lane")
     raw = ngspice.read_raw(folder / "prbs" / "lane.raw")
-    record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": n_bits, "start": start, "stop": stop,
+    record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": len(bits), "start": start, "stop": stop,
               "cursor": corner["t0"], "h1": h1, "h1_code": training["h1"], "codes": codes,
-              "vctrl_settled": vctrl_settled, "r_term": corner["term_ohm"]}
+              "vctrl_settled": vctrl_settled, "r_term": corner["term_ohm"], "judged_from": len(lead)}
     (folder / "prbs" / "run.json").write_text(json.dumps(record, indent=1))
-    results, sampled = analyse(raw, bits, start, stop, corner["t0"], h1, vctrl_settled, vdd, corner["term_ohm"])
+    results, sampled = analyse(raw, bits, start, stop, corner["t0"], h1, vctrl_settled, vdd, corner["term_ohm"],
+                               judged_from=len(lead))
+    if args.token_ones:
+        level = link.held_symbol_level(*corner["responses"][cable_db], cable_db)
+        results["model_blanking_shift_mv"] = link.blanking_shift(level, args.token_ones) * 1e3
 
     # MODEL AGAINST TRANSISTORS
     # Both eyes are taken at the phase where the slicers really sampled, with the DFE's h1,
@@ -167,9 +191,10 @@ def main():
         raise SystemExit(f"lane: vctrl left {VCTRL_WINDOW:.0%} of its settled level while bits were compared")
 
 
-def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
+def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term, judged_from=0):
     """Figures of one PRBS record: errors, bits, eye, Vctrl hold and energy, and where the
-    slicers sampled (the phase from the first bit's launch and the compared bit indexes)."""
+    slicers sampled (the phase from the first bit's launch and the compared bit indexes).
+    Bits before bits[judged_from] help the alignment but are neither compared nor sampled."""
     results = {}
     t = raw["time"]
 
@@ -182,19 +207,24 @@ def analyse(raw, bits, start, stop, cursor, h1, vctrl_settled, vdd, r_term):
     words = np.array([[np.interp(edge, t, raw[f"v(word{i})"]) > vdd / 2 for i in range(16)] for edge in word_edges], dtype=int)
     # Oldest first, a word reads word0, word8, word1, word9 and so on.
     received = np.stack([words[:, :8], words[:, 8:]], axis=2).reshape(-1)
-    errors, compared, offset = measure.compare_bits(received, bits, max_shift=len(bits) - len(received))
-    results["errors"] = errors
-    results["bits"] = compared
+    _, compared, offset = measure.compare_bits(received, bits, max_shift=len(bits) - len(received))
+    first, last = max(offset, judged_from), offset + compared
+    if last - first < 3:
+        raise ValueError(f"only {max(0, last - first)} judged bits were received")
+    sent = np.asarray(bits)[first:last]
+    results["errors"] = int(np.count_nonzero(received[first - offset:last - offset] != sent))
+    results["bits"] = last - first
 
     # EYE AT THE SAMPLING INSTANTS
     differential = raw["v(xdut.xdata.ctle_p)"] - raw["v(xdut.xdata.ctle_n)"]
     instants = np.sort(np.concatenate([measure.crossings(t, raw["v(xdut.xdata.ck0)"], vdd / 2),
                                        measure.crossings(t, raw["v(xdut.xdata.ck180)"], vdd / 2)]))
     index = np.rint((instants - start - cursor) / UI).astype(int)
-    keep = (index >= offset) & (index < offset + compared)
+    keep = (index >= first) & (index < last)
     samples = np.interp(instants[keep], t, differential)
     labels = np.asarray(bits)[index[keep]]
     results["eye_mv"] = measure.eye_height(samples, labels, h1) * 1e3
+    results["eye_offset_mv"] = measure.eye_centre(samples, labels, h1) * 1e3
     sampled = {"phase": float(np.median(instants[keep] - start - index[keep] * UI)), "indexes": index[keep]}
 
     # EYE OVER PHASE FROM THE SAME RECORD

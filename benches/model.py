@@ -1,3 +1,4 @@
+import argparse
 import pathlib
 import re
 import sys
@@ -15,13 +16,22 @@ from model import budget, channel, link, measure, pda, prbs  # noqa: E402
 UI = 1 / 1.65e9
 LONG_CABLE_DB = 16.0
 STRETCH_CABLE_DB = 18.0
+SHORT_CABLE_DB = 4.0
 PRBS7 = prbs.prbs7(127)
 
 # STATED BUDGET
 JITTER_RMS = 2e-12  # sampling clocks and their buffers, random, assumed
 OFFSET = 10e-3  # trimmed offset at the offset_trimmed limit
 EYE_TARGET = 80e-3  # long-cable design target at ss, so both eye rows hold together
+MARGIN_TARGET = 30e-3  # margin at 1e-12 on the long cable
 WIDTH_LEVEL = 60e-3
+
+# BLANKING
+# The control tokens for C1 = 1 carry 4 or 6 ones in 10, for a whole blanking period on the
+# first data channel, so the dcoc loop settles on their mean.
+TOKEN_ONES = (4, 6)
+TOKEN_BITS = 10
+BLANKING_CABLES = (LONG_CABLE_DB, SHORT_CABLE_DB)
 
 # FRONT END AC AND NOISE
 AC_START = 100e3
@@ -610,7 +620,7 @@ def large_signal_pulse(env, folder, cable_db, vctrl, small_signal):
 
 # THE MODEL AT THIS CORNER
 def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_cable=LONG_CABLE_DB,
-                   slicer_timing=True):
+                   slicer_timing=True, fitted=()):
     """Measure the blocks at this corner and run the model on the long cable (long_cable dB).
 
     Returns a dict with the CTLE-output pulse on the long cable (t from the launch of the
@@ -618,11 +628,14 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
     the DAC step, the CTLE noise, the clock delays, the settled Vctrl of every cable and
     the hold state on the long cable, the slicer figures, the eyes and the margin budget.
     Without slicer_timing the slicer's transients are not run, so the result holds no slicer
-    delays, sensitivity or margin.
+    delays, sensitivity or margin. The long cable's pulse is fitted at full swing, and so is
+    that of every cable in fitted.
     """
     folder = pathlib.Path(folder)
     if long_cable not in cables:
         raise ValueError("the long cable must be among the cables")
+    if any(cable not in cables for cable in fitted):
+        raise ValueError("every fitted cable must be among the cables")
     result = {"cables": tuple(cables), "long_cable": long_cable, "vctrl": {}, "eye_pda": {}, "cpu_s": {}}
 
     # DETECTOR ON EACH CABLE
@@ -653,15 +666,21 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
     result["cpu_s"]["slicer"] = ngspice.cpu_s() - start
     result["responses"] = responses
 
-    # LONG CABLE AT FULL SWING
-    start = ngspice.cpu_s()
-    freqs, ctle, z_leg = responses[long_cable]
-    small = link.pulse_response(freqs, ctle, z_leg, long_cable, ui=UI)
-    t, v, residual = large_signal_pulse(env, folder / "sequence", long_cable, result["vctrl"][long_cable], small)
-    result["large_signal"] = (t, v)
-    result["fit_residual"] = residual
-    result["small_signal_peak"] = float(np.max(small[1]))
-    result["cpu_s"]["sequence"] = ngspice.cpu_s() - start
+    # PULSES AT FULL SWING
+    result["fitted"], result["fit_residuals"] = {}, {}
+    for cable in [long_cable] + [cable for cable in fitted if cable != long_cable]:
+        start = ngspice.cpu_s()
+        name = "sequence" if cable == long_cable else f"sequence_{cable:g}db"
+        freqs, ctle, z_leg = responses[cable]
+        small = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
+        t, v, residual = large_signal_pulse(env, folder / name, cable, result["vctrl"][cable], small)
+        result["fitted"][cable] = (t, v)
+        result["fit_residuals"][cable] = residual
+        if cable == long_cable:
+            result["large_signal"] = (t, v)
+            result["fit_residual"] = residual
+            result["small_signal_peak"] = float(np.max(small[1]))
+        result["cpu_s"][name] = ngspice.cpu_s() - start
     return run_model(result)
 
 
@@ -671,11 +690,14 @@ def run_model(result):
     cables, responses, long_cable = result["cables"], result["responses"], result["long_cable"]
 
     # PULSES
+    fitted = dict(result.get("fitted", {}))
+    if "large_signal" in result:
+        fitted[long_cable] = result["large_signal"]
     pulses = {}
     for cable in cables:
         freqs, ctle, z_leg = responses[cable]
-        if cable == long_cable and "large_signal" in result:
-            pulses[cable] = result["large_signal"]
+        if cable in fitted:
+            pulses[cable] = fitted[cable]
         else:
             pulses[cable] = link.pulse_response(freqs, ctle, z_leg, cable, ui=UI)
         t, v = pulses[cable]
@@ -686,15 +708,10 @@ def run_model(result):
     result["ctle_dc_db"] = 20 * np.log10(abs(ctle[0]))
     result["ctle_peak_db"] = 20 * np.log10(np.max(np.abs(ctle)))
 
-    # PHASE, H1 AND EYE ON THE LONG CABLE
-    # The bathtub takes the sensitivity off every phase alike. Without it the phase and h1 are
-    # found at zero sensitivity and come out the same.
+    # PHASE, H1, EYE AND MARGIN ON THE LONG CABLE
     t, v = result["t"], result["pulse"]
-    sensitivity = result.get("sensitivity", 0.0)
-    t0, h1, _ = budget.choose_phase(t, v, UI, PRBS7, result["noise_rms"], JITTER_RMS, OFFSET, sensitivity)
-    result["t0"], result["h1"] = t0, h1
-    result["h1_code"] = pda.h1_code(h1, result["dac_lsb"])
-    result["eye"] = pda.pattern_eye(t, v, UI, t0, PRBS7, h1)[1]
+    result.update(cable_model(t, v, result["noise_rms"], result["dac_lsb"], result.get("sensitivity")))
+    t0, h1 = result["t0"], result["h1"]
     result["pulse_peak_t"] = float(t[np.argmax(v)])
 
     # EYE WIDTH AND CENTRE AT THE TRAINED H1
@@ -705,12 +722,46 @@ def run_model(result):
     result["eye_centre"] = (left + right) / 2 if opening > 0 else None
     result["phase_offset"] = t0 - result["eye_centre"] if opening > 0 else None
 
-    # MARGIN AT 1E-12 WITH THE DAC'S H1
+    # DC CONTENT OF A BLANKING PERIOD
+    # When balanced data resume, the data sit off the threshold by what the loop had cancelled,
+    # so the margin and the eye about the threshold lose twice the shift, as for an offset.
+    # The short cable's margin takes the CTLE noise at the long cable's Vctrl, where the boost
+    # is higher.
     if "sensitivity" in result:
-        h1_dac = result["h1_code"] * result["dac_lsb"]
-        result["margin"], result["eye_dac"], result["costs"] = budget.margin(
-            t, v, UI, t0, PRBS7, h1_dac, result["noise_rms"], JITTER_RMS, OFFSET, sensitivity)
+        result["blanking"] = {}
+        for cable in BLANKING_CABLES:
+            if cable not in cables:
+                continue
+            if cable == long_cable:
+                found = result
+            else:
+                found = cable_model(*pulses[cable], result["noise_rms"], result["dac_lsb"], result["sensitivity"])
+            level = link.held_symbol_level(*responses[cable], cable)
+            shifts = {ones: link.blanking_shift(level, ones, TOKEN_BITS) for ones in TOKEN_ONES}
+            worst = max(abs(shift) for shift in shifts.values())
+            result["blanking"][cable] = {
+                "level": level, "shifts": shifts, "eye": found["eye"], "margin": found["margin"],
+                "eye_shifted": found["eye"] - 2 * worst, "margin_shifted": found["margin"] - 2 * worst,
+                # widest departure of the ones from half of the bits that leaves the margin target
+                "tolerance": max(0.0, (found["margin"] - MARGIN_TARGET) / (4 * level)),
+                "h1": found["h1"], "t0": found["t0"]}
     return result
+
+
+def cable_model(t, v, noise_rms, dac_lsb, sensitivity=None):
+    """Phase, h1 and eye on one cable's pulse and, given the slicer's sensitivity, the margin
+    at 1e-12 with the h1 that the DAC applies.
+
+    The bathtub takes the sensitivity off every phase alike, so without it the phase and h1
+    are found at zero sensitivity and come out the same.
+    """
+    t0, h1, _ = budget.choose_phase(t, v, UI, PRBS7, noise_rms, JITTER_RMS, OFFSET, sensitivity or 0.0)
+    found = {"t0": t0, "h1": h1, "h1_code": pda.h1_code(h1, dac_lsb), "eye": pda.pattern_eye(t, v, UI, t0, PRBS7, h1)[1]}
+    if sensitivity is not None:
+        h1_dac = found["h1_code"] * dac_lsb
+        found["margin"], found["eye_dac"], found["costs"] = budget.margin(
+            t, v, UI, t0, PRBS7, h1_dac, noise_rms, JITTER_RMS, OFFSET, sensitivity)
+    return found
 
 
 def model_eye(result, t0, h1, bits, indexes):
@@ -719,10 +770,102 @@ def model_eye(result, t0, h1, bits, indexes):
     return pda.sequence_eye(result["t"], result["pulse"], UI, t0, bits, h1, indexes)[1]
 
 
+# FRONT END ALONE
+def front_end_alone_deck(env, vctrl):
+    """Termination, both CTLE stages and the dcoc loop with the pins balanced and the slicers as
+    their gate load: .ac from the pins to the CTLE output, then .noise at it."""
+    lines = [
+        "* Hutqal front end alone, pins to CTLE output",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        sources.supplies(),
+        f"vvctrl vctrl 0 {vctrl:.6f}",
+        balanced_pins(ac=True),
+        wiring.front_end(),
+        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss vss ibias_dcoc vdd vss bias",
+        "cw_stage1_p stage1_p vss 10f",
+        "cw_stage1_n stage1_n vss 10f",
+        f"cl_ctle_p ctle_p vss {wiring.SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {wiring.SLICER_LOAD:g}",
+        # KLU breaks .noise.
+        ".options sparse",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let vpin = v(rxp) - v(rxn)",
+        "let ctle = (v(ctle_p) - v(ctle_n)) / vpin",
+        "let zleg = vpin / (i(vin_n) - i(vin_p))",
+        "let ctle_re = real(ctle)",
+        "let ctle_im = imag(ctle)",
+        "let z_re = real(zleg)",
+        "let z_im = imag(zleg)",
+        "wrdata ac_0.txt ctle_re ctle_im z_re z_im",
+        f"noise v(ctle_p, ctle_n) vin_p dec {NOISE_POINTS} {NOISE_START:.9e} {NOISE_STOP * 1.0001:.9e}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def front_end_alone(env, folder, vctrl):
+    """The front end's response (freqs, ctle, z_leg) and its integrated output noise."""
+    folder = pathlib.Path(folder)
+    text = ngspice.run(front_end_alone_deck(env, vctrl), folder, "front_end")
+    if re.search(r"using klu", text, re.I):
+        raise ngspice.SimulationError("front_end: ngspice used KLU, which breaks .noise")
+    data = measure.read_wrdata(folder / "ac_0.txt", ["ctle_re", "ctle_im", "z_re", "z_im"])
+    response = (data["frequency"], data["ctle_re"] + 1j * data["ctle_im"], data["z_re"] + 1j * data["z_im"])
+    noise = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+    noise_rms = budget.integrated_noise(noise["frequency"], noise["onoise_spectrum"], NOISE_STOP)
+    total = printed(text, ["onoise_total"], "front_end")[0]
+    if abs(noise_rms / total - 1) > NOISE_AGREEMENT:
+        raise ngspice.SimulationError(f"front_end: integrated noise {noise_rms:.4g} V against ngspice's {total:.4g} V")
+    return response, noise_rms
+
+
+def front_end_eye(env, folder):
+    """The model's long-cable eye from the front end alone at the settled Vctrl, without the
+    slicers' and clocks' transients of the whole data lane."""
+    folder = pathlib.Path(folder)
+    vctrl, _ = settle_detector(env, LONG_CABLE_DB, folder / "settle_16db")
+    (freqs, ctle, z_leg), noise_rms = front_end_alone(env, folder / "front_end", vctrl)
+    lsb, _ = dac_and_term(env, folder / "slicer")
+    small = link.pulse_response(freqs, ctle, z_leg, LONG_CABLE_DB, ui=UI)
+    t, v, residual = large_signal_pulse(env, folder / "sequence", LONG_CABLE_DB, vctrl, small)
+    found = cable_model(t, v, noise_rms, lsb)
+    found.update({"vctrl": vctrl, "noise_rms": noise_rms, "fit_residual": residual})
+    return found
+
+
+def main_front_end_eye(env, folder):
+    found = front_end_eye(env, folder)
+    figure("eye_long_mv", found["eye"] * 1e3)
+    figure("phase_ps", found["t0"] * 1e12, digits=6)
+    figure("h1_mv", found["h1"] * 1e3)
+    figure("vctrl_16db_v", found["vctrl"])
+    figure("noise_rms_mv", found["noise_rms"] * 1e3)
+    figure("fit_residual_mv", found["fit_residual"] * 1e3)
+    figure("cpu_s", ngspice.cpu_s())
+
+
 def main():
-    env = ngspice.signoff_environment("model")
+    parser = argparse.ArgumentParser(description="The model at this corner from its block simulations")
+    parser.add_argument("--front-end-eye", action="store_true",
+                        help="only the long cable's eye, from the front end alone at the settled Vctrl")
+    args = parser.parse_args()
+    env = ngspice.signoff_environment("model_eye" if args.front_end_eye else "model")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    result = measure_corner(env, folder)
+    if args.front_end_eye:
+        main_front_end_eye(env, folder)
+        return
+    result = measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB, SHORT_CABLE_DB),
+                            fitted=(SHORT_CABLE_DB,))
 
     # EYES
     figure("eye_long_mv", result["eye"] * 1e3)
@@ -766,6 +909,23 @@ def main():
     figure("clock_delay_ps", result["clock_delay"] * 1e12)
     figure("clock_delay_180_ps", result["clock_delay_180"] * 1e12)
     figure("slicer_5mv_ps", result["slicer_delays"][TIMING_OVERDRIVE] * 1e12)
+
+    # SHORT CABLE
+    short = result["blanking"][SHORT_CABLE_DB]
+    figure("vctrl_4db_v", result["vctrl"][SHORT_CABLE_DB])
+    figure("eye_short_mv", short["eye"] * 1e3)
+    figure("margin_short_mv", short["margin"] * 1e3)
+    figure("h1_short_mv", short["h1"] * 1e3)
+    figure("fit_residual_4db_mv", result["fit_residuals"][SHORT_CABLE_DB] * 1e3)
+
+    # BLANKING
+    for cable, found in result["blanking"].items():
+        for ones, shift in found["shifts"].items():
+            figure(f"blanking_shift_{ones}of{TOKEN_BITS}_{cable:g}db_mv", shift * 1e3)
+        figure(f"held_symbol_{cable:g}db_mv", found["level"] * 1e3)
+        figure(f"eye_blanking_{cable:g}db_mv", found["eye_shifted"] * 1e3)
+        figure(f"margin_blanking_{cable:g}db_mv", found["margin_shifted"] * 1e3)
+        figure(f"dc_tolerance_{cable:g}db_pct", found["tolerance"] * 100)
     for name, value in result["cpu_s"].items():
         figure(f"cpu_{name}_s", value)
     figure("cpu_s", ngspice.cpu_s())

@@ -18,8 +18,8 @@ def _pwl(points):
     return "pwl(\n" + "\n".join(lines) + "\n+ )"
 
 
-def _levels(bits, ui, t_start, balanced, high, edge):
-    """PWL points of one pin current: balanced, then the bits, then balanced again."""
+def _levels(bits, ui, t_start, rest, high, edge):
+    """PWL points of one pin current: at rest, then the bits, then at rest again."""
     if not (math.isfinite(ui) and ui > 0):
         raise ValueError("ui must be positive")
     if not (math.isfinite(edge) and 0 < edge < ui):
@@ -27,8 +27,8 @@ def _levels(bits, ui, t_start, balanced, high, edge):
     if not (math.isfinite(t_start) and t_start >= edge / 2):
         raise ValueError("t_start must leave room for the first half edge")
 
-    levels = [balanced] + [high(bit) for bit in bits] + [balanced]
-    points = [(0.0, balanced)]
+    levels = [rest] + [high(bit) for bit in bits] + [rest]
+    points = [(0.0, rest)]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             middle = t_start + (index - 1) * ui
@@ -46,21 +46,24 @@ def _driver(name, out_p, out_n, bench_supply_node, points_p, points_n):
     ]) + "\n"
 
 
-def data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude=20e-3, edge=100e-12):
+def data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude=20e-3, edge=100e-12,
+                rest_ones=0.5):
     """Current-mode transmitter with 50 ohm back-termination on each pin.
 
-    A 1 sinks the whole amplitude from out_n, so out_p sits above out_n. The source is
-    balanced before t_start and again after the last bit.
+    A 1 sinks the whole amplitude from out_n, so out_p sits above out_n. Before t_start and
+    after the last bit the source rests at the mean of a stream with rest_ones ones a bit,
+    balanced by default.
     """
     bits = [int(bit) for bit in bits]
     if any(bit not in (0, 1) for bit in bits):
         raise ValueError("bits must be 0 or 1")
     if not (math.isfinite(amplitude) and amplitude > 0):
         raise ValueError("amplitude must be positive")
+    if not (math.isfinite(rest_ones) and 0 <= rest_ones <= 1):
+        raise ValueError("rest_ones must lie in [0, 1]")
 
-    balanced = amplitude / 2
-    pin_p = _levels(bits, ui, t_start, balanced, lambda bit: amplitude * (1 - bit), edge)
-    pin_n = _levels(bits, ui, t_start, balanced, lambda bit: amplitude * bit, edge)
+    pin_p = _levels(bits, ui, t_start, amplitude * (1 - rest_ones), lambda bit: amplitude * (1 - bit), edge)
+    pin_n = _levels(bits, ui, t_start, amplitude * rest_ones, lambda bit: amplitude * bit, edge)
     return _driver(name, out_p, out_n, bench_supply_node, pin_p, pin_n)
 
 

@@ -475,6 +475,97 @@ Both cables
 
 The offset bench trims with a balanced input and stage 1 in cal, so its figures hold for either cable. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (8.0, 60.0 and 3.3 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
 
+DC content and blanking
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The dcoc loop stays closed in operation, with its high-pass corner at 268 to 460 kHz, so it removes the DC content of the data as well as the offsets. A display link's data characters are DC-balanced, but its blanking is not. The control tokens for C1 = 1 carry 4 or 6 ones in 10, and on the first data channel they can last a whole blanking period. The loop then settles on the tokens' mean, and when active data resume the data sit off the threshold by the fraction of that mean that the front end passes. The shift decays with the loop's settling, within about 1.4 us.
+
+The model takes the shift from the front end at the corner's settled Vctrl: the pins' DC level of a held symbol times the front end's gain at 10 MHz, above the loop's corner and below the CTLE's zero, times the tokens' imbalance of 0.2. The shift costs the margin and the eye about the threshold twice its value, as an offset does. The short cable's margin takes the CTLE noise at the long cable's Vctrl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cable
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Shift of the data after tokens of 6 ones in 10 (4 ones in 10 give the same, positive)
+     - 16 dB
+     - -32.5 mV
+     - -37.2 mV
+     - -29.3 mV
+     - model
+   * -
+     - 4 dB
+     - -36.3 mV
+     - -40.9 mV
+     - -32.8 mV
+     - model
+   * - Eye with h1 removed, less twice the shift
+     - 16 dB
+     - 214.9 mV
+     - 225.2 mV
+     - 181.9 mV
+     - model
+   * -
+     - 4 dB
+     - 217.5 mV
+     - 260.7 mV
+     - 199.6 mV
+     - model
+   * - Margin at 1e-12, estimate, without / with the shift
+     - 16 dB
+     - 228.5 / 163.6 mV
+     - 145.3 / 70.8 mV
+     - 202.7 / 144.1 mV
+     - model
+   * -
+     - 4 dB
+     - 239.4 / 166.8 mV
+     - 190.1 / 108.3 mV
+     - 224.3 / 158.6 mV
+     - model
+   * - Ones in a long stream that leave 30 mV of margin
+     - 16 dB
+     - 20 to 80 %
+     - 35 to 65 %
+     - 21 to 79 %
+     - model
+   * -
+     - 4 dB
+     - 22 to 78 %
+     - 31 to 69 %
+     - 21 to 79 %
+     - model
+   * - Eye centre against the threshold after tokens of 6 ones in 10
+     - 16 dB
+     - -29.4 mV
+     - -31.3 mV
+     - not run
+     - lane_blanking, schematic, extracted pair
+   * -
+     - 4 dB
+     - -36.4 mV
+     - -41.1 mV
+     - not run
+     - lane_blanking_short, schematic, extracted pair
+   * - PRBS7 errors right after the tokens (bits compared)
+     - 16 dB
+     - 0 (188)
+     - 0 (188)
+     - not run
+     - lane_blanking, schematic, extracted pair
+   * -
+     - 4 dB
+     - 0 (172)
+     - 0 (172)
+     - not run
+     - lane_blanking_short, schematic, extracted pair
+
+The slice therefore tolerates a long stream of 35 to 65 % ones, the slow corner on the 16 dB cable setting the bound, with the margin estimate at 30 mV or more. The control tokens of a blanking period lie well inside it. The model figures come from ``signoff sim signoff/hutqal.toml model --corner tt,ss,ff`` (schematic blocks, extracted pair for the slicer sensitivity). The transistor figures come from ``make blanking`` (``doc/runs/blanking.txt``), where the pins rest at the tokens' mean before the first edge, so the loop starts settled there, and six tokens are followed at once by PRBS7, whose bits alone are compared. These are short runs and prove no low error rate.
+
 Where the power goes
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -46,7 +46,7 @@ Clock buffer, deserialisers and divider
 - The buffer first drew 1.78 mW, because the TSPC clocked devices put about 40 fF on each deserialiser's clock. Minimum-width clocked devices halved that load with no loss of timing at ss.
 - Above 1.2 GHz at ss the odd half of the word shifted by one bit, because the divider's falling edge took 345 ps and the ck180 deserialiser saw word_ck move half a period before it sampled. A stronger precharge stage, NOR and buffer cut the delay to 290 ps, which moves the limit above 1.25 GHz.
 - The deserialiser bench first reported no errors with word_ck stuck, because a failed measure keeps its old value. The bench now presets the edge time, counts a missing word_ck edge as an error and prints the count before any measure that can fail.
-- The oldest bit of each word landed in word[8] and not in word[0]. Both deserialisers sampled word_ck on the rising edge of their own clock, and ck180 rises half a period after the ck0 edge that launches word_ck, so the odd word loaded half a clock before the even one. Swapping the two halves would have moved the ck180 slicers into word[7:0], away from code_ep, code_en and force_en[0], so the load timing was changed instead. sync1 now samples word_ck on the falling edge of its clock through a local inverter, and two flops retime it on the rising edge. The ck0 instance samples half a period after the launch and the ck180 instance a whole period after it, so the odd word loads one UI after the even word, after its own next shift. word[7:0] keeps the ck0 slicers and word[0] holds the oldest bit.
+- The oldest bit of each word landed in word[8] and not in word[0]. Both deserialisers sampled word_ck on the rising edge of their own clock, and ck180 rises half a period after the ck0 edge that launches word_ck, so the odd word loaded half a clock before the even one. Swapping the two halves would have moved the ck180 slicers into word[7:0], away from code_ep, code_en and force_en[0], so the load timing was changed instead. sync1 now samples word_ck on the falling edge of its clock through a local inverter, and two flops retime it on the rising edge. The ck0 instance samples half a period after the launch and the ck180 instance a whole period after it, so the odd word loads one UI after the even word, after its own next shift. word[7:0] keeps the ck0 slicers and word[0] holds the oldest bit. With the old load timing ``deser_tran`` finds 10 of 10 words wrong at tt.
 - The half-period crossing of word_ck has moved from the ck180 instance to the ck0 instance, and it gains the inverter delay. In ``deser_tran`` (schematic) sync1's input settles 303 ps before its clock edge at ss (377 ps at tt, 425 ps at ff). The load falls at least 786 ps after a shift and 322 ps before the next one, and the last load comes 2.41 ns before the rising edge of word_ck and the next 6.66 ns after it, over all three corners. The third flop and the inverter add about 35 uW at tt, so the deserialisers and divider draw 0.41 mW.
 - The ``word_halves`` bench (schematic) runs two data lanes without a cable on PRBS7 (128 bits when these runs were made, 104 now), each with one phase forced onto its slicer a at code +127. The forced half must read zeros and the other half the line bits, at one alignment for both lanes. At tt with the earlier load timing, 23 of the 48 odd bits were wrong. With the halves swapped instead, 22 and 28 of the 48 bits of the forced halves read ones, which are the other phase's data.
 
@@ -254,8 +254,8 @@ Offset in the lane
 The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1 in cal, stage 2, the four thr_dac and both extracted slicer pairs, then releases cal at full boost and finds each slicer's flip with a balanced input. Its figures below are from 30 fixed-seed samples at tt (``signoff sim signoff/hutqal.toml offset --corner tt --samples 30``), schematic front end.
 
 - The first 30-sample run gave up to 41.3 mV after trim, with 9 samples over 10 mV, while the pair's own bench gave at most 5.3 mV. The DAC's step at code -1 came out at 21 to 46 mV in 8 samples. Its grouped devices carried m= without mult=, so each group drew one unit's threshold shift for its whole area. With mult equal to m the worst fell to 11.7 mV in a trial on the schematic pair. Under mismatch the step into code 0 still reaches 3.6 to 6.0 mV in 6 of 120 slicers, about 1.7 LSB, while the DAC's rows run without mismatch.
-- The residual that is left is stage 1's live offset less its cal-only offset, which the trim takes in with stage 1 in cal. Per device at full boost (1 sigma at the slicer) M3,4 gave 2.46 mV, the dummy pair's degeneration 2.04 mV and the dummy pair 0.73 mV. The degeneration resistors now have 16 times the area at the same value and the dummy pair is 0.7 um long, which brings those two to 0.77 and 0.53 mV and the difference from 4.55 to 4.29 mV sigma. Peaking moved by at most 0.09 dB.
-- M3,4 of 56/0.28 um, of 48/0.24 um with C1 and R1 rescaled, and of 44/0.22 um moved the peak at full boost from 1.15 GHz to 0.95, 1.03 and 1.09 GHz, and the smallest of them cut the M3,4 term by only 6 %. They were not kept, so offset_trimmed stays unmet at 10.33 mV in sample 17, whose live term is -10.67 mV. The other 29 samples lie within 9.27 mV.
+- The residual that is left is stage 1's live offset less its cal-only offset, which the trim takes in with stage 1 in cal. In run offset_30 (tt, 30 samples, extracted slicer pair, schematic front end) the live term spans -10.67 to +9.78 mV and the cal-only term -6.16 to +5.63 mV at the slicer input. Per device at full boost (1 sigma at the slicer) M3,4 gave 2.46 mV, the dummy pair's degeneration 2.04 mV and the dummy pair 0.73 mV. The degeneration resistors now have 16 times the area at the same value and the dummy pair is 0.7 um long, which brings those two to 0.77 and 0.53 mV, the cal-only term from 3.56 to 2.47 mV sigma and the difference from 4.55 to 4.29 mV sigma on the same seeds. In a .ac of both stages with the slicer load the peaking moved by at most 0.09 dB and its frequency by 1.2 % at Vctrl 0.4, 0.9 and 1.3 V, and the detector's peaking at tt moved by 0.02 dB.
+- M3,4 of 56/0.28 um, of 48/0.24 um with C1 and R1 rescaled, and of 44/0.22 um moved the peak at full boost from 1.15 GHz to 0.95, 1.03 and 1.09 GHz, and the smallest of them cut the M3,4 term by only 6 %. They were not kept, so offset_trimmed stays unmet at 10.33 mV in sample 17, whose live term is -10.67 mV. The other 29 samples lie within 9.27 mV, and the run's smallest residual is 0.12 mV.
 - The offset budget at the slicer input, from the 30 samples of the clean-clone CI run (sample standard deviation):
 
   .. list-table::
@@ -283,7 +283,8 @@ The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1
   At 2.4 sigma, about the worst of 30 samples, the stage 1 terms alone take 10.3 mV, so the row cannot hold with every sample inside it while stage 1 stays outside the trim.
 - The logic's search left a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). thr_dac now takes cal and steers one more unit into thp while it is asserted, so its threshold sits half a step low during the search and the trim ends within half a step once cal is released.
 - The three stage 1 sizings above could not close the row, so the trim now covers stage 1 through the dcoc loop (Offset-cancellation loop). With the loop, the 3.2 mV DAC on iref and the half step in cal, two samples at tt (``signoff sim signoff/hutqal.toml offset --corner tt --samples 2``, seeds 1 and 2) gave 0.90 and 0.49 mV after trim, with stage 1's live and cal-only terms of 2.18 and 5.59 mV in the first, and the loop moved the slicer input by 2 uV between cal and release.
-- In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved.
+- In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved. An earlier run of it took 26 and 27 CPU minutes for its two boosts. With the dcoc loop, the 3.2 mV DAC on iref and its half step in cal no trim moves at either boost.
+- The logic's full 16-word search on transistors would cost about an hour of CPU a sample, so the bench restarts each search step from the DC point and judges it on one decision a phase after one left out. In run offset_30 a sample took 77 to 187 CPU seconds (70 CPU minutes for 30, 19 minutes on 4 workers) with 42 to 51 short runs. In two runs of sample 1 side by side, made while designing, one decision a search step and DC points that go straight to gmin stepping took it from 155 to 130 CPU seconds with the same codes and residuals.
 
 Offset-cancellation loop
 ------------------------
@@ -298,6 +299,7 @@ The dcoc block integrates the slicer input (ctle_p, ctle_n) through a 94 kohm an
 - In .ac runs from the pins to the slicer at Vctrl 1.3 V, the loop moves the gain at 25 MHz by -0.18, -0.13 and -0.20 dB at tt, ss and ff and at 825 MHz by -0.14 to -0.16 dB. The CTLE noise integrated from 100 kHz to 5 GHz rises from 1.214 to 1.220 mV rms at tt.
 - The model's pulse comes from the .ac response on an FFT grid whose first bin lies near 3 MHz, above the loop's corner. With the loop's gain near zero in the DC bin, every cursor of the periodic record fell by the pulse's area over the record, and the model's long-cable eye read 303.7 mV against the lane's 239.4 mV at tt (26.8 %). The DC bin now takes the first bin's value.
 - The offset bench cannot find a slicer's flip by a DC steer at the pins once the loop is in place, because the loop takes the steer out. Each flip test now steps the pins just after the DC point and judges the decision 1.2 ns later, while the loop has moved by under 2 % of the step, and the level is read at that phase's own sampling edges, because each stage's high-pass branch is still settling. Stage 1's own terms are read with the loop's bias shorted by the bench.
+- The loop's corner of 268 to 460 kHz also takes out the data's DC, and a display link's blanking is not DC-balanced (control tokens of 4 or 6 ones in 10), so the loop settles off the data's centre and the data resume 29 to 41 mV off the threshold. In ``make blanking`` (schematic, extracted pair) the eye centre after six tokens of 6 ones in 10 lay 29.4 and 31.3 mV low on the 16 dB cable at tt and ss, and 36.4 and 41.1 mV low on the 4 dB cable, where the model's shift from the front end's 10 MHz gain is 32.5, 37.2, 36.3 and 40.9 mV, and no compared bit was wrong. The margin at 1e-12 with the shift stays at 70.8 mV or more and the eye about the threshold at 181.9 mV or more, so the loop is left running in READY. Holding it would leave the correction to drift on the integrator's 1.17 pF for a whole frame, and it would stop taking out stage 1's drift with temperature and a change of Vctrl. Note that on the 4 dB cable at ss the margin with the shift (108.3 mV) lies below the 150 mV of that cable's eye row, which limits the CTLE eye and not the margin, and that 118 mV of that margin's cost is the drawn slicer's 59 mV sensitivity at ss.
 
 Threshold DAC reference
 -----------------------
@@ -321,7 +323,7 @@ Lane bench
 
 - The first pulse responses gave a peak-distortion eye of 71 mV where the lane later showed 277 mV, because the slicers' kickback at every sampling edge sat in each cursor after a plain baseline was taken off. The idle line is now folded over two UI before the pulse arrives and subtracted as a periodic pattern, and the pulse is 2 mA instead of 1 mA.
 - The first whole-lane run at tt did not finish within 40 minutes. The time step was held at 5 ps through the 117 ns of cable delay, and the ladder sat before the delay line, so it moved with every transmitted edge. The delay line now comes first, the sampling clocks start 40 UI before the first bit arrives, and the step is limited to 40 ps with KLU, so the tt lane takes about 17 CPU minutes.
-- With the hold started at its settled level, Vctrl sat 6.7 % high while bits were compared at tt, because the bleed lifts the hold at about 97 kV/s while the pins sit balanced for the cable's delay. The hold now starts lower by that drift times the clock's arrival time, so it meets the clock at its settled level.
+- With the hold started at its settled level, Vctrl sat 6.7 % high while bits were compared at tt, because the bleed lifts the hold at about 97 kV/s while the pins sit balanced for the cable's delay, by about 11 mV before the clock arrives. The hold now starts lower by that drift times the clock's arrival time, so it meets the clock at its settled level.
 
 Model
 -----
@@ -335,6 +337,8 @@ Model
 - The drawn slicer pair decides within the budget only above 5 mV at tt and ss, and the ladder then ended the run. It now starts at 160 mV and halves down to 5 mV before its steps of 1.25, and a slicer that misses the budget even at 160 mV still stops the bench.
 - A wrong sheet resistance in R1 did not close the model's eye at ss. In model runs on the schematic front end at ss, made while designing (before the Vctrl steering devices were lengthened), the eye of 310 mV fell to 188 mV with R1's length computed for res_xhigh_po's sheet, and to 106 mV with its width computed for that sheet. R1's length computed for res_generic_po's sheet gave 277 mV, with a peak-distortion eye of -175 mV. Only R1 below about 110 ohm took the eye under 60 mV (46 mV at 95 ohm). The planted CTLE fault therefore returns R1 to vss, which turns the high-pass pair off.
 - On the 4 dB cable the model's eye lies 22 to 29 % above the transistor eye at the same phase, h1 and bits (make lane-short at tt, ss and ff, extracted pair), where the long cable agrees within 3.3 %. The CTLE stages limit on this cable. In a comparison made while designing, a fit of the tt lane's samples to the model's samples at the same instants gives a gain of 0.74 with 34 mV rms left over, and the transistor output flattens at plus or minus 173 mV where the model reaches 243 mV. The 16 dB lane swings to plus or minus 263 mV, because each stage's full swing is its tail current times RD, and M3,4's share of that current follows Vctrl, which is 0.62 V on the short cable against 0.93 V on the long one. The eye rows hold on both cables, so the circuit is left as it is. The model's pulse is linear, and the fix is a limit in the model taken from each stage's large-signal swing at the corner (pending model_short_cable).
+- Since the CTLE fault moved to the short AC deck of ctle_boost, no planted circuit fault reached a row of the model. The model bench could not carry one cheaply, because its slicer transients and three detector runs cost about 10 CPU minutes at ss and a fault reruns alone after every row. Bench ``model_eye`` now gives the long cable's model eye from the detector on that cable, the front end alone (termination, both stages and the dcoc loop, .ac and .noise) and the same full-swing fit, in 110 CPU s at ss. It reads 299.7 mV, as the model bench does, and 8.8 mV with R1 returned to vss.
+- The short cable's pulse is now fitted at full swing too, as the long cable's is, which takes in each stage's limit at the corner. With it the model's eye lies 5.1, 7.0 and 8.0 % above the transistor eye on the 4 dB cable at tt, ss and ff (``make lane-short``, doc/runs/lane_short.txt, extracted pair), where the small-signal pulse gave 22 to 29 %.
 
 Logic
 -----
@@ -349,16 +353,16 @@ Logic
 CI time
 -------
 
-A clean-clone CI run took 62 minutes on 8 cores before this work, most of it in the clock lane's ladder, the offset bench and a flow bench that signoff reached late. Each change below kept every row, corner, sample and planted fault.
+A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before this work, most of it in the clock lane's ladder, the offset bench and a flow bench that signoff reached late. Each change below kept every row, corner, sample and planted fault. We aim at 30 minutes on 8 cores and about 220 CPU minutes. The CPU aim was 180 minutes at first, but the offset bench already restarts each step from the DC point in one session a sample, so its 82 CPU minutes could not fall to 25.
 
 - The clock cable's fit and the settling rule are under Loss detector. A detector run now takes 1.0 to 1.7 CPU minutes in CI against 2.3 to 6.0 wall minutes before.
 - The offset bench's decisions were shortened as far as the first five samples keep the same codes and the same flips to the last digit (``make offset-decisions``, doc/runs/offset_decisions.txt). Each test's record now ends 0.1 ns after the clock buffer has passed its last read, where it ended 0.2 ns after it, and each DC point steps gmin by a factor of 15 instead of 10. ngspice's iterations fell by 11.6 % over the five samples. A DC point is about 30 % of a test and the two left-out first decisions about 28 %. A 60 ps time step moved flips by 0.07 to 0.11 mV, a first edge at 0.05 ns by 0.12 to 0.18 mV, an 80 ps step moved two trim codes by one, and a judged first decision lies up to 1.3 mV from the next, so none of those is used.
 - slicer_tran's loop runs at a 20 ps limit, its threshold searches take 10 bisection steps (within 0.03 mV of 12) and its delay runs a 5 ps step (within 0.4 ps of 1 ps). deser_tran runs shorter records. word_halves counts the same six words of 48 bits a half from the second word after reset, on 104 simulated bits instead of 128. No timing figure of these benches moved by more than 1.4 ps.
 - In the first clean-clone CI run with these changes (commit 9d478c6) both configurations ran side by side, the drawn pair's on 2 cores. It took 43 minutes and 211 CPU minutes. The flow bench was reached 16 minutes in and its route took another 25, and the drawn pair's 30 samples took 25.5 minutes on their 2 cores. The route is now a build product that starts first, and the drawn pair gets 3 cores.
 - In the second run (commit aa37fe1) CI took 33.7 minutes and 210.4 CPU minutes. The route ran on its 2 threads among 11 sign-off runs and took 26.4 minutes, against 12.6 in a run made while designing beside a few other runs, so the flow bench still waited 6.5 minutes for it. CPU times at full load are also higher than at light load. An offset sample took 50 to 60 CPU seconds alone and 66 to 114 in CI.
-- A third run (commit 8373726), with the machine to itself, took 31.7 minutes and 207.3 CPU minutes. The route took 24.3 minutes and the flow bench waited 6.3 minutes for it.
+- A third run (commit 8373726), with the machine to itself, took 31.7 minutes and 207.3 CPU minutes. The route took 24.3 minutes and the flow bench waited 6.3 minutes for it. 44 of the 46 rows of ``signoff/hutqal.toml`` were met as before, ``signoff/dfe_slice.toml`` passed and all four planted faults were caught, and the run missed the 30-minute aim by 1.7 minutes.
 - Still to try: more threads for the route, so that it holds its share of a full machine, and the offset sample's DC points and skipped decisions, which are the largest part of its cost.
-- With the dcoc loop, iref and its common-mode loop, the model's full-swing transient and the temperature check, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The offset bench rose from 46.2 to 113.6 CPU minutes. With one common-mode loop in each DAC its samples took 333 to 419 CPU seconds in runs made while designing, and with the shared loop 147 to 170, but 168 to 283 at CI's load. The unchanged route (27.0 to 41.3) and the drawn pair's configuration (34.0 to 58.1) rose as well, so the machine's load accounts for part of it. Not tried yet: DC points that start from the last solution, which cost about a third of an offset test, fewer corners' slicer runs in the model bench (4.5 CPU minutes each), and a shorter data lane in word_halves.
+- With the dcoc loop, iref and its common-mode loop, the model's full-swing transient and the temperature check, the clean-clone CI run of commit a3b36c4 took 70.6 minutes and 435.7 CPU minutes. The offset bench rose from 46.2 to 113.6 CPU minutes, and the temperature check took 17.4 CPU minutes on its 3 samples. With one common-mode loop in each DAC its samples took 333 to 419 CPU seconds in runs made while designing, and with the shared loop 147 to 170, but 168 to 283 at CI's load. The unchanged route (27.0 to 41.3) and the drawn pair's configuration (34.0 to 58.1) rose as well, so the machine's load accounts for part of it. Not tried yet: DC points that start from the last solution, which cost about a third of an offset test, fewer corners' slicer runs in the model bench (4.5 CPU minutes each), and a shorter data lane in word_halves.
 - The offset bench's flip search now takes each slicer's expected bracket as a zero and a one until the search closes on an end, and only then tests that end. The first two samples at tt kept every trim code and residual to the last digit, the raw flips moved by at most 0.3 mV against their 1 mV resolution, and the tests fell from 43 and 42 to 37 and 36.
 - The drawn pair's second fine search, with the neighbour firm at zero, is centred 0.9 mV above the first result with a half width of 0.8 mV, because the neighbour moved the turn by 0.69 to 1.10 mV in all 120 slicers of the last CI run. Its steps fell from 60 to 52 a sample. The offsets beside a zero moved by up to 0.5 mV in the first two samples, inside the band where decisions near a turn mix, and the worst trimmed and raw offsets stayed within 0.1 mV.
 - The planted fault of R1 returned to vss was caught by the model bench at ss, which ran alone for about 10 minutes after every row. A short AC deck (``benches/ctle_boost.sp``) now measures the boost at full Vctrl, 825 MHz over 25.8 MHz, as row ctle_boost (at least 18 dB, which leaves room for the 18 dB cable). It reads 20.9 / 20.5 / 20.5 dB at tt / ss / ff and -3.0 / -3.6 / -2.3 dB with the fault, in about 2 CPU seconds a corner.
@@ -377,3 +381,8 @@ Logic implementation
 - Synthesis mapped against the platform's typical Liberty, which ranks the cells differently from the slow view where setup binds. Mapping against the slow Liberty at 50 % utilisation gave -0.20 ns after routing.
 - The worst path, from the PRBS checker's count of wrong bits into the sequencer, strung three wide OR or three-input XOR gates, each close to 1 ns at the slow corner. Those cells are now kept out of the mapping, and the routed design has +0.24 ns of setup slack at the slow corner (bench flow). A denser placement (-0.64 ns at global routing) and resizing across footprints (-0.49 ns) did not help. The margin is small, and registering the checker's count before the sequencer would add a cycle of latency but give real margin.
 - In the sign-off run the flow bench was reached only after the lanes, the detector, the offset samples and the model had been handed out, about 16 minutes into a clean-clone CI run, and its route then took another 12 to 15 minutes, so it set the end of the run. The route is now a build product like the slicer pair's GDS (``make routed``, ``flow/run.py route``). ``make test`` starts it first, beside the sign-off runs, and it holds a lock until it ends. The flow bench (``flow/run.py time``) takes that lock, refuses a route whose record names other sources than the present RTL, SDC and flow scripts, and times it at the slow and fast corners, both sessions side by side. The route stops at the flow's final report, which writes the routed database and its extraction, and leaves out the GDS merge, which no row reads.
+
+Python environment
+------------------
+
+- On a fresh clone ``make lane`` stopped with "No module named 'scipy'", because only CI built the Python environment. The Makefile now builds ``build/venv`` from ``requirements.txt`` before every target that runs Python, and on a fresh clone with an empty HOME ``make lane`` took 16 minutes for the first lane.

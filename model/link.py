@@ -158,6 +158,40 @@ def pulse_response(ac_freqs, ctle, z_leg, cable_db, ui=UI, dt=5e-12, edge=EDGE, 
     return t[keep], v[keep]
 
 
+# DC CONTENT
+MIDBAND = 10e6  # a decade above the dcoc loop's highest corner, still below the CTLE's zero
+
+
+def held_symbol_level(ac_freqs, ctle, z_leg, cable_db, f_mid=MIDBAND, pad=PAD_CAPACITANCE):
+    """CTLE output for a full symbol held for good, as the dcoc loop meets it.
+
+    The pins see the symbol through the link at DC. The front end passes it with its gain at
+    f_mid, where the loop no longer acts and the CTLE has not yet lifted, so this is the gain
+    that the loop's correction has to cancel.
+    """
+    freqs, ctle = check_response(ac_freqs, ctle, "CTLE response")
+    _, z_leg = check_response(freqs, z_leg, "receiver impedance")
+    f_mid = check_number("f_mid", f_mid, positive=True)
+    if not freqs[0] < f_mid < freqs[-1]:
+        raise ValueError(f"{f_mid:g} Hz lies outside the CTLE response's {freqs[0]:g} to {freqs[-1]:g} Hz")
+    gain = abs(resample(freqs, ctle, [f_mid])[0])
+    pins = abs(pin_transfer(np.array([0.0]), cable_db, z_leg[:1], pad)[0])
+    return SYMBOL_VOLTS * pins * gain
+
+
+def blanking_shift(level, ones, bits=10):
+    """Data against the threshold after the dcoc loop has settled on a stream of `ones` in
+    `bits`, for a held-symbol level `level`.
+
+    The loop has cancelled the stream's mean, which balanced data no longer carry, so a
+    stream heavy in ones leaves the data low.
+    """
+    level = check_number("level", level, positive=True)
+    if not (isinstance(bits, int) and bits > 0 and isinstance(ones, int) and 0 <= ones <= bits):
+        raise ValueError(f"{ones} ones in {bits} bits is no stream")
+    return -(2 * ones / bits - 1) * level
+
+
 # PULSE FROM A SEQUENCE
 def fitted_pulse(t, v, bits, t_start, ui, first_cursor, cursors, step):
     """The linear pulse that best explains a record of a sequence, by least squares.

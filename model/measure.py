@@ -244,6 +244,19 @@ def eye_height(samples, bits, h1):
     has h1 * (2 * bits[n - 1] - 1) taken off. The height is the lowest one
     less the highest zero, negative when the eye is closed.
     """
+    lowest_one, highest_zero = _eye_edges(samples, bits, h1)
+    return lowest_one - highest_zero
+
+
+def eye_centre(samples, bits, h1):
+    """Middle of the eye with the first post-cursor removed, taken as eye_height takes the
+    height: halfway between the lowest one and the highest zero. A positive centre lies above
+    the threshold at zero."""
+    lowest_one, highest_zero = _eye_edges(samples, bits, h1)
+    return (lowest_one + highest_zero) / 2
+
+
+def _eye_edges(samples, bits, h1):
     samples = check_signal("samples", samples, min_length=3)
     bits = check_bits("bits", bits, min_length=3)
     if len(bits) != len(samples):
@@ -255,7 +268,7 @@ def eye_height(samples, bits, h1):
     current = bits[1:]
     if not np.any(current == 1) or not np.any(current == 0):
         raise ValueError("bits must contain both ones and zeros after the first")
-    return float(np.min(corrected[current == 1]) - np.max(corrected[current == 0]))
+    return float(np.min(corrected[current == 1])), float(np.max(corrected[current == 0]))
 
 
 def final_spread(t, v, window=1e-6):

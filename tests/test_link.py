@@ -179,3 +179,54 @@ def test_a_short_or_garbled_sequence_fails():
         link.fitted_pulse(t, v, [2] * 300, 1e-9, link.UI, 0, 12, 20e-12)
     with pytest.raises(ValueError):
         link.fitted_pulse(t[:1000], v[:1000], bits, 1e-9, link.UI, 0, 12, 20e-12)
+
+
+# DC CONTENT
+
+def flat_front_end(gain=0.4, loop_corner=300e3):
+    """A front end flat at `gain` above a first-order loop corner, with a zero far above."""
+    s = 1j * AC_FREQS
+    return gain * (s / loop_corner) / (1 + s / loop_corner) * (1 + s / 500e6)
+
+
+def test_held_symbol_takes_the_midband_gain_and_the_pins_at_dc():
+    z_leg = np.full(AC_FREQS.size, 50.0 + 0j)
+    level = link.held_symbol_level(AC_FREQS, flat_front_end(), z_leg, 16.0, pad=0.0)
+    pins = abs(link.pin_transfer(np.array([0.0]), 16.0, z_leg[:1], pad=0.0)[0])
+    assert pins == pytest.approx(0.5, rel=0.05)
+    assert level == pytest.approx(0.4 * pins, rel=0.01)
+
+
+def test_held_symbol_follows_the_gain_and_the_termination():
+    match = np.full(AC_FREQS.size, 50.0 + 0j)
+    high = np.full(AC_FREQS.size, 75.0 + 0j)
+    base = link.held_symbol_level(AC_FREQS, flat_front_end(0.4), match, 4.0, pad=0.0)
+    assert link.held_symbol_level(AC_FREQS, flat_front_end(0.8), match, 4.0, pad=0.0) == pytest.approx(2 * base, rel=1e-6)
+    assert link.held_symbol_level(AC_FREQS, flat_front_end(0.4), high, 4.0, pad=0.0) > 1.15 * base
+
+
+@pytest.mark.parametrize("f_mid", [1e3, 50e9, -1.0, float("nan")])
+def test_held_symbol_outside_the_response_fails(f_mid):
+    with pytest.raises(ValueError):
+        link.held_symbol_level(AC_FREQS, flat_front_end(), np.full(AC_FREQS.size, 50.0 + 0j), 16.0, f_mid=f_mid)
+
+
+def test_held_symbol_of_a_garbled_response_fails():
+    ctle = flat_front_end()
+    ctle[10] = np.nan
+    with pytest.raises(ValueError):
+        link.held_symbol_level(AC_FREQS, ctle, np.full(AC_FREQS.size, 50.0 + 0j), 16.0)
+
+
+def test_blanking_shift_of_control_tokens():
+    # 6 ones in 10 leave the data a fifth of the held level low, 4 in 10 as far high
+    assert link.blanking_shift(0.2, 6) == pytest.approx(-0.04)
+    assert link.blanking_shift(0.2, 4) == pytest.approx(0.04)
+    assert link.blanking_shift(0.2, 5) == 0.0
+    assert link.blanking_shift(0.2, 10) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("ones, bits", [(11, 10), (-1, 10), (3, 0), (2.5, 10)])
+def test_blanking_shift_of_no_stream_fails(ones, bits):
+    with pytest.raises(ValueError):
+        link.blanking_shift(0.2, ones, bits)

@@ -10,6 +10,7 @@ from model.measure import (
     compare_bits,
     crossings,
     energy_pj_per_bit,
+    eye_centre,
     eye_height,
     majority,
     peaking_db,
@@ -226,6 +227,38 @@ def test_eye_closed_is_negative():
 def test_eye_bad_input_fails(samples, bits, h1):
     with pytest.raises(ValueError):
         eye_height(samples, bits, h1)
+
+
+# EYE_CENTRE
+
+@pytest.mark.parametrize("shift", [0.04, -0.04])
+def test_eye_centre_follows_a_shift_with_its_sign(shift):
+    bits = prbs7(127)
+    symbols = 2 * bits - 1
+    samples = 0.3 * symbols + 0.1 * np.roll(symbols, 1) + shift
+    assert eye_centre(samples, bits, 0.1) == pytest.approx(shift)
+    assert eye_height(samples, bits, 0.1) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eye_centre_between_lowest_one_and_highest_zero(reverse):
+    bits = np.array([1, 0, 1, 0, 1, 0, 1])
+    samples = np.array([0.5, -0.3, 0.2, -0.1, 0.4, -0.6, 0.45])
+    if reverse:
+        bits, samples = bits[::-1], samples[::-1]
+    assert eye_centre(samples, bits, 0.0) == pytest.approx(0.05)
+
+
+def test_eye_centre_of_swapped_labels_is_not_the_centre():
+    bits = np.array([1, 0, 1, 0, 1, 0, 1])
+    samples = np.array([0.5, -0.3, 0.2, -0.1, 0.4, -0.6, 0.45])
+    assert eye_centre(samples, 1 - bits, 0.0) != pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("samples, bits", [([0.1, -0.1, 0.1], [1, 0]), ([0.1, np.nan, 0.1], [1, 0, 1]), ([], [])])
+def test_eye_centre_bad_input_fails(samples, bits):
+    with pytest.raises(ValueError):
+        eye_centre(samples, bits, 0.0)
 
 
 # SETTLE_TIME

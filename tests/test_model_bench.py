@@ -146,9 +146,10 @@ def corner_result(sensitivity=None):
     t = np.arange(0, 40 * model.UI, model.UI / 64)
     v = (0.25 * np.exp(-((t - 12 * model.UI) / (0.7 * model.UI)) ** 2)
          + 0.06 * np.exp(-((t - 13 * model.UI) / (0.9 * model.UI)) ** 2))
+    freqs = np.geomspace(1e5, 1e10, 6)
     result = {"cables": (16.0,), "long_cable": 16.0, "eye_pda": {}, "noise_rms": 1e-3, "dac_lsb": 3.2e-3,
               "large_signal": (t, v),
-              "responses": {16.0: (np.array([1e5, 1e9]), np.array([0.1, 2.0]), np.array([50.0, 50.0]))}}
+              "responses": {16.0: (freqs, np.array([0.1, 0.4, 0.4, 2.0, 2.0, 0.5]), np.full(freqs.size, 50.0))}}
     if sensitivity is not None:
         result["sensitivity"] = sensitivity
     return result
@@ -180,3 +181,39 @@ def test_measure_corner_without_timing_runs_no_slicer_transient(monkeypatch, tmp
     assert calls == ["step"]
     assert (result["dac_lsb"], result["term_ohm"]) == (3.2e-3, 50.0)
     assert "sensitivity" not in result and "margin" not in result
+
+
+# BLANKING
+
+def test_blanking_shift_costs_the_margin_twice():
+    result = model.run_model(corner_result(7.9e-3))
+    blanking = result["blanking"][16.0]
+    freqs, ctle, z_leg = result["responses"][16.0]
+    level = model.link.held_symbol_level(freqs, ctle, z_leg, 16.0)
+    assert blanking["level"] == pytest.approx(level)
+    # 0.4 of gain at 10 MHz behind about half a volt at the pins
+    assert level == pytest.approx(0.2, rel=0.1)
+    assert blanking["shifts"] == {4: pytest.approx(0.2 * level), 6: pytest.approx(-0.2 * level)}
+    assert blanking["margin"] == result["margin"]
+    assert blanking["margin_shifted"] == pytest.approx(result["margin"] - 0.4 * level)
+    assert blanking["eye_shifted"] == pytest.approx(result["eye"] - 0.4 * level)
+    assert blanking["tolerance"] == pytest.approx((result["margin"] - model.MARGIN_TARGET) / (4 * level))
+
+
+def test_blanking_needs_the_sensitivity():
+    assert "blanking" not in model.run_model(corner_result())
+
+
+def test_short_cable_gets_a_budget_of_its_own():
+    result = corner_result(7.9e-3)
+    t, v = result["large_signal"]
+    result["cables"] = (16.0, 4.0)
+    result["fitted"] = {4.0: (t, 1.5 * v)}
+    result["responses"][4.0] = result["responses"][16.0]
+    result = model.run_model(result)
+    long, short = result["blanking"][16.0], result["blanking"][4.0]
+    # The larger pulse gives a larger eye and margin on the same gain at DC
+    assert short["eye"] == pytest.approx(1.5 * long["eye"], rel=1e-6)
+    assert short["margin"] > long["margin"]
+    assert short["level"] == pytest.approx(long["level"] * abs(model.link.pin_transfer(np.array([0.0]), 4.0, np.array([50.0 + 0j]))[0])
+                                           / abs(model.link.pin_transfer(np.array([0.0]), 16.0, np.array([50.0 + 0j]))[0]))
