@@ -91,6 +91,19 @@ def front_end():
     return "\n".join([term, replace_nets(stage1, {"cal": "vss"}), stage2, loop])
 
 
+def loaded_front_end():
+    """front_end with the bias, stage 1's wire load and the slicers' gate load on the CTLE output,
+    which is all that the slicers show while they hold still."""
+    return "\n".join([
+        front_end(),
+        "xbias ibias_ctle1 ibias_ctle2 vss vss vss vss vss ibias_dcoc vdd vss bias",
+        "cw_stage1_p stage1_p vss 10f",
+        "cw_stage1_n stage1_n vss 10f",
+        f"cl_ctle_p ctle_p vss {SLICER_LOAD:g}",
+        f"cl_ctle_n ctle_n vss {SLICER_LOAD:g}",
+    ])
+
+
 def ctle_lines():
     """Both CTLE stages and the dcoc loop on the tone source, with the slicer load."""
     return "\n".join([
