@@ -170,9 +170,9 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone. The short cable's whole lane and the supply split come from ``make lane-short`` and ``make power-split`` (records in ``doc/runs/lane_short.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 9219353. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
 
-The records of ``make lane-short``, ``make power-split`` and ``make sweep`` were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's long-cable pulse was fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
+The records of ``make lane-short`` and ``make blanking`` are fresh. They were made on the design of commit 9219353, and their settled Vctrl and DAC step at each corner are those of the CI run. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
 
 Schematic figures are transistor simulations in ngspice, with the slicer pair's extraction in place of its schematic where marked "extracted pair". Model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. Each lane run compares 160 bits and each short-cable run 142 bits. These are short runs and prove no low error rate.
 
@@ -196,39 +196,39 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - CTLE eye with h1 removed
      - at least 60 mV at ss
-     - 242 mV
-     - 281 mV
-     - 231 mV
+     - 262 mV
+     - 284 mV
+     - 223 mV
      - lane, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 385 ps
-     - 346 ps
-     - 419 ps
+     - 383 ps
+     - 342 ps
+     - 415 ps
      - lane, schematic, extracted pair
    * - Sampling phase less the eye's centre
      -
-     - +12 ps
-     - +2 ps
-     - +9 ps
+     - -10 ps
+     - -11 ps
+     - -4 ps
      - lane, schematic, extracted pair
    * - h1 trained (DAC code)
      -
-     - -11 mV (-5)
-     - -15 mV (-6)
-     - -21 mV (-9)
+     - -26 mV (-8)
+     - -16 mV (-5)
+     - -26 mV (-8)
      - lane, logic on the corner's model
    * - Wake-up to link ready
      - at most 20 us
-     - 9.3 us
-     - 8.9 us
-     - 9.3 us
+     - 12.6 us
+     - 13.6 us
+     - 13.0 us
      - lane, logic on the corner's model
    * - Energy per bit
      - at most 25 pJ at tt
-     - 16.5 pJ
-     - 14.7 pJ
-     - 19.2 pJ
+     - 16.8 pJ
+     - 14.9 pJ
+     - 19.5 pJ
      - lane, schematic, extracted pair
    * - Settled Vctrl
      -
@@ -238,15 +238,15 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - Vctrl deviation while bits are compared
      - at most 5 %
-     - 3.0 %
+     - 3.1 %
      - 2.5 %
      - 3.7 %
      - lane, schematic, extracted pair
    * - Peaking less cable loss
      - within 3 dB
-     - +0.33 dB
-     - +0.06 dB
-     - -0.44 dB
+     - +0.38 dB
+     - +0.03 dB
+     - -0.35 dB
      - detector, schematic
    * - Vctrl settling to 5 % after preset
      - at most 2 us
@@ -256,39 +256,39 @@ Long cable (16 dB)
      - detector, schematic
    * - Model eye at the lane's phase, h1 and bits
      -
-     - 245 mV
-     - 278 mV
-     - 239 mV
+     - 284 mV
+     - 309 mV
+     - 238 mV
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 1.4 %
-     - 0.9 %
-     - 3.4 %
+     - 8.5 %
+     - 8.8 %
+     - 6.8 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss
-     - 308 mV
-     - 321 mV
-     - 263 mV
+     - 280 mV
+     - 300 mV
+     - 241 mV
      - model
    * - Margin at 1e-12, estimate (stretch)
      - at least 30 mV
-     - 255 mV
-     - 164 mV
-     - 224 mV
+     - 229 mV
+     - 145 mV
+     - 203 mV
      - model
    * - 18 dB cable, worst-case eye (stretch)
      - open at ss
-     - 244 mV
-     - 245 mV
-     - 205 mV
+     - 214 mV
+     - 219 mV
+     - 169 mV
      - model
 
 Short cable (4 dB)
 ~~~~~~~~~~~~~~~~~~
 
-The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase. CI judges the row at ss. The tt and ff figures of the same bench come from ``signoff sim signoff/hutqal.toml short --corner tt,ff``, run before the clock lane took the vector fit of its cable and not run again.
+The row of the specification on this cable is the short bench's eye: PRBS7 through the 4 dB cable into the termination, pads and both CTLE stages loaded by the four slicers, with Vctrl from the detector on the clock lane in the same deck. Its phase is the one of the largest eye, found by sampling the recorded output again across the bit, and its h1 is the least-squares share of the previous bit at that phase. CI judges the row at ss, and the ss figures come from the CI run above. The tt and ff figures of the same bench come from ``signoff sim signoff/hutqal.toml short --corner tt,ff``, run before the clock lane took the vector fit of its cable and not run again.
 
 .. list-table::
    :header-rows: 1
@@ -302,13 +302,13 @@ The row of the specification on this cable is the short bench's eye: PRBS7 throu
    * - CTLE eye with h1 removed, Vctrl from the detector
      - at least 150 mV at ss
      - 280 mV
-     - 324 mV
+     - 319 mV
      - 259 mV
      - short, schematic, extracted pair
    * - Eye width at 60 mV, same run
      -
      - 538 ps
-     - 529 ps
+     - 526 ps
      - 542 ps
      - short, schematic, extracted pair
    * - PRBS7 errors (bits compared)
@@ -319,51 +319,51 @@ The row of the specification on this cable is the short bench's eye: PRBS7 throu
      - make lane-short, schematic, extracted pair
    * - CTLE eye with the DFE's h1 removed
      -
-     - 255 mV
-     - 311 mV
-     - 228 mV
+     - 274 mV
+     - 321 mV
+     - 243 mV
      - make lane-short, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 533 ps
-     - 525 ps
-     - 544 ps
+     - 536 ps
+     - 522 ps
+     - 539 ps
      - make lane-short, schematic, extracted pair
    * - h1 trained (DAC code)
      -
-     - 0 mV (0)
-     - 0 mV (0)
+     - +10 mV (3)
+     - +10 mV (3)
      - 0 mV (0)
      - make lane-short, logic on the corner's model
    * - Wake-up to link ready
      - at most 20 us
-     - 8.5 us
-     - 8.5 us
-     - 8.5 us
+     - 13.8 us
+     - 13.2 us
+     - 12.8 us
      - make lane-short, logic on the corner's model
    * - Energy per bit
      - at most 25 pJ at tt
-     - 16.9 pJ
-     - 15.0 pJ
-     - 19.7 pJ
+     - 17.1 pJ
+     - 15.2 pJ
+     - 20.0 pJ
      - make lane-short, schematic, extracted pair
    * - Settled Vctrl
      -
-     - 0.620 V
-     - 0.613 V
-     - 0.633 V
+     - 0.614 V
+     - 0.606 V
+     - 0.626 V
      - make lane-short, schematic, extracted pair
    * - Vctrl deviation while bits are compared
      - at most 5 %
      - 1.3 %
      - 1.1 %
-     - 1.6 %
+     - 1.7 %
      - make lane-short, schematic, extracted pair
    * - Peaking less cable loss
      - within 3 dB
-     - +0.19 dB
-     - +0.45 dB
-     - +0.54 dB
+     - +0.21 dB
+     - +0.44 dB
+     - +0.56 dB
      - detector, schematic
    * - Vctrl settling to 5 % after preset
      - at most 2 us
@@ -373,32 +373,32 @@ The row of the specification on this cable is the short bench's eye: PRBS7 throu
      - detector, schematic
    * - Model eye at the lane's phase, h1 and bits
      -
-     - 328 mV
-     - 379 mV
-     - 286 mV
+     - 288 mV
+     - 343 mV
+     - 262 mV
      - make lane-short, model
    * - Model against transistor eye
      -
-     - 28.9 %
-     - 21.9 %
-     - 25.7 %
+     - 5.1 %
+     - 7.0 %
+     - 8.0 %
      - make lane-short
    * - Model eye with h1 removed at the model's phase
      -
-     - 376 mV
-     - 444 mV
-     - 333 mV
-     - make sweep, model
+     - 290 mV
+     - 343 mV
+     - 265 mV
+     - model
    * - Margin at 1e-12, estimate
      -
-     - 329 mV
-     - 294 mV
-     - 298 mV
-     - make sweep, model
+     - 239 mV
+     - 190 mV
+     - 224 mV
+     - model
 
-On the short cable the error-free h1 window spans the logic's whole sweep of plus or minus 60 codes, so its centre and the trained h1 land at code 0, where the model's own h1 is -23 to -32 mV.
+On the short cable the logic trains h1 at codes 3, 3 and 0 at tt, ss and ff, where the model's own h1 is +7.0, +8.7 and +1.2 mV.
 
-The model overestimates the transistor eye on this cable by 22 to 29 % at the same phase, h1 and bits. The specification holds the 20 % agreement on the long cable, where it is met, and the short cable's own row is the short bench's transistor eye. On the short cable the CTLE stages limit. Vctrl is lowest there, so M3,4 carry little tail current and each stage's full swing is small, while the pins see their largest signal. In the tt run the transistor output flattens at plus or minus 173 mV where the model's linear pulse reaches 243 mV (``signoff/pending``, model_short_cable).
+At the same phase, h1 and bits the model's eye lies 5.1, 7.0 and 8.0 % above the transistor eye at tt, ss and ff, within the 20 % that the specification holds on the long cable. The short cable's own row is the short bench's transistor eye. On this cable the CTLE stages limit, because Vctrl is lowest there, so M3,4 carry little tail current while the pins see their largest signal. The model therefore fits the short cable's pulse at full swing, as it does the long cable's. The small-signal pulse of the .ac response, which it took before, overestimated this eye by 22 to 29 %.
 
 Both cables
 ~~~~~~~~~~~
@@ -432,7 +432,7 @@ Both cables
      - offset_temperature, schematic, extracted pair
    * - Peaking less cable loss under mismatch, 4 samples on 4 and 16 dB
      - within 3 dB
-     - -1.81 to +0.60 dB
+     - -1.66 to +1.08 dB
      -
      -
      - detector, schematic
@@ -444,9 +444,9 @@ Both cables
      - detector, schematic
    * - CTLE output noise to 5 GHz
      -
-     - 0.94 mV rms
-     - 1.06 mV rms
-     - 0.86 mV rms
+     - 0.95 mV rms
+     - 1.07 mV rms
+     - 0.87 mV rms
      - model, schematic .noise
    * - CTLE boost at full Vctrl, 825 MHz over 25.8 MHz
      - at least 18 dB
@@ -456,15 +456,15 @@ Both cables
      - ctle_boost, schematic
    * - Stage 1 compression at 0.5 V differential
      - at most 1 dB
-     - 0.44 dB
-     - 0.41 dB
-     - 0.32 dB
+     - 0.45 dB
+     - 0.43 dB
+     - 0.33 dB
      - ctle_dc, schematic
    * - Slicer clock to dout, 5 mV overdrive
      - at most 500 ps
      - 559 ps
-     - 720 ps
-     - 429 ps
+     - 718 ps
+     - 423 ps
      - slicer_tran, extracted pair (row unmet)
    * - ck_present after a parked clock / a pulled cable
      - at most 1 us
@@ -473,7 +473,7 @@ Both cables
      - 60 / 124 ns
      - ck_detect_tran, schematic
 
-The offset bench trims with a balanced input and stage 1 in cal, so its figures hold for either cable. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (8.0, 60.0 and 3.3 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
+The offset bench trims with a balanced input and stage 1 in cal, so its figures hold for either cable. The margin at 1e-12 is an estimate from the model. It takes the 10 mV offset_trimmed limit as the trimmed offset, 2 ps rms of clock jitter, the measured sensitivity of the extracted slicer (7.9, 59.1 and 3.2 mV at tt, ss and ff, the overdrive that decides within 350 ps) and the CTLE noise above, each to 7.03 sigma where it is random.
 
 DC content and blanking
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -569,7 +569,7 @@ The slice therefore tolerates a long stream of 35 to 65 % ones, the slow corner 
 Where the power goes
 ~~~~~~~~~~~~~~~~~~~~
 
-The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. The clock-pin termination on vdd_ckterm is reported and not counted. The split below comes from ``make power-split``, a run of the whole receiver behind both cables in which each block group of the data lane has its own supply source. Its totals agree with the lane runs within 0.05 pJ.
+The energy figure is the average power of vdd plus a third of vdd_det over whole words, divided by 1.65 Gb/s. The clock-pin termination on vdd_ckterm is reported and not counted. The split below comes from ``make power-split``, a run of the whole receiver behind both cables in which each block group of the data lane has its own supply source. Its totals agreed with the lane runs of the same design within 0.05 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -695,19 +695,19 @@ Loss sweep
      - 227 / 121 / 201 mV
      - 0 (160), 239 mV
 
-The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB (model_short_cable). The sweep settled the detector before the clock lane took its vector-fit cable, and for longer at a coarser step than the detector bench now does, so its peaking figures differ from that bench's by up to 0.22 dB.
+The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB, where the model of that time still took the small-signal pulse. The sweep settled the detector before the clock lane took its vector-fit cable, and for longer at a coarser step than the detector bench now does, so its peaking figures differ from that bench's by up to 0.22 dB.
 
 Other runs
 ~~~~~~~~~~
 
 The block benches were also run once at crossed corners (slow and cold, fast and hot at 1.71 V, and the passives' corner against the transistors'), outside CI, by ``make crossed``. The record is in ``doc/runs/crossed_corners.txt``.
 
-The drawn slicer pair misses its clock-to-dout row at tt and ss. It stands in ``signoff/pending``, with its attempts in doc/design-notes.rst. The offset figures above come from the clean-clone CI runs of commits a3b36c4 and 6146e89, which gave the same values.
+The drawn slicer pair misses its clock-to-dout row at tt and ss. It stands in ``signoff/pending``, with its attempts in doc/design-notes.rst. The offset figures above come from the clean-clone CI run of commit 9219353, which gave the same values as the runs of commits a3b36c4 and 6146e89.
 
 Logic implementation
 --------------------
 
-The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, bench flow, ``make flow``) at 103.125 MHz. Synthesis maps against the slow Liberty, and the flow repairs timing at the slow and fast corners together. The figures below are from the clean-clone CI run of commit 6146e89. The bench then times the routed design with one corner loaded at a time, from the final extraction, with a derate of 5 % on every cell and net (early 0.95, late 1.05). The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and 0 C, so the slow corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
+The logic goes through the stock OpenROAD flow for sky130hd (``flow/run.py``, bench flow, ``make flow``) at 103.125 MHz. Synthesis maps against the slow Liberty, and the flow repairs timing at the slow and fast corners together. The figures below are from the clean-clone CI run of commit 9219353. The bench then times the routed design with one corner loaded at a time, from the final extraction, with a derate of 5 % on every cell and net (early 0.95, late 1.05). The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and 0 C, so the slow corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -754,7 +754,7 @@ The eye below is the CTLE output of the lane bench at tt on the 16 dB cable, wit
 
 .. image:: plots/eye_16db_tt.png
 
-The same view of the lane on the 4 dB cable at ss, from ``make lane-short``. There the logic trained h1 at code 0, so the right panel shows the samples as they reach the slicers.
+The same view of the lane on the 4 dB cable at ss, from a run of ``make lane-short`` older than its record above. There the logic trained h1 at code 0, so the right panel shows the samples as they reach the slicers.
 
 .. image:: plots/eye_4db_ss.png
 

@@ -28,7 +28,7 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 6146e89, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 9219353, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -43,8 +43,13 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Model eye at the lane's phase, h1 and bits | | 284 mV | 309 mV | 238 mV | model | lane |
 | Model against transistor eye | at most 20 % | 8.5 % | 8.8 % | 6.8 % | model and schematic, extracted pair | lane |
 | Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 280 mV | 300 mV | 241 mV | model | model |
+| Model eye with h1 removed, 16 dB cable, from the front end alone | at least 60 mV at ss | not run | 300 mV | not run | model | model_eye |
 | 18 dB cable, worst-case eye (stretch) | open at ss | 214 mV | 219 mV | 169 mV | model | model |
 | Margin at 1e-12, estimate (stretch) | at least 30 mV | 229 mV | 145 mV | 203 mV | model | model |
+| Model eye with h1 removed, 4 dB cable | | 290 mV | 343 mV | 265 mV | model | model |
+| Margin at 1e-12, estimate, 4 dB cable | | 239 mV | 190 mV | 224 mV | model | model |
+| Shift of the data after tokens of 6 ones in 10, 16 / 4 dB cable | | -32.5 / -36.3 mV | -37.2 / -40.9 mV | -29.3 / -32.8 mV | model | model |
+| Margin at 1e-12 with that shift, 16 / 4 dB cable | | 164 / 167 mV | 71 / 108 mV | 144 / 159 mV | model | model |
 | CTLE output noise to 5 GHz (in the margin) | | 0.95 mV rms | 1.07 mV rms | 0.87 mV rms | schematic .noise | model |
 | Peaking less cable loss, 4 / 10 / 16 dB | within 3 dB | +0.21 / +0.54 / +0.38 dB | +0.44 / +0.41 / +0.03 dB | +0.56 / +0.50 / -0.35 dB | schematic | detector |
 | CTLE boost at full Vctrl, 825 MHz over 25.8 MHz | at least 18 dB | 20.9 dB | 20.5 dB | 20.5 dB | schematic | ctle_boost |
@@ -60,21 +65,23 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse, 3 samples | at most 10 mV | 1.36 to 3.74 mV | | | schematic, extracted pair | offset_temperature |
 | Worst slicer offset before trim, same samples (stretch) | | 8.2 to 52.4 mV | | | schematic, extracted pair | offset |
 | dcoc residual after cal release with a 3 sigma stage 1 offset / settling to 1 mV / closed-loop corner | at most 1 mV / 3 us / 150 to 1000 kHz | 0.011 mV / 1.04 us / 338 kHz | 0.011 mV / 1.43 us / 268 kHz | 0.011 mV / 0.69 us / 460 kHz | schematic | dcoc_tran |
-| DAC step / its change from 0 to 85 C / reach / common mode against the slicer input | 3.0 to 3.5 mV / 3 % / 365 mV / 15 mV | 3.20 mV / 0.19 % / 406 mV / +2.4 mV | 3.18 mV / 0.35 % / 404 mV / -4.6 mV | 3.22 mV / 0.12 % / 408 mV / +3.0 mV | schematic | thr_dac_dc |
+| DAC step / its change from 0 to 85 C / reach / common mode against the slicer input | 3.0 to 3.5 mV / 3 % / 365 mV / 15 mV | 3.20 mV / 0.19 % / 406 mV / +2.4 mV | 3.18 mV / 0.35 % / 403 mV / -4.6 mV | 3.22 mV / 0.12 % / 408 mV / +3.0 mV | schematic | thr_dac_dc |
 
 The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 3.61 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (7.9, 59.1 and 3.2 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
-On the 4 dB cable the whole lane (`make lane-short`, outside CI) also made no error in 160 bits at tt, ss and ff, with eyes of 255, 311 and 228 mV, wake-up in 8.5 us and 16.9 pJ per bit at tt. `make sweep` runs the cable from 4 to 18 dB, and `doc/datasheet.rst` gives both cables at every corner, the supply split and the sweep.
+The shift rows budget a display link's blanking period. Its control tokens carry 4 or 6 ones in 10, the dcoc loop settles on their mean, and the data resume that far off the threshold until the loop has settled again (about 1.4 us). In `make blanking` (outside CI, recorded in `doc/runs/blanking.txt`) the lane after six tokens of 6 ones in 10 made no error in 188 and 172 compared bits on the 16 and 4 dB cables at tt and ss, with its eye centre 29 to 41 mV below the threshold, within 6 mV of the model's shift. The loop is left running in operation, and `doc/datasheet.rst` (DC content and blanking) gives the DC content that the slice tolerates.
+
+On the 4 dB cable the whole lane (`make lane-short`, outside CI, recorded in `doc/runs/lane_short.txt`) also made no error in 160 bits at tt, ss and ff, with eyes of 274, 321 and 243 mV, wake-up in 13.8 us and 17.1 pJ per bit at tt. Its model eye lies 5.1, 7.0 and 8.0 % above the transistor eye at tt, ss and ff, within the 20 % held on the long cable, since the short cable's pulse is now fitted at full swing like the long cable's. `make sweep` runs the cable from 4 to 18 dB, and `doc/datasheet.rst` gives both cables at every corner, the supply split and the sweep.
 
 The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The data cable is the cable model's ladder. The clock cable is a vector fit of the same ladder (order 34, behind the same T line), which settles Vctrl within 0.8 mV and sets the peaking within 0.04 dB of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff at a fraction of its cost (`make clock-cable`, doc/runs/clock_cable.txt). Each settling run of the detector stops at the first check from 3 us past preset release on at which Vctrl has held within 1 % of its final value for 1 us. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
-At tt the 27.1 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.0 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+At tt the 27.5 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.4 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
 
 The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost, lets the dcoc loop settle and finds each slicer's flip by a step at the pins taken just after the DC point, before the loop can move. It prints stage 1's live and cal-only terms, which the loop now takes out, with the loop's bias shorted by the bench. A second bench (offset_temperature) makes the trim at 0 C and uses it at 85 C, and the reverse, on three samples of its own. The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves no trim at either boost.
 
 The logic goes through the stock OpenROAD flow for sky130hd (`make routed`, which `make test` starts beside the sign-off runs, and bench flow, which times the route): routed with no detailed-route or antenna violation, and with +0.24 ns of setup and +0.55 ns of hold slack at the slow corner and +4.41 ns and +0.16 ns at the fast corner, under a 5 % derate. It holds 3064 standard cells (27700 um2) at 35 % utilisation.
 
-Rows not met stand in `signoff/pending`: the drawn pair's clock-to-dout delay, the CI time and the model's agreement on the short cable. The findings of the last design review that are not built yet stand there too (review_t3 to review_q5).
+Rows not met stand in `signoff/pending`: the drawn pair's clock-to-dout delay and the CI time. The findings of the design reviews that are not built yet stand there too (review_t3 to review_u3).
 
 ### Slicer pair layout
 
@@ -86,7 +93,7 @@ The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's 
 |---|---|---|---|---|---|---|
 | Worst offset after the trim search, 30 samples | at most 10 mV | 1.6 to 4.9 mV | | | extracted | slicer_offset |
 | Worst offset before trim, same samples | | 5.6 to 43.6 mV | | | extracted | slicer_offset |
-| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 720 ps | 428 ps | extracted | slicer_tran |
+| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 718 ps | 423 ps | extracted | slicer_tran |
 | DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran |
 
 The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss after three drawings aimed at it (row slicer_timing, in `signoff/pending`). The lane carries its data all the same, since the data reach the slicers with far more than 5 mV of overdrive. The slicer_offset figures come from the same CI run. Its trim search steps 3.2 mV, as the DAC does, with the thresholds half a step low during the search, as the DAC sits in cal.
@@ -118,7 +125,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 | Command | What it does |
 |---|---|
-| `make lane` | Draws the slicer pair, then runs the whole lane at tt on its extraction and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 18 minutes on a fresh clone with an empty HOME, the Python environment and the layout included (18.1 minutes for commit 3e040bf, every tt row met). |
+| `make lane` | Draws the slicer pair, then runs the whole lane at tt on its extraction and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 14 minutes on a fresh clone with an empty HOME, the Python environment and the layout included (13.6 minutes for commit d028c7d with the machine to itself, every tt row met). |
 | `make test` | Runs the tests: pytest, then `signoff run` on each configuration in `signoff/`. |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
@@ -131,6 +138,7 @@ Other targets:
 | `make lint` | Verilator's lint on the RTL |
 | `make sweep` | the cable from 4 to 18 dB at tt, ss and ff (detector and model) and the whole lane at 4, 10, 16 and 18 dB at tt, recorded in `doc/runs/sweep_*.txt` with `doc/plots/sweep.png`, about 45 minutes on 4 cores |
 | `make datasheet-runs` | the lane on the 4 dB cable (`make lane-short`) and the supply split on both cables (`make power-split`) at tt, ss and ff, recorded in `doc/runs/` |
+| `make blanking` | the whole lane after six control tokens of 6 ones in 10 on the 16 and 4 dB cables at tt and ss, recorded in `doc/runs/blanking.txt`, about 16 minutes on 4 cores |
 | `make detector-swing`, `make crossed`, `make offset-leak` | the detector at 18 and 22 mA of clock source, the block benches at crossed corners and the offset bench's data-leak run, recorded in `doc/runs/` |
 | `make clock-cable`, `make offset-decisions` | the detector bench with the clock lane's fitted cable against its ladder on the 4, 10 and 16 dB cables at tt, ss and ff, and the offset bench's first five samples with its short and its reference decisions, recorded in `doc/runs/` |
 | `make layout`, `make layout-plot` | draws the pair into `build/layout/` (Magic) and redraws its picture |
