@@ -373,6 +373,7 @@ A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before
 - The clean-clone CI run of commit 6146e89, with all of the above, took 49.1 minutes and 316.7 CPU minutes, against 70.6 and 435.7 before. The lane, model, detector, short and offset figures that the README quotes stayed as they were. The drawn pair's worst trimmed offset read 4.9 against 5.0 mV, and the flow's slacks follow the new placement. The route took 9.3 CPU minutes and 10.4 of wall time, so it no longer sets the end. The rows of the hutqal configuration took 47.3 minutes, and the offset bench is still the largest part, at 101.3 CPU minutes for 36 to 64 tests a sample (2.5 to 4.5 CPU minutes at full load against about 3 alone). Its samples keep the model bench waiting, because signoff hands out the runs in the order of the rows that use them, as the run's folders show.
 - The front end's operating points come from ngspice's transient op, where the slicer and deserialiser latches settle in states that depend on the analyses run before. Nodesets that pin them would take about 108 CPU seconds off each model corner and move the noise by 0.5 % and the 18 dB cable's peaking by 0.05 dB once. Not done yet.
 - Next to try: the nodesets above, a cheaper raw flip search in the offset bench (it costs a third of each sample for a row with no limit), and a shorter idle span before the lane's sampling clocks start, which holds a quarter of its PRBS run's time points.
+- The planted CTLE fault went back onto a row of the model through bench ``model_eye`` (Model, above), 1.9 CPU minutes and 2.0 for the fault's rerun at ss. The model bench also settles and fits the 4 dB cable for the blanking budget, about 3 CPU minutes a corner. The clean-clone CI run of commit 9219353, with the machine to itself, took 47.9 minutes and 333.2 CPU minutes. Its benches cost what they cost in the loaded run of 6146e89 (offset 98.7, lane 41.0, detector 31.7 CPU minutes) and about 1.7 times what they cost in the 25.2-minute run of 5617d2b (offset 58.6), so this machine is slower per run. The run's folders showed the project's rows starting in the order of this configuration, after the locked rows, so offset_temperature started 39 minutes in and set the end. The project rows with the longest runs now come first. The run of commit d554ef9 took 45.6 minutes and 332.3 CPU minutes, with the rows of ``signoff/hutqal.toml`` in 43.7 against 46.1 minutes and every figure the same. At 332 CPU minutes over 8 cores the floor is near 42 minutes here, so the 30-minute aim needs the CPU itself to fall, chiefly the offset bench's 30 samples (104.8 CPU minutes).
 
 Logic implementation
 --------------------

@@ -235,7 +235,7 @@ The landed lane was read as netlists, from one clean-clone CI run, from the reco
      - CI took 62 minutes on 8 cores and about 350 CPU minutes, so on a 2-core machine it would pass the 120-minute limit.
      - serious
      - The clock lane's cable is a vector fit of the ladder's S-matrix behind the same T line (``make clock-cable``), settling runs stop at the first check from 3 us past preset release at which Vctrl has held within 1 % for 1 us, the offset bench's decisions (``make offset-decisions``) and the block benches' records are shorter, and the route of the logic is built first beside the sign-off runs. Both configurations run side by side, with the lane chains first among the rows.
-     - Built, open (pending ci_time). The clean-clone CI run of commit 6146e89 took 49.1 minutes and 316.7 CPU minutes against the 30-minute aim, with every row met as before but slicer_timing, and the clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt).
+     - Built, open (pending ci_time). The clean-clone CI run of commit d554ef9, with the machine to itself, took 45.6 minutes and 332.3 CPU minutes against the 30-minute aim, with every row met as before but slicer_timing (README, CPU time), and the clock cable's fit lies within 0.80 mV of settled Vctrl and 0.040 dB of peaking of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff (``make clock-cable``, doc/runs/clock_cable.txt).
    * - T8
      - The DACs' output common mode sits 46 mV (tt) to 70 mV (ss) below the slicers' input common mode.
      - moderate
@@ -263,7 +263,7 @@ Review of the revised plan after the trained lane
      - The offset bench already restarts each step from the DC point in one session a sample, so its 82 CPU minutes cannot fall to 25, and trims at 0 and 85 C on every sample would double it.
      - serious
      - CI aims at 30 minutes on 8 cores and about 220 CPU minutes. The temperature check will be a short run of a few samples of its own.
-     - Open for CPU and wall time (pending ci_time, T7). The clean-clone CI run of commit 6146e89 took 316.7 CPU minutes against about 220, with 101.3 in the offset bench and 11.3 in the temperature check, a bench of its own on 3 samples (offset_temperature), and the shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt).
+     - Open for CPU and wall time (pending ci_time, T7). The clean-clone CI run of commit d554ef9 took 332.3 CPU minutes against about 220, with 104.8 in the offset bench and 14.2 in the temperature check on 3 samples of its own (offset_temperature), and the shorter decisions give the first five samples the same codes and flips as the reference decisions with 11.6 % fewer ngspice iterations (``make offset-decisions``, doc/runs/offset_decisions.txt).
    * - Q2
      - A dcoc of one pair on 40 uA has a loop gain near 0.16, so it removes 14 % of the offset, and its range is 11 mV at the slicer against a 3 sigma of about 15 mV.
      - serious

@@ -100,24 +100,25 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit 6146e89 on 8 cores.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit d554ef9 on 8 cores, with the machine to itself.
 
 | Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 2.5 to 4.5 | 101.3 |
-| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.2 to 2.0 | 46.1 |
-| lane | 3 corners | 13.3 to 14.3 | 41.0 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.1 to 3.3 | 31.1 |
-| model | 3 corners | 9.0 to 9.8 | 27.9 |
-| word_halves | 3 corners | 4.9 to 5.6 | 15.6 |
-| offset_temperature | 3 samples | 3.5 to 4.3 | 11.3 |
-| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 9.3 | 9.3 |
-| short | ss | 5.3 | 5.3 |
-| logic, reset, flow (timing of the route), and the logic fault | 1 each | under 0.7 | 1.8 |
-| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, ctle_boost, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the CTLE and DAC faults (3 corners each), DRC, LVS, extraction and signoff itself | | | 26.0 |
-| all | | | 316.7 |
+| offset | 30 samples | 2.5 to 4.6 | 104.8 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.3 to 2.0 | 45.7 |
+| lane | 3 corners | 13.4 to 13.9 | 40.9 |
+| model | 3 corners | 11.2 to 13.2 | 35.7 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.1 to 2.7 | 29.1 |
+| word_halves | 3 corners | 5.0 to 5.7 | 16.3 |
+| offset_temperature | 3 samples | 4.4 to 5.2 | 14.2 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 10.5 | 10.5 |
+| short | ss | 4.8 | 4.8 |
+| model_eye and the CTLE fault on its row | ss, twice | 1.9 and 2.0 | 3.9 |
+| logic, reset, flow (timing of the route), and the logic fault | 1 each | under 0.9 | 1.9 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, ctle_boost, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the CTLE fault on ctle_boost and the DAC fault (3 corners each), DRC, LVS, extraction and signoff itself | | | 24.4 |
+| all | | | 332.3 |
 
-The CI run took 49.1 minutes and 316.7 CPU minutes, against the 30 minutes and about 220 CPU minutes that we aim at (pending ci_time). The run before (commit a3b36c4) took 70.6 minutes and 435.7 CPU minutes. The route now takes a fifth of its time, the lane no longer runs the slicer's ten transients, the detector's preset is shorter, the flip searches test an expected end only when they reach it, and the CTLE fault is caught by a short AC deck instead of a model run at ss, which ran alone after every row. The rows of `signoff/hutqal.toml` took 47.3 minutes of wall time, and the offset bench's 30 samples are still a third of all CPU time. The last 22 minutes of the run shared the machine with a release run of `signoff/dfe_slice.toml` on 2 cores. The data-leak run of the offset bench, the sweep, the short cable's lane and the supply split run outside CI.
+The CI run took 45.6 minutes and 332.3 CPU minutes, against the 30 minutes and about 220 CPU minutes that we aim at (pending ci_time). The run of commit 9219353, the same design with the project's rows in their earlier order, took 47.9 minutes and 333.2 CPU minutes. Both ran with the machine to itself, and their benches cost about what they cost in the loaded run of commit 6146e89 (offset 98.7 to 104.8 against 101.3 CPU minutes) and about 1.7 times what they cost in the 25.2-minute run of commit 5617d2b (offset 58.6 CPU minutes), so the machine sets much of the difference. The model bench now also settles and fits the short cable, which adds about 3 CPU minutes a corner. The rows of `signoff/hutqal.toml` took 43.7 minutes of wall time. signoff hands out the runs in the order of the rows that use them, so the model benches start only when the offset bench's 30 samples are done, 28 minutes in, and the offset bench is still a third of all CPU time. The data-leak run of the offset bench, the sweep, the short cable's lane, the blanking runs and the supply split run outside CI.
 
 ## Running it
 
