@@ -1,6 +1,11 @@
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import os
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -202,14 +207,9 @@ def final_value(t, v):
     return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
-def hold_drift(env, folder, vbh):
-    """Slope of the hold while the clock pins sit balanced, starting from vbh.
-
-    Before the clock has crossed the cable the diodes are off and only the bleed
-    moves the hold, so a deck that starts from the settled level must
-    start lower by this slope times the clock's arrival time.
-    """
-    text = "\n".join([
+def drift_deck(env, vbh):
+    """The clock lane with its pins balanced and the hold starting from vbh."""
+    return "\n".join([
         "* Hutqal hold drift with balanced clock pins",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
@@ -234,7 +234,21 @@ def hold_drift(env, folder, vbh):
         ".endc",
         ".end",
     ]) + "\n"
-    ngspice.run(text, folder, "drift")
+
+
+def hold_drift(env, folder, vbh):
+    """Slope of the hold while the clock pins sit balanced, starting from vbh.
+
+    Before the clock has crossed the cable the diodes are off and only the bleed
+    moves the hold, so a deck that starts from the settled level must
+    start lower by this slope times the clock's arrival time.
+    """
+    ngspice.run(drift_deck(env, vbh), folder, "drift")
+    return drift_slope(folder)
+
+
+def drift_slope(folder):
+    """The hold's slope in the drift record of folder, after its first 50 ns."""
     raw = ngspice.read_raw(pathlib.Path(folder) / "drift.raw")
     t, v = raw["time"], raw["v(xclock.vbh)"]
     fit = t >= 50e-9
@@ -261,14 +275,24 @@ def settled_record(env, cable_db, folder, amplitude=wiring.SOURCE_AMPLITUDE, cab
 
 
 def settle(env, cable_db, folder, amplitude=wiring.SOURCE_AMPLITUDE, cable_form="fit"):
-    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives."""
-    raw, release = settled_record(env, cable_db, folder, amplitude, cable_form)
+    """Settled Vctrl and hold level at this corner, with the hold's drift before the clock arrives.
+
+    Where another run of the same sign-off run has settled the same decks, its files are copied
+    into folder instead.
+    """
+    folder = pathlib.Path(folder)
+    text, release, _ = settle_deck(env, cable_db, amplitude, cable_form)
+    with shared_files(env, [text, drift_deck(env, 0.0)], settle_recipe(), folder, SETTLE_FILES) as copied:
+        if not copied:
+            raw, _ = settled_record(env, cable_db, folder, amplitude, cable_form)
+            hold_drift(env, folder, final_value(raw["time"], raw["v(xclock.vbh)"]))
+    raw = ngspice.read_raw(folder / "settle.raw")
     t = raw["time"]
     vbh = final_value(t, raw["v(xclock.vbh)"])
     return {
         "vctrl": final_value(t, raw["v(vctrl)"]),
         "state": {LANE_HOLD_NODE: vbh},
-        "hold_drift_v_per_s": hold_drift(env, folder, vbh),
+        "hold_drift_v_per_s": drift_slope(folder),
         "vbh": vbh,
         "vref": final_value(t, raw["v(xclock.vref)"]),
         "release": release,
@@ -300,7 +324,148 @@ def settle_detector(env, cable_db, folder):
     return result["vctrl"], state
 
 
+# SHARED RECORDS
+# The detector, model, model_eye, short and lane benches of a sign-off run simulate some of the
+# same decks at a corner (the detector's settling, the long cable's front end and its PRBS7 run),
+# and a deck always gives the same record. The first run that needs a record makes it, and the
+# others wait for it and copy its files from a folder beside the run folders.
+SHARED_FOLDER = "shared"
+SETTLE_FILES = ("settle.sp", "settle.log", "settle.raw", "drift.sp", "drift.log", "drift.raw")
+ORIGIN_FILE = "origin.txt"  # the run folder that made a shared record
+
+
+def settle_recipe():
+    """What settle does with its decks besides the decks themselves."""
+    return (f"settle step {STEP:.3e} max {SETTLE_MAX_STEP:.3e} run {SETTLE_MIN_RUN:.3e} check {SETTLE_CHECK:.3e} "
+            f"band {SETTLE_BAND:g} window {FINAL_WINDOW:.3e}")
+
+
+def shared_root(env):
+    """The folder that the runs of one sign-off run share, OUT/shared for a run in
+    OUT/spec/BENCH/POINT, or None for a run outside that layout."""
+    if not env.get("SIGNOFF_DIR"):
+        return None
+    run = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
+    if len(run.parents) < 3 or run.parents[1].name != "spec":
+        return None
+    return run.parents[2] / SHARED_FOLDER
+
+
+def instance_cell(statement):
+    """The subcircuit that an instance statement names, in lower case, or None."""
+    fields = statement.split()
+    if not fields[0].lower().startswith("x"):
+        return None
+    while len(fields) > 2 and "=" in fields[-1]:
+        fields.pop()
+    return fields[-1].lower()
+
+
+def used_subcircuits(statements, library):
+    """The statements of the library's subcircuits that statements instantiate, directly or
+    through one another, and the library's statements outside any subcircuit. As in ngspice, the
+    first definition of a name counts."""
+    blocks, loose, name, body = {}, [], None, None
+    for statement in library:
+        keyword = statement.split()[0].lower()
+        if keyword == ".subckt":
+            name, body = statement.split()[1].lower(), [statement]
+        elif keyword == ".ends":
+            if body is None:
+                raise ValueError(".ends outside a subcircuit")
+            blocks.setdefault(name, body + [statement])
+            name = body = None
+        elif body is not None:
+            body.append(statement)
+        else:
+            loose.append(statement)
+    if body is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    used, pending = {}, [instance_cell(statement) for statement in statements]
+    while pending:
+        cell = pending.pop()
+        if cell in blocks and cell not in used:
+            used[cell] = blocks[cell]
+            pending += [instance_cell(statement) for statement in blocks[cell]]
+    return loose + [statement for cell in sorted(used) for statement in used[cell]]
+
+
+def deck_key(env, texts, recipe):
+    """A digest of what the decks simulate: their own statements and those of the files that they
+    include, of the corner's header only the lines that bear on them, and of the bench's netlist
+    only the subcircuits that they use, with ngspice's start-up file and the recipe.
+
+    The header of a run on a row's sweep holds the swept parameter (.param cable_db=16, say), which
+    no deck here reads, so a header .param whose name signoff also passes as SIGNOFF_<NAME> and that
+    nothing else names is left out.
+    """
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+    own, header_lines, library = [], [], []
+    for text in texts:
+        for statement in wiring._statements(text):
+            if not statement.lower().startswith(".include"):
+                own.append(statement)
+                continue
+            path = pathlib.Path(statement.split(None, 1)[1].strip().strip("\"'")).resolve()
+            if path == header:
+                header_lines = wiring._statements(header.read_text())
+            elif path == netlist:
+                library = wiring._statements(netlist.read_text())
+            else:
+                own += wiring._statements(path.read_text())
+    cells = used_subcircuits(own, library)
+    named = " ".join(own + cells).lower()
+    swept = {key[len("SIGNOFF_"):].lower() for key in os.environ if key.startswith("SIGNOFF_")}
+
+    def bears(line):
+        match = re.match(r"\.param\s+(\w+)\s*=", line, re.I)
+        return not (match and match.group(1).lower() in swept
+                    and not re.search(rf"\b{re.escape(match.group(1).lower())}\b", named))
+
+    start_up = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    parts = [*own, "* HEADER", *filter(bears, header_lines), "* CELLS", *cells, "* START-UP",
+             start_up.read_text() if start_up.is_file() else "", "* RECIPE", recipe]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
+
+
+@contextlib.contextmanager
+def shared_files(env, texts, recipe, folder, names):
+    """Yield True once the files names that another run made from the decks texts and recipe
+    are copied into folder. Otherwise yield False and share the files that the caller then makes
+    in folder, unless it fails, while the other runs that need them wait. Outside signoff's
+    layout, yield False."""
+    root = shared_root(env)
+    folder = pathlib.Path(folder)
+    if root is None:
+        yield False
+        return
+    key = deck_key(env, texts, recipe)
+    root.mkdir(parents=True, exist_ok=True)
+    entry = root / key
+    with open(root / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.is_dir():
+            folder.mkdir(parents=True, exist_ok=True)
+            for name in (*names, ORIGIN_FILE):
+                shutil.copyfile(entry / name, folder / name)
+            yield True
+            return
+        yield False
+        # A record appears whole or not at all, as the folder is renamed into place.
+        partial = root / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for name in names:
+            shutil.copyfile(folder / name, partial / name)
+        (partial / ORIGIN_FILE).write_text(f"{folder.resolve()}\n")
+        partial.rename(entry)
+
+
 # FRONT END AND CLOCK BUFFERS
+FRONT_END_FILES = ("front_end.sp", "front_end.log", "noise.txt", "clocks.raw")
+
+
 def front_end(env, folder, vctrls, noise_cable):
     """The whole data lane with the pins balanced: .ac from the pins to the CTLE output at each
     cable's Vctrl, .noise at the CTLE output at one of them, then a short transient of the
@@ -309,14 +474,33 @@ def front_end(env, folder, vctrls, noise_cable):
     ck0 starts high and ck180 low, so the operating point of .ac and .noise has one slicer of
     each phase evaluating and the other in reset, as at a sampling instant. Returns
     ({cable: (freqs, ctle, z_leg)}, (noise freqs, density, ngspice's total), clock delays).
+
+    The noise cable's deck is the one that the lane bench runs, so it is shared, and the .ac of
+    the other cables runs in a deck of its own.
     """
     folder = pathlib.Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
-    cables = list(vctrls)
-    if noise_cable not in cables:
+    if noise_cable not in vctrls:
         raise ValueError(f"no Vctrl for the {noise_cable:g} dB cable")
+    text = front_end_deck(env, {noise_cable: vctrls[noise_cable]}, noise_cable)
+    files = (*FRONT_END_FILES, f"ac_{noise_cable:g}db.txt")
+    with shared_files(env, [text], "front end", folder, files) as copied:
+        if not copied:
+            ngspice.run(text, folder, "front_end")
+    log = (folder / "front_end.log").read_text()
+    others = {cable: vctrl for cable, vctrl in vctrls.items() if cable != noise_cable}
+    if others:
+        log += ngspice.run(front_end_deck(env, others), folder, "front_end_ac")
+    return front_end_results(folder, list(vctrls), log, vdd)
+
+
+def front_end_deck(env, vctrls, noise_cable=None):
+    """The deck of front_end for the cables of vctrls, with .noise and the clocks' transient
+    at the Vctrl of noise_cable, if given."""
+    vdd = float(env["SIGNOFF_VDD"])
+    cables = list(vctrls)
     control = ["set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set filetype=binary"]
-    for index, cable in enumerate(cables):
+    for cable in cables:
         control += [
             f"alter vvctrl dc = {vctrls[cable]:.6f}",
             f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
@@ -327,7 +511,7 @@ def front_end(env, folder, vctrls, noise_cable):
             "let ctle_im = imag(ctle)",
             "let z_re = real(zleg)",
             "let z_im = imag(zleg)",
-            f"wrdata ac_{index}.txt ctle_re ctle_im z_re z_im",
+            f"wrdata ac_{cable:g}db.txt ctle_re ctle_im z_re z_im",
         ]
         if cable == noise_cable:
             control += [
@@ -337,12 +521,13 @@ def front_end(env, folder, vctrls, noise_cable):
                 "setplot noise2",
                 "print onoise_total",
             ]
-    control += [
-        f"alter vvctrl dc = {vctrls[noise_cable]:.6f}",
-        "save v(ck0_in) v(ck180_in) v(xdata.ck0) v(xdata.ck180)",
-        f"tran 5p {2 * UI * CLOCK_PERIODS:.6e} 0 10p",
-        "write clocks.raw",
-    ]
+    if noise_cable is not None:
+        control += [
+            f"alter vvctrl dc = {vctrls[noise_cable]:.6f}",
+            "save v(ck0_in) v(ck180_in) v(xdata.ck0) v(xdata.ck180)",
+            f"tran 5p {2 * UI * CLOCK_PERIODS:.6e} 0 10p",
+            "write clocks.raw",
+        ]
 
     # ck0 falls mid-edge at UI/2 and rises again at 3 UI/2, so its first rising edge comes
     # after the divider's reset and the operating point sees it high.
@@ -370,17 +555,17 @@ def front_end(env, folder, vctrls, noise_cable):
         # KLU breaks .noise. The slicers' latches defeat the first Newton attempt and the
         # dynamic gmin ramp (about 10 s each), so the operating point goes to plain gmin steps.
         # Those and the source steps fail as well, and every analysis ends in ngspice's transient
-        # op. The latches of the slicers and the deserializer settle there in states that follow
-        # the analyses run before, so reordering the analyses or changing these options moves the
-        # results (the 18 dB peaking by 0.2 dB, the noise by 0.5 %).
+        # op, which stops while the reset slicers' floating tails still move. With these options
+        # each operating point comes out the same to the last bit whatever ran before it, but
+        # other options or nodesets on the latches move the results (at tt the CTLE's peak by up
+        # to 0.35 dB and the noise by 0.5 %).
         ".options sparse noopiter gminsteps=10",
         ".control",
         *control,
         ".endc",
         ".end",
     ]
-    text = ngspice.run("\n".join(lines) + "\n", folder, "front_end")
-    return front_end_results(folder, cables, text, vdd)
+    return "\n".join(lines) + "\n"
 
 
 def printed(text, names, deck):
@@ -420,8 +605,8 @@ def front_end_results(folder, cables, text, vdd):
     if re.search(r"using klu", text, re.I):
         raise ngspice.SimulationError("front_end: ngspice used KLU, which breaks .noise")
     responses = {}
-    for index, cable in enumerate(cables):
-        data = measure.read_wrdata(folder / f"ac_{index}.txt", ["ctle_re", "ctle_im", "z_re", "z_im"])
+    for cable in cables:
+        data = measure.read_wrdata(folder / f"ac_{cable:g}db.txt", ["ctle_re", "ctle_im", "z_re", "z_im"])
         responses[cable] = (data["frequency"], data["ctle_re"] + 1j * data["ctle_im"], data["z_re"] + 1j * data["z_im"])
     noise = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     total = printed(text, ["onoise_total"], "front_end")[0]
@@ -513,6 +698,9 @@ def slicer_deck(env, overdrives):
         "cde dout_even 0 5f",
         "cdo dout_odd 0 5f",
         ".nodeset v(dout_even)=0 v(dout_odd)=0",
+        # Plain Newton fails on the latches, and the dynamic gmin ramp that follows starts from
+        # zero anyway, so the records are the same to the last bit without it.
+        ".options noopiter",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -567,6 +755,7 @@ def slicer_results(folder, expected, vdd):
 SEQUENCE_PERIODS = 3
 FIT_STEP = 5e-12
 FIT_CURSORS = link.RECORD_BEFORE + link.RECORD_AFTER + 1
+SEQUENCE_FILES = ("sequence.sp", "sequence.log", "sequence.raw")
 
 
 def sequence_deck(env, cable_db, vctrl, bits, start, stop):
@@ -607,7 +796,10 @@ def large_signal_pulse(env, folder, cable_db, vctrl, small_signal):
     bits = prbs.prbs7(first_cursor + FIT_CURSORS - 1 + SEQUENCE_PERIODS * 127)
     start = UI
     stop = start + (len(bits) + 1) * UI
-    ngspice.run(sequence_deck(env, cable_db, vctrl, bits, start, stop), folder, "sequence")
+    text = sequence_deck(env, cable_db, vctrl, bits, start, stop)
+    with shared_files(env, [text], "sequence", folder, SEQUENCE_FILES) as copied:
+        if not copied:
+            ngspice.run(text, folder, "sequence")
     raw = ngspice.read_raw(folder / "sequence.raw")
     return link.fitted_pulse(raw["time"], raw["v(ctle_p)"] - raw["v(ctle_n)"], bits, start, UI,
                              first_cursor, FIT_CURSORS, FIT_STEP)

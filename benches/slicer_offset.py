@@ -64,6 +64,13 @@ def decisions(raw, phase, vdd, count=DECISIONS, skip=WARM_UP):
     return (np.interp(instants, t, raw[f"v(dout_{phase})"]) > vdd / 2).astype(int)
 
 
+def settled(ones, judged, count):
+    """True when the first JUDGED of COUNT decisions, ONES of them ones, already fix their majority."""
+    if not 0 < judged <= count or not 0 <= ones <= judged:
+        raise ValueError(f"{ones} ones of the first {judged} of {count} decisions")
+    return 2 * ones > count or 2 * (ones + count - judged) <= count
+
+
 # SEARCHES
 
 def find_offsets(judge, centres, half_width=BRACKET, resolution=RESOLUTION, tries=BRACKET_TRIES):
@@ -146,7 +153,9 @@ def deck(env, vdd):
     ]
     for phase, clock in CLOCKS.items():
         start = first_edge(phase) - CLOCK_EDGE / 2
-        timing = f"{start:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.6e} {PERIOD:.6e}"
+        # Full precision, so that each clock's edges meet the other's exactly. With 7 digits they
+        # lay 0.2 fs apart, and ngspice cut its step to 2e-17 s at every such pair.
+        timing = f"{start:.15e} {CLOCK_EDGE:.15e} {CLOCK_EDGE:.15e} {UI - CLOCK_EDGE:.15e} {PERIOD:.15e}"
         lines += [f"v{clock} {clock}_source 0 pulse(0 {vdd} {timing})",
                   f"v{clock}b {clock}b_source 0 pulse({vdd} 0 {timing})",
                   f"r{clock} {clock}_source {clock} 50",
@@ -225,14 +234,27 @@ class PairBench:
             history.write(f"force_val {force_val}  {levels} mV  ones of {count}: {counts}\n")
         return ones
 
+    def vote(self, force_val, count=DECISIONS, phases=PHASES):
+        """Majority of COUNT judged decisions of each of PHASES, at the present thresholds.
+
+        A shorter run ends with the first decision that can settle every majority. ngspice takes
+        the same time points in it as in the full run up to its stop, so its decisions are those of
+        the full run. A phase whose decisions split there is judged again in a full run.
+        """
+        first = count // 2 + 1
+        ones = self.step(force_val, first, phases)
+        split = tuple(phase for phase in phases if not settled(ones[phase], first, count))
+        if split:
+            ones.update(self.step(force_val, count, split))
+        return {phase: majority(ones[phase], count) for phase in phases}
+
     def judge(self, slicer, scale=1.0, count=DECISIONS, shift=0.0):
         """Judge of one slicer in the phases it is given, with thresholds of (value + shift) times
         SCALE volts."""
         def run(values):
             for phase, value in values.items():
                 self.thresholds[(phase, slicer)] = (value + shift) * scale
-            ones = self.step(SELECT[slicer], count, tuple(values))
-            return {phase: majority(ones[phase], count) for phase in values}
+            return self.vote(SELECT[slicer], count, tuple(values))
         return run
 
     def hold_others(self, phase, slicer, beside):
@@ -273,6 +295,10 @@ def main():
                 offsets[(phase, slicer)][beside] = found[phase]
                 centre, half_width = found[phase] + NEIGHBOUR_SHIFT, NEIGHBOUR_BRACKET
                 bench.thresholds.update({key: code * LSB for key, code in codes.items()})
+
+        # NGSPICE'S OWN COUNTS
+        # Iterations and time points in the log give the bench's cost apart from the machine's load.
+        session.command(["rusage totiter traniter tranpoints"])
 
     raw_offset, trimmed, shift = summary(offsets, codes)
     figure("raw_mv", raw_offset * 1e3)

@@ -63,8 +63,8 @@ xdiode_ref ibias_ref ibias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.5
 xdiode_amp ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_ckd ibias_ckd ibias_ckd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_dcoc ibias_dcoc ibias_dcoc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_iref2 iref_dac2 iref_dac2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=150 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdiode_iref3 iref_dac3 iref_dac3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=150 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdiode_iref2 iref_dac2 iref_dac2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_iref3 iref_dac3 iref_dac3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set noaskquit
@@ -77,6 +77,10 @@ option reltol=1e-4
 op
 let cm_high = (v(thp) + v(thn)) / 2 - (v(ctle_p) + v(ctle_n)) / 2
 let iref_supply = i(viref)
+* The DAC's own supply current does not depend on the code, as every unit is always steered.
+* It is read at this DC point, since the transient's supply currents swing by hundreds of uA
+* from one time point to the next.
+let dac_supply = i(vdac) + (i(vibias) + i(viref)) / 4
 let rail = v(vdd)
 set rail = "$&rail"
 let corner_temp = @rsrc_p[temp]
@@ -92,8 +96,12 @@ set cm_plot = $curplot
 alter vvctrl 1.3
 
 * EVERY SLOT AT THE CORNER
-tran 100n 29.7u 0 12.5n
-linearize v(thp) v(thn) v(thp_other) v(thn_other) i(vdac) i(vibias) i(viref)
+* The units' shared gate line carries about 77 pF and settles in about a microsecond after a
+* large code jump. A 12.5 ns step limit let the integration error on that line move the cal
+* shift by up to 0.15 LSB from code to code, and 5 ns holds it within 0.03 LSB of a 2 ns run
+* at the same cost.
+tran 100n 29.7u 0 5n
+linearize v(thp) v(thn) v(thp_other) v(thn_other)
 set slots_plot = $curplot
 let x = 8 * vector(17) - 64
 let diff = v(thp) - v(thn)
@@ -101,7 +109,6 @@ let part = diff[2,18]
 let lsb = mean((x - mean(x)) * (part - mean(part))) / mean((x - mean(x)) * (x - mean(x)))
 let codes = diff[21,276]
 let cm = (v(thp)[21,276] + v(thn)[21,276]) / 2
-let idd = i(vdac)[21,276] + (i(vibias)[21,276] + i(viref)[21,276]) / 4
 let other = v(thp_other)[0,276] - v(thn_other)[0,276]
 let other_move = vecmax(abs(other - other[0])) / lsb
 
@@ -190,7 +197,7 @@ let dnl_max_lsb = vecmax(abs({$slots_plot}.dnl))
 let inl_max_lsb = vecmax(abs({$slots_plot}.inl))
 let cal_shift_lsb = {$slots_plot}.worst
 let other_dac_move_lsb = {$slots_plot}.other_move
-let supply_ua = 1e6 * mean({$slots_plot}.idd)
+let supply_ua = 1e6 * {$high_plot}.dac_supply
 let iref_supply_ua = 1e6 * {$high_plot}.iref_supply
 print lsb_mv lsb_0c_mv lsb_25c_mv lsb_85c_mv lsb_temp_dev_pct lsb_supply_dev_pct vbe_fall_mv
 print cm_diff_mv cm_span_mv offset_mv fs_pos_mv fs_neg_mv reach_mv dnl_max_lsb inl_max_lsb cal_shift_lsb other_dac_move_lsb supply_ua iref_supply_ua

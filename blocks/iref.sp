@@ -39,15 +39,15 @@ xo3 iref_dac3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 m=3 mult=3 ad=4.
 
 * DAC COMMON-MODE REPLICAS
 * vrep copies stage 2's output level, RD times its load current, with 10 uA in
-* about 88 RD. vx copies a DAC's output level at code 0 with an eighth of its
-* steered units and a quarter of its sinks in four loads.
+* about 88 RD. vx copies a DAC's output level at code 0 with a quarter of one
+* side's units and sinks, in four R_L and eight R_C, as R_C carries both sides.
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the CTLE's mirrors
 xnrep vrep ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
 xrrep vdd vrep vss sky130_fd_pr__res_high_po w=1 l=130 $ 88 RD, as stage 2 carries about 44 copies of ibias a side
 xou unit vpg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 5 uA
-xmu unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=50 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.1 uA a unit, as in the DACs
-xrx vdd vx vss sky130_fd_pr__res_high_po w=0.69 l=131 $ four DAC loads, longer than 4 x 31.9 as it has one pair of ends instead of four
-xmsr vx unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu unit unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA a unit, as in the DACs
+xrx vdd vx vss sky130_fd_pr__res_high_po w=0.69 l=49.3 $ 4 R_L and 8 R_C in one piece
+xmsr vx unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC COMMON-MODE LOOP
 * The amplifier sets vcm so that vx meets vrep. The DACs' sinks are open-loop

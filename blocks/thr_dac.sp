@@ -3,13 +3,19 @@
 * UNIT BIAS
 * Groups of unit devices carry mult equal to m, so a mismatch run draws one
 * threshold shift for the whole group area and not for a single unit.
-* The step is 2 R_L iref/150, and iref is a bandgap voltage over a resistor of
+* The step is 2 R_L iref/30, and iref is a bandgap voltage over a resistor of
 * the loads' own type, so the step is flat in temperature and supply.
-xmd iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=150 mult=150 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15 uA from iref, 0.1 uA a unit
+* A unit of 0.5 uA on 32 um2 runs in strong inversion, where its current error is
+* about 0.6 % at one sigma. The step from code -1 to 0 moves every unit, so its error
+* is about 16 times that, 0.09 LSB, against 0.9 LSB with 0.1 uA units in weak inversion.
+xmd iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA from iref, 0.5 uA a unit
 
 * LOADS
-xrp vdd thp vss sky130_fd_pr__res_high_po w=0.69 l=31.9 $ 15.6 kohm, 1.6 mV a unit
-xrn vdd thn vss sky130_fd_pr__res_high_po w=0.69 l=31.9
+* R_L sets the step with the unit current. R_C, shared by both sides, carries the
+* constant total and drops most of the common mode, so the sinks stay small.
+xrc vdd top vss sky130_fd_pr__res_high_po w=0.69 l=1.6 $ 1.2 kohm
+xrp top thp vss sky130_fd_pr__res_high_po w=0.69 l=5.7 $ 3.2 kohm, 1.6 mV a unit
+xrn top thn vss sky130_fd_pr__res_high_po w=0.69 l=5.7
 
 * CODE INVERTERS
 xip7 code7_n code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,20 +38,20 @@ xipc cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xinc cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BINARY SOURCES
-xms7 source7 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=4 keeps the ratio as the drain voltage moves with the code
-xms6 source6 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms5 source5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms4 source4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms3 source3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms2 source2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms1 source1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xms0 source0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xms7 source7 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=16 keeps the ratio as the drain voltage moves with the code
+xms6 source6 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5 source5 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4 source4 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3 source3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2 source2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms1 source1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms0 source0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * One fixed unit into thp removes the half step that the offset-binary steering leaves at code 0.
-xmsh thp iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsh thp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * In cal a second unit into thp lowers the threshold by half a step, so the trim
 * search, which keeps the last code below the offset, ends within half a step.
 * Out of cal the unit is dumped into vdd and stays saturated.
-xmsc source_cal iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsc source_cal iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwpc thp cal source_cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwdc vdd cal_n source_cal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

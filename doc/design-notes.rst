@@ -281,6 +281,7 @@ The offset bench (``benches/offset.py``) runs the logic's trim search on stage 1
        - left
 
   At 2.4 sigma, about the worst of 30 samples, the stage 1 terms alone take 10.3 mV, so the row cannot hold with every sample inside it while stage 1 stays outside the trim.
+- The DAC's own step error adds to the search's quantisation at the trimmed code, and to the tap at trim plus or minus h1. Within 48 codes of zero, where both sit, thr_dac_codes (30 fixed-seed samples at tt, schematic) reads a DNL of at most 0.30 LSB and an INL of at most 0.22 LSB, so a search that ends within half a step of its flip leaves at most 0.65 LSB (2.1 mV), and trim plus or minus h1 lands within about 0.4 LSB of the ideal tap. The earlier weak-inversion DAC gave up to 1.86 LSB of DNL there (Threshold DAC linearity). h1 trained from each slicer's own window at the trained phase, which comes with phase alignment, will take the INL left at the operating codes into the tap.
 - The logic's search left a residual of 0 to 1 LSB rather than plus or minus half an LSB (see Logic). thr_dac now takes cal and steers one more unit into thp while it is asserted, so its threshold sits half a step low during the search and the trim ends within half a step once cal is released.
 - The three stage 1 sizings above could not close the row, so the trim now covers stage 1 through the dcoc loop (Offset-cancellation loop). With the loop, the 3.2 mV DAC on iref and the half step in cal, two samples at tt (``signoff sim signoff/hutqal.toml offset --corner tt --samples 2``, seeds 1 and 2) gave 0.90 and 0.49 mV after trim, with stage 1's live and cal-only terms of 2.18 and 5.59 mV in the first, and the loop moved the slicer input by 2 uV between cal and release.
 - In the data-leak run (``make offset-leak``, nominal, tt) the full 16-word search on PRBS7 at the pins moved the trims of both group b slicers from code 0 to code 1 at Vctrl 1.3 V, with 71 and 67 ones of 128 decisions. Their flip lies within the 11.8 mV that the data leave at the slicers in cal. At 0.4 V, where 4.5 mV is left, no trim moved. An earlier run of it took 26 and 27 CPU minutes for its two boosts. With the dcoc loop, the 3.2 mV DAC on iref and its half step in cal no trim moves at either boost.
@@ -314,6 +315,17 @@ iref is a current-mode bandgap on the kit's vertical PNP (one device against eig
 - The step is 3.199, 3.181 and 3.221 mV at tt, ss and ff, within 0.19, 0.35 and 0.12 % from 0 to 85 C and within 1.35 % over the supply range. The output common mode lies 2.4 mV above, 4.6 mV below and 3.0 mV above the slicer input's, the reach is at least 403.5 mV each way and the half step in cal reads -0.49 to -0.51 steps.
 - Three of the bias block's DAC outputs were left on vss once the DACs shared one reference, 55 uA for nothing, so they were removed and the block has one DAC output.
 - slicer_tran's threshold searches at +40 and -40 codes kept their 70 to 130 mV ranges, set for the 2.5 mV step. At 3.2 mV a step the thresholds lie near 128 mV, so both figures read the end of the range (129.97 mV) at tt and ff and measured nothing. Each range now spans 60 mV about 40 steps of 3.2 mV. No row reads these figures. With the ranges widened the thresholds read 143.4 and -147.6 mV at tt on the extracted pair (``signoff sim signoff/hutqal.toml slicer_tran --corner tt``), 1.12 and 1.15 times 40 steps, where the earlier 2.5 mV DAC read 0.99 times its 100 mV. The cause is not found yet. The trim and the offset rows measure the residual at the slicer and do not rest on this ratio, but the model takes h1 as the code times the DAC's own step.
+
+Threshold DAC linearity
+-----------------------
+
+Each thr_dac unit is now 0.5 uA on a 2/16 um device in strong inversion, where a unit's current error is about 0.6 % at one sigma, against about 5 % for the earlier 0.1 uA units on 0.5/4 um near weak inversion. Figures are from ``signoff sim signoff/hutqal.toml thr_dac_codes --corner tt`` (30 fixed-seed samples, schematic of bias, iref and thr_dac) and ``thr_dac_dc`` at each corner.
+
+- The step from code -1 to 0 swaps the 128-unit sign group for the other 127 units, so under mismatch it is the difference of two large groups. With the earlier units the first four samples of thr_dac_codes read that step at -0.29 to 2.86 LSB, with a worst DNL within 48 codes of zero of 1.86 LSB, and one DAC in four was not monotonic there.
+- Scaling the units to 0.5 uA and 32 um2 keeps the structure and its device count, so no bench gets slower. The 30 samples give a worst DNL of 0.30 LSB within 48 codes of zero, the step from -1 to 0 at 0.77 to 1.30 LSB and no step below 0.77 LSB, so every DAC is monotonic there, with an INL within 0.22 LSB. Segmenting the upper bits would have added a decoder and about 30 devices a DAC to every lane deck.
+- The loads fall to 3.2 kohm to keep the 3.2 mV step. A 1.2 kohm resistor above both loads carries the constant 128 uA of the units and drops about 0.15 V of the common mode, so the common-mode sinks stay near 14 uA a side, where with the loads alone they would carry about 110 uA. The replica in iref holds a quarter of one side's units and sinks in one resistor of four R_L and eight R_C, 49.3 um long, tuned for a common mode within 15 mV of the slicer input at every corner.
+- thr_dac_dc reads a step of 3.241, 3.228 and 3.253 mV at tt, ss and ff, a DNL over all 256 codes of 0.068, 0.080 and 0.076 LSB, the step within 0.23 % from 0 to 85 C and within 0.38 % over the supply, the common mode 10.6 mV below to 7.9 mV above the slicer input, a reach of at least 409.7 mV and a half step in cal of -0.46 to -0.51 LSB. A DAC draws 183, 168 and 219 uA at tt, ss and ff with a quarter of iref, against 89, 83 and 107 uA before, so the four add about 0.7 mW at tt. The deck now reads that current at its first DC point, because the transient's supply currents swing by hundreds of uA from one time point to the next and their mean over the code slots moved by 40 uA with the step limit.
+- The units' shared gate line now carries about 77 pF. A full-scale code step kicks it through the drains, and the output then moves by a further 0.33 mV (0.1 LSB) over about a microsecond. Within 48 codes of zero the kick is about a third as large. At thr_dac_dc's 12.5 ns step limit the integration error on that line moved the half step in cal by up to 0.15 LSB from code to code (-0.35 LSB at ss once), so the deck now runs at 5 ns, within 0.03 LSB of a 2 ns run at the same cost.
 
 Lane bench
 ----------
@@ -374,6 +386,10 @@ A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before
 - The front end's operating points come from ngspice's transient op, where the slicer and deserialiser latches settle in states that depend on the analyses run before. Nodesets that pin them would take about 108 CPU seconds off each model corner and move the noise by 0.5 % and the 18 dB cable's peaking by 0.05 dB once. Not done yet.
 - Next to try: the nodesets above, a cheaper raw flip search in the offset bench (it costs a third of each sample for a row with no limit), and a shorter idle span before the lane's sampling clocks start, which holds a quarter of its PRBS run's time points.
 - The planted CTLE fault went back onto a row of the model through bench ``model_eye`` (Model, above), 1.9 CPU minutes and 2.0 for the fault's rerun at ss. The model bench also settles and fits the 4 dB cable for the blanking budget, about 3 CPU minutes a corner. The clean-clone CI run of commit 9219353, with the machine to itself, took 47.9 minutes and 333.2 CPU minutes. Its benches cost what they cost in the loaded run of 6146e89 (offset 98.7, lane 41.0, detector 31.7 CPU minutes) and about 1.7 times what they cost in the 25.2-minute run of 5617d2b (offset 58.6), so this machine is slower per run. The run's folders showed the project's rows starting in the order of this configuration, after the locked rows, so offset_temperature started 39 minutes in and set the end. The project rows with the longest runs now come first. The run of commit d554ef9 took 45.6 minutes and 332.3 CPU minutes, with the rows of ``signoff/hutqal.toml`` in 43.7 against 46.1 minutes and every figure the same. At 332 CPU minutes over 8 cores the floor is near 42 minutes here, so the 30-minute aim needs the CPU itself to fall, chiefly the offset bench's 30 samples (104.8 CPU minutes).
+- Two cuts of the offset bench were tried on samples 1 to 4 at tt against the CI run's figures and not kept. Judging both groups in one record, group a's decisions and then group b's after force_val moves while the clock is low, moved group b's codes by 1 to 4 and stopped one flip search on a band of mixed decisions. A decision near the flip that completes after ck falls is dropped and dout keeps the bit before it (design review T3), which in that record is group a's and not the same slicer's. With group b's first decision left out too, four of the sixteen codes still moved by one, three of them in group a, since each slicer's neighbour now decides at its own trial code and its kickback moves the flip by up to about 2.7 mV (Slicer pair layout). Taking the raw offset from the trimmed flip less the threshold that the code adds at DC differed from the searched raw offset by up to 5.1 mV (slicer op of sample 4 at code 9), because a threshold step moves the flip by about 0.8 of its DC size.
+- The detector's settling and hold drift, the long cable's front end and its PRBS7 run were simulated again by every bench that needed them, up to four times a corner (detector, model, model_eye, short and lane). Each of these decks is now keyed by a digest of its statements, the corner's header, the subcircuits that it uses and ngspice's start-up file, and the first run of a sign-off run that needs a deck simulates it while the others wait on a lock and copy its files into their own folders, with a note of the folder that made them. A deck always gives the same record, so every figure stays the same to the last digit. The front end's .ac at the 18 and 4 dB Vctrl runs in a deck of its own, because each of its operating points comes out the same to the last bit whatever ran before it. Run side by side at ss with the earlier code, the model, model_eye and detector benches took 937 against 1317 CPU seconds and short took 204 against 353, and a CI run should simulate 11 settles, 3 front ends and 4 PRBS7 runs fewer, about 25 CPU minutes. Nodesets on the slicers' latches were tried and not kept, because the gmin ramp releases them (the evaluating slicers ended balanced at ss and ff) and the operating points moved the CTLE's peak by up to 0.35 dB and the noise by 0.5 % at tt.
+- The drawn pair's trim search now ends each run at the second judged decision, where two agreeing decisions already fix the majority of three. A phase whose two decisions split is judged again in a full run from the DC point, which happened in 0 or 1 of the 16 steps of each sample. ngspice takes the same time points up to the earlier stop, so samples 1 to 6 kept every code and offset to the last digit, and ngspice's iterations fell from 70,400 to 63,500 a sample (11 % less CPU time in runs made side by side). Judging slicers a and b in one run by changing force_val while the clock is low was not kept, because the select path needs about 0.4 ns and slicer b's turn still sat 0.25 to 0.35 mV from a separate run's after a change at the falling edge.
+- The drawn pair's clock pulses were written with 7 digits, which left ck180's falling edge 0.2 fs after ck0's rising edge, and ngspice cut its time step to 2e-17 s at both ends of every such pair. Written with full precision they meet exactly, for 13 % fewer iterations. The first six samples kept their figures except sample 3, whose trim of slicer a in the odd phase moved by one code (trimmed offset 1.08 against 3.43 mV, raw 26.68 against 26.48 mV). The same change over all 30 samples in a run made while designing moved 4 of the 120 codes by one and left the worst trimmed offset at 4.93 mV. The offset bench's own clocks were checked the same way and gave the same iterations to within 3 in 40,772 on sample 1, as its records are short.
 
 Logic implementation
 --------------------

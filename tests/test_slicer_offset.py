@@ -65,6 +65,19 @@ def test_decisions_fail_when_the_run_ends_before_the_last_read():
         bench.decisions(record(bits, bits, stop), "even", VDD, count=3, skip=1)
 
 
+@pytest.mark.parametrize("ones, judged, count, known", [
+    (2, 2, 3, True), (0, 2, 3, True), (1, 2, 3, False), (1, 3, 3, True), (0, 1, 1, True),
+    (1, 1, 3, False), (3, 3, 5, True), (2, 4, 5, False), (1, 4, 5, True)])
+def test_settled_when_the_rest_cannot_turn_the_majority(ones, judged, count, known):
+    assert bench.settled(ones, judged, count) is known
+
+
+@pytest.mark.parametrize("ones, judged, count", [(3, 2, 3), (-1, 2, 3), (0, 0, 3), (1, 4, 3)])
+def test_settled_refuses_impossible_counts(ones, judged, count):
+    with pytest.raises(ValueError):
+        bench.settled(ones, judged, count)
+
+
 def test_decisions_fail_on_a_missing_vector():
     raw = record([1, 0, 1, 1], [0, 1, 0, 0])
     del raw["v(dout_odd)"]
@@ -220,6 +233,44 @@ def test_step_judges_only_the_phases_asked(tmp_path):
     assert pair.step(1, count=1, phases=("odd",)) == {"odd": 1}
     stop = float(next(line for line in session.sent if line.startswith("tran")).split()[2])
     assert stop == pytest.approx(bench.FIRST_EDGE + bench.UI + 2 * PERIOD - bench.READ_AHEAD + bench.END_MARGIN)
+
+
+def tran_stops(session):
+    return [float(line.split()[2]) for line in session.sent if line.startswith("tran")]
+
+
+def trim_stop(judged):
+    return bench.FIRST_EDGE + bench.UI + (bench.WARM_UP + judged) * PERIOD - bench.READ_AHEAD + bench.END_MARGIN
+
+
+def test_vote_ends_the_run_once_two_decisions_agree(tmp_path):
+    raw = record([0, 1, 1, 0, 0], [1, 0, 0, 1, 1])
+    session = FakeSession(tmp_path, lambda path: write_raw(path, raw))
+    pair = bench.PairBench(session, VDD)
+    assert pair.vote(1) == {"even": True, "odd": False}
+    assert tran_stops(session) == pytest.approx([trim_stop(2)])
+    assert "ones of 2: even 2 odd 0" in (tmp_path / "steps.txt").read_text()
+
+
+@pytest.mark.parametrize("bits_even, bits_odd, majorities, last", [
+    ([0, 1, 0, 1, 0], [1, 0, 0, 0, 1], {"even": True, "odd": False}, "even"),
+    ([1, 1, 1, 1, 1], [0, 0, 1, 0, 1], {"even": True, "odd": False}, "odd"),
+    ([1, 1, 0, 0, 1], [0, 1, 1, 1, 0], {"even": False, "odd": True}, "even"),
+    ([0, 1, 0, 1, 0], [0, 1, 0, 0, 1], {"even": True, "odd": False}, "odd")])
+def test_vote_runs_to_the_last_decision_where_a_phase_splits(tmp_path, bits_even, bits_odd, majorities, last):
+    session = FakeSession(tmp_path, lambda path: write_raw(path, record(bits_even, bits_odd)))
+    pair = bench.PairBench(session, VDD)
+    assert pair.vote(0) == majorities
+    full = bench.first_edge(last) + (bench.WARM_UP + 3) * PERIOD - bench.READ_AHEAD + bench.END_MARGIN
+    assert tran_stops(session) == pytest.approx([trim_stop(2), full])
+
+
+def test_vote_of_one_decision_takes_one_run(tmp_path):
+    bits = [1, 0, 1]
+    session = FakeSession(tmp_path, lambda path: write_raw(path, record(bits, bits)))
+    pair = bench.PairBench(session, VDD)
+    assert pair.vote(1, count=1, phases=("even",)) == {"even": False}
+    assert len(tran_stops(session)) == 1
 
 
 @pytest.mark.parametrize("slicer, beside, other_level, neighbour_level",
