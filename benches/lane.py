@@ -1,6 +1,8 @@
 import argparse
 import json
+import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -18,8 +20,10 @@ UI = 1 / 1.65e9
 LONG_CABLE_DB = 16.0
 PIPELINE_BITS = 32          # slicer, select latch, shift register and word register
 START_BITS = 16             # balanced source before the first bit
-WAKE_BITS = 40              # sampling clocks run this long before the first bit arrives
+WAKE_BITS = 8               # sampling clocks run this long before the first bit arrives
 RESET_BITS = 16             # divider held in reset after the clocks start
+IDLE_BITS = 8               # receiver idle before the sampling clocks start, at least
+CLOCK_PERIOD_BITS = 10      # forwarded clock
 VCTRL_WINDOW = 0.05
 WIDTH_LEVEL = 60e-3
 SHIFT_STEP = 2e-12
@@ -48,29 +52,99 @@ def top_instance(codes, controls):
             f"+ {words} word_clk vdd vdd_det vdd_ckterm vss hutqal_rx\n")
 
 
-def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves, cable_db=LONG_CABLE_DB):
-    """The whole receiver behind both cables. The sampling clocks start WAKE_BITS before the
-    first bit reaches the pins, so the receiver idles cheaply through the cable's delay."""
-    vdd = float(env["SIGNOFF_VDD"])
+# CABLE DELAY
+# Each cable starts with a lossless T line, matched by the transmitter's 50 ohm, so a wave that
+# the ladder reflects dies at the transmitter and the T line only delays what the receiver sees.
+# The deck takes the same whole periods of the forwarded clock off both T lines, and the receiver
+# idles IDLE_BITS to a period more instead of most of the cable's delay. Other lengths move the
+# transmitters' edges against the receiver's clocks, which took 10 to 15 % more time points.
+T_LINE_DELAY = re.compile(r"^(t\S*\s.*?\btd=)(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def cable_cut(first_bit_s, cable_db=LONG_CABLE_DB):
+    """Delay taken off both cables: as many whole forwarded-clock periods as leave the sampling
+    clocks starting IDLE_BITS or more after the start of the run and the T lines some delay."""
     clocks_on = first_bit_s + channel.delay_s(cable_db) - WAKE_BITS * UI
+    t_line = min(float(match.group(2)) for match in T_LINE_DELAY.finditer(channel.spice_subckt(cable_db)))
+    period = CLOCK_PERIOD_BITS * UI
+    periods = min(math.floor((clocks_on - IDLE_BITS * UI) / period), math.ceil(t_line / period) - 1)
+    return max(0, periods) * period
+
+
+def shortened(subckt, cut_s):
+    """A cable subcircuit with cut_s taken off the delay of every T line in it."""
+    if cut_s == 0:
+        return subckt
+
+    def shorter(match):
+        delay = float(match.group(2)) - cut_s
+        if not delay > 0:
+            raise ValueError(f"a cut of {cut_s * 1e9:.3f} ns leaves a T line of {float(match.group(2)) * 1e9:.3f} ns "
+                             "no delay")
+        return f"{match.group(1)}{delay:.12e}"
+
+    text, count = T_LINE_DELAY.subn(shorter, subckt)
+    if count == 0:
+        raise ValueError("the cable has no T line to shorten")
+    return text
+
+
+def cut_state(state, drift_v_per_s, cut_s):
+    """The model's starting state for a deck whose clock arrives cut_s early. The model's hold
+    starts low by its drift over the whole cable, so here it starts higher by the drift over cut_s."""
+    if corner_model.LANE_HOLD_NODE not in state:
+        raise ValueError(f"the state has no {corner_model.LANE_HOLD_NODE}")
+    hold = state[corner_model.LANE_HOLD_NODE] + drift_v_per_s * cut_s
+    return {**state, corner_model.LANE_HOLD_NODE: hold}
+
+
+# SAMPLING CLOCKS
+# sampling_clock prints each delay to 10 fs, so ck180 placed one UI after ck0 on its own can land
+# 10 fs off ck0's printed edges. ngspice then cuts its step at both ends of every such pair, which
+# cost 48 % more iterations in one tt run. ck180 therefore starts exactly where ck0's printed pulse
+# falls, or one printed period earlier when that still lies after the start.
+PULSE = re.compile(r"pulse\(0 \S+ ([0-9.]+)n ([0-9.]+)n [0-9.]+n ([0-9.]+)n ([0-9.]+)n\)")
+
+
+def sampling_clocks(phase_s, start_s):
+    """The ck0_in and ck180_in sources, ck0 rising at phase_s and ck180 one UI later, modulo their
+    period, both from their first rising edge after start_s."""
+    ck0 = sources.sampling_clock("ck0", "ck0_in", phase_s, UI, start_s=start_s)
+    delay, edge, width, period = (float(value) for value in PULSE.search(ck0).groups())
+    fall = round(delay + edge + width, 5)
+    if fall - period >= start_s * 1e9:
+        fall = round(fall - period, 5)
+    ck180 = sources.sampling_clock("ck180", "ck180_in", fall * 1e-9 + sources.SAMPLING_EDGE / 2, UI, start_s=start_s)
+    return ck0, ck180
+
+
+def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves, cable_db=LONG_CABLE_DB,
+              cut_s=0.0):
+    """The whole receiver behind both cables, with cut_s taken off both cables' delay. phase_s,
+    first_bit_s and stop_s hold for the whole cables, and the deck moves the receiver's clocks,
+    reset and stop cut_s earlier. The sampling clocks start WAKE_BITS before the first bit
+    reaches the pins, so the receiver idles cheaply until then. The divider leaves reset after
+    the first bit has arrived, which moves only words that are never compared."""
+    vdd = float(env["SIGNOFF_VDD"])
+    clocks_on = first_bit_s + channel.delay_s(cable_db) - cut_s - WAKE_BITS * UI
     reset_off = clocks_on + RESET_BITS * UI
+    stop = stop_s - cut_s
     lines = [
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         hierarchy(),
-        channel.spice_subckt(cable_db, name="cable_data"),
-        channel.fitted_subckt(cable_db, name="cable_clock"),
+        shortened(channel.spice_subckt(cable_db, name="cable_data"), cut_s),
+        shortened(channel.fitted_subckt(cable_db, name="cable_clock"), cut_s),
         sources.supplies(),
         "* SOURCES AND CABLES",
         data_lines,
-        sources.clock_source("clock", "tx_cp", "tx_cn", UI, UI, stop_s + 10 * UI, "bench"),
+        sources.clock_source("clock", "tx_cp", "tx_cn", UI, UI, stop + 10 * UI, "bench"),
         "xcable_data tx_dp tx_dn rxp rxn cable_data",
         "xcable_clock tx_cp tx_cn ckp ckn cable_clock",
         sources.pad("pad_rxp", "rxp"), sources.pad("pad_rxn", "rxn"),
         sources.pad("pad_ckp", "ckp"), sources.pad("pad_ckn", "ckn"),
-        sources.sampling_clock("ck0", "ck0_in", phase_s, UI, start_s=clocks_on),
-        sources.sampling_clock("ck180", "ck180_in", phase_s + UI, UI, start_s=clocks_on),
+        *sampling_clocks(phase_s - cut_s, clocks_on),
         f"vrst rst 0 pwl(0 {vdd} {reset_off:.6e} {vdd} {reset_off + 100e-12:.6e} 0)",
         "* RECEIVER",
         top_instance(codes, {"preset": "vss", "cal": "vss"}),
@@ -83,7 +157,7 @@ def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initi
         "set num_threads=1",
         "set filetype=binary",
         f"save {' '.join(saves)}",
-        f"tran {STEP:.3e} {stop_s:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         "write lane.raw",
         ".endc",
         ".end",
@@ -164,15 +238,19 @@ def main():
     saves = ["v(xdut.xdata.ctle_p)", "v(xdut.xdata.ctle_n)", "v(xdut.xdata.ck0)", "v(xdut.xdata.ck180)", "v(vctrl)",
              "v(word_clk)", *(f"v(word{i})" for i in range(16)), "v(rxp)", "v(rxn)",
              "i(vvdd)", "i(vvdd_det)", "i(vvdd_ckterm)", "i(vbench)"]
-    deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves, cable_db)
+    cut = cable_cut(start, cable_db)
+    initial = cut_state(initial, corner_model.drift_slope(folder / "model" / f"settle_{cable_db:g}db"), cut)
+    deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves, cable_db, cut_s=cut)
     ngspice.run(deck, folder / "prbs", "lane")
     raw = ngspice.read_raw(folder / "prbs" / "lane.raw")
-    record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": len(bits), "start": start, "stop": stop,
-              "cursor": corner["t0"], "h1": h1, "h1_code": training["h1"], "codes": codes,
+    record = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "n_bits": len(bits), "start": start, "stop": stop - cut,
+              "cursor": corner["t0"] - cut, "cable_cut": cut, "h1": h1, "h1_code": training["h1"], "codes": codes,
               "vctrl_settled": vctrl_settled, "r_term": corner["term_ohm"], "judged_from": len(lead)}
     (folder / "prbs" / "run.json").write_text(json.dumps(record, indent=1))
-    results, sampled = analyse(raw, bits, start, stop, corner["t0"], h1, vctrl_settled, vdd, corner["term_ohm"],
-                               judged_from=len(lead))
+    results, sampled = analyse(raw, bits, start, stop - cut, corner["t0"] - cut, h1, vctrl_settled, vdd,
+                               corner["term_ohm"], judged_from=len(lead))
+    # phases count from the launch through the whole cable
+    sampled["phase"] += cut
     if args.token_ones:
         level = link.held_symbol_level(*corner["responses"][cable_db], cable_db)
         results["model_blanking_shift_mv"] = link.blanking_shift(level, args.token_ones) * 1e3

@@ -163,6 +163,8 @@ The PRBS7 checker seeds its own generator (x^7 + x^6 + 1) from the received line
 
 The trim search keeps the highest code whose threshold lies below the slicer's offset. Each DAC sits half a step low while cal is asserted, so the residual offset after trim lies within half an LSB once cal is released. The dcoc loop holds the slicer input at the same DC level in cal and in operation, so the trim covers both CTLE stages.
 
+Each threshold DAC steers 255 binary-weighted units of 0.5 uA, on devices large enough to run in strong inversion, between two 3.2 kohm loads below a shared 1.2 kohm resistor, so a code step moves the threshold by about 3.2 mV. Its unit current comes from iref and its output common mode from iref's replica of stage 2's level. In the CI run below the step reads 3.23 to 3.25 mV, within 0.23 % from 0 to 85 C and within 0.38 % over the supply, with a DNL over all 256 codes of at most 0.08 LSB and a reach of at least 409.7 mV each way. Under fixed-seed mismatch (``thr_dac_codes``, 30 samples at tt) the DNL within 48 codes of zero, where the trims and trim plus or minus h1 sit, is at most 0.30 LSB and every DAC is monotonic there. A DAC draws 183 uA at tt with a quarter of iref.
+
 The trace below is one case of the logic bench (``make logic``, the RTL on Icarus against the bit-level model on a stored 16 dB pulse with slicer offsets of 60 to 100 mV): the state, the four trims and h1 as read from the registers.
 
 .. image:: plots/training_trace.png
@@ -170,9 +172,9 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 9219353. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 6c71758. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
 
-The records of ``make lane-short`` and ``make blanking`` are fresh. They were made on the design of commit 9219353, and their settled Vctrl and DAC step at each corner are those of the CI run. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
+The records of ``make lane-short`` and ``make blanking`` were made on the design of commit 9219353, whose settled Vctrl and DAC step at each corner are those of the present design, but before the threshold DAC's 0.5 uA units, which add 0.4 pJ a bit and move the long cable's transistor eye by at most 1 mV in the CI run. They have not been run again. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
 
 Schematic figures are transistor simulations in ngspice, with the slicer pair's extraction in place of its schematic where marked "extracted pair". Model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. Each lane run compares 160 bits and each short-cable run 142 bits. These are short runs and prove no low error rate.
 
@@ -198,12 +200,12 @@ Long cable (16 dB)
      - at least 60 mV at ss
      - 262 mV
      - 284 mV
-     - 223 mV
+     - 222 mV
      - lane, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 383 ps
-     - 342 ps
+     - 382 ps
+     - 343 ps
      - 415 ps
      - lane, schematic, extracted pair
    * - Sampling phase less the eye's centre
@@ -220,15 +222,15 @@ Long cable (16 dB)
      - lane, logic on the corner's model
    * - Wake-up to link ready
      - at most 20 us
-     - 12.6 us
-     - 13.6 us
+     - 13.4 us
+     - 13.4 us
      - 13.0 us
      - lane, logic on the corner's model
    * - Energy per bit
      - at most 25 pJ at tt
-     - 16.8 pJ
-     - 14.9 pJ
-     - 19.5 pJ
+     - 17.2 pJ
+     - 15.2 pJ
+     - 20.0 pJ
      - lane, schematic, extracted pair
    * - Settled Vctrl
      -
@@ -262,27 +264,27 @@ Long cable (16 dB)
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 8.5 %
-     - 8.8 %
-     - 6.8 %
+     - 8.3 %
+     - 8.7 %
+     - 7.0 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss
      - 280 mV
      - 300 mV
-     - 241 mV
+     - 240 mV
      - model
    * - Margin at 1e-12, estimate (stretch)
      - at least 30 mV
-     - 229 mV
+     - 228 mV
      - 145 mV
-     - 203 mV
+     - 202 mV
      - model
    * - 18 dB cable, worst-case eye (stretch)
      - open at ss
-     - 214 mV
-     - 219 mV
-     - 169 mV
+     - 215 mV
+     - 220 mV
+     - 171 mV
      - model
 
 Short cable (4 dB)
@@ -414,19 +416,19 @@ Both cables
      - Bench and source
    * - Worst slicer offset after trim, released at full boost with the dcoc loop settled (30 samples)
      - at most 10 mV
-     - 0.17 to 3.61 mV
+     - 0.21 to 1.88 mV
      -
      -
      - offset, schematic, extracted pair
    * - Worst slicer offset before trim, same samples (stretch)
      -
-     - 8.2 to 52.4 mV
+     - 6.6 to 27.4 mV
      -
      -
      - offset, schematic, extracted pair
    * - Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse (3 samples)
      - at most 10 mV
-     - 1.36 to 3.74 mV
+     - 1.19 to 4.73 mV
      -
      -
      - offset_temperature, schematic, extracted pair
@@ -462,9 +464,9 @@ Both cables
      - ctle_dc, schematic
    * - Slicer clock to dout, 5 mV overdrive
      - at most 500 ps
-     - 559 ps
-     - 718 ps
-     - 423 ps
+     - 566 ps
+     - 725 ps
+     - 429 ps
      - slicer_tran, extracted pair (row unmet)
    * - ck_present after a parked clock / a pulled cable
      - at most 1 us
@@ -652,7 +654,7 @@ The energy figure is the average power of vdd plus a third of vdd_det over whole
      - 15.65
      - 20.13
 
-The termination takes two thirds of the energy. Its power follows the transmitter's 10 mA average per pin, not the slice, and it is higher on the short cable because the pins swing further from vdd.
+The termination takes two thirds of the energy. Its power follows the transmitter's 10 mA average per pin, not the slice, and it is higher on the short cable because the pins swing further from vdd. The record predates the threshold DACs' 0.5 uA units. thr_dac_dc now reads 183, 168 and 219 uA at tt, ss and ff for each DAC with a quarter of iref, against 89, 83 and 107 uA for the earlier DAC, so the four draw about 0.68 mW more at tt, which matches the 0.40 pJ a bit that the lane's energy rose by in the CI run (17.15 against 16.75 pJ).
 
 Loss sweep
 ~~~~~~~~~~

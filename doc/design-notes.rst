@@ -334,7 +334,7 @@ Lane bench
 - The lane's own small-pulse run cost about 4 CPU minutes a corner and gave the same timing as the model's pulse, which takes the CTLE's .ac response at the settled Vctrl. The lane now takes the model's pulse, phase and noise, and the model's eye agrees with the transistor eye within 1.1 to 3.4 % at the same phase, h1 and bits in those runs.
 
 - The first pulse responses gave a peak-distortion eye of 71 mV where the lane later showed 277 mV, because the slicers' kickback at every sampling edge sat in each cursor after a plain baseline was taken off. The idle line is now folded over two UI before the pulse arrives and subtracted as a periodic pattern, and the pulse is 2 mA instead of 1 mA.
-- The first whole-lane run at tt did not finish within 40 minutes. The time step was held at 5 ps through the 117 ns of cable delay, and the ladder sat before the delay line, so it moved with every transmitted edge. The delay line now comes first, the sampling clocks start 40 UI before the first bit arrives, and the step is limited to 40 ps with KLU, so the tt lane takes about 17 CPU minutes.
+- The first whole-lane run at tt did not finish within 40 minutes. The time step was held at 5 ps through the 117 ns of cable delay, and the ladder sat before the delay line, so it moved with every transmitted edge. The delay line now comes first, the sampling clocks start before the first bit arrives (40 UI at first, 8 UI now, CI time below), and the step is limited to 40 ps with KLU, so the tt lane took about 17 CPU minutes.
 - With the hold started at its settled level, Vctrl sat 6.7 % high while bits were compared at tt, because the bleed lifts the hold at about 97 kV/s while the pins sit balanced for the cable's delay, by about 11 mV before the clock arrives. The hold now starts lower by that drift times the clock's arrival time, so it meets the clock at its settled level.
 
 Model
@@ -390,6 +390,7 @@ A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before
 - The detector's settling and hold drift, the long cable's front end and its PRBS7 run were simulated again by every bench that needed them, up to four times a corner (detector, model, model_eye, short and lane). Each of these decks is now keyed by a digest of its statements, the corner's header, the subcircuits that it uses and ngspice's start-up file, and the first run of a sign-off run that needs a deck simulates it while the others wait on a lock and copy its files into their own folders, with a note of the folder that made them. A deck always gives the same record, so every figure stays the same to the last digit. The front end's .ac at the 18 and 4 dB Vctrl runs in a deck of its own, because each of its operating points comes out the same to the last bit whatever ran before it. Run side by side at ss with the earlier code, the model, model_eye and detector benches took 937 against 1317 CPU seconds and short took 204 against 353, and a CI run should simulate 11 settles, 3 front ends and 4 PRBS7 runs fewer, about 25 CPU minutes. Nodesets on the slicers' latches were tried and not kept, because the gmin ramp releases them (the evaluating slicers ended balanced at ss and ff) and the operating points moved the CTLE's peak by up to 0.35 dB and the noise by 0.5 % at tt.
 - The drawn pair's trim search now ends each run at the second judged decision, where two agreeing decisions already fix the majority of three. A phase whose two decisions split is judged again in a full run from the DC point, which happened in 0 or 1 of the 16 steps of each sample. ngspice takes the same time points up to the earlier stop, so samples 1 to 6 kept every code and offset to the last digit, and ngspice's iterations fell from 70,400 to 63,500 a sample (11 % less CPU time in runs made side by side). Judging slicers a and b in one run by changing force_val while the clock is low was not kept, because the select path needs about 0.4 ns and slicer b's turn still sat 0.25 to 0.35 mV from a separate run's after a change at the falling edge.
 - The drawn pair's clock pulses were written with 7 digits, which left ck180's falling edge 0.2 fs after ck0's rising edge, and ngspice cut its time step to 2e-17 s at both ends of every such pair. Written with full precision they meet exactly, for 13 % fewer iterations. The first six samples kept their figures except sample 3, whose trim of slicer a in the odd phase moved by one code (trimmed offset 1.08 against 3.43 mV, raw 26.68 against 26.48 mV). The same change over all 30 samples in a run made while designing moved 4 of the 120 codes by one and left the worst trimmed offset at 4.93 mV. The offset bench's own clocks were checked the same way and gave the same iterations to within 3 in 40,772 on sample 1, as its records are short.
+- The lane's PRBS run now takes whole periods of the forwarded clock off the T lines of both cables (190 UI on the 16 dB cable), and the hold starts higher by its drift over that time, so the receiver idles about 11 UI instead of 103 ns before its sampling clocks start. The sampling clocks start 8 UI before the first bit instead of 40, and ck180 is placed from ck0's printed pulse, because the two delays printed apart left their edges 10 fs off in one tt run and cost 48 % more iterations. Run side by side with the earlier deck on the same inputs, ngspice's iterations fell by 20 % and its time points by 28 % at tt, ss and ff, with no error in the 160 compared bits. Vctrl had lagged the hold's drift and still rose by 30 mV across the compared words, and it now holds within 0.3 % of its settled level, which moved the eye by +1.5, -1.5 and +9.2 mV at tt, ss and ff and the model's error against it from 6.8 to 2.6 % at ff. A word_halves lane from the slicers on saved 8 % of its CPU time but would have fed the slicers from a source instead of the CTLE, so word_halves is unchanged.
 
 Logic implementation
 --------------------

@@ -313,7 +313,7 @@ The offset-cancellation loop, iref and the threshold DACs were read as netlists,
      - thr_dac is binary-weighted with 0.1 uA units in weak inversion, and its major carry from code -1 to 0, where the trims cluster, swaps the 128-unit sign group against the other 127 units. In 12 fixed-seed samples at tt that step was 3.61 mV on average with a sigma of 2.92 mV (0.91 LSB) and 7 of 48 DACs were not monotonic there, so a search that ends below it can leave about 10 mV at 3 sigma.
      - serious
      - DNL within 0.5 LSB and monotonic at every code within plus or minus 48 of zero in every fixed-seed sample, from units in moderate or strong inversion with more area or from segmented upper bits, so that no carry near zero swaps large groups. h1 from each slicer's own window (T6) then takes out the INL left at trim plus or minus h1.
-     - Open, pending review_u3.
+     - Met on the schematic in the clean-clone CI run of commit 6c71758. The units are now 0.5 uA on 2/16 um in strong inversion. Row dac_dnl_mismatch (bench thr_dac_codes, bias, iref and the DAC, 30 fixed-seed samples at tt) reads a worst DNL within 48 codes of zero of 0.04 to 0.30 LSB, with the step from -1 to 0 at 0.77 to 1.30 LSB and every DAC monotonic there. In the offset bench the steps at the trimmed codes lie between 2.36 and 3.94 mV and the worst trimmed offset fell from 3.61 to 1.88 mV. The design notes carry the DAC's DNL and INL in the offset budget.
 
 Planted faults
 --------------
@@ -335,7 +335,7 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project befo
      - row logic_failures (logic bench)
    * - ``tests/faults/thr_dac_bit5_units.patch``
      - bit 5 of the threshold DAC gets bit 4's unit count, so the step from code 31 to 32 falls by 15 LSB
-     - row dac_dnl (``thr_dac_dc``, 17.3 LSB at tt against 0.5), a short DAC bench rather than the 30-sample offset run
+     - row dac_dnl (``thr_dac_dc``, 17.2 LSB at tt against 0.5 in the CI run of commit 6c71758), a short DAC bench rather than the 30-sample offset run
    * - ``tests/faults/dfe_slice_layout_via.patch``
      - the stripe and via that join each equaliser's out_p side to out_p are left out of the drawing
      - LVS of the drawn pair in ``signoff/dfe_slice.toml``

@@ -28,24 +28,24 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 9219353, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 6c71758, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic, extracted pair | lane |
 | PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic, extracted pair | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 262 mV | 284 mV | 223 mV | schematic, extracted pair | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 383 ps / -10 ps | 342 ps / -11 ps | 415 ps / -4 ps | schematic, extracted pair | lane |
-| Energy per bit | at most 25 pJ at tt | 16.8 pJ | 14.9 pJ | 19.5 pJ | schematic, extracted pair | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 262 mV | 284 mV | 222 mV | schematic, extracted pair | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 382 ps / -10 ps | 343 ps / -11 ps | 415 ps / -4 ps | schematic, extracted pair | lane |
+| Energy per bit | at most 25 pJ at tt | 17.2 pJ | 15.2 pJ | 20.0 pJ | schematic, extracted pair | lane |
 | Vctrl deviation while bits are compared | at most 5 % | 3.1 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
-| Wake-up to link ready at the corner | at most 20 us | 12.6 us | 13.6 us | 13.0 us | logic on the corner's model | lane |
+| Wake-up to link ready at the corner | at most 20 us | 13.4 us | 13.4 us | 13.0 us | logic on the corner's model | lane |
 | h1 trained (DAC codes of 3.2 mV) against the model's h1 | | -8 against -19.8 mV | -5 against -6.3 mV | -8 against -21.9 mV | logic on the corner's model | lane |
 | Model eye at the lane's phase, h1 and bits | | 284 mV | 309 mV | 238 mV | model | lane |
-| Model against transistor eye | at most 20 % | 8.5 % | 8.8 % | 6.8 % | model and schematic, extracted pair | lane |
-| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 280 mV | 300 mV | 241 mV | model | model |
+| Model against transistor eye | at most 20 % | 8.3 % | 8.7 % | 7.0 % | model and schematic, extracted pair | lane |
+| Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 280 mV | 300 mV | 240 mV | model | model |
 | Model eye with h1 removed, 16 dB cable, from the front end alone | at least 60 mV at ss | not run | 300 mV | not run | model | model_eye |
-| 18 dB cable, worst-case eye (stretch) | open at ss | 214 mV | 219 mV | 169 mV | model | model |
-| Margin at 1e-12, estimate (stretch) | at least 30 mV | 229 mV | 145 mV | 203 mV | model | model |
+| 18 dB cable, worst-case eye (stretch) | open at ss | 215 mV | 220 mV | 171 mV | model | model |
+| Margin at 1e-12, estimate (stretch) | at least 30 mV | 228 mV | 145 mV | 202 mV | model | model |
 | Model eye with h1 removed, 4 dB cable | | 290 mV | 343 mV | 265 mV | model | model |
 | Margin at 1e-12, estimate, 4 dB cable | | 239 mV | 190 mV | 224 mV | model | model |
 | Shift of the data after tokens of 6 ones in 10, 16 / 4 dB cable | | -32.5 / -36.3 mV | -37.2 / -40.9 mV | -29.3 / -32.8 mV | model | model |
@@ -61,13 +61,14 @@ Every figure below was printed by the bench named beside it in one `signoff run 
 | Outputs unknown after reset | 0 | 0 | | | Icarus | reset |
 | Worst setup / hold slack with a 5 % derate | at least 0 | slow +0.24 / +0.55 ns, fast +4.41 / +0.16 ns | | | routed netlist, sky130hd | flow |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | | stock OpenROAD flow | flow |
-| Worst slicer offset after the trim search, released at full boost with the dcoc loop settled, 30 samples | at most 10 mV | 0.17 to 3.61 mV | | | schematic, extracted pair | offset |
-| Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse, 3 samples | at most 10 mV | 1.36 to 3.74 mV | | | schematic, extracted pair | offset_temperature |
-| Worst slicer offset before trim, same samples (stretch) | | 8.2 to 52.4 mV | | | schematic, extracted pair | offset |
+| Worst slicer offset after the trim search, released at full boost with the dcoc loop settled, 30 samples | at most 10 mV | 0.21 to 1.88 mV | | | schematic, extracted pair | offset |
+| Worst slicer offset with the trim made at 0 C and used at 85 C, and the reverse, 3 samples | at most 10 mV | 1.19 to 4.73 mV | | | schematic, extracted pair | offset_temperature |
+| Worst slicer offset before trim, same samples (stretch) | | 6.6 to 27.4 mV | | | schematic, extracted pair | offset |
 | dcoc residual after cal release with a 3 sigma stage 1 offset / settling to 1 mV / closed-loop corner | at most 1 mV / 3 us / 150 to 1000 kHz | 0.011 mV / 1.04 us / 338 kHz | 0.011 mV / 1.43 us / 268 kHz | 0.011 mV / 0.69 us / 460 kHz | schematic | dcoc_tran |
-| DAC step / its change from 0 to 85 C / reach / common mode against the slicer input | 3.0 to 3.5 mV / 3 % / 365 mV / 15 mV | 3.20 mV / 0.19 % / 406 mV / +2.4 mV | 3.18 mV / 0.35 % / 403 mV / -4.6 mV | 3.22 mV / 0.12 % / 408 mV / +3.0 mV | schematic | thr_dac_dc |
+| DAC step / its change from 0 to 85 C / reach / common mode against the slicer input | 3.0 to 3.5 mV / 3 % / 365 mV / 15 mV | 3.24 mV / 0.21 % / 411 mV / -10.5 mV | 3.23 mV / 0.19 % / 410 mV / +7.9 mV | 3.25 mV / 0.23 % / 413 mV / -10.6 mV | schematic | thr_dac_dc |
+| DAC step error within 48 codes of zero, 30 samples / step from code -1 to 0 | at most 0.5 LSB | 0.04 to 0.30 LSB / 0.77 to 1.30 LSB | | | schematic | thr_dac_codes |
 
-The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 3.61 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (7.9, 59.1 and 3.2 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
+The margin assumes the 10 mV offset_trimmed limit (the offset bench's worst sample is 1.88 mV), 2 ps rms of clock jitter, the measured slicer sensitivity (8.2, 59.1 and 3.6 mV, the overdrive at which the extracted slicer decides within 350 ps) and the CTLE noise above, taken to 7.03 sigma. It is an estimate from the model and proves no error rate. The lane's 160 compared bits are a short run and prove no low error rate either.
 
 The shift rows budget a display link's blanking period. Its control tokens carry 4 or 6 ones in 10, the dcoc loop settles on their mean, and the data resume that far off the threshold until the loop has settled again (about 1.4 us). In `make blanking` (outside CI, recorded in `doc/runs/blanking.txt`) the lane after six tokens of 6 ones in 10 made no error in 188 and 172 compared bits on the 16 and 4 dB cables at tt and ss, with its eye centre 29 to 41 mV below the threshold, within 6 mV of the model's shift. The loop is left running in operation, and `doc/datasheet.rst` (DC content and blanking) gives the DC content that the slice tolerates.
 
@@ -75,7 +76,7 @@ On the 4 dB cable the whole lane (`make lane-short`, outside CI, recorded in `do
 
 The lane bench settles the detector on the 16 dB cable, measures the front end, noise, DAC step, clock delay and slicers at the corner, and builds the model's pulse response and sampling phase from them. The logic then trains on Icarus against that model (no slicer offset, since the lane deck has no mismatch) and the codes it finds are written into the whole transistor deck, which carries 400 bits of PRBS7 through both cables. The data cable is the cable model's ladder. The clock cable is a vector fit of the same ladder (order 34, behind the same T line), which settles Vctrl within 0.8 mV and sets the peaking within 0.04 dB of the ladder on the 4, 10 and 16 dB cables at tt, ss and ff at a fraction of its cost (`make clock-cable`, doc/runs/clock_cable.txt). Each settling run of the detector stops at the first check from 3 us past preset release on at which Vctrl has held within 1 % of its final value for 1 us. The model's eye is compared with the transistor eye at the phase where the slicers really sampled, with the h1 that the DFE applied, over the same compared bits.
 
-At tt the 27.5 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 10.4 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted.
+At tt the 28.2 mW of vdd splits into 17.2 mW of data-pin termination (10 mA average from the transmitter) and 11.0 mW of circuits, and a third of vdd_det adds 0.12 mW. The clock-pin termination (17.2 mW on vdd_ckterm) is reported and not counted. The four threshold DACs draw 183 uA each at tt with a quarter of iref (thr_dac_dc), 1.32 mW in all, 0.68 mW more than the earlier 0.1 uA units. The block split in `doc/datasheet.rst` comes from `make power-split`, which predates them.
 
 The offset bench trims the four slicers with the logic's search and stage 1 in cal, releases cal at full boost, lets the dcoc loop settle and finds each slicer's flip by a step at the pins taken just after the DC point, before the loop can move. It prints stage 1's live and cal-only terms, which the loop now takes out, with the loop's bias shorted by the bench. A second bench (offset_temperature) makes the trim at 0 C and uses it at 85 C, and the reverse, on three samples of its own. The data-leak run of the same search on PRBS7 (`make offset-leak`, doc/runs/offset_leak.txt) moves no trim at either boost.
 
@@ -91,9 +92,9 @@ The loop-unrolled slicer pair is drawn by `layout/dfe_slice.tcl` from the kit's 
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| Worst offset after the trim search, 30 samples | at most 10 mV | 1.6 to 4.9 mV | | | extracted | slicer_offset |
-| Worst offset before trim, same samples | | 5.6 to 43.6 mV | | | extracted | slicer_offset |
-| Clock to dout at 5 mV overdrive | at most 500 ps | 559 ps | 718 ps | 423 ps | extracted | slicer_tran |
+| Worst offset after the trim search, 30 samples | at most 10 mV | 1.1 to 4.9 mV | | | extracted | slicer_offset |
+| Worst offset before trim, same samples | | 5.6 to 43.4 mV | | | extracted | slicer_offset |
+| Clock to dout at 5 mV overdrive | at most 500 ps | 566 ps | 725 ps | 429 ps | extracted | slicer_tran |
 | DFE errors on 56 bits of PRBS7 with 60 mV of h1 | 0 | 0 | 0 | 0 | extracted | slicer_tran |
 
 The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR outputs and the select latch carry long wires, so it misses the clock-to-dout row at tt and ss after three drawings aimed at it (row slicer_timing, in `signoff/pending`). The lane carries its data all the same, since the data reach the slicers with far more than 5 mV of overdrive. The slicer_offset figures come from the same CI run. Its trim search steps 3.2 mV, as the DAC does, with the thresholds half a step low during the search, as the DAC sits in cal.
