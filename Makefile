@@ -228,7 +228,9 @@ doc/plots/layout_dfe_slice.png: $(LAYOUT_GDS) doc/plots/layout_plot.py
 	$(PYTHON_EXE) doc/plots/layout_plot.py
 
 # TESTS
-test: pytest signoff
+# pytest runs beside the sign-off runs, as neither reads what the other makes.
+test:
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: env
 	$(PYTHON) -m pytest -q tests
