@@ -172,9 +172,9 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 6c71758. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 1e72df9. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
 
-The records of ``make lane-short`` and ``make blanking`` were made on the design of commit 9219353, whose settled Vctrl and DAC step at each corner are those of the present design, but before the threshold DAC's 0.5 uA units, which add 0.4 pJ a bit and move the long cable's transistor eye by at most 1 mV in the CI run. They have not been run again. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
+The records of ``make lane-short`` and ``make blanking`` were made on the design of commit 9219353, whose settled Vctrl and DAC step at each corner are those of the present design, but before the threshold DAC's 0.5 uA units, which add 0.4 pJ a bit, and before the lane bench's shorter cable delay, which holds Vctrl at its settled level while bits are compared. They have not been run again. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
 
 Schematic figures are transistor simulations in ngspice, with the slicer pair's extraction in place of its schematic where marked "extracted pair". Model figures come from the Python model fed with the same corner's block simulations, and logic figures from the RTL on Icarus against the model. Each lane run compares 160 bits and each short-cable run 142 bits. These are short runs and prove no low error rate.
 
@@ -198,21 +198,21 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - CTLE eye with h1 removed
      - at least 60 mV at ss
-     - 262 mV
-     - 284 mV
-     - 222 mV
+     - 264 mV
+     - 283 mV
+     - 233 mV
      - lane, schematic, extracted pair
    * - Eye width at 60 mV
      -
-     - 382 ps
-     - 343 ps
-     - 415 ps
+     - 383 ps
+     - 342 ps
+     - 419 ps
      - lane, schematic, extracted pair
    * - Sampling phase less the eye's centre
      -
-     - -10 ps
-     - -11 ps
-     - -4 ps
+     - -5 ps
+     - -8 ps
+     - +3 ps
      - lane, schematic, extracted pair
    * - h1 trained (DAC code)
      -
@@ -240,9 +240,9 @@ Long cable (16 dB)
      - lane, schematic, extracted pair
    * - Vctrl deviation while bits are compared
      - at most 5 %
-     - 3.1 %
-     - 2.5 %
-     - 3.7 %
+     - 0.24 %
+     - 0.24 %
+     - 0.27 %
      - lane, schematic, extracted pair
    * - Peaking less cable loss
      - within 3 dB
@@ -264,9 +264,9 @@ Long cable (16 dB)
      - lane, model
    * - Model against transistor eye
      - at most 20 %
-     - 8.3 %
-     - 8.7 %
-     - 7.0 %
+     - 7.7 %
+     - 9.1 %
+     - 2.1 %
      - lane
    * - Model eye with h1 removed at the model's phase
      - at least 60 mV at ss

@@ -142,6 +142,11 @@ def flow_environment():
     jemalloc the route took a fifth less CPU time and wrote the same routed database.
     """
     env = dict(os.environ)
+
+    # The flow's make runs serially even when a parallel make started this script, because some of
+    # its rules need files that they do not name (2_1_floorplan.sdc under make -j2).
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(name, None)
     allocator = ctypes.util.find_library("jemalloc")
     if allocator:
         env["LD_PRELOAD"] = " ".join(filter(None, [allocator, env.get("LD_PRELOAD")]))

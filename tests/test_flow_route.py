@@ -64,3 +64,13 @@ def test_no_preload_without_jemalloc(monkeypatch):
     monkeypatch.setattr(run.ctypes.util, "find_library", lambda name: None)
     monkeypatch.delenv("LD_PRELOAD", raising=False)
     assert "LD_PRELOAD" not in run.flow_environment()
+
+
+def test_flow_make_runs_serially_under_a_parallel_make(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/jobs")
+    monkeypatch.setenv("MFLAGS", "-j2")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    env = run.flow_environment()
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
+    assert env["FLOW_HOME"] == "/opt/orfs/flow"

@@ -28,20 +28,20 @@ The logic in `rtl/` (SystemVerilog, on the 103.125 MHz word clock) wakes the sli
 
 ## Results
 
-Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 6c71758, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
+Every figure below was printed by the bench named beside it in one `signoff run signoff/hutqal.toml` (the CI run of a clean clone of commit 1e72df9, whose design is the one committed), at the corner given. The short cable's eye row is judged at ss only, so CI runs no tt or ff short bench. Transistor figures come from simulations in ngspice of the schematics (the kit's devices, res_high_po and cap_mim_m3_1, junction areas and estimated wire capacitance between blocks) with the slicer pair's extraction (Magic, capacitance only) in place of its schematic. Rows marked "extracted pair" simulate that extraction. Model figures come from the Python model fed with block simulations of the same corner in the same bench. Logic figures come from the RTL on Icarus against the model's bit-level form.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 16 dB cable | 0 | 0 | 0 | 0 | schematic, extracted pair | lane |
 | PRBS7 bits compared | at least 127 | 160 | 160 | 160 | schematic, extracted pair | lane |
-| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 262 mV | 284 mV | 222 mV | schematic, extracted pair | lane |
-| Eye width at 60 mV / phase offset from the eye's centre | | 382 ps / -10 ps | 343 ps / -11 ps | 415 ps / -4 ps | schematic, extracted pair | lane |
+| CTLE eye with h1 removed, 16 dB cable | at least 60 mV at ss | 264 mV | 283 mV | 233 mV | schematic, extracted pair | lane |
+| Eye width at 60 mV / phase offset from the eye's centre | | 383 ps / -5 ps | 342 ps / -8 ps | 419 ps / +3 ps | schematic, extracted pair | lane |
 | Energy per bit | at most 25 pJ at tt | 17.2 pJ | 15.2 pJ | 20.0 pJ | schematic, extracted pair | lane |
-| Vctrl deviation while bits are compared | at most 5 % | 3.1 % | 2.5 % | 3.7 % | schematic, extracted pair | lane |
+| Vctrl deviation while bits are compared | at most 5 % | 0.24 % | 0.24 % | 0.27 % | schematic, extracted pair | lane |
 | Wake-up to link ready at the corner | at most 20 us | 13.4 us | 13.4 us | 13.0 us | logic on the corner's model | lane |
 | h1 trained (DAC codes of 3.2 mV) against the model's h1 | | -8 against -19.8 mV | -5 against -6.3 mV | -8 against -21.9 mV | logic on the corner's model | lane |
 | Model eye at the lane's phase, h1 and bits | | 284 mV | 309 mV | 238 mV | model | lane |
-| Model against transistor eye | at most 20 % | 8.3 % | 8.7 % | 7.0 % | model and schematic, extracted pair | lane |
+| Model against transistor eye | at most 20 % | 7.7 % | 9.1 % | 2.1 % | model and schematic, extracted pair | lane |
 | Model eye with h1 removed, 16 dB cable | at least 60 mV at ss | 280 mV | 300 mV | 240 mV | model | model |
 | Model eye with h1 removed, 16 dB cable, from the front end alone | at least 60 mV at ss | not run | 300 mV | not run | model | model_eye |
 | 18 dB cable, worst-case eye (stretch) | open at ss | 215 mV | 220 mV | 171 mV | model | model |
@@ -101,25 +101,25 @@ The drawn pair is 1.5 to 2.4 times slower than its schematic, because the NOR ou
 
 ### CPU time
 
-`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit d554ef9 on 8 cores, with the machine to itself.
+`make test` ends with a CPU table (`benches/cpu_time.py`). Each command bench prints its own CPU time as cpu_s, its process and every child that it waited for, and GNU time measures each whole sign-off run and the route of the logic. The decks that signoff runs itself print no CPU time, so they fall in the rest, which is the whole run's CPU time less what the benches printed. The figures below are from that table in the clean-clone CI run of commit 1e72df9 on 8 cores, with the machine to itself.
 
 | Run | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| offset | 30 samples | 2.5 to 4.6 | 104.8 |
-| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 1.3 to 2.0 | 45.7 |
-| lane | 3 corners | 13.4 to 13.9 | 40.9 |
-| model | 3 corners | 11.2 to 13.2 | 35.7 |
-| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 1.1 to 2.7 | 29.1 |
-| word_halves | 3 corners | 5.0 to 5.7 | 16.3 |
-| offset_temperature | 3 samples | 4.4 to 5.2 | 14.2 |
-| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 10.5 | 10.5 |
-| short | ss | 4.8 | 4.8 |
-| model_eye and the CTLE fault on its row | ss, twice | 1.9 and 2.0 | 3.9 |
-| logic, reset, flow (timing of the route), and the logic fault | 1 each | under 0.9 | 1.9 |
-| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, ctle_boost, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, the CTLE fault on ctle_boost and the DAC fault (3 corners each), DRC, LVS, extraction and signoff itself | | | 24.4 |
-| all | | | 332.3 |
+| offset | 30 samples | 1.5 to 3.0 | 65.0 |
+| slicer_offset (`signoff/dfe_slice.toml`) | 30 samples | 0.7 to 1.4 | 32.1 |
+| lane | 3 corners | 9.3 to 11.1 | 31.4 |
+| detector, nominal and mismatch | 3 corners x 3 cables, 4 samples x 2 cables | 0.4 to 3.2 | 26.9 |
+| word_halves | 3 corners | 4.1 to 4.7 | 13.1 |
+| model | 3 corners | 4.0 to 4.2 | 12.3 |
+| route of the logic (`make routed`, OpenROAD on 2 threads) | 1 | 10.6 | 10.6 |
+| offset_temperature | 3 samples | 2.9 to 4.0 | 9.9 |
+| short | ss | 2.7 | 2.7 |
+| model_eye and the CTLE fault on its row | ss, twice | 0.1 and 1.6 | 1.7 |
+| logic, reset, flow (timing of the route), and the logic fault | 1 each | under 0.7 | 1.3 |
+| rest: slicer_tran, deser_tran, ck_detect_tran, ctle_dc, ctle_boost, dcoc_tran, thr_dac_dc and vctrl_amp_dc at 3 corners each, thr_dac_codes on 30 samples, the CTLE fault on ctle_boost and the DAC fault (3 corners each), DRC, LVS, extraction and signoff itself | | | 21.5 |
+| all | | | 228.6 |
 
-The CI run took 45.6 minutes and 332.3 CPU minutes, against the 30 minutes and about 220 CPU minutes that we aim at (pending ci_time). The run of commit 9219353, the same design with the project's rows in their earlier order, took 47.9 minutes and 333.2 CPU minutes. Both ran with the machine to itself, and their benches cost about what they cost in the loaded run of commit 6146e89 (offset 98.7 to 104.8 against 101.3 CPU minutes) and about 1.7 times what they cost in the 25.2-minute run of commit 5617d2b (offset 58.6 CPU minutes), so the machine sets much of the difference. The model bench now also settles and fits the short cable, which adds about 3 CPU minutes a corner. The rows of `signoff/hutqal.toml` took 43.7 minutes of wall time. signoff hands out the runs in the order of the rows that use them, so the model benches start only when the offset bench's 30 samples are done, 28 minutes in, and the offset bench is still a third of all CPU time. The data-leak run of the offset bench, the sweep, the short cable's lane, the blanking runs and the supply split run outside CI.
+The CI run took 32.1 minutes and 228.6 CPU minutes, against the 30 minutes and about 220 CPU minutes that we aim at (pending ci_time). The rows of `signoff/hutqal.toml` took 30.3 minutes of wall time and the drawn pair's configuration 15.7. The run of commit d554ef9 took 45.6 minutes and 332.3 CPU minutes. The detector's settling, the long cable's front end and its PRBS7 run are now simulated once a corner and shared by the benches of a sign-off run (the first bench to need one pays for it, so the lane and detector carry the model's settles), the lane's PRBS run idles through less of the cable's delay, and the drawn pair's trim search stops once its majority is fixed (design notes, CI time). The new threshold DAC adds thr_dac_codes (30 samples of a few CPU seconds). The model benches still start only when the offset bench's 30 samples are done, 19 minutes in, and the planted faults run after every row. `make test` now runs pytest beside the sign-off runs. The data-leak run of the offset bench, the sweep, the short cable's lane, the blanking runs and the supply split run outside CI.
 
 ## Running it
 
