@@ -43,7 +43,7 @@ LOOKAHEAD = 25e-12          # levels are read this long before each sampling edg
 # The short settings end each record sooner after its last read and take larger gmin steps to
 # its DC point, which moves no node by more than 20 uV, so every decision stays as it was. A
 # longer time step or a sooner first edge would move flips by 0.1 mV or more, which changes
-# trim codes and the raw flips' 1 mV brackets.
+# trim codes and the raw flips' 2 mV brackets.
 @dataclasses.dataclass(frozen=True)
 class DecisionSettings:
     record_tail: float      # past the last read, for the clock buffer's delay (74 ps at tt)
@@ -61,8 +61,13 @@ REFERENCE_DECISIONS = DecisionSettings(record_tail=0.2e-9, gmin_factor=10)
 # stage is still settling. Resolutions and margins are at the slicer input.
 PROBE_STEER = 0.2e-3        # for the front end's gains after a step, about 10 mV at the pins
 TRIM_RESOLUTION = 0.25e-3
-RAW_RESOLUTION = 1e-3
 BRACKET_MARGIN = 0.3e-3
+# The raw flip has no limit, so it is found to 2 mV, 1 mV either side of the figure. Its search
+# starts from the trimmed flip less the threshold that the trim adds, and the neighbour's code,
+# which is the trim there and 0 here, moved the raw flip from that by -3.5 to +3.2 mV in the 120
+# slicers of a CI run, so the expected bracket reaches 4 mV either way.
+RAW_RESOLUTION = 2e-3
+RAW_SPREAD = 4e-3
 MAX_BAND = 1e-3             # widest band of mixed decisions accepted at a flip
 MAX_TESTS = 40              # a flip search with more tests than this has gone wrong
 
@@ -560,9 +565,8 @@ def sample(env, folder, settings=SHORT_DECISIONS):
     zero_levels = threshold_levels(lane.operating_point())
     brackets = {}
     for name in SLICERS:
-        added = trimmed_levels[name] - zero_levels[name]
-        spread = 0.03 * abs(added) + 2 * BRACKET_MARGIN
-        brackets[name] = (trimmed[name][0] - added - spread, trimmed[name][0] - added + spread)
+        expected = trimmed[name][0] - (trimmed_levels[name] - zero_levels[name])
+        brackets[name] = (expected - RAW_SPREAD, expected + RAW_SPREAD)
     raw = flips(lane, front, brackets, RAW_RESOLUTION)
     iterations = lane.iterations()
     lane.close()
