@@ -239,7 +239,7 @@ def main():
              "v(word_clk)", *(f"v(word{i})" for i in range(16)), "v(rxp)", "v(rxn)",
              "i(vvdd)", "i(vvdd_det)", "i(vvdd_ckterm)", "i(vbench)"]
     cut = cable_cut(start, cable_db)
-    initial = cut_state(initial, corner_model.drift_slope(folder / "model" / f"settle_{cable_db:g}db"), cut)
+    initial = cut_state(initial, corner["hold_drift"], cut)
     deck = lane_deck(env, "Hutqal lane", data, phase, start, stop, codes, initial, saves, cable_db, cut_s=cut)
     ngspice.run(deck, folder / "prbs", "lane")
     raw = ngspice.read_raw(folder / "prbs" / "lane.raw")

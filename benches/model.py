@@ -313,7 +313,8 @@ def peaking(env, cable_db, folder, settled, amplitude=wiring.SOURCE_AMPLITUDE, c
 
 
 def settle_detector(env, cable_db, folder):
-    """Settled Vctrl and the hold's starting state for a lane deck on this cable.
+    """Settled Vctrl, the hold's starting state for a lane deck on this cable, and the hold's
+    drift in V/s while the pins sit balanced.
 
     Until the clock has crossed the cable the pins sit balanced and only the bleed moves the
     hold, so the hold starts lower by that drift and meets the clock at its settled level.
@@ -321,7 +322,7 @@ def settle_detector(env, cable_db, folder):
     result = settle(env, cable_db, folder)
     arrival = UI + channel.delay_s(cable_db)
     state = {node: level - result["hold_drift_v_per_s"] * arrival for node, level in result["state"].items()}
-    return result["vctrl"], state
+    return result["vctrl"], state, result["hold_drift_v_per_s"]
 
 
 # SHARED RECORDS
@@ -813,7 +814,7 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
     Returns a dict with the CTLE-output pulse on the long cable (t from the launch of the
     bit, v for a full symbol), the chosen phase t0 on that time base, h1 and its DAC code,
     the DAC step, the CTLE noise, the clock delays, the settled Vctrl of every cable and
-    the hold state on the long cable, the slicer figures, the eyes and the margin budget.
+    the hold state and drift (V/s) on the long cable, the slicer figures, the eyes and the margin budget.
     Without slicer_timing the slicer's transients are not run, so the result holds no slicer
     delays, sensitivity or margin. The long cable's pulse is fitted at full swing, and so is
     that of every cable in fitted.
@@ -828,10 +829,11 @@ def measure_corner(env, folder, cables=(LONG_CABLE_DB, STRETCH_CABLE_DB), long_c
     # DETECTOR ON EACH CABLE
     for cable in cables:
         start = ngspice.cpu_s()
-        vctrl, state = settle_detector(env, cable, folder / f"settle_{cable:g}db")
+        vctrl, state, drift = settle_detector(env, cable, folder / f"settle_{cable:g}db")
         result["vctrl"][cable] = vctrl
         if cable == long_cable:
             result["state"] = state
+            result["hold_drift"] = drift
         result["cpu_s"][f"settle_{cable:g}db"] = ngspice.cpu_s() - start
 
     # BLOCKS
@@ -1015,7 +1017,7 @@ def front_end_eye(env, folder):
     """The model's long-cable eye from the front end alone at the settled Vctrl, without the
     slicers' and clocks' transients of the whole data lane."""
     folder = pathlib.Path(folder)
-    vctrl, _ = settle_detector(env, LONG_CABLE_DB, folder / "settle_16db")
+    vctrl, _, _ = settle_detector(env, LONG_CABLE_DB, folder / "settle_16db")
     (freqs, ctle, z_leg), noise_rms = front_end_alone(env, folder / "front_end", vctrl)
     lsb, _ = dac_and_term(env, folder / "slicer")
     small = link.pulse_response(freqs, ctle, z_leg, LONG_CABLE_DB, ui=UI)

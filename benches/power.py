@@ -167,7 +167,7 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
 
-    vctrl, state = corner_model.settle_detector(env, args.cable_db, folder / "settle")
+    vctrl, state, _ = corner_model.settle_detector(env, args.cable_db, folder / "settle")
     figure("vctrl_settled_v", vctrl)
 
     arrival = UI + channel.delay_s(args.cable_db)

@@ -197,7 +197,7 @@ def test_measure_corner_without_timing_runs_no_slicer_transient(monkeypatch, tmp
     t, v = corner_result()["large_signal"]
     response = (np.array([1e5, 1e9]), np.array([0.1, 2.0]), np.array([50.0, 50.0]))
     noise = (np.array([1e6, 5e9]), np.array([1e-8, 1e-8]), 1e-3)
-    monkeypatch.setattr(model, "settle_detector", lambda env, cable, folder: (0.9, {"v(x)": 1.0}))
+    monkeypatch.setattr(model, "settle_detector", lambda env, cable, folder: (0.9, {"v(x)": 1.0}, 1e5))
     monkeypatch.setattr(model, "front_end",
                         lambda env, folder, vctrls, cable: ({16.0: response}, noise, (70e-12, 69e-12)))
     monkeypatch.setattr(model.budget, "integrated_noise", lambda freqs, density, stop: 1e-3)
