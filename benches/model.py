@@ -1,11 +1,6 @@
 import argparse
-import contextlib
-import fcntl
-import hashlib
-import os
 import pathlib
 import re
-import shutil
 import sys
 
 import numpy as np
@@ -14,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import hierarchy as wiring  # noqa: E402
-from benches import ngspice, sources  # noqa: E402
+from benches import ngspice, shared, sources  # noqa: E402
 from benches.ngspice import figure  # noqa: E402
 from model import budget, channel, link, measure, pda, prbs  # noqa: E402
 
@@ -282,7 +277,7 @@ def settle(env, cable_db, folder, amplitude=wiring.SOURCE_AMPLITUDE, cable_form=
     """
     folder = pathlib.Path(folder)
     text, release, _ = settle_deck(env, cable_db, amplitude, cable_form)
-    with shared_files(env, [text, drift_deck(env, 0.0)], settle_recipe(), folder, SETTLE_FILES) as copied:
+    with shared.shared_files(env, [text, drift_deck(env, 0.0)], settle_recipe(), folder, SETTLE_FILES) as copied:
         if not copied:
             raw, _ = settled_record(env, cable_db, folder, amplitude, cable_form)
             hold_drift(env, folder, final_value(raw["time"], raw["v(xclock.vbh)"]))
@@ -326,141 +321,13 @@ def settle_detector(env, cable_db, folder):
 
 
 # SHARED RECORDS
-# The detector, model, model_eye, short and lane benches of a sign-off run simulate some of the
-# same decks at a corner (the detector's settling, the long cable's front end and its PRBS7 run),
-# and a deck always gives the same record. The first run that needs a record makes it, and the
-# others wait for it and copy its files from a folder beside the run folders.
-SHARED_FOLDER = "shared"
 SETTLE_FILES = ("settle.sp", "settle.log", "settle.raw", "drift.sp", "drift.log", "drift.raw")
-ORIGIN_FILE = "origin.txt"  # the run folder that made a shared record
 
 
 def settle_recipe():
     """What settle does with its decks besides the decks themselves."""
     return (f"settle step {STEP:.3e} max {SETTLE_MAX_STEP:.3e} run {SETTLE_MIN_RUN:.3e} check {SETTLE_CHECK:.3e} "
             f"band {SETTLE_BAND:g} window {FINAL_WINDOW:.3e}")
-
-
-def shared_root(env):
-    """The folder that the runs of one sign-off run share, OUT/shared for a run in
-    OUT/spec/BENCH/POINT, or None for a run outside that layout."""
-    if not env.get("SIGNOFF_DIR"):
-        return None
-    run = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
-    if len(run.parents) < 3 or run.parents[1].name != "spec":
-        return None
-    return run.parents[2] / SHARED_FOLDER
-
-
-def instance_cell(statement):
-    """The subcircuit that an instance statement names, in lower case, or None."""
-    fields = statement.split()
-    if not fields[0].lower().startswith("x"):
-        return None
-    while len(fields) > 2 and "=" in fields[-1]:
-        fields.pop()
-    return fields[-1].lower()
-
-
-def used_subcircuits(statements, library):
-    """The statements of the library's subcircuits that statements instantiate, directly or
-    through one another, and the library's statements outside any subcircuit. As in ngspice, the
-    first definition of a name counts."""
-    blocks, loose, name, body = {}, [], None, None
-    for statement in library:
-        keyword = statement.split()[0].lower()
-        if keyword == ".subckt":
-            name, body = statement.split()[1].lower(), [statement]
-        elif keyword == ".ends":
-            if body is None:
-                raise ValueError(".ends outside a subcircuit")
-            blocks.setdefault(name, body + [statement])
-            name = body = None
-        elif body is not None:
-            body.append(statement)
-        else:
-            loose.append(statement)
-    if body is not None:
-        raise ValueError(f"subcircuit {name} has no .ends")
-    used, pending = {}, [instance_cell(statement) for statement in statements]
-    while pending:
-        cell = pending.pop()
-        if cell in blocks and cell not in used:
-            used[cell] = blocks[cell]
-            pending += [instance_cell(statement) for statement in blocks[cell]]
-    return loose + [statement for cell in sorted(used) for statement in used[cell]]
-
-
-def deck_key(env, texts, recipe):
-    """A digest of what the decks simulate: their own statements and those of the files that they
-    include, of the corner's header only the lines that bear on them, and of the bench's netlist
-    only the subcircuits that they use, with ngspice's start-up file and the recipe.
-
-    The header of a run on a row's sweep holds the swept parameter (.param cable_db=16, say), which
-    no deck here reads, so a header .param whose name signoff also passes as SIGNOFF_<NAME> and that
-    nothing else names is left out.
-    """
-    header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
-    own, header_lines, library = [], [], []
-    for text in texts:
-        for statement in wiring._statements(text):
-            if not statement.lower().startswith(".include"):
-                own.append(statement)
-                continue
-            path = pathlib.Path(statement.split(None, 1)[1].strip().strip("\"'")).resolve()
-            if path == header:
-                header_lines = wiring._statements(header.read_text())
-            elif path == netlist:
-                library = wiring._statements(netlist.read_text())
-            else:
-                own += wiring._statements(path.read_text())
-    cells = used_subcircuits(own, library)
-    named = " ".join(own + cells).lower()
-    swept = {key[len("SIGNOFF_"):].lower() for key in os.environ if key.startswith("SIGNOFF_")}
-
-    def bears(line):
-        match = re.match(r"\.param\s+(\w+)\s*=", line, re.I)
-        return not (match and match.group(1).lower() in swept
-                    and not re.search(rf"\b{re.escape(match.group(1).lower())}\b", named))
-
-    start_up = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
-    parts = [*own, "* HEADER", *filter(bears, header_lines), "* CELLS", *cells, "* START-UP",
-             start_up.read_text() if start_up.is_file() else "", "* RECIPE", recipe]
-    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
-
-
-@contextlib.contextmanager
-def shared_files(env, texts, recipe, folder, names):
-    """Yield True once the files names that another run made from the decks texts and recipe
-    are copied into folder. Otherwise yield False and share the files that the caller then makes
-    in folder, unless it fails, while the other runs that need them wait. Outside signoff's
-    layout, yield False."""
-    root = shared_root(env)
-    folder = pathlib.Path(folder)
-    if root is None:
-        yield False
-        return
-    key = deck_key(env, texts, recipe)
-    root.mkdir(parents=True, exist_ok=True)
-    entry = root / key
-    with open(root / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_dir():
-            folder.mkdir(parents=True, exist_ok=True)
-            for name in (*names, ORIGIN_FILE):
-                shutil.copyfile(entry / name, folder / name)
-            yield True
-            return
-        yield False
-        # A record appears whole or not at all, as the folder is renamed into place.
-        partial = root / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for name in names:
-            shutil.copyfile(folder / name, partial / name)
-        (partial / ORIGIN_FILE).write_text(f"{folder.resolve()}\n")
-        partial.rename(entry)
 
 
 # FRONT END AND CLOCK BUFFERS
@@ -485,7 +352,7 @@ def front_end(env, folder, vctrls, noise_cable):
         raise ValueError(f"no Vctrl for the {noise_cable:g} dB cable")
     text = front_end_deck(env, {noise_cable: vctrls[noise_cable]}, noise_cable)
     files = (*FRONT_END_FILES, f"ac_{noise_cable:g}db.txt")
-    with shared_files(env, [text], "front end", folder, files) as copied:
+    with shared.shared_files(env, [text], "front end", folder, files) as copied:
         if not copied:
             ngspice.run(text, folder, "front_end")
     log = (folder / "front_end.log").read_text()
@@ -798,7 +665,7 @@ def large_signal_pulse(env, folder, cable_db, vctrl, small_signal):
     start = UI
     stop = start + (len(bits) + 1) * UI
     text = sequence_deck(env, cable_db, vctrl, bits, start, stop)
-    with shared_files(env, [text], "sequence", folder, SEQUENCE_FILES) as copied:
+    with shared.shared_files(env, [text], "sequence", folder, SEQUENCE_FILES) as copied:
         if not copied:
             ngspice.run(text, folder, "sequence")
     raw = ngspice.read_raw(folder / "sequence.raw")
