@@ -98,26 +98,6 @@ def cut_state(state, drift_v_per_s, cut_s):
     return {**state, corner_model.LANE_HOLD_NODE: hold}
 
 
-# SAMPLING CLOCKS
-# sampling_clock prints each delay to 10 fs, so ck180 placed one UI after ck0 on its own can land
-# 10 fs off ck0's printed edges. ngspice then cuts its step at both ends of every such pair, which
-# cost 48 % more iterations in one tt run. ck180 therefore starts exactly where ck0's printed pulse
-# falls, or one printed period earlier when that still lies after the start.
-PULSE = re.compile(r"pulse\(0 \S+ ([0-9.]+)n ([0-9.]+)n [0-9.]+n ([0-9.]+)n ([0-9.]+)n\)")
-
-
-def sampling_clocks(phase_s, start_s):
-    """The ck0_in and ck180_in sources, ck0 rising at phase_s and ck180 one UI later, modulo their
-    period, both from their first rising edge after start_s."""
-    ck0 = sources.sampling_clock("ck0", "ck0_in", phase_s, UI, start_s=start_s)
-    delay, edge, width, period = (float(value) for value in PULSE.search(ck0).groups())
-    fall = round(delay + edge + width, 5)
-    if fall - period >= start_s * 1e9:
-        fall = round(fall - period, 5)
-    ck180 = sources.sampling_clock("ck180", "ck180_in", fall * 1e-9 + sources.SAMPLING_EDGE / 2, UI, start_s=start_s)
-    return ck0, ck180
-
-
 def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initial, saves, cable_db=LONG_CABLE_DB,
               cut_s=0.0):
     """The whole receiver behind both cables, with cut_s taken off both cables' delay. phase_s,
@@ -144,7 +124,7 @@ def lane_deck(env, title, data_lines, phase_s, first_bit_s, stop_s, codes, initi
         "xcable_clock tx_cp tx_cn ckp ckn cable_clock",
         sources.pad("pad_rxp", "rxp"), sources.pad("pad_rxn", "rxn"),
         sources.pad("pad_ckp", "ckp"), sources.pad("pad_ckn", "ckn"),
-        *sampling_clocks(phase_s - cut_s, clocks_on),
+        sources.sampling_clocks(phase_s - cut_s, UI, clocks_on),
         f"vrst rst 0 pwl(0 {vdd} {reset_off:.6e} {vdd} {reset_off + 100e-12:.6e} 0)",
         "* RECEIVER",
         top_instance(codes, {"preset": "vss", "cal": "vss"}),

@@ -102,8 +102,7 @@ def power_deck(env, cable_db, vctrl_state, stop):
         "xcable_clock tx_cp tx_cn ckp ckn cable_clock",
         sources.pad("pad_rxp", "rxp"), sources.pad("pad_rxn", "rxn"),
         sources.pad("pad_ckp", "ckp"), sources.pad("pad_ckn", "ckn"),
-        sources.sampling_clock("ck0", "ck0_in", start, UI, start_s=start),
-        sources.sampling_clock("ck180", "ck180_in", start + UI, UI, start_s=start),
+        sources.sampling_clocks(start, UI, start),
         f"vrst rst 0 pwl(0 {vdd} {reset_off:.6e} {vdd} {reset_off + 100e-12:.6e} 0)",
         "* RECEIVER",
         f"xdata rxp rxn vctrl vss ck0_in ck180_in rst vss vss vss vss\n+ {corner_model.code_nodes(CODES)}\n"

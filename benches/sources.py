@@ -90,30 +90,54 @@ def clock_source(name, out_p, out_n, ui, t_start, t_stop, bench_supply_node, amp
     return data_source(name, out_p, out_n, bits, ui, t_start, bench_supply_node, amplitude, edge)
 
 
-def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}", start_s=0.0):
-    """825 MHz rail-to-rail clock through 50 ohm, rising mid-edge at phase_s modulo its period.
-
-    The clock stays low until its first rising edge after start_s, so a deck can leave the
-    receiver quiet while the cable's delay passes.
-    """
+def _first_rise(phase_s, ui, start_s):
+    """Delay of a sampling clock's pulse that rises mid-edge at phase_s modulo its period, at
+    its first rising edge after start_s."""
     if not (math.isfinite(ui) and ui > SAMPLING_EDGE):
         raise ValueError("ui must exceed the clock edge")
     if not (math.isfinite(phase_s) and math.isfinite(start_s)):
         raise ValueError("phase_s and start_s must be finite")
     period = 2 * ui
     delay = (phase_s - SAMPLING_EDGE / 2) % period
-    delay += period * max(0, math.ceil((start_s - delay) / period))
+    return delay + period * max(0, math.ceil((start_s - delay) / period))
+
+
+def _clock_pulse(name, node, delay_ns, ui, vdd_expr):
     width = ui - SAMPLING_EDGE
     return "\n".join([
-        f"v{name} {name}_src 0 pulse(0 {vdd_expr} {_ns(delay)} {_ns(SAMPLING_EDGE)} "
-        f"{_ns(SAMPLING_EDGE)} {_ns(width)} {_ns(period)})",
+        f"v{name} {name}_src 0 pulse(0 {vdd_expr} {delay_ns} {_ns(SAMPLING_EDGE)} "
+        f"{_ns(SAMPLING_EDGE)} {_ns(width)} {_ns(2 * ui)})",
         f"r{name} {name}_src {node} {PIN_RESISTANCE:g}",
     ]) + "\n"
 
 
-def sampling_clocks(phase_s, ui):
-    """ck0_in rising at phase_s and ck180_in one UI later, each through its own 50 ohm."""
-    return sampling_clock("ck0", "ck0_in", phase_s, ui) + sampling_clock("ck180", "ck180_in", phase_s + ui, ui)
+def sampling_clock(name, node, phase_s, ui, vdd_expr="{vdd}", start_s=0.0):
+    """825 MHz rail-to-rail clock through 50 ohm, rising mid-edge at phase_s modulo its period.
+
+    The clock stays low until its first rising edge after start_s, so a deck can leave the
+    receiver quiet while the cable's delay passes.
+    """
+    return _clock_pulse(name, node, _ns(_first_rise(phase_s, ui, start_s)), ui, vdd_expr)
+
+
+def sampling_clocks(phase_s, ui, start_s=0.0, suffix="", vdd_expr="{vdd}"):
+    """ck0 and ck180 through their own 50 ohm into ck0_in and ck180_in (each name with suffix),
+    ck0 rising at phase_s and ck180 one UI later, both from their first rising edge after start_s.
+
+    Each delay is printed to 10 fs, so ck180 placed on its own can land 10 fs off ck0's printed
+    edges, and ngspice then cuts its step at both ends of every such pair. ck180 therefore rises
+    exactly where ck0's printed pulse falls, or one printed period earlier when that still lies
+    after start_s. The sums are made in whole steps of 10 fs.
+    """
+    def ticks(time):
+        return round(float(_ns(time)[:-1]) * 1e5)
+
+    rise = _first_rise(phase_s, ui, start_s)
+    fall = ticks(rise) + ticks(SAMPLING_EDGE) + ticks(ui - SAMPLING_EDGE)
+    if (fall - ticks(2 * ui)) / 1e5 >= start_s * 1e9:
+        fall -= ticks(2 * ui)
+    return (_clock_pulse(f"ck0{suffix}", f"ck0_in{suffix}", _ns(rise), ui, vdd_expr)
+            + _clock_pulse(f"ck180{suffix}", f"ck180_in{suffix}", f"{fall / 1e5:.5f}n", ui, vdd_expr))
 
 
 def supplies():

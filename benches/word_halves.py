@@ -117,8 +117,7 @@ def deck(env, bits, start, stop, phase):
             f"* CASE {case.upper()}",
             sources.data_source(f"data_{case}", f"rxp_{case}", f"rxn_{case}", bits, UI, start, "bench", amplitude=AMPLITUDE),
             sources.pad(f"pad_rxp_{case}", f"rxp_{case}"), sources.pad(f"pad_rxn_{case}", f"rxn_{case}"),
-            sources.sampling_clock(f"ck0_{case}", f"ck0_in_{case}", phase, UI),
-            sources.sampling_clock(f"ck180_{case}", f"ck180_in_{case}", phase + UI, UI),
+            sources.sampling_clocks(phase, UI, suffix=f"_{case}"),
             lane_instance(case, settings),
         ]
         saves += [f"v(word_clk_{case})", *(f"v(word{i}_{case})" for i in range(16)),

@@ -199,7 +199,7 @@ def test_ck180_meets_ck0_edges_exactly_where_separate_clocks_miss():
         phase = 7.36206e-9 + k * 1.37e-15 + (k % 7) * 1e-10
         separate = printed_delays(sources.sampling_clock("ck0", "ck0_in", phase, UI, start_s=start)
                                   + sources.sampling_clock("ck180", "ck180_in", phase + UI, UI, start_s=start))
-        ck0, ck180 = printed_delays("".join(lane.sampling_clocks(phase, start)))
+        ck0, ck180 = printed_delays(sources.sampling_clocks(phase, UI, start))
         missed += round(abs(separate[1] - separate[0]), 5) != 0.60606
         assert round(abs(ck180 - ck0), 5) == 0.60606
         # the same first edges after the start, within the 10 fs of printing
@@ -211,7 +211,7 @@ def test_ck180_meets_ck0_edges_exactly_where_separate_clocks_miss():
 
 def test_ck180_goes_first_when_ck0_starts_late():
     start = 5e-9
-    ck0, ck180 = printed_delays("".join(lane.sampling_clocks(start + 0.9e-9, start)))
+    ck0, ck180 = printed_delays(sources.sampling_clocks(start + 0.9e-9, UI, start))
     assert ck180 == pytest.approx(ck0 - 0.60606, abs=1e-9)
 
 

@@ -266,6 +266,14 @@ def test_ck180_rises_one_ui_after_ck0():
     assert {line.split()[2] for line in lines if line.startswith("r")} == {"ck0_in", "ck180_in"}
 
 
+def test_sampling_clocks_take_a_suffix():
+    lines = sources.sampling_clocks(0.4e-9, UI, suffix="_even").splitlines()
+    assert [line.split()[:3] for line in lines] == [["vck0_even", "ck0_even_src", "0"],
+                                                    ["rck0_even", "ck0_even_src", "ck0_in_even"],
+                                                    ["vck180_even", "ck180_even_src", "0"],
+                                                    ["rck180_even", "ck180_even_src", "ck180_in_even"]]
+
+
 # NGSPICE SESSION
 
 @pytest.fixture
