@@ -15,6 +15,7 @@ from benches import hierarchy as wiring
 # and a deck always gives the same record. The first run that needs a record makes it, and the
 # others wait for it and copy its files from a folder beside the run folders.
 SHARED_FOLDER = "shared"
+FAULTS_FOLDER = "faults"
 ORIGIN_FILE = "origin.txt"  # the run folder that made a shared record
 
 
@@ -27,6 +28,15 @@ def shared_root(env):
     if len(run.parents) < 3 or run.parents[1].name != "spec":
         return None
     return run.parents[2] / SHARED_FOLDER
+
+
+def parent_root(root):
+    """The shared folder of the sign-off run whose planted fault reruns rows in OUT/faults/NAME/run,
+    for that rerun's own shared folder, or None. The rerun's patch leaves most decks as they were,
+    and those keys find the records that the whole run made before its faults."""
+    if len(root.parents) < 4 or root.parents[2].name != FAULTS_FOLDER:
+        return None
+    return root.parents[3] / SHARED_FOLDER
 
 
 def instance_cell(statement):
@@ -101,32 +111,46 @@ def deck_key(env, texts, recipe):
         return not (match and match.group(1).lower() in swept
                     and not re.search(rf"\b{re.escape(match.group(1).lower())}\b", named))
 
+    # The start-up file's source path names the checkout, which a planted fault's copy moves. The
+    # decks include files by whole path and their contents are read above, so it is left out.
     start_up = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    start_up_lines = [line for line in (start_up.read_text().splitlines() if start_up.is_file() else [])
+                      if "sourcepath" not in line]
     parts = [*own, "* HEADER", *filter(bears, header_lines), "* CELLS", *cells, "* START-UP",
-             start_up.read_text() if start_up.is_file() else "", "* RECIPE", recipe]
+             *start_up_lines, "* RECIPE", recipe]
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
+
+
+def copy_entry(entry, folder, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (*names, ORIGIN_FILE):
+        shutil.copyfile(entry / name, folder / name)
 
 
 @contextlib.contextmanager
 def shared_files(env, texts, recipe, folder, names):
     """Yield True once the files names that another run made from the decks texts and recipe
     are copied into folder. Otherwise yield False and share the files that the caller then makes
-    in folder, unless it fails, while the other runs that need them wait. Outside signoff's
-    layout, yield False."""
+    in folder, unless it fails, while the other runs that need them wait. A planted fault's rerun
+    first looks among the whole run's records, which were complete before its faults. Outside
+    signoff's layout, yield False."""
     root = shared_root(env)
     folder = pathlib.Path(folder)
     if root is None:
         yield False
         return
     key = deck_key(env, texts, recipe)
+    parent = parent_root(root)
+    if parent is not None and (parent / key).is_dir():
+        copy_entry(parent / key, folder, names)
+        yield True
+        return
     root.mkdir(parents=True, exist_ok=True)
     entry = root / key
     with open(root / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if entry.is_dir():
-            folder.mkdir(parents=True, exist_ok=True)
-            for name in (*names, ORIGIN_FILE):
-                shutil.copyfile(entry / name, folder / name)
+            copy_entry(entry, folder, names)
             yield True
             return
         yield False

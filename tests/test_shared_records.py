@@ -39,8 +39,8 @@ def test_used_subcircuits_follow_instances_and_keep_the_first_definition():
         shared.used_subcircuits([], [".subckt hold p n", "r1 p n 1k"])
 
 
-def shared_env(tmp_path, bench, point, header_extra="", library=LIBRARY):
-    run = tmp_path / "out" / "spec" / bench / point
+def shared_env(tmp_path, bench, point, header_extra="", library=LIBRARY, out="out"):
+    run = tmp_path / out / "spec" / bench / point
     run.mkdir(parents=True)
     (run / "header.spice").write_text(f"* tt {point}\n.option seed=1\n.param vdd=1.8\n{header_extra}")
     (run / "cells.spice").write_text(library.replace("detector", bench))
@@ -80,6 +80,19 @@ def test_deck_key_keeps_a_swept_parameter_that_the_deck_reads(tmp_path, monkeypa
     swept = shared_env(tmp_path, "detector", "tt_cable_db_16", ".param cable_db=16\n")
     line = "xtop in out lane\nrc in 0 {cable_db}"
     assert shared.deck_key(plain, [key_deck(plain, line)], "r") != shared.deck_key(swept, [key_deck(swept, line)], "r")
+
+
+def test_deck_key_leaves_out_the_start_up_source_path(tmp_path, monkeypatch):
+    env = shared_env(tmp_path, "model", "tt")
+    start_up = tmp_path / "spice"
+    start_up.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(start_up))
+    (start_up / ".spiceinit").write_text("set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '/a/main' )\n")
+    key = shared.deck_key(env, [key_deck(env)], "recipe")
+    (start_up / ".spiceinit").write_text("set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '/b/main' )\n")
+    assert shared.deck_key(env, [key_deck(env)], "recipe") == key
+    (start_up / ".spiceinit").write_text("set ngbehavior=ps\nsetcs sourcepath = ( $sourcepath '/b/main' )\n")
+    assert shared.deck_key(env, [key_deck(env)], "recipe") != key
 
 
 @pytest.fixture
@@ -191,3 +204,25 @@ def test_settle_runs_once_for_two_benches(tmp_path, monkeypatch):
     assert np.array_equal(second["record"]["v(vctrl)"], first["record"]["v(vctrl)"])
     model.settle(model_env, 4.0, tmp_path / "model_4db")
     assert calls[-2:] == [("settle", "model_4db"), ("drift", "model_4db")]
+
+
+def test_fault_rerun_copies_the_whole_runs_record_and_makes_the_rest(tmp_path, plain_keys):
+    whole = shared_env(tmp_path, "detector", "ss_cable_db_16")
+    with shared.shared_files(whole, ["k1"], "", tmp_path / "whole", ("a.raw", "a.log")) as copied:
+        make_files(tmp_path / "whole", "made")
+    rerun = shared_env(tmp_path, "model_eye", "ss", out="out/faults/ctle_fault/run")
+    assert shared.parent_root(shared.shared_root(rerun)) == tmp_path / "out" / shared.SHARED_FOLDER
+    with shared.shared_files(rerun, ["k1"], "", tmp_path / "rerun", ("a.raw", "a.log")) as copied:
+        assert copied
+    assert (tmp_path / "rerun" / "a.raw").read_text() == "made a.raw"
+    with shared.shared_files(rerun, ["k2"], "", tmp_path / "patched", ("a.raw",)) as copied:
+        assert not copied
+        make_files(tmp_path / "patched", "patched")
+    assert not (tmp_path / "out" / shared.SHARED_FOLDER / "k2").exists()
+    assert (tmp_path / "out" / "faults" / "ctle_fault" / "run" / shared.SHARED_FOLDER / "k2").is_dir()
+
+
+def test_only_a_fault_rerun_has_a_parent_root(tmp_path):
+    assert shared.parent_root(shared.shared_root(shared_env(tmp_path, "model", "tt"))) is None
+    other = shared_env(tmp_path, "model", "tt", out="out/runs/first/run")
+    assert shared.parent_root(shared.shared_root(other)) is None
