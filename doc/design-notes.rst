@@ -392,6 +392,11 @@ A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before
 - The drawn pair's clock pulses were written with 7 digits, which left ck180's falling edge 0.2 fs after ck0's rising edge, and ngspice cut its time step to 2e-17 s at both ends of every such pair. Written with full precision they meet exactly, for 13 % fewer iterations. The first six samples kept their figures except sample 3, whose trim of slicer a in the odd phase moved by one code (trimmed offset 1.08 against 3.43 mV, raw 26.68 against 26.48 mV). The same change over all 30 samples in a run made while designing moved 4 of the 120 codes by one and left the worst trimmed offset at 4.93 mV. The offset bench's own clocks were checked the same way and gave the same iterations to within 3 in 40,772 on sample 1, as its records are short.
 - The lane's PRBS run now takes whole periods of the forwarded clock off the T lines of both cables (190 UI on the 16 dB cable), and the hold starts higher by its drift over that time, so the receiver idles about 11 UI instead of 103 ns before its sampling clocks start. The sampling clocks start 8 UI before the first bit instead of 40, and ck180 is placed from ck0's printed pulse, because the two delays printed apart left their edges 10 fs off in one tt run and cost 48 % more iterations. Run side by side with the earlier deck on the same inputs, ngspice's iterations fell by 20 % and its time points by 28 % at tt, ss and ff, with no error in the 160 compared bits. Vctrl had lagged the hold's drift and still rose by 30 mV across the compared words, and it now holds within 0.3 % of its settled level, which moved the eye by +1.5, -1.5 and +9.2 mV at tt, ss and ff and the model's error against it from 6.8 to 2.6 % at ff. A word_halves lane from the slicers on saved 8 % of its CPU time but would have fed the slicers from a source instead of the CTLE, so word_halves is unchanged.
 - With the shared records, the lane's shorter idle span, the drawn pair's shorter search and the new DAC, the clean-clone CI run of commit 1e72df9, with the machine to itself, took 32.1 minutes and 228.6 CPU minutes (offset 65.0, lane 31.4, slicer_offset 32.1, detector 26.9, model 12.3), against 45.6 and 332.3 for commit d554ef9. The rows of ``signoff/hutqal.toml`` took 30.3 minutes. The model benches started 19 minutes in, when the offset bench's samples were done, the block decks and thr_dac_codes ran from 25 to 28 minutes and the planted faults from 28 to 30. pytest (about a minute) now runs beside the sign-off runs, and the flow's make is kept serial under the parallel make that this starts, because its floorplan rules need files that they do not name. Next to try: the model bench's own clock pulses, which are written with 7 digits like the drawn pair's were, and sampling_clock's 10 fs rounding, which left ck180 10 fs off ck0 in one lane deck in 16.
+- The offset bench's raw flips, a reported figure with no limit, are now found to 2 mV (1 mV either side of the figure) from a bracket of 4 mV either side of the trimmed flip less the threshold that the trim adds. They were found to 1 mV from a bracket of 0.6 mV plus 3 % of that threshold. The neighbour's code, the trim in one search and 0 in the other, had moved the raw flip from that expectation by -3.5 to +3.2 mV in the 120 slicers of the last CI run, so most raw searches had gone on in doubling steps and took 17.5 tests of a sample's 43.6. On samples 1 to 6 at tt the tests fell from 280 to 242, every code and trimmed offset stayed the same to the last digit and the raw offsets moved by at most 0.6 mV.
+- A planted fault's rerun now looks first among the shared records of the whole run, which are complete before the faults start, and a record's key leaves out the start-up file's source path, which names the fault's copy of the checkout. The CTLE fault leaves the detector's settling deck as it was, so in a run made while designing its rerun of model_eye at ss took 38 against 107 CPU seconds, copied the whole run's settling record and still read 8.8 mV against the row's 60 mV.
+- The detector's settling and peaking decks run on KLU, which gave the same records to ten digits in 7 to 9 % less time. The detector at tt on the 16 dB cable and its four mismatch samples gave the same figures as the last CI run. thr_dac_dc on KLU was only 4 % faster and moved its supply figure in the third digit, so it stays on the default solver.
+- The slicer pair's and deserialisers' rows now follow word_halves in the configuration, so their decks of 2 to 3 minutes no longer run at the end of the rows. The lane bench takes ck180 from one source of sampling clock pairs, which word_halves, short and the supply split use as well, and the lane at tt and short at ss gave the same figures as the last CI run.
+- The clean-clone CI run of commit 02e029d took 38.9 minutes and about 285 CPU minutes, but a fresh clone's ``make lane`` ran beside it under nice for its first 40 minutes, and the benches' CPU times all rose by 12 to 25 % against the run of 1e72df9, so it is no timing of the suite. The README's table stays from the run of 1e72df9.
 
 Logic implementation
 --------------------
