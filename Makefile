@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # Benches run python3 from PATH, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env lane detector short model logic flow routed detector-swing clock-cable crossed offset-leak offset-decisions sweep datasheet-runs power-split lane-short blanking lint test pytest signoff plots clean
+.PHONY: all env lane detector short model logic flow routed detector-swing clock-cable crossed startup-dip offset-leak offset-decisions sweep datasheet-runs power-split lane-short blanking lint test pytest signoff plots clean
 
 all: test
 
@@ -94,6 +94,22 @@ crossed: env
 		echo "exit status $$?"; \
 	  done ) > doc/runs/crossed_corners.txt
 	cat doc/runs/crossed_corners.txt
+
+# POWER-UP WITH A SUPPLY DIP, RECORDED IN doc/runs
+# The startup bench with the 30 us supply dip as well, at the skewed process corners and at the
+# slow and fast processes with their passives. CI runs it at tt, ss and ff without the dip.
+STARTUP_DIP_CORNERS := sf,fs,ss_cold,ff_hot
+
+startup-dip: env layout
+	mkdir -p doc/runs
+	( echo "Written by make startup-dip: bench startup --dip of $(CROSSED) at $(STARTUP_DIP_CORNERS)"; \
+	  echo "== signoff sim $(CROSSED) startup --corner $(STARTUP_DIP_CORNERS) -j 4"; \
+	  signoff sim $(CROSSED) startup --corner $(STARTUP_DIP_CORNERS) -j 4 --out build/signoff/startup_dip 2>&1; \
+	  echo "exit status $$?"; \
+	  for corner in $$(echo $(STARTUP_DIP_CORNERS) | tr , ' '); do \
+	    echo "== $$corner: build/signoff/startup_dip/spec/startup/$$corner/startup.txt"; \
+	    cat build/signoff/startup_dip/spec/startup/$$corner/startup.txt 2>&1; done ) > doc/runs/startup_dip.txt
+	cat doc/runs/startup_dip.txt
 
 # DATA-LEAK RUN OF THE OFFSET BENCH, RECORDED IN doc/runs
 OFFSET_LEAK_SIM := signoff sim benches/offset_leak.toml offset_leak --corner tt -j 2 --out build/signoff/offset_leak

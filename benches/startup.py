@@ -6,8 +6,9 @@ gates of both start-up devices at the end with the operating point at the same s
 temperature. It runs the bias block as placed in hutqal_rx (its wire capacitors, each output
 into 10 kohm) and the whole receiver (transmitters idle at their balanced level, sampling
 clocks stopped, codes at zero, preset and cal low), at each crossing of 1.71 and 1.89 V with
-0 and 85 C, with a ramp of 1 us and one of 1 ms. The corner's process, resistors and
-capacitors come from the header; the deck sets supply and temperature itself.
+0 and 85 C, with a ramp of 1 us and one of 1 ms, and with --dip also a supply that falls to
+0 V for 30 us and returns. The corner's process, resistors and capacitors come from the
+header; the deck sets supply and temperature itself.
 """
 import argparse
 import pathlib
@@ -29,6 +30,7 @@ STEPS_PER_RAMP = 500       # the 1 ms ramp at 2 us a step
 OUTPUT_LOAD = 10e3         # each bias output into 10 kohm, about 0.2 V at 20 uA
 PIN_CURRENT = 10e-3        # each transmitter pin at its balanced level
 SUPPLIES = ("vvdd", "vvdd_det", "vvdd_ckterm", "vbench")
+DIP_CASE = "dip30us"
 LEVELS = ("bias", "receiver")
 
 # Device currents and nodes read at the end of each ramp and at the operating point, by level.
@@ -36,12 +38,16 @@ LEVELS = ("bias", "receiver")
 BIAS_CORE = "@m.{p}xbias.xmn2.msky130_fd_pr__nfet_01v8[id]"
 IREF_CORE = "@m.{p}xiref.xpb.msky130_fd_pr__pfet_01v8[id]"
 PROBES = {
-    "bias": {"bias_core": BIAS_CORE, "bias_vstart": "v({p}xbias.vstart)"},
-    "receiver": {"bias_core": BIAS_CORE, "bias_vstart": "v({p}xbias.vstart)",
+    "bias": {"vdd": "v(vdd)", "bias_core": BIAS_CORE, "bias_vstart": "v({p}xbias.vstart)"},
+    "receiver": {"vdd": "v(vdd)", "bias_core": BIAS_CORE, "bias_vstart": "v({p}xbias.vstart)",
                  "iref_core": IREF_CORE, "iref_vstart": "v({p}xiref.vstart)",
                  "supply": "i(vvdd)+i(vvdd_det)+i(vvdd_ckterm)"},
 }
 PREFIX = {"bias": "", "receiver": "xrx."}
+# When Newton, gmin and source stepping all fail, ngspice's last resort for an operating point
+# ramps the sources by their transient form, which starts these supplies at 0 V, and reports
+# success. Each result therefore carries v(vdd), which must sit at the crossing's supply.
+SUPPLY_TOLERANCE_V = 1e-3
 
 RESULT = re.compile(r"^startup (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
@@ -59,8 +65,18 @@ def max_step(ramp_s):
     return max(MIN_MAX_STEP, ramp_s / STEPS_PER_RAMP)
 
 
-def _ramp(vdd, ramp_s):
-    return f"[ 0 0 {ramp_s:.6e} {vdd:.4f} ]"
+def cases(dip=False):
+    """Each case's name, supply waveform as (time, share of the supply) points, length and step
+    limit: the ramps, and with dip a 1 us ramp whose supply falls to 0 V for 30 us after 20 us."""
+    found = [(case_name(ramp), ((0.0, 0.0), (ramp, 1.0)), ramp + SETTLE_S, max_step(ramp)) for ramp in RAMPS_S]
+    if dip:
+        points = ((0.0, 0.0), (1e-6, 1.0), (21e-6, 1.0), (22e-6, 0.0), (52e-6, 0.0), (53e-6, 1.0))
+        found.append((DIP_CASE, points, points[-1][0] + SETTLE_S, MIN_MAX_STEP))
+    return found
+
+
+def _pwl(points, full):
+    return "[ " + " ".join(f"{time:.6e} {share * full:.6g}" for time, share in points) + " ]"
 
 
 def _probes(level):
@@ -98,8 +114,8 @@ def receiver():
     return "\n".join(lines) + "\n"
 
 
-def deck(env, level):
-    """One deck of a level: for each crossing its operating point, then each ramp from 0 V."""
+def deck(env, level, dip=False):
+    """One deck of a level: for each crossing its operating point, then each case from 0 V."""
     probes = _probes(level)
     body = bias_as_placed() if level == "bias" else receiver()
     first_vdd = CROSSINGS[0][0]
@@ -118,34 +134,35 @@ def deck(env, level):
     for vdd, temp in CROSSINGS:
         tag = f"{level} {vdd:.2f} {temp:g}"
         lines.append(f"option temp={temp:g}")
+        # The operating point takes each source's dc value, and its transient form is held
+        # there too, so no fallback of ngspice's can solve at another supply.
         for source in SUPPLIES:
-            lines.append(f"alter {source} dc={vdd:.4f}")
+            lines += [f"alter {source} dc={vdd:.4f}", f"alter @{source}[pwl] = [ 0 {vdd:.4f} 1 {vdd:.4f} ]"]
         if level == "receiver":
             for pin in ("rxp", "rxn", "ckp", "ckn"):
-                lines.append(f"alter itx_{pin} dc={PIN_CURRENT:g}")
+                lines += [f"alter itx_{pin} dc={PIN_CURRENT:g}", f"alter @itx_{pin}[pwl] = [ 0 {PIN_CURRENT:g} 1 {PIN_CURRENT:g} ]"]
         lines.append("op")
         for name, expression in probes.items():
             lines += [f"let r = {expression}", f"echo \"startup {tag} op {name} $&r\""]
-        for ramp in RAMPS_S:
+        for name_case, points, stop, step in cases(dip):
             for source in SUPPLIES:
-                lines.append(f"alter @{source}[pwl] = {_ramp(vdd, ramp)}")
+                lines.append(f"alter @{source}[pwl] = {_pwl(points, vdd)}")
             if level == "receiver":
                 for pin in ("rxp", "rxn", "ckp", "ckn"):
-                    lines.append(f"alter @itx_{pin}[pwl] = [ 0 0 {ramp:.6e} {PIN_CURRENT:g} ]")
-            stop = ramp + SETTLE_S
-            lines += [f"tran {max_step(ramp) / 10:.3e} {stop:.6e} 0 {max_step(ramp):.3e} uic",
+                    lines.append(f"alter @itx_{pin}[pwl] = {_pwl(points, PIN_CURRENT)}")
+            lines += [f"tran {step / 10:.3e} {stop:.6e} 0 {step:.3e} uic",
                       "let n = length(time) - 1"]
             for name, expression in probes.items():
                 lines += [f"let w = {expression}", "let r = w[n]",
-                          f"echo \"startup {tag} {case_name(ramp)} {name} $&r\""]
+                          f"echo \"startup {tag} {name_case} {name} $&r\""]
             lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_results(text, level):
+def parse_results(text, level, dip=False):
     """Values by (vdd, temp, case, quantity) from a deck's result lines. Every crossing needs
-    its operating point and each ramp, with each of the level's quantities once."""
+    its operating point and each case, with each of the level's quantities once."""
     results = {}
     for line in text.splitlines():
         found = RESULT.match(line.strip().strip('"'))
@@ -163,7 +180,7 @@ def parse_results(text, level):
             raise StartupError(f"result {key} appears twice")
         results[key] = number
     expected = {(vdd, temp, case, name) for vdd, temp in CROSSINGS
-                for case in ("op", *map(case_name, RAMPS_S)) for name in PROBES[level]}
+                for case in ("op", *(found[0] for found in cases(dip))) for name in PROBES[level]}
     missing = sorted(expected - results.keys())
     if missing:
         raise StartupError(f"{level}: {len(missing)} results missing, the first {missing[0]}")
@@ -171,6 +188,13 @@ def parse_results(text, level):
     if extra:
         raise StartupError(f"{level}: unexpected result {extra[0]}")
     return results
+
+
+def check_supplies(results):
+    """Every operating point and ramp end must have solved at its crossing's supply."""
+    for (vdd, temp, case, name), value in sorted(results.items()):
+        if name == "vdd" and abs(value - vdd) > SUPPLY_TOLERANCE_V:
+            raise StartupError(f"{case} at {vdd:.2f} V and {temp:g} C solved with vdd at {value:.4g} V")
 
 
 def error_pct(end, op):
@@ -195,14 +219,16 @@ def shift_mv(end, op):
 
 def main():
     parser = argparse.ArgumentParser(description="Power-up of the bias and iref from supply ramps")
-    parser.parse_args()
+    parser.add_argument("--dip", action="store_true", help="also drop the supply to 0 V for 30 us after a ramp")
+    args = parser.parse_args()
     env = ngspice.signoff_environment("startup")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
 
     results = {}
     for level in LEVELS:
-        text = ngspice.run(deck(env, level), folder / level, f"startup_{level}")
-        results[level] = parse_results(text, level)
+        text = ngspice.run(deck(env, level, args.dip), folder / level, f"startup_{level}")
+        results[level] = parse_results(text, level, args.dip)
+        check_supplies(results[level])
 
     report = []
     for level in LEVELS:
@@ -222,6 +248,7 @@ def main():
     for name, (value, (vdd, temp, case)) in sorted(worsts.items()):
         figure(name, value)
         print(f"startup: worst {name} at {vdd:.2f} V, {temp:g} C, {case}", file=sys.stderr)
+
 
 if __name__ == "__main__":
     try:

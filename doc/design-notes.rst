@@ -27,6 +27,8 @@ CTLE, termination and bias
 - At L = 0.15 um the undegenerated M3,4 pair dominated the untrimmed offset at high boost. L went to 0.2 um. A larger pair pulled the stage 1 output pole to 1.2 GHz at ss, so M1 and the dummy pair were made smaller instead to keep 2.17 GHz at ss.
 - The first cut had a two-stage DC gain of 0.12 and only 0.1 dB of compression, far more degeneration than linearity needs. The degeneration came down from 1.4 kohm to 0.9 kohm, and M3,4 were retuned to keep 18 dB of peaking.
 - At low boost the M3,4 current is a difference of two 20 uA copies, so the steering mirrors' mismatch moved the 4 dB peaking by 1.6 dB at 1 sigma under the detector's mismatch run. The NMOS steering set (xnd, xnd2, xne, xt34, xtd) now uses 4/1 um units and the PMOS set 16/4 um, which halves it, with the same currents and the same stage DC figures (``ctle_dc``: output common-mode spread 9.0, 14.8 and 9.5 mV at tt, ss and ff). The numbers are under Detector mismatch in the Loss detector section.
+- The bias did not start at 1.71 V and 0 C at tt, ss or ff. After a supply ramp from 0 V with no operating point its core rested at 1.4 to 2.3 uA against 14.0 to 21.3 uA at the operating point, after a 1 us and a 1 ms ramp, alone and in the whole receiver, which then drew 12.7 to 16.0 % less supply current with every block underbiased. The start-up device joined vbp to vbn while vstart was high, which made the core a PMOS diode over an NMOS diode. At 1.71 V and cold their thresholds nearly fill the supply, so the stack rested with vbn near 0.6 V, where xmns could not pull vstart below its pull-up, and the start-up held the state that it should have left. Every deck had started from a DC operating point, which lands on the design state, and none ramped the supply. The start-up device now pulls vbp to ground while vstart is high, and the PMOS pair lifts vbn. Bench startup ramps the supplies from 0 V over 1 us and 1 ms on the bias as placed and on the whole receiver at each crossing of 1.71 and 1.89 V with 0 and 85 C (rows bias_startup, bias_startup_gate and iref_startup), and ``make startup-dip`` adds a 30 us drop of the supply to 0 V at sf, fs and the slow and fast processes with their passives. At the operating point the bias core's and iref's currents and the supply current of the startup bench moved by at most 0.003 %.
+- A follower from vdd into vbn started the bias in every case as well, but it made the whole receiver's operating point at 1.71 V and 0 C fail Newton and both gmin steppings at ss and fall back on ngspice's transient operating point, which ramps each source by its transient form. With the supplies' ramps in that form it solved with vdd at 0 V and reported success. The pull-down on vbp converges by dynamic gmin stepping, as the earlier start-up did, at every corner and crossing tried. The startup bench holds each source's transient form at its supply while it solves the operating point, and reads v(vdd) with every result, so a solution off its supply fails the bench.
 
 Slicers and threshold DACs
 --------------------------

@@ -1,17 +1,17 @@
 import pytest
 
 from benches import startup
-from benches.startup import (CROSSINGS, PROBES, RAMPS_S, StartupError, bias_as_placed, case_name, deck, error_pct,
-                             parse_results, shift_mv, worst)
+from benches.startup import (CROSSINGS, DIP_CASE, PROBES, RAMPS_S, StartupError, bias_as_placed, case_name,
+                             check_supplies, deck, error_pct, parse_results, shift_mv, worst)
 
 ENV = {"SIGNOFF_HEADER": "/h/header.sp", "SIGNOFF_NETLIST": "/h/cells.spice"}
 CASES = ("op", *map(case_name, RAMPS_S))
 
 
-def result_lines(level, value=lambda vdd, temp, case, name: 1e-5, skip=None):
+def result_lines(level, value=lambda vdd, temp, case, name: 1e-5, skip=None, cases=CASES):
     lines = []
     for vdd, temp in CROSSINGS:
-        for case in CASES:
+        for case in cases:
             for name in PROBES[level]:
                 if (vdd, temp, case, name) == skip:
                     continue
@@ -52,6 +52,30 @@ def test_worst_picks_the_largest_error_in_either_order(order):
 def test_worst_fails_without_ramp_results():
     with pytest.raises(StartupError):
         worst({(1.71, 0.0, "op", "bias_core"): 1e-5}, "bias_core", error_pct)
+
+
+# SUPPLY OF EACH SOLUTION
+
+def supplies(op_vdd=None):
+    results = {}
+    for vdd, temp in CROSSINGS:
+        for case in CASES:
+            results[(vdd, temp, case, "vdd")] = vdd if op_vdd is None or case != "op" else op_vdd
+    return results
+
+
+def test_supplies_at_their_crossing_pass():
+    check_supplies(supplies())
+
+
+def test_an_operating_point_solved_at_zero_supply_fails():
+    with pytest.raises(StartupError, match="solved with vdd at 0"):
+        check_supplies(supplies(op_vdd=0.0))
+
+
+def test_a_supply_off_by_more_than_a_millivolt_fails():
+    with pytest.raises(StartupError):
+        check_supplies(supplies(op_vdd=1.705))
 
 
 # RESULT LINES
@@ -111,7 +135,24 @@ def test_deck_ramps_every_crossing_from_zero_without_operating_point(level):
     assert trans[1].split()[2] == f"{1e-3 + startup.SETTLE_S:.6e}"
     for vdd, temp in CROSSINGS:
         assert f"option temp={temp:g}" in text
-        assert f"alter @vvdd[pwl] = [ 0 0 1.000000e-03 {vdd:.4f} ]" in text
+        assert f"alter @vvdd[pwl] = [ 0.000000e+00 0 1.000000e-03 {vdd:g} ]" in text
     for source in startup.SUPPLIES:
-        assert text.count(f"alter @{source}[pwl]") == len(CROSSINGS) * len(RAMPS_S)
+        assert text.count(f"alter @{source}[pwl]") == len(CROSSINGS) * (1 + len(RAMPS_S))
     assert (level == "receiver") == ("xrx " in text)
+
+
+def test_dip_deck_drops_each_supply_to_zero_for_30_us_and_back():
+    text = deck(ENV, "receiver", dip=True)
+    trans = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(trans) == len(CROSSINGS) * (len(RAMPS_S) + 1)
+    assert trans[2].split()[2] == f"{53e-6 + startup.SETTLE_S:.6e}"
+    assert ("alter @vvdd[pwl] = [ 0.000000e+00 0 1.000000e-06 1.71 2.100000e-05 1.71 2.200000e-05 0 "
+            "5.200000e-05 0 5.300000e-05 1.71 ]") in text
+    assert "alter @itx_rxp[pwl] = [ 0.000000e+00 0 1.000000e-06 0.01 2.100000e-05 0.01 2.200000e-05 0" in text
+
+
+def test_parse_with_dip_needs_the_dip_case():
+    with pytest.raises(StartupError, match="missing"):
+        parse_results(result_lines("bias"), "bias", dip=True)
+    results = parse_results(result_lines("bias", cases=(*CASES, DIP_CASE)), "bias", dip=True)
+    assert (1.89, 85.0, DIP_CASE, "bias_core") in results
