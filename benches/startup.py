@@ -248,6 +248,7 @@ def main():
     for name, (value, (vdd, temp, case)) in sorted(worsts.items()):
         figure(name, value)
         print(f"startup: worst {name} at {vdd:.2f} V, {temp:g} C, {case}", file=sys.stderr)
+    figure("cpu_s", ngspice.cpu_s())
 
 
 if __name__ == "__main__":
