@@ -19,6 +19,8 @@ Operating conditions
      - 0 to 85 C
    * - Corners simulated
      - tt (1.8 V, 25 C), ss (1.71 V, 85 C, high resistance and capacitance), ff (1.89 V, 0 C, low)
+   * - Power-up
+     - The bias and iref start from 0 V with supply ramps of 1 us and 1 ms and after a 30 us drop of the supply to 0 V, at 1.71 and 1.89 V and 0 and 85 C (Power-up, below)
    * - Data rate
      - 1.65 Gb/s, sampled at half rate by 825 MHz clocks at 0 and 180 degrees
    * - Input
@@ -172,7 +174,7 @@ The trace below is one case of the logic bench (``make logic``, the RTL on Icaru
 Results
 -------
 
-The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 1e72df9. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
+The figures come from five kinds of run. Rows judged by sign-off come from ``signoff run signoff/hutqal.toml`` in the CI run of a clean clone of commit 1e72df9. The design has changed since that run in the bias start-up, and the benches in how they place the sampling clocks and search the raw offsets. In the CI run of commit 9d08e17, whose figures the README's results table carries, the peaking figures moved by at most 0.07 dB, the wake-up at ff from 13.0 to 13.8 us, the model's error against the transistor eye at ff from 2.1 to 1.7 %, the range of raw offsets to 6.8 to 27.9 mV, and the other figures of the README's table by at most one unit in their last printed digit; the power-up rows below are new. The short cable's whole lane, the lane after control tokens and the supply split come from ``make lane-short``, ``make blanking`` and ``make power-split`` (records in ``doc/runs/lane_short.txt``, ``doc/runs/blanking.txt`` and ``doc/runs/power_split.txt``), and the loss sweep from ``make sweep`` (``doc/runs/sweep_tt.txt``, ``sweep_ss.txt`` and ``sweep_ff.txt``). In every lane run Vctrl comes from the detector on the clock lane, the sampling phase from the model at the corner and the codes from the logic trained against that model.
 
 The records of ``make lane-short`` and ``make blanking`` were made on the design of commit 9219353, whose settled Vctrl and DAC step at each corner are those of the present design, but before the threshold DAC's 0.5 uA units, which add 0.4 pJ a bit, and before the lane bench's shorter cable delay, which holds Vctrl at its settled level while bits are compared. They have not been run again. The records of ``make power-split`` and ``make sweep`` are not. They were made before the clock lane took the vector fit of its cable and before settling runs stopped once Vctrl had held. Their detector settled the ladder for 3.5 us (6.05 us in the sweep) at a 200 ps step limit, which put Vctrl about 4 mV higher on the 16 dB cable at tt than the present benches do (design notes, Loss detector). They were also made before the dcoc loop, iref and the 3.2 mV DAC, and before the model's pulses were fitted at full swing, so their trained codes, eyes and supply split belong to that earlier design. They have not been run again.
 
@@ -698,6 +700,11 @@ Loss sweep
      - 0 (160), 239 mV
 
 The model's eye is taken at its own phase with its own h1, and the lane's eye at the phase where the slicers sampled with the h1 that the logic trained. At 4 and 10 dB the logic trains h1 at code 0, where the model's h1 is -23 and -42 mV, so the lane's eye there lies below the model's by about twice that h1, and further at 4 dB, where the model of that time still took the small-signal pulse. The sweep settled the detector before the clock lane took its vector-fit cable, and for longer at a coarser step than the detector bench now does, so its peaking figures differ from that bench's by up to 0.22 dB.
+
+Power-up
+~~~~~~~~
+
+Bench startup ramps vdd, vdd_det, vdd_ckterm and the transmitters' supply together from 0 V, with no operating point, over 1 us and over 1 ms, holds them for 20 us and compares the bias core's current, iref's branch current and the gates of both start-up devices with the operating point at the same supply and temperature. It runs the bias block as placed in the receiver (each output into 10 kohm) and the whole receiver, with the transmitters idle at their balanced level, the sampling clocks stopped and the codes at zero, at each crossing of 1.71 and 1.89 V with 0 and 85 C. In the clean-clone CI run of commit 9d08e17 (schematic, extracted pair in the receiver) the bias core ends within 0.0038 % of its operating point at tt, ss and ff (rows bias_startup, at most 1 %, and bias_startup_gate, at most 10 mV), iref within 0.0001 % (row iref_startup, at most 1 %) and the bias start-up gate within 0.091 mV. The receiver's supply current ends within 1.03 % of its operating point, a figure reported with no row. ``make startup-dip`` (``doc/runs/startup_dip.txt``, schematic, outside CI) adds a 30 us drop of the supply to 0 V after the 1 us ramp and runs at sf and fs and at the slow and fast processes with their passives: the bias core ends within 0.0052 %, iref within 0.0026 % and the start-up gate within 0.029 mV.
 
 Other runs
 ~~~~~~~~~~

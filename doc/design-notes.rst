@@ -27,7 +27,7 @@ CTLE, termination and bias
 - At L = 0.15 um the undegenerated M3,4 pair dominated the untrimmed offset at high boost. L went to 0.2 um. A larger pair pulled the stage 1 output pole to 1.2 GHz at ss, so M1 and the dummy pair were made smaller instead to keep 2.17 GHz at ss.
 - The first cut had a two-stage DC gain of 0.12 and only 0.1 dB of compression, far more degeneration than linearity needs. The degeneration came down from 1.4 kohm to 0.9 kohm, and M3,4 were retuned to keep 18 dB of peaking.
 - At low boost the M3,4 current is a difference of two 20 uA copies, so the steering mirrors' mismatch moved the 4 dB peaking by 1.6 dB at 1 sigma under the detector's mismatch run. The NMOS steering set (xnd, xnd2, xne, xt34, xtd) now uses 4/1 um units and the PMOS set 16/4 um, which halves it, with the same currents and the same stage DC figures (``ctle_dc``: output common-mode spread 9.0, 14.8 and 9.5 mV at tt, ss and ff). The numbers are under Detector mismatch in the Loss detector section.
-- The bias did not start at 1.71 V and 0 C at tt, ss or ff. After a supply ramp from 0 V with no operating point its core rested at 1.4 to 2.3 uA against 14.0 to 21.3 uA at the operating point, after a 1 us and a 1 ms ramp, alone and in the whole receiver, which then drew 12.7 to 16.0 % less supply current with every block underbiased. The start-up device joined vbp to vbn while vstart was high, which made the core a PMOS diode over an NMOS diode. At 1.71 V and cold their thresholds nearly fill the supply, so the stack rested with vbn near 0.6 V, where xmns could not pull vstart below its pull-up, and the start-up held the state that it should have left. Every deck had started from a DC operating point, which lands on the design state, and none ramped the supply. The start-up device now pulls vbp to ground while vstart is high, and the PMOS pair lifts vbn. Bench startup ramps the supplies from 0 V over 1 us and 1 ms on the bias as placed and on the whole receiver at each crossing of 1.71 and 1.89 V with 0 and 85 C (rows bias_startup, bias_startup_gate and iref_startup), and ``make startup-dip`` adds a 30 us drop of the supply to 0 V at sf, fs and the slow and fast processes with their passives. At the operating point the bias core's and iref's currents and the supply current of the startup bench moved by at most 0.003 %.
+- The bias did not start at 1.71 V and 0 C at tt, ss or ff. After a supply ramp from 0 V with no operating point its core rested at 1.4 to 2.3 uA against 14.0 to 21.3 uA at the operating point, after a 1 us and a 1 ms ramp, alone and in the whole receiver, which then drew 12.7 to 16.0 % less supply current with every block underbiased. The start-up device joined vbp to vbn while vstart was high, which made the core a PMOS diode over an NMOS diode. At 1.71 V and cold their thresholds nearly fill the supply, so the stack rested with vbn near 0.6 V, where xmns could not pull vstart below its pull-up, and the start-up held the state that it should have left. Every deck had started from a DC operating point, which lands on the design state, and none ramped the supply. The start-up device now pulls vbp to ground while vstart is high, and the PMOS pair lifts vbn. Bench startup ramps the supplies from 0 V over 1 us and 1 ms on the bias as placed and on the whole receiver at each crossing of 1.71 and 1.89 V with 0 and 85 C (rows bias_startup, bias_startup_gate and iref_startup), and ``make startup-dip`` adds a 30 us drop of the supply to 0 V at sf, fs and the slow and fast processes with their passives. At the operating point the bias core's and iref's currents and the supply current of the startup bench moved by at most 0.003 %. The detector at ff, the lane at ff and the model at ss, run with ``signoff sim`` on the design before the repair, gave against the CI run of commit 9d08e17 the same wake-up, eyes and energy, and differed by 0.010 dB in the 10 dB peaking, 0.6 ps in the eye width at 60 mV, 0.2 mV in the margin estimate at ss and 0.09 mV in the 16 dB shift, differences of the size of ngspice's tolerances.
 - A follower from vdd into vbn started the bias in every case as well, but it made the whole receiver's operating point at 1.71 V and 0 C fail Newton and both gmin steppings at ss and fall back on ngspice's transient operating point, which ramps each source by its transient form. With the supplies' ramps in that form it solved with vdd at 0 V and reported success. The pull-down on vbp converges by dynamic gmin stepping, as the earlier start-up did, at every corner and crossing tried. The startup bench holds each source's transient form at its supply while it solves the operating point, and reads v(vdd) with every result, so a solution off its supply fails the bench.
 
 Slicers and threshold DACs
@@ -399,6 +399,7 @@ A clean-clone CI run took 62 minutes on 8 cores and about 350 CPU minutes before
 - The detector's settling and peaking decks run on KLU, which gave the same records to ten digits in 7 to 9 % less time. The detector at tt on the 16 dB cable and its four mismatch samples gave the same figures as the last CI run. thr_dac_dc on KLU was only 4 % faster and moved its supply figure in the third digit, so it stays on the default solver.
 - The slicer pair's and deserialisers' rows now follow word_halves in the configuration, so their decks of 2 to 3 minutes no longer run at the end of the rows. The lane bench takes ck180 from one source of sampling clock pairs, which word_halves, short and the supply split use as well, and the lane at tt and short at ss gave the same figures as the last CI run.
 - The clean-clone CI run of commit 02e029d took 38.9 minutes and about 285 CPU minutes, but a fresh clone's ``make lane`` ran beside it under nice for its first 40 minutes, and the benches' CPU times all rose by 12 to 25 % against the run of 1e72df9, so it is no timing of the suite. The README's table stays from the run of 1e72df9.
+- The clean-clone CI run of commit 9d08e17, with the machine to itself, took 32.8 minutes and 243.5 CPU minutes, of which the new power-up bench took 6.9 (2.3 a corner). The offset benches took 76.7, 35.7 and 12.1 CPU minutes against 65.0, 32.1 and 9.9 in the run of 1e72df9, and the lane 31.2 against 31.4. The rows of ``signoff/hutqal.toml`` ran from 0 to 32.2 minutes: the offset bench's last sample started at 19.9 minutes and the model benches at 20.0, the power-up bench from 28.3 to 31.0 and the planted faults after it. With the route and the drawn pair's run beside it on the same 8 cores, 243.5 CPU minutes alone need 30.4 minutes of wall time, so the order of the rows cannot bring the run under 30 minutes; the CPU time has to fall.
 
 Logic implementation
 --------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, with concrete cases worked through it. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one, L1 to L5 from the review of the first lane, P1 to P4 from the review of the revised plan, T1 to T9 from the review of the trained lane, Q1 to Q5 from the review of the plan after it and U1 to U3 from the review of the trims. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, with concrete cases worked through it. Findings R1 to R13 come from the first review of the plan, findings S1 to S4 from a second one, L1 to L5 from the review of the first lane, P1 to P4 from the review of the revised plan, T1 to T9 from the review of the trained lane, Q1 to Q5 from the review of the plan after it, U1 to U3 from the review of the trims and V1 from a power-up run of the landed design. Each row gives the failing case, its severity, the fix in the design and the test or run that covers it, with its state in the current design. A state names the run that gave it. Runs that have not been made yet are listed as open, and their rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -314,6 +314,24 @@ The offset-cancellation loop, iref and the threshold DACs were read as netlists,
      - serious
      - DNL within 0.5 LSB and monotonic at every code within plus or minus 48 of zero in every fixed-seed sample, from units in moderate or strong inversion with more area or from segmented upper bits, so that no carry near zero swaps large groups. h1 from each slicer's own window (T6) then takes out the INL left at trim plus or minus h1.
      - Met on the schematic in the clean-clone CI run of commit 6c71758. The units are now 0.5 uA on 2/16 um in strong inversion. Row dac_dnl_mismatch (bench thr_dac_codes, bias, iref and the DAC, 30 fixed-seed samples at tt) reads a worst DNL within 48 codes of zero of 0.04 to 0.30 LSB, with the step from -1 to 0 at 0.77 to 1.30 LSB and every DAC monotonic there. In the offset bench the steps at the trimmed codes lie between 2.36 and 3.94 mV and the worst trimmed offset fell from 3.61 to 1.88 mV. The design notes carry the DAC's DNL and INL in the offset budget.
+
+Power-up
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - V1
+     - Ramp to 1.71 V at 0 C: start-up joins vbp to vbn; bias rests at a tenth of its current.
+     - fatal
+     - Start-up pulls vbp to ground.
+     - Met, CI run of 9d08e17, bench startup: within 0.004 %.
 
 Planted faults
 --------------
