@@ -130,7 +130,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 | Command | What it does |
 |---|---|
-| `make lane` | Draws the slicer pair, then runs the whole lane at tt on its extraction and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 14 minutes on a fresh clone with an empty HOME, the Python environment and the layout included (13.6 minutes for commit d028c7d with the machine to itself, every tt row met). |
+| `make lane` | Draws the slicer pair, then runs the whole lane at tt on its extraction and prints its figures (`signoff sim signoff/hutqal.toml lane --corner tt`), about 7 minutes on a fresh clone with an empty HOME, the Python environment and the layout included (6.7 minutes for commit 194086d with the machine to itself, every tt row met). |
 | `make test` | Runs the tests: pytest beside `signoff run` on each configuration in `signoff/`. |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not yet met with its best figure and each part not yet built.
