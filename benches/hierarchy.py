@@ -119,10 +119,12 @@ def ctle_lines():
     ]) + "\n"
 
 
-def wire_estimates(netlist=DATA_LANE):
-    """The data lane's own wire capacitors, those on nets that this deck has."""
-    nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd", "dac_vcm",
-            *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
+def wire_estimates(netlist=DATA_LANE, nets=None):
+    """The wire capacitors of a hierarchy file on the given nets; by default the data lane's own,
+    those on nets that the slicer decks have."""
+    if nets is None:
+        nets = {"stage1_p", "stage1_n", "ctle_p", "ctle_n", "ck0", "ck0b", "ck180", "ck180b", "dout_even", "dout_odd",
+                "dac_vcm", *(f"th{side}_{node}" for node in THRESHOLDS.values() for side in "pn")}
     lines = [line.split("$")[0].strip() for line in pathlib.Path(netlist).read_text().splitlines()
              if line.lower().startswith("cw_")]
     kept = [line for line in lines if line.split()[1] in nets]

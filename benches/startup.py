@@ -90,8 +90,7 @@ def bias_as_placed():
     outputs = line.split()[1:-3]
     if len(outputs) != 8 or not all(net.startswith("ibias_") for net in outputs):
         raise StartupError(f"xbias in hutqal_rx has outputs {outputs}")
-    wires = [statement for statement in hierarchy._statements(HUTQAL_RX.read_text())
-             if statement.lower().startswith("cw_") and statement.split()[1] in outputs]
+    wires = hierarchy.wire_estimates(HUTQAL_RX, set(outputs)).splitlines()
     if len(wires) != len(outputs):
         raise StartupError(f"hutqal_rx has {len(wires)} wire capacitors on the bias outputs, {len(outputs)} expected")
     loads = [f"rload_{net} {net} vss {OUTPUT_LOAD:g}" for net in outputs]

@@ -48,6 +48,13 @@ def test_wire_estimates_keep_the_deck_nets(tmp_path):
     assert wire_estimates(hierarchy) == "cw_ctle_p ctle_p vss 10f\n"
 
 
+def test_wire_estimates_on_nets_asked(tmp_path):
+    hierarchy = tmp_path / "rx.sp"
+    hierarchy.write_text(".subckt rx\ncw_ctle_p ctle_p vss 10f\ncw_ibias_a ibias_a vss 20f $ to the CTLE\n"
+                         "cw_ibias_b ibias_b vss 30f\n.ends\n")
+    assert wire_estimates(hierarchy, {"ibias_b", "ibias_a"}) == "cw_ibias_a ibias_a vss 20f\ncw_ibias_b ibias_b vss 30f\n"
+
+
 def test_missing_wire_estimates_fail(tmp_path):
     hierarchy = tmp_path / "lane.sp"
     hierarchy.write_text(".subckt lane\n.ends\n")
